@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Reset test of the logic (Icarus): builds benches/reset/tb_reset.sv with rtl/*.sv and prints
+# "unknown_outputs = N", the output bits found x or z after reset. Works in $SIGNOFF_DIR when
+# signoff runs it, else in a temporary folder. Exits non-zero when it cannot build or run, or
+# when the figure was not printed.
+set -u
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+work=${SIGNOFF_DIR:-$(mktemp -d)}
+mkdir -p "$work"
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || { echo "reset: $tool not found" >&2; exit 1; }
+done
+rtl=(tdc_decode phase_unwrap loop_filter div_count kusari_logic)
+srcs=()
+for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done
+if ! iverilog -g2012 -Wno-sensitivity-entire-vector -o "$work/reset.vvp" -s tb_reset \
+        "${srcs[@]}" "$root/benches/reset/tb_reset.sv" > "$work/reset_build.log" 2>&1; then
+    cat "$work/reset_build.log" >&2
+    echo "reset: build failed" >&2
+    exit 1
+fi
+vvp -n -N "$work/reset.vvp" > "$work/reset.log" 2>&1
+status=$?
+cat "$work/reset.log"
+if [ $status -ne 0 ]; then
+    echo "reset: simulation exited with status $status" >&2
+    exit 1
+fi
+if ! grep -Eq '^unknown_outputs = [0-9]+$' "$work/reset.log"; then
+    echo "reset: no unknown_outputs figure printed" >&2
+    exit 1
+fi

@@ -1,0 +1,111 @@
+// Reset test of kusari_logic in Icarus: reset asserted from power-up (every flop unknown),
+// held over several reference cycles, released, then asserted and released once more in the
+// middle of a run. Every output bit is sampled each nanosecond from the first assertion to
+// the end; a bit that is ever x or z counts once. Prints "unknown_outputs = N" (output bits
+// found unknown) and, for each, its name.
+`timescale 1ns / 1ps
+module tb_reset;
+    localparam real TCK_NS = 10.0;           // CKREF, 100 MHz
+    localparam real TDIV_NS = 10.0;          // divider output, about 100 MHz
+    localparam real TQ_NS = 3.0;             // flop outputs settle after the sampling edge
+    localparam int HOLD_CYCLES = 8;          // reset held
+    localparam int RUN_CYCLES = 300;         // after release: covers four 64-cycle windows
+    localparam int TAPS = 16;
+
+    logic        clk = 1'b0;
+    logic        rst_n;                      // unknown at power-up, then asserted
+    logic [15:0] tdc_q = '0;
+    logic        div_clk = 1'b0;
+    logic [2:0]  coarse_code;
+    logic [3:0]  medium_code, track_code, code;
+    logic [11:0] e;
+    logic        slip, band_busy, cal_busy, cal_fail, locked, lock_lost, mon_active, bias_en;
+    logic [9:0]  div_window_sum;
+    logic [2:0]  seq_state;
+    logic [17:0] reg_rdata;
+
+    kusari_logic dut (
+        .clk(clk), .rst_n(rst_n), .tdc_q(tdc_q), .div_clk(div_clk),
+        .preset_coarse(3'd4), .preset_medium(4'd8), .preset_track_word({4'd7, 20'h80000}),
+        .target(4'd8), .loop_enable(1'b1),
+        .reg_we(1'b0), .reg_addr(6'd0), .reg_wdata(18'd0),
+        .coarse_code(coarse_code), .medium_code(medium_code), .track_code(track_code),
+        .code(code), .e(e), .slip(slip), .div_window_sum(div_window_sum), .seq_state(seq_state),
+        .band_busy(band_busy), .cal_busy(cal_busy), .cal_fail(cal_fail), .locked(locked),
+        .lock_lost(lock_lost), .mon_active(mon_active), .reg_rdata(reg_rdata), .bias_en(bias_en));
+
+    always #(TCK_NS / 2) clk = ~clk;
+    initial begin
+        #(TDIV_NS / 3);                      // divider edges away from CKREF's
+        forever #(TDIV_NS / 2) div_clk = ~div_clk;
+    end
+
+    // The TDC pattern turns slowly (one code every 4 cycles) so the loop has work to do.
+    int k_tap = 8;
+    int cycle = 0;
+    always @(posedge clk) begin
+        cycle++;
+        if (cycle % 4 == 0) k_tap = (k_tap + 1) % TAPS;
+        #(TQ_NS);
+        for (int j = 0; j < TAPS; j++) tdc_q[j] = 1'b0;
+        for (int j = 0; j < TAPS / 2; j++) tdc_q[(k_tap - j + TAPS) % TAPS] = 1'b1;
+    end
+
+    // Every output bit, with its name, for the report.
+    localparam int N_OUT = 3 + 4 + 4 + 4 + 12 + 1 + 10 + 3 + 7 + 18;
+    logic [N_OUT-1:0] outs;
+    assign outs = {coarse_code, medium_code, track_code, code, e, slip, div_window_sum,
+                   seq_state, band_busy, cal_busy, cal_fail, locked, lock_lost, mon_active,
+                   bias_en, reg_rdata};
+    logic [N_OUT-1:0] ever_unknown = '0;
+    bit sampling = 1'b0;
+
+    always #1 if (sampling)
+        for (int i = 0; i < N_OUT; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
+
+    function automatic string out_name(input int i);
+        // outs is packed MSB first in the order of the concatenation above.
+        int b;
+        b = i;
+        if (b < 18) return $sformatf("reg_rdata[%0d]", b); b -= 18;
+        if (b < 1) return "bias_en"; b -= 1;
+        if (b < 1) return "mon_active"; b -= 1;
+        if (b < 1) return "lock_lost"; b -= 1;
+        if (b < 1) return "locked"; b -= 1;
+        if (b < 1) return "cal_fail"; b -= 1;
+        if (b < 1) return "cal_busy"; b -= 1;
+        if (b < 1) return "band_busy"; b -= 1;
+        if (b < 3) return $sformatf("seq_state[%0d]", b); b -= 3;
+        if (b < 10) return $sformatf("div_window_sum[%0d]", b); b -= 10;
+        if (b < 1) return "slip"; b -= 1;
+        if (b < 12) return $sformatf("e[%0d]", b); b -= 12;
+        if (b < 4) return $sformatf("code[%0d]", b); b -= 4;
+        if (b < 4) return $sformatf("track_code[%0d]", b); b -= 4;
+        if (b < 4) return $sformatf("medium_code[%0d]", b); b -= 4;
+        return $sformatf("coarse_code[%0d]", b);
+    endfunction
+
+    initial begin
+        int n;
+        #1 rst_n = 1'b0;                     // power-up: unknown -> asserted
+        #0.5 sampling = 1'b1;
+        repeat (HOLD_CYCLES) @(posedge clk);
+        #2 rst_n = 1'b1;                     // release between edges
+        repeat (RUN_CYCLES) @(posedge clk);
+        #4 rst_n = 1'b0;                     // asserted again mid-run, off the clock edges
+        repeat (HOLD_CYCLES) @(posedge clk);
+        #6 rst_n = 1'b1;
+        repeat (RUN_CYCLES) @(posedge clk);
+        sampling = 1'b0;
+        n = 0;
+        for (int i = 0; i < N_OUT; i++) begin
+            if (ever_unknown[i]) begin
+                n++;
+                $display("unknown: %s", out_name(i));
+            end
+        end
+        $display("checked %0d output bits", N_OUT);
+        $display("unknown_outputs = %0d", n);
+        $finish(0);
+    end
+endmodule

@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Fit of the settling bench: the behavioural oscillator and divider from the transistor run.
+
+usage: fit.py DIR VDD NCYC
+
+Reads DIR/fit.log (the FITSTAGE lines of fit.sp) and DIR/fit_wave.txt (its wrdata), and writes
+DIR/settle_params.sp (parameters of settle.sp), DIR/fit.json (the figures) and
+DIR/cosim_args.txt (the logic's build-time parameters). Exits non-zero when a figure can't be
+made. What it fits:
+  f(track) = fc - kdco*(track - TCEN), a least-squares line through the frequencies of tap 0's
+      smp branch at tracking codes 0, 8 and 15 (coarse and medium at the codes found)
+  the smp edge time (20-80%, rise and fall averaged), and atap of the behavioural taps, which
+      gives that edge time at fc
+  div32's delay from the rising smp0 edge that clocks it to the rising edge of its output
+  CKREF's first rising edge (the sampling windows), and the TDC's sampling offset: the decoded
+      code less 16 times the phase of smp0 at the CKREF crossing
+It then chooses the starting phase: the first code the logic sees is the target plus about 5.
+"""
+import json
+import math
+import sys
+
+import numpy as np
+
+F0 = 3.2e9            # 32 x 100 MHz
+TREF = 10e-9          # reference period
+TREF_DELAY = 1e-9     # the reference source's first rising edge starts here (settle.sp)
+TCEN = 8              # tracking code at which fc is given
+TARGET = 8            # the logic's target code
+START_ERR_LSB = 5.25  # starting phase error: the first code is the target + 5
+FRAC_BITS = 20        # fraction bits of the logic's tracking word
+WIN_HALF = 0.25e-9    # half width of the sampling windows in which the taps run free
+RAMP_SHARE = 0.01     # share of the gap over which the parked taps' count ramps up or down
+TAPS = 16
+
+
+class FitError(Exception):
+    pass
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation), rising or falling."""
+    a, b = v[:-1], v[1:]
+    idx = np.where((a < level) & (b >= level))[0] if rising else \
+        np.where((a > level) & (b <= level))[0]
+    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def frequency(tr, t0, t1):
+    """Frequency from the rising crossings tr inside [t0, t1]: slope of time against count."""
+    sel = tr[(tr >= t0) & (tr <= t1)]
+    if len(sel) < 9:
+        raise FitError("fewer than 9 smp0 edges between %.3g and %.3g s" % (t0, t1))
+    n = np.arange(len(sel))
+    slope = np.polyfit(n, sel, 1)[0]
+    return 1.0 / slope
+
+
+def edge_time(t, v, vdd, t0, t1):
+    """Mean 20-80% time of the rising and the falling edges of v inside [t0, t1]."""
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    r_lo, r_hi = crossings(t, v, lo, True), crossings(t, v, hi, True)
+    f_hi, f_lo = crossings(t, v, hi, False), crossings(t, v, lo, False)
+    times = []
+    for a, b in ((r_lo, r_hi), (f_hi, f_lo)):
+        for x in a[(a >= t0) & (a <= t1)]:
+            later = b[b > x]
+            if len(later) and later[0] - x < 150e-12:
+                times.append(later[0] - x)
+    if len(times) < 4:
+        raise FitError("too few smp0 edges to time between %.3g and %.3g s" % (t0, t1))
+    return float(np.mean(times))
+
+
+def atap_for(edge, f):
+    """Sharpness a of vdd/2*(1 + tanh(a sin x)/tanh(a)) whose 20-80% time is edge at f."""
+    def t2080(a):
+        x = math.asin(min(1.0, math.atanh(0.6 * math.tanh(a)) / a))
+        return 2 * x / (2 * math.pi * f)
+    lo, hi = 0.05, 200.0
+    if not t2080(hi) <= edge <= t2080(lo):
+        raise FitError("smp edge time %.3g s is outside what the taps can take" % edge)
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        if t2080(mid) > edge:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def last_before(times, t, window):
+    """The last of times before t and within window of it, or None."""
+    sel = times[(times < t) & (times > t - window)]
+    return sel[-1] if len(sel) else None
+
+
+def div_delay(t, cols, vdd, t0):
+    """div32's delay: from the smp0 rising edge that clocks the chain to the rising output edge.
+
+    The output rises when q5 falls; q5 toggles on rising q4, ... q1 on rising smp0. Walking back
+    along the chain finds the clocking edge whatever the total delay."""
+    half = vdd / 2
+    out_r = crossings(t, cols["v(divclk)"], half, True)
+    q5_f = crossings(t, cols["v(xdiv.q5)"], half, False)
+    qr = [crossings(t, cols["v(xdiv.q%d)" % k], half, True) for k in (4, 3, 2, 1)]
+    ck_r = crossings(t, cols["v(smp0)"], half, True)
+    delays = []
+    for to in out_r[out_r > t0]:
+        x = last_before(q5_f, to, 1e-9)
+        for q in qr:
+            if x is None:
+                break
+            x = last_before(q, x, 1e-9)
+        if x is None:
+            continue
+        x = last_before(ck_r, x, 1e-9)
+        if x is not None:
+            delays.append(to - x)
+    if not delays:
+        raise FitError("no div32 output edge could be traced back to its smp0 edge")
+    return float(np.mean(delays)), len(delays)
+
+
+def decode(bits):
+    """Code of a TDC pattern: the k whose ideal pattern (ones on k-7..k) agrees most."""
+    best, best_k = -1, 0
+    for k in range(TAPS):
+        score = sum(1 for j in range(TAPS) if bits[j] == (((k - j) % TAPS) < TAPS // 2))
+        if score > best:
+            best, best_k = score, k
+    return best_k
+
+
+def tdc_offset(t, cols, vdd, t0):
+    """Mean of (decoded code + 1/2 - 16 x phase of smp0 at the CKREF crossing), in LSB."""
+    half = vdd / 2
+    ck = crossings(t, cols["v(ckref)"], half, True)
+    sr = crossings(t, cols["v(smp0)"], half, True)
+    offs = []
+    for tk in ck[ck > t0]:
+        before, after = sr[sr <= tk], sr[sr > tk]
+        if not len(before) or not len(after) or tk + 2e-9 > t[-1]:
+            continue
+        phase = (tk - before[-1]) / (after[0] - before[-1])
+        j = np.searchsorted(t, tk + 2e-9)
+        bits = [cols["v(q%d)" % k][j] > half for k in range(TAPS)]
+        code = decode(bits)
+        d = (code + 0.5 - 16 * phase + 8) % 16 - 8
+        offs.append(d)
+    if not offs:
+        raise FitError("no CKREF edge after the ring started")
+    return float(np.mean(offs)), len(offs)
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise FitError("usage: fit.py DIR VDD NCYC")
+    out, vdd, ncyc = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
+    stages = []
+    done = False
+    with open(out + "/fit.log") as fh:
+        for line in fh:
+            w = line.split()
+            if w and w[0] == "FITSTAGE":
+                st, c, m, tr = (int(round(float(x))) for x in w[1:5])
+                stages.append({"stage": st, "c": c, "m": m, "t": tr,
+                               "t0": float(w[5]), "t1": float(w[6])})
+            elif w and w[0] == "FITERROR":
+                raise FitError(line.strip())
+            elif w and w[0] == "FITDONE":
+                done = True
+    if not done:
+        raise FitError("fit.sp did not finish its stages")
+    with open(out + "/fit_wave.txt") as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(out + "/fit_wave.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+        raise FitError("fit_wave.txt is garbled")
+    t = data[:, 0]
+    cols = {n: data[:, i] for i, n in enumerate(names)}
+    rise = crossings(t, cols["v(smp0)"], vdd / 2, True)
+    for s in stages:
+        s["f"] = frequency(rise, s["t0"], s["t1"])
+
+    # the tracking points: T0 (stage 6), T15 (stage 7), T8 the last t = 8 stage before them
+    by = {s["stage"]: s for s in stages}
+    if 6 not in by or 7 not in by:
+        raise FitError("the tracking stages are missing")
+    t8 = [s for s in stages if s["stage"] < 6 and s["t"] == 8][-1]
+    pts = [by[6], t8, by[7]]
+    if len({(s["c"], s["m"]) for s in pts}) != 1 or [s["t"] for s in pts] != [0, 8, 15]:
+        raise FitError("the tracking stages do not share their codes")
+    code = np.array([s["t"] for s in pts], float)
+    freq = np.array([s["f"] for s in pts])
+    b, a = np.polyfit(code, freq, 1)
+    kdco = -b
+    fc = a + b * TCEN
+    resid = float(np.max(np.abs(freq - (a + b * code))))
+    if kdco <= 0:
+        raise FitError("a higher tracking code does not lower f (slope %+.4g Hz a code)" % b)
+
+    # preset tracking word that puts the oscillator on 32 x f_ref
+    word = TCEN + (fc - F0) / kdco
+    if not 1.0 <= word < 14.0:
+        raise FitError("preset tracking word %.3f lies outside 1..14 at coarse %d medium %d "
+                       "(f at code 8: %.6g Hz)" % (word, t8["c"], t8["m"], fc))
+    w_int = int(math.floor(word))
+    w_frac = int(round((word - w_int) * (1 << FRAC_BITS)))
+    if w_frac >= 1 << FRAC_BITS:
+        w_int, w_frac = w_int + 1, 0
+
+    tlast = pts[-1]["t1"]
+    edge = edge_time(t, cols["v(smp0)"], vdd, t8["t0"], t8["t1"])
+    atap = atap_for(edge, fc)
+    tdiv, ndiv = div_delay(t, cols, vdd, stages[0]["t0"])
+    ck = crossings(t, cols["v(ckref)"], vdd / 2, True)
+    ck = ck[ck > 10e-9]
+    if not len(ck):
+        raise FitError("no CKREF edge after 10 ns")
+    ck_lag = float(np.mean((ck - TREF_DELAY) % TREF))          # CKREF edges: TREF_DELAY + lag
+    ref_in = crossings(t, cols["v(refin)"], vdd / 2, True)
+    ref_in = ref_in[ref_in > 10e-9]
+    rx_delay = float(np.mean([c - ref_in[ref_in < c][-1] for c in ck if len(ref_in[ref_in < c])]))
+    off, noff = tdc_offset(t, cols, vdd, stages[0]["t0"])
+
+    # starting phase: code at the first edges = TARGET + 5 (continuous error START_ERR_LSB)
+    tw0 = TREF_DELAY + ck_lag
+    drift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + 4 * TREF)   # cycles, until the 5th edge
+    phase = (TARGET + START_ERR_LSB - off) / TAPS
+    phi0 = (phase - F0 * tw0 - drift) % 1.0
+    gap = TREF - 2 * WIN_HALF
+    mg = int(round(F0 * gap * (1 - RAMP_SHARE)))
+    adiv = atap_for(50e-12, F0 / 32)                            # 50 ps edges on div (bridge input)
+    tstop = TREF_DELAY + ncyc * TREF + 2e-9
+
+    p = {"f0": F0, "fc": fc, "kdco": kdco, "tcen": TCEN, "phi0": phi0, "atap": atap,
+         "adiv": adiv, "tdiv": tdiv, "divoff": 0, "park": 1, "tw0": tw0, "tref": TREF,
+         "wh": WIN_HALF, "rr": RAMP_SHARE, "mg": mg}
+    for i in range(3):
+        p["p_c%d" % i] = (t8["c"] >> i) & 1
+    for i in range(4):
+        p["p_m%d" % i] = (t8["m"] >> i) & 1
+        p["p_t%d" % i] = (w_int >> i) & 1
+    with open(out + "/settle_params.sp", "w") as fh:
+        fh.write("* settle_params: written by fit.py from this corner's fit\n")
+        for k, v in p.items():
+            fh.write(".param %s = %.12g\n" % (k, v))
+    with open(out + "/cosim_args.txt", "w") as fh:
+        fh.write("-GTARGET_CODE=%d -GPRESET_TRACK_FRAC=%d\n" % (TARGET, w_frac))
+    fig = {"fit_kdco_mhz_per_lsb": kdco / 1e6, "fit_f_center_ghz": fc / 1e9,
+           "fit_div_delay_ps": tdiv * 1e12}
+    info = {"coarse": t8["c"], "medium": t8["m"], "word": word, "w_int": w_int,
+            "w_frac": w_frac, "edge_ps": edge * 1e12, "atap": atap, "ndiv": ndiv,
+            "rx_delay_ps": rx_delay * 1e12, "tw0": tw0, "tdc_offset_lsb": off,
+            "n_offset_edges": noff, "line_resid_hz": resid, "tstop": tstop,
+            "stages": stages, "target": TARGET, "t_ring_end": tlast}
+    with open(out + "/fit.json", "w") as fh:
+        json.dump({"figures": fig, "info": info}, fh, indent=1)
+    print("fit: coarse %d, medium %d; f at tracking 0/8/15: %s MHz; line residual %.1f kHz"
+          % (t8["c"], t8["m"], "/".join("%.3f" % (x / 1e6) for x in freq), resid / 1e3))
+    print("fit: preset tracking word %.4f; smp edge %.1f ps (atap %.3f); div32 delay %.1f ps "
+          "(%d edges); ref_rx delay %.1f ps; TDC offset %+.2f LSB (%d edges)"
+          % (word, edge * 1e12, atap, tdiv * 1e12, ndiv, rx_delay * 1e12, off, noff))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, OSError, ValueError, IndexError, KeyError) as exc:
+        print("fit: error: %s" % exc, file=sys.stderr)
+        sys.exit(1)

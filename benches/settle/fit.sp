@@ -1,0 +1,291 @@
+* settle fit: the ring on transistors with its loads, for the behavioural oscillator and divider
+* run.sh replaces @HEADER@, @NETLIST@, @ROOT@, @DIR@ and @VDD@ and runs this deck once.
+* One transient: supply ramp, one kick, then the bank codes are set in stages (stop, alter,
+* resume) and the frequency of tap 0's smp branch is measured in each:
+*   S0 preset codes coarse 4, medium 8, tracking 8 (the ring's centre code)
+*   S1, S2 (only when S0 is more than 0.1% from 3.2 GHz) one coarse step and eight medium steps
+*        toward 3.2 GHz, from which the codes nearest 3.2 GHz follow (1/f^2 is linear in the
+*        switched capacitance); S3 checks them and S4 moves medium by the error once if needed
+*   T0, T15 the tracking code 0 and 15 at the codes found (T8, code 8, is the last of S0, S3, S4)
+* Each stage waits 3 ns after the code change (bank_drv's tracking edges take about 1 ns),
+* then counts 16 periods. The control section chooses the codes; fit.py reads the waveforms
+* (wrdata) and the stage lines (FITSTAGE) and fits f(track), the smp edge time, div32's delay
+* and ref_rx's delay. Time step: at most T0/50 = 6.25 ps (trapezoidal), the house rule for
+* frequency.
+
+* ---- models and cells
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/ring_active.sp
+.include @ROOT@/circuits/ring.sp
+.include @ROOT@/circuits/tdc.sp
+.options method=trap
+
+* ---- supply: ramp from 0 in 2 ns; bias enable with it, through the bench's 1 kohm
+Vdd vdd 0 pwl(0 0 2n {vdd})
+Ven ven 0 pwl(0 0 2n {vdd})
+Ren ven en 1k
+
+* ---- bank codes: DC levels set by the control section, each through 10 kohm (bench drive)
+Vc0 vc0 0 dc 0
+Vc1 vc1 0 dc 0
+Vc2 vc2 0 dc 0
+Vm0 vm0 0 dc 0
+Vm1 vm1 0 dc 0
+Vm2 vm2 0 dc 0
+Vm3 vm3 0 dc 0
+Vt0 vt0 0 dc 0
+Vt1 vt1 0 dc 0
+Vt2 vt2 0 dc 0
+Vt3 vt3 0 dc 0
+Rc0 vc0 c0 10k
+Rc1 vc1 c1 10k
+Rc2 vc2 c2 10k
+Rm0 vm0 m0 10k
+Rm1 vm1 m1 10k
+Rm2 vm2 m2 10k
+Rm3 vm3 m3 10k
+Rt0 vt0 t0 10k
+Rt1 vt1 t1 10k
+Rt2 vt2 t2 10k
+Rt3 vt3 t3 10k
+
+* ---- the ring, its bias and its bank drivers
+Xbias en vdd 0 vr bias_beta
+Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
+Xdrv c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 vdd 0 bank_drv
+* one small kick after the ramp: 30 fC into a0 starts the ring
+Ikick 0 a0 pulse(0 1m 2.5n 20p 20p 10p 1)
+
+* ---- tap buffers, each with its lane load (tap k = a_k, k < 8; b_(k-8), k >= 8)
+Xb0 a0 ph0 smp0 vdd 0 tap_buf
+Xb1 a1 ph1 smp1 vdd 0 tap_buf
+Xb2 a2 ph2 smp2 vdd 0 tap_buf
+Xb3 a3 ph3 smp3 vdd 0 tap_buf
+Xb4 a4 ph4 smp4 vdd 0 tap_buf
+Xb5 a5 ph5 smp5 vdd 0 tap_buf
+Xb6 a6 ph6 smp6 vdd 0 tap_buf
+Xb7 a7 ph7 smp7 vdd 0 tap_buf
+Xb8 b0 ph8 smp8 vdd 0 tap_buf
+Xb9 b1 ph9 smp9 vdd 0 tap_buf
+Xb10 b2 ph10 smp10 vdd 0 tap_buf
+Xb11 b3 ph11 smp11 vdd 0 tap_buf
+Xb12 b4 ph12 smp12 vdd 0 tap_buf
+Xb13 b5 ph13 smp13 vdd 0 tap_buf
+Xb14 b6 ph14 smp14 vdd 0 tap_buf
+Xb15 b7 ph15 smp15 vdd 0 tap_buf
+Xl0 ph0 vdd 0 lane_load
+Xl1 ph1 vdd 0 lane_load
+Xl2 ph2 vdd 0 lane_load
+Xl3 ph3 vdd 0 lane_load
+Xl4 ph4 vdd 0 lane_load
+Xl5 ph5 vdd 0 lane_load
+Xl6 ph6 vdd 0 lane_load
+Xl7 ph7 vdd 0 lane_load
+Xl8 ph8 vdd 0 lane_load
+Xl9 ph9 vdd 0 lane_load
+Xl10 ph10 vdd 0 lane_load
+Xl11 ph11 vdd 0 lane_load
+Xl12 ph12 vdd 0 lane_load
+Xl13 ph13 vdd 0 lane_load
+Xl14 ph14 vdd 0 lane_load
+Xl15 ph15 vdd 0 lane_load
+
+* ---- smp loads: the TDC (clocked by ref_rx from a 100 MHz reference through 50 ohm, 100 ps
+* edges), div32 on tap 0 and div32_dummy on the others
+Vref refs 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref refs refin 50
+Xrx refin ckref vdd 0 ref_rx
+Cckl ckref 0 5f $ estimate: the logic's clock pin
+Xtdc smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 ckref
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 tdc
+Xdiv smp0 divclk vdd 0 div32
+Cdivclk divclk 0 5f $ estimate: div_clk wire to the logic's input
+Xd1 smp1 vdd 0 div32_dummy
+Xd2 smp2 vdd 0 div32_dummy
+Xd3 smp3 vdd 0 div32_dummy
+Xd4 smp4 vdd 0 div32_dummy
+Xd5 smp5 vdd 0 div32_dummy
+Xd6 smp6 vdd 0 div32_dummy
+Xd7 smp7 vdd 0 div32_dummy
+Xd8 smp8 vdd 0 div32_dummy
+Xd9 smp9 vdd 0 div32_dummy
+Xd10 smp10 vdd 0 div32_dummy
+Xd11 smp11 vdd 0 div32_dummy
+Xd12 smp12 vdd 0 div32_dummy
+Xd13 smp13 vdd 0 div32_dummy
+Xd14 smp14 vdd 0 div32_dummy
+Xd15 smp15 vdd 0 div32_dummy
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let vd = @VDD@
+let f0 = 3.2e9
+let tstep = 312.5e-12/50
+let tstart = 30e-9
+let twait = 3e-9
+let tmeas = 16/f0 + 0.6e-9
+* codes of the first stage: the ring's centre code
+let c = 4
+let m = 8
+let t = 8
+let stage = 0
+let tend = tstart
+let ok = 1
+* stages: 0 S0, 1 S1, 2 S2, 3 S3, 4 S4, 6 T0, 7 T15, 8 done; T8 is the last of S0, S3, S4
+while stage < 8
+  * ---- bank code bits to the sources
+  let b = c - 2*floor(c/2)
+  let vb = b*vd
+  alter vc0 dc = $&vb
+  let b = floor(c/2) - 2*floor(c/4)
+  let vb = b*vd
+  alter vc1 dc = $&vb
+  let b = floor(c/4) - 2*floor(c/8)
+  let vb = b*vd
+  alter vc2 dc = $&vb
+  let b = m - 2*floor(m/2)
+  let vb = b*vd
+  alter vm0 dc = $&vb
+  let b = floor(m/2) - 2*floor(m/4)
+  let vb = b*vd
+  alter vm1 dc = $&vb
+  let b = floor(m/4) - 2*floor(m/8)
+  let vb = b*vd
+  alter vm2 dc = $&vb
+  let b = floor(m/8) - 2*floor(m/16)
+  let vb = b*vd
+  alter vm3 dc = $&vb
+  let b = t - 2*floor(t/2)
+  let vb = b*vd
+  alter vt0 dc = $&vb
+  let b = floor(t/2) - 2*floor(t/4)
+  let vb = b*vd
+  alter vt1 dc = $&vb
+  let b = floor(t/4) - 2*floor(t/8)
+  let vb = b*vd
+  alter vt2 dc = $&vb
+  let b = floor(t/8) - 2*floor(t/16)
+  let vb = b*vd
+  alter vt3 dc = $&vb
+  * ---- run the stage: the start-up and S0 together, then wait and measure
+  let tbeg = tend
+  if stage = 0
+    let tbeg = tstart - twait
+    let tend = tstart + tmeas
+  else
+    let tend = tbeg + twait + tmeas
+  end
+  stop when time > $&tend
+  if stage = 0
+    tran $&tstep $&tend 0 $&tstep
+  else
+    resume
+  end
+  delete all
+  let tms = tbeg + twait
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(smp0)=$&vd/2 rise=1 td=$&tms
+  meas tran tb when v(smp0)=$&vd/2 rise=17 td=$&tms
+  if tb < 0
+    echo FITERROR stage $&stage: no 16 periods of smp0 between $&tms and $&tend
+    let ok = 0
+    break
+  end
+  let f = 16/(tb - ta)
+  echo FITSTAGE $&stage $&c $&m $&t $&tms $&tend $&f
+  * ---- next stage's codes
+  if stage = 0
+    let f_s0 = f
+    if abs(f/f0 - 1) < 1e-3
+      let stage = 6
+      let t = 0
+    else
+      let stage = 1
+      if f < f0
+        let c = 3
+      else
+        let c = 5
+      end
+    end
+    continue
+  end
+  if stage = 1
+    let dc = (1/(f*f) - 1/(f_s0*f_s0))/(c - 4)
+    let c = 4
+    if f_s0 < f0
+      let m = 0
+    else
+      let m = 15
+    end
+    let stage = 2
+    continue
+  end
+  if stage = 2
+    let dm = (1/(f*f) - 1/(f_s0*f_s0))/(m - 8)
+    * the pair (c, m) whose 1/f^2 lies nearest that of 3.2 GHz
+    let y = 1/(f0*f0) - 1/(f_s0*f_s0)
+    let best = 1
+    let cc = 0
+    while cc < 8
+      let mm = 8 + nint((y - (cc - 4)*dc)/dm)
+      if mm < 0
+        let mm = 0
+      end
+      if mm > 15
+        let mm = 15
+      end
+      let err = abs((cc - 4)*dc + (mm - 8)*dm - y)*f0*f0
+      if err < best
+        let best = err
+        let c = cc
+        let m = mm
+      end
+      let cc = cc + 1
+    end
+    let stage = 3
+    continue
+  end
+  if stage = 3
+    * one medium correction when the codes missed 3.2 GHz by over 0.6 of a medium step
+    let nm = nint((1/(f0*f0) - 1/(f*f))/dm)
+    if abs((1/(f0*f0) - 1/(f*f))/dm) > 0.6
+      let m = m + nm
+      if m < 0
+        let m = 0
+      end
+      if m > 15
+        let m = 15
+      end
+      let stage = 4
+    else
+      let stage = 6
+      let t = 0
+    end
+    continue
+  end
+  if stage = 4
+    let stage = 6
+    let t = 0
+    continue
+  end
+  if stage = 6
+    let stage = 7
+    let t = 15
+    continue
+  end
+  if stage = 7
+    let stage = 8
+  end
+end
+if ok = 1
+  echo FITDONE
+end
+wrdata @DIR@/fit_wave.txt v(smp0) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage time
+quit
+.endc
+.end

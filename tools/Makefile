@@ -1,0 +1,44 @@
+# Kusari-Ring measurement tools: kr_period, kr_tie and their tests.
+#   make -C tools         build into tools/build/
+#   make -C tools test    build and run the tests (non-zero exit on any failure)
+#   make -C tools clean
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic -Wshadow -Wconversion
+BUILD    := build
+CASES    := $(CURDIR)/../tests/cases/tools
+
+LIB_SRC  := src/kr_wave.cpp
+LIB_HDR  := src/kr_wave.hpp
+LIB_OBJ  := $(BUILD)/kr_wave.o
+
+.PHONY: all test clean
+
+all: $(BUILD)/kr_period $(BUILD)/kr_tie
+
+$(BUILD):
+	mkdir -p $(BUILD)
+
+$(LIB_OBJ): $(LIB_SRC) $(LIB_HDR) | $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/%.o: src/%.cpp $(LIB_HDR) | $(BUILD)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(BUILD)/test_tools.o: tests/test_tools.cpp $(LIB_HDR) | $(BUILD)
+	$(CXX) $(CXXFLAGS) -Isrc -c $< -o $@
+
+$(BUILD)/kr_period: $(BUILD)/kr_period.o $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/kr_tie: $(BUILD)/kr_tie.o $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/test_tools: $(BUILD)/test_tools.o $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test: all $(BUILD)/test_tools
+	$(BUILD)/test_tools $(CURDIR)/$(BUILD) $(CASES) $(CURDIR)/$(BUILD)/test-data
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,97 @@
+// kr_wave.hpp - shared reader, edge finder and timing statistics for the
+// Kusari-Ring measurement tools (kr_period, kr_tie).
+//
+// Input format: the text table that ngspice `wrdata` writes after
+// `set wr_singlescale` and `set wr_vecnames`: one header line of column
+// names (the first one is `time`), then rows of numbers separated by blanks,
+// time in seconds with non-uniform steps. Every row is checked: a row with
+// the wrong number of fields, a non-numeric or non-finite field, or a time
+// smaller than the previous one is an error.
+//
+// Edges: crossings of a threshold, located by linear interpolation between the
+// two samples on either side. With hysteresis h > 0 an edge counts only once
+// the signal, after crossing the threshold, goes on to th + h (rising) or
+// th - h (falling); the edge time is the last threshold crossing before that,
+// so a glitch that crosses the threshold without reaching th +- h is ignored.
+// With h = 0 every crossing is an edge.
+//
+// All times in this library are in seconds; the tools convert to ps on output.
+#ifndef KR_WAVE_HPP
+#define KR_WAVE_HPP
+
+#include <cstddef>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace kr {
+
+// Any input or usage error. The tools print what() and exit non-zero.
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// The time column and the requested signal columns, in the requested order.
+struct Waveform {
+    std::vector<double> time_s;
+    std::vector<std::vector<double>> cols;
+};
+
+// Reads a wrdata file and returns the columns named in `names`. A name
+// matches a header name exactly, ignoring case; failing that, NAME also
+// matches the header name v(NAME). Throws kr::Error on any problem.
+Waveform read_wrdata(const std::string& path, const std::vector<std::string>& names);
+
+enum class Slope { Rise, Fall };
+
+// Threshold crossings of v(t) with the given slope, in seconds, ascending.
+std::vector<double> find_edges(const std::vector<double>& t, const std::vector<double>& v,
+                               double th_v, double hys_v, Slope slope);
+
+// The edges e with from_s <= e < to_s.
+std::vector<double> window(const std::vector<double>& edges, double from_s, double to_s);
+
+// Mean period of a list of edge times: (last - first) / (n - 1). Throws if n < 2.
+double mean_period(const std::vector<double>& edges, const std::string& what);
+
+// Number of sig edges in each half-open interval [ref[i], ref[i+1]).
+struct IntervalCount {
+    double t_start_s;
+    long count;
+};
+std::vector<IntervalCount> count_per_interval(const std::vector<double>& ref,
+                                              const std::vector<double>& sig);
+
+// For each ref edge, the delay to the first sig edge at or after it. Ref edges
+// with no later sig edge are left out.
+struct PhasePoint {
+    double t_ref_s;
+    double delay_s;
+};
+std::vector<PhasePoint> phase_delays(const std::vector<double>& ref,
+                                     const std::vector<double>& sig);
+
+// Time-interval error of edge k: t_k - (a + b k), positive when the edge is
+// late. tie_fit() takes a and b from the least-squares line through (k, t_k);
+// tie_ideal() fixes b to the given period and takes a as the least-squares
+// offset. Both need at least 3 edges.
+struct TieResult {
+    double period_s = 0.0;
+    std::vector<double> tie_s;
+    double max_s = 0.0, min_s = 0.0, pp_s = 0.0, rms_s = 0.0;
+};
+TieResult tie_fit(const std::vector<double>& edges);
+TieResult tie_ideal(const std::vector<double>& edges, double period_s);
+
+// Extremes of a non-empty list (throws when empty).
+double max_of(const std::vector<double>& x);
+double min_of(const std::vector<double>& x);
+
+// Option-value parsing for the command lines; throw kr::Error naming the option.
+double parse_double(const std::string& opt, const std::string& text);
+long parse_long(const std::string& opt, const std::string& text);
+Slope parse_slope(const std::string& opt, const std::string& text);
+
+}  // namespace kr
+
+#endif
