@@ -30,6 +30,7 @@ Vdiv vddd 0 {vdd}
 * ---- driver: the tap buffer with its real loads
 xtb ckin lane ck vdd 0 tap_buf
 xll lane vdd 0 lane_load
+* the smp branch's other load, one saff, sampling at 100 MHz as in the TDC (its kickback reaches ck)
 xsa ck cks sq vdd 0 saff
 Vcks cksrc 0 pulse(0 {vdd} 1n 30p 30p 4.97n 10n)
 Rcks cksrc cks 50
@@ -41,6 +42,8 @@ xdut ck out vddd 0 div32
 Cw_out out 0 5f   $ estimate: div_clk wire to the logic
 xlin out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_1
 
+* ---- measures: for each step, search the div_clk rising edges one by one (meas output is
+* ---- discarded; only the three figures are printed); power and delay at the 3.2 GHz step
 .control
 set num_threads=1
 save v(ck) v(out) v(vdd) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) i(vdiv)
@@ -50,7 +53,6 @@ let vsup = v(vdd)[0]
 let ts = 22.857143e-9
 let fmax = 0
 let failed = 0
-let f_top = 0
 let p32 = -1
 let d32 = -1
 foreach fg 2.8 3.2 3.6 3.7 3.8 3.9 4 4.2 4.4 4.6 4.8 5 5.2 5.4 5.6 5.8 6

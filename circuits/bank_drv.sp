@@ -10,14 +10,15 @@
 * section's switch sizes): coarse bit 2 has 21.7 um of gate per section, about 40 fF, so 8 x 40 fF
 * = 320 fF; medium bit 3 has 5 um, about 9 fF, so 75 fF; plus about 100 fF of wire around the ring
 * on every line (the C lines below; the gates are in the ring). buf_4 (coarse) and buf_2 (medium)
-* give edges of a few hundred ps into that, which is enough: these codes change only during the
-* band search and at medium hops.
+* give 10-90% edges of 1.1 to 1.5 ns into that (ss to ff, largest bits, gate loads modelled as
+* kit nfet gates), which is enough: these codes change only during the band search and at medium
+* hops, once in many 10 ns reference cycles.
 * Tracking bits run to sections 0 and 4 only. Their edges are slowed to about 1 ns (10-90%) so the
 * tracking switch moves its charge gradually and does not kick the ring: each buf_2 drives the
 * line through a kit xhigh_po resistor (about 5 kOhm) into a kit MIM capacitor (4 x 4 um, about
 * 32 fF) plus the wire (about 40 fF) and the switch gates of sections 0 and 4 (2 to 18 fF). The
-* resistor, not the cell, sets the edge, so rise and fall match within about 30% and move with the
-* kit's resistor and capacitor corners rather than with the cell's.
+* resistor, not the cell, sets most of the edge: 10-90% edges of 0.75 to 1.8 ns over ss, tt and ff
+* and bits 0 to 3 (1.0 to 1.4 ns at tt; rise slower than fall by about 30%, the cell's pull-up).
 .subckt bank_drv ci0 ci1 ci2 mi0 mi1 mi2 mi3 ti0 ti1 ti2 ti3 co0 co1 co2 mo0 mo1 mo2 mo3 to0 to1 to2 to3 vdd vss
 * ---- coarse: buf_4, 8 sections' switch gates (up to about 320 fF) plus wire
 xc0 ci0 vss vss vdd vdd co0 sky130_fd_sc_hd__buf_4   $ coarse bit 0

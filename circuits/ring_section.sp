@@ -91,34 +91,34 @@ XMUm3x xm3 m3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMUm3y ym3 m3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pull-up to vr when off: minimum
 * ---- tracking bank: 4 bits, sections 0 and 4 only
 * (m = track: the bank's devices exist only where track = 1, in sections 0 and 4)
-XMKt0a xt0 a xt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ tracking gate cap, 1 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
-XMKt0b yt0 b yt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ its partner on line b
-XMSt0 xt0 t0 yt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ switch: scales with the bit; Ron x cap far below one cycle
-XMDt0x xt0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMDt0y yt0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMUt0x xt0 t0 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMUt0y yt0 t0 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMKt1a xt1 a xt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={track}   $ tracking gate cap, 2 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
-XMKt1b yt1 b yt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={track}   $ its partner on line b
-XMSt1 xt1 t1 yt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={track}   $ switch: scales with the bit; Ron x cap far below one cycle
-XMDt1x xt1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMDt1y yt1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMUt1x xt1 t1 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMUt1y yt1 t1 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMKt2a xt2 a xt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={track}   $ tracking gate cap, 4 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
-XMKt2b yt2 b yt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={track}   $ its partner on line b
-XMSt2 xt2 t2 yt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={track}   $ switch: scales with the bit; Ron x cap far below one cycle
-XMDt2x xt2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMDt2y yt2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMUt2x xt2 t2 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMUt2y yt2 t2 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMKt3a xt3 a xt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={track}   $ tracking gate cap, 8 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
-XMKt3b yt3 b yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={track}   $ its partner on line b
-XMSt3 xt3 t3 yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={track}   $ switch: scales with the bit; Ron x cap far below one cycle
-XMDt3x xt3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMDt3y yt3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-down when on: minimum
-XMUt3x xt3 t3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
-XMUt3y yt3 t3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={track}   $ pull-up to vr when off: minimum
+XMKt0a xt0 a xt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ tracking gate cap, 1 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
+XMKt0b yt0 b yt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ its partner on line b
+XMSt0 xt0 t0 yt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ switch: scales with the bit; Ron x cap far below one cycle
+XMDt0x xt0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMDt0y yt0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMUt0x xt0 t0 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMUt0y yt0 t0 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMKt1a xt1 a xt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={max(track,1e-3)}   $ tracking gate cap, 2 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
+XMKt1b yt1 b yt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={max(track,1e-3)}   $ its partner on line b
+XMSt1 xt1 t1 yt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={max(track,1e-3)}   $ switch: scales with the bit; Ron x cap far below one cycle
+XMDt1x xt1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMDt1y yt1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMUt1x xt1 t1 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMUt1y yt1 t1 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMKt2a xt2 a xt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={max(track,1e-3)}   $ tracking gate cap, 4 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
+XMKt2b yt2 b yt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={max(track,1e-3)}   $ its partner on line b
+XMSt2 xt2 t2 yt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m={max(track,1e-3)}   $ switch: scales with the bit; Ron x cap far below one cycle
+XMDt2x xt2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMDt2y yt2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMUt2x xt2 t2 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMUt2y yt2 t2 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMKt3a xt3 a xt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={max(track,1e-3)}   $ tracking gate cap, 8 unit(s) of W = 0.42, L = 0.20 (about 0.8 fF a unit per line)
+XMKt3b yt3 b yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={max(track,1e-3)}   $ its partner on line b
+XMSt3 xt3 t3 yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 m={max(track,1e-3)}   $ switch: scales with the bit; Ron x cap far below one cycle
+XMDt3x xt3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMDt3y yt3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-down when on: minimum
+XMUt3x xt3 t3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
+XMUt3y yt3 t3 vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={max(track,1e-3)}   $ pull-up to vr when off: minimum
 * ---- estimated wire loads
 C_wire_a a vss 15f          $ estimate: section wiring on a (amplifier drains, bank and pad leads)
 C_wire_b b vss 15f          $ estimate: section wiring on b

@@ -1,7 +1,7 @@
 // kusari_cosim: kusari_logic behind one input vector and one output vector, for ngspice's
 // d_cosim (built by scripts/build_cosim.sh). Verilator's interface generator for d_cosim may
-// reorder separate ports and handles a vector of 32 bits at most, so every signal travels in
-// cosim_in or cosim_out.
+// reorder separate ports, and its shim sets and reads bits with shifts of a 32-bit int, so every
+// signal travels in one vector of 32 bits each way: cosim_in and cosim_out.
 //
 // Bit map (in a d_cosim instance the FIRST node of each bracket list is bit 31, the last is
 // bit 0: list the nodes as [in31 in30 ... in0] and [out31 ... out0]):

@@ -5,11 +5,17 @@
 # when the figure was not printed.
 set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-work=${SIGNOFF_DIR:-$(mktemp -d)}
-mkdir -p "$work"
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    work=$SIGNOFF_DIR
+    mkdir -p "$work"
+else
+    work=$(mktemp -d)
+    trap 'rm -rf "$work"' EXIT
+fi
 for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "reset: $tool not found" >&2; exit 1; }
 done
+echo "simulator: $(iverilog -V 2>&1 | head -n 1)"
 rtl=(tdc_decode phase_unwrap loop_filter div_count kusari_logic)
 srcs=()
 for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done

@@ -7,9 +7,11 @@ Reads DIR/fit.log (the FITSTAGE lines of fit.sp) and DIR/fit_wave.txt (its wrdat
 DIR/settle_params.sp (parameters of settle.sp), DIR/fit.json (the figures) and
 DIR/cosim_args.txt (the logic's build-time parameters). Exits non-zero when a figure can't be
 made. What it fits:
-  f(track) = fc - kdco*(track - TCEN), a least-squares line through the frequencies of tap 0's
-      smp branch at tracking codes 0, 8 and 15 (coarse and medium at the codes found)
-  the smp edge time (20-80%, rise and fall averaged), and atap of the behavioural taps, which
+  f(track) = fc - kdco*(track - TCEN), a least-squares line through the frequencies of tap 4's
+      smp branch (tap 0's clocks div32, whose state moves its edges cycle by cycle) at tracking codes 0, 8 and 15 (coarse and medium at the codes found), less
+      the ring's drift over the stages (code 8 is measured before and after, the drift taken
+      as a straight line in time)
+  the smp edge time (tap 4, 20-80%, rise and fall averaged), and atap of the behavioural taps, which
       gives that edge time at fc
   div32's delay from the rising smp0 edge that clocks it to the rising edge of its output
   CKREF's first rising edge (the sampling windows), and the TDC's sampling offset: the decoded
@@ -50,7 +52,7 @@ def frequency(tr, t0, t1):
     """Frequency from the rising crossings tr inside [t0, t1]: slope of time against count."""
     sel = tr[(tr >= t0) & (tr <= t1)]
     if len(sel) < 9:
-        raise FitError("fewer than 9 smp0 edges between %.3g and %.3g s" % (t0, t1))
+        raise FitError("fewer than 9 smp edges between %.3g and %.3g s" % (t0, t1))
     n = np.arange(len(sel))
     slope = np.polyfit(n, sel, 1)[0]
     return 1.0 / slope
@@ -68,7 +70,7 @@ def edge_time(t, v, vdd, t0, t1):
             if len(later) and later[0] - x < 150e-12:
                 times.append(later[0] - x)
     if len(times) < 4:
-        raise FitError("too few smp0 edges to time between %.3g and %.3g s" % (t0, t1))
+        raise FitError("too few smp edges to time between %.3g and %.3g s" % (t0, t1))
     return float(np.mean(times))
 
 
@@ -179,20 +181,24 @@ def main():
         raise FitError("fit_wave.txt is garbled")
     t = data[:, 0]
     cols = {n: data[:, i] for i, n in enumerate(names)}
-    rise = crossings(t, cols["v(smp0)"], vdd / 2, True)
+    rise = crossings(t, cols["v(smp4)"], vdd / 2, True)
     for s in stages:
         s["f"] = frequency(rise, s["t0"], s["t1"])
 
-    # the tracking points: T0 (stage 6), T15 (stage 7), T8 the last t = 8 stage before them
+    # the tracking points: T0 (stage 6), T15 (stage 7), T8 the last t = 8 stage before them,
+    # T8b (stage 8) the same code again, for the ring's drift
     by = {s["stage"]: s for s in stages}
-    if 6 not in by or 7 not in by:
+    if 6 not in by or 7 not in by or 8 not in by:
         raise FitError("the tracking stages are missing")
     t8 = [s for s in stages if s["stage"] < 6 and s["t"] == 8][-1]
-    pts = [by[6], t8, by[7]]
-    if len({(s["c"], s["m"]) for s in pts}) != 1 or [s["t"] for s in pts] != [0, 8, 15]:
+    pts = [by[6], t8, by[7], by[8]]
+    if len({(s["c"], s["m"]) for s in pts}) != 1 or [s["t"] for s in pts] != [0, 8, 15, 8]:
         raise FitError("the tracking stages do not share their codes")
+    mid = [(s["t0"] + s["t1"]) / 2 for s in pts]
+    drift = (by[8]["f"] - t8["f"]) / (mid[3] - mid[1])        # Hz/s, a straight line in time
+    pts = pts[:3]
     code = np.array([s["t"] for s in pts], float)
-    freq = np.array([s["f"] for s in pts])
+    freq = np.array([s["f"] - drift * (tm - mid[1]) for s, tm in zip(pts, mid)])
     b, a = np.polyfit(code, freq, 1)
     kdco = -b
     fc = a + b * TCEN
@@ -210,8 +216,8 @@ def main():
     if w_frac >= 1 << FRAC_BITS:
         w_int, w_frac = w_int + 1, 0
 
-    tlast = pts[-1]["t1"]
-    edge = edge_time(t, cols["v(smp0)"], vdd, t8["t0"], t8["t1"])
+    tlast = by[8]["t1"]
+    edge = edge_time(t, cols["v(smp4)"], vdd, t8["t0"], t8["t1"])
     atap = atap_for(edge, fc)
     tdiv, ndiv = div_delay(t, cols, vdd, stages[0]["t0"])
     ck = crossings(t, cols["v(ckref)"], vdd / 2, True)
@@ -226,9 +232,9 @@ def main():
 
     # starting phase: code at the first edges = TARGET + 5 (continuous error START_ERR_LSB)
     tw0 = TREF_DELAY + ck_lag
-    drift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + 4 * TREF)   # cycles, until the 5th edge
+    pdrift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + 4 * TREF)   # cycles, until the 5th edge
     phase = (TARGET + START_ERR_LSB - off) / TAPS
-    phi0 = (phase - F0 * tw0 - drift) % 1.0
+    phi0 = (phase - F0 * tw0 - pdrift) % 1.0
     gap = TREF - 2 * WIN_HALF
     mg = int(round(F0 * gap * (1 - RAMP_SHARE)))
     adiv = atap_for(50e-12, F0 / 32)                            # 50 ps edges on div (bridge input)
@@ -254,11 +260,14 @@ def main():
             "w_frac": w_frac, "edge_ps": edge * 1e12, "atap": atap, "ndiv": ndiv,
             "rx_delay_ps": rx_delay * 1e12, "tw0": tw0, "tdc_offset_lsb": off,
             "n_offset_edges": noff, "line_resid_hz": resid, "tstop": tstop,
-            "stages": stages, "target": TARGET, "t_ring_end": tlast}
+            "stages": stages, "target": TARGET, "t_ring_end": tlast,
+            "drift_hz_per_us": drift * 1e-6}
     with open(out + "/fit.json", "w") as fh:
         json.dump({"figures": fig, "info": info}, fh, indent=1)
-    print("fit: coarse %d, medium %d; f at tracking 0/8/15: %s MHz; line residual %.1f kHz"
-          % (t8["c"], t8["m"], "/".join("%.3f" % (x / 1e6) for x in freq), resid / 1e3))
+    print("fit: coarse %d, medium %d; f at tracking 0/8/15: %s MHz; line residual %.1f kHz; "
+          "drift %.1f kHz a ns taken out" % (t8["c"], t8["m"], "/".join("%.3f" % (x / 1e6)
+                                                                     for x in freq),
+                                             resid / 1e3, drift * 1e-12))
     print("fit: preset tracking word %.4f; smp edge %.1f ps (atap %.3f); div32 delay %.1f ps "
           "(%d edges); ref_rx delay %.1f ps; TDC offset %+.2f LSB (%d edges)"
           % (word, edge * 1e12, atap, tdiv * 1e12, ndiv, rx_delay * 1e12, off, noff))

@@ -1,14 +1,19 @@
 * settle fit: the ring on transistors with its loads, for the behavioural oscillator and divider
 * run.sh replaces @HEADER@, @NETLIST@, @ROOT@, @DIR@ and @VDD@ and runs this deck once.
-* One transient: supply ramp, one kick, then the bank codes are set in stages (stop, alter,
-* resume) and the frequency of tap 0's smp branch is measured in each:
+* One transient: supply ramp, one kick, the ring left to start (polled every 5 ns until smp0
+* swings rail to rail, then 5 ns more, at most 400 ns), then the bank codes are set in stages
+* (stop, alter, resume) and the frequency of tap 4's smp branch is measured in each (tap 0's
+* smp also clocks div32, whose state moves its edges by about 1 ps from cycle to cycle; tap 4's
+* drives a div32_dummy, a load that does not change):
 *   S0 preset codes coarse 4, medium 8, tracking 8 (the ring's centre code)
 *   S1, S2 (only when S0 is more than 0.1% from 3.2 GHz) one coarse step and eight medium steps
 *        toward 3.2 GHz, from which the codes nearest 3.2 GHz follow (1/f^2 is linear in the
 *        switched capacitance); S3 checks them and S4 moves medium by the error once if needed
 *   T0, T15 the tracking code 0 and 15 at the codes found (T8, code 8, is the last of S0, S3, S4)
-* Each stage waits 3 ns after the code change (bank_drv's tracking edges take about 1 ns),
-* then counts 16 periods. The control section chooses the codes; fit.py reads the waveforms
+*   T8b the tracking code 8 again: the drift of the ring since T8 (bias settling), which fit.py
+*        takes out of T0 and T15 as a straight line in time
+* Each stage waits 2.5 ns after the code change (bank_drv's tracking edges take about 1 ns),
+* then counts 16 periods (the search stages S1 and S2: 2 ns and 8 periods). The control section chooses the codes; fit.py reads the waveforms
 * (wrdata) and the stage lines (FITSTAGE) and fits f(track), the smp edge time, div32's delay
 * and ref_rx's delay. Time step: at most T0/50 = 6.25 ps (trapezoidal), the house rule for
 * frequency.
@@ -124,19 +129,55 @@ set wr_vecnames
 let vd = @VDD@
 let f0 = 3.2e9
 let tstep = 312.5e-12/50
-let tstart = 30e-9
-let twait = 3e-9
-let tmeas = 16/f0 + 0.6e-9
+let tpoll = 5e-9
+let tlimit = 400e-9
+let tsettle = 5e-9
 * codes of the first stage: the ring's centre code
 let c = 4
 let m = 8
 let t = 8
-let stage = 0
-let tend = tstart
 let ok = 1
-* stages: 0 S0, 1 S1, 2 S2, 3 S3, 4 S4, 6 T0, 7 T15, 8 done; T8 is the last of S0, S3, S4
-while stage < 8
-  * ---- bank code bits to the sources
+let stage = 0
+* ---- start-up: run in steps of tpoll until smp0 swings rail to rail, then tsettle more
+alter vc2 dc = $&vd
+alter vm3 dc = $&vd
+alter vt3 dc = $&vd
+let tend = tpoll
+stop when time > $&tend
+* tstop lies beyond every stage: each stage pauses at its stop, and the last stays paused
+tran $&tstep 1u 0 $&tstep
+let started = 0
+while started = 0
+  delete all
+  let tfrom = tend - 1e-9
+  let vmax = 0
+  let vmin = 0
+  meas tran vmax max v(smp0) from=$&tfrom to=$&tend
+  meas tran vmin min v(smp0) from=$&tfrom to=$&tend
+  if vmax - vmin > 0.8*vd
+    let started = 1
+    let tend = tend + tsettle
+  else
+    if tend > tlimit
+      echo FITERROR the ring did not start within $&tlimit s of the kick
+      let ok = 0
+      break
+    end
+    let tend = tend + tpoll
+  end
+  stop when time > $&tend
+  resume
+end
+if ok = 1
+  echo FITSTART $&tend
+end
+* stages: 0 S0, 1 S1, 2 S2, 3 S3, 4 S4, 6 T0, 7 T15, 8 T8 again (drift), 9 done;
+* T8 is the last of S0, S3, S4
+while ok = 1
+  if stage > 8
+    break
+  end
+  * ---- bank code bits to the sources (stage 0 keeps the start-up codes)
   let b = c - 2*floor(c/2)
   let vb = b*vd
   alter vc0 dc = $&vb
@@ -170,32 +211,32 @@ while stage < 8
   let b = floor(t/8) - 2*floor(t/16)
   let vb = b*vd
   alter vt3 dc = $&vb
-  * ---- run the stage: the start-up and S0 together, then wait and measure
+  * ---- run the stage: wait twait after the code change, then count np periods (8 in the
+  * search stages S1, S2, 16 where a tracking point may be taken)
+  let twait = 2.5e-9
+  let np = 16
+  if stage = 1 | stage = 2
+    let twait = 2e-9
+    let np = 8
+  end
   let tbeg = tend
-  if stage = 0
-    let tbeg = tstart - twait
-    let tend = tstart + tmeas
-  else
-    let tend = tbeg + twait + tmeas
-  end
+  let tend = tbeg + twait + np/f0 + 0.6e-9
+  let rlast = np + 1
+  delete all
   stop when time > $&tend
-  if stage = 0
-    tran $&tstep $&tend 0 $&tstep
-  else
-    resume
-  end
+  resume
   delete all
   let tms = tbeg + twait
   let ta = -1
   let tb = -1
-  meas tran ta when v(smp0)=$&vd/2 rise=1 td=$&tms
-  meas tran tb when v(smp0)=$&vd/2 rise=17 td=$&tms
+  meas tran ta when v(smp4)=$&vd/2 rise=1 td=$&tms
+  meas tran tb when v(smp4)=$&vd/2 rise=$&rlast td=$&tms
   if tb < 0
-    echo FITERROR stage $&stage: no 16 periods of smp0 between $&tms and $&tend
+    echo FITERROR stage $&stage: no $&np periods of smp4 between $&tms and $&tend
     let ok = 0
     break
   end
-  let f = 16/(tb - ta)
+  let f = np/(tb - ta)
   echo FITSTAGE $&stage $&c $&m $&t $&tms $&tend $&f
   * ---- next stage's codes
   if stage = 0
@@ -251,9 +292,9 @@ while stage < 8
   end
   if stage = 3
     * one medium correction when the codes missed 3.2 GHz by over 0.6 of a medium step
-    let nm = nint((1/(f0*f0) - 1/(f*f))/dm)
-    if abs((1/(f0*f0) - 1/(f*f))/dm) > 0.6
-      let m = m + nm
+    let nm = (1/(f0*f0) - 1/(f*f))/dm
+    if abs(nm) > 0.6
+      let m = m + nint(nm)
       if m < 0
         let m = 0
       end
@@ -279,12 +320,17 @@ while stage < 8
   end
   if stage = 7
     let stage = 8
+    let t = 8
+    continue
+  end
+  if stage = 8
+    let stage = 9
   end
 end
 if ok = 1
   echo FITDONE
 end
-wrdata @DIR@/fit_wave.txt v(smp0) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata @DIR@/fit_wave.txt v(smp0) v(smp4) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 rusage time
 quit
 .endc

@@ -7,8 +7,11 @@
 * Digital to analog and back: adc_bridge and dac_bridge, every delay set here.
 * Time step: trapezoidal, at most @TMAX@. The oscillator's phase is an integrated state, exact
 * under the trapezoidal rule for the piecewise-linear tracking ramps, so the step does not set
-* the frequency; near each sampling edge the taps run free and the local truncation error of
-* the flops' nodes sets the step (about 20 ps: 16 a DCO period), between edges they are parked.
+* its frequency. Within 250 ps of each sampling edge the taps run free and the truncation error
+* of the flops' input nodes holds the step near 7 ps (about 45 steps a DCO period); between the
+* windows the taps are parked (osc_beh.sp) and nothing faster than the 1 ns tracking ramps and
+* the flops' precharge moves. A 30-cycle run with free-running taps throughout (park = 0, 14
+* times slower) gave the same error sequence and the same phase within 0.002 LSB.
 
 * ---- models, cells, the levels above them, fitted parameters
 .include @HEADER@
