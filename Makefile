@@ -1,13 +1,13 @@
 # Kusari-Ring: build, tests and benches.
 #   make build            C++ tools and the Verilated logic for ngspice's d_cosim
-#   make test             the project's own tests (tools, logic)
+#   make test             the project's own tests (tools, logic, the benches' own measurements)
 #   make lock-tt          the typical-corner lock: settling run and ten transistor cycles
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs)
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
 #   make crossings        each block's shortest bench at the crossings (outside CI, recorded)
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
-BENCHES := dco div settle loop reset
+BENCHES := loop dco div settle tdc saff reset
 CORNERS := tt ss ff
 corner_tt := tt_27C_1v80
 corner_ss := ss_125C_1v71
@@ -26,6 +26,8 @@ cosim:
 test: build
 	$(MAKE) -C tools test
 	$(MAKE) -C rtl test
+	/usr/bin/python3 benches/loop/test_loop.py
+	/usr/bin/python3 benches/settle/test_settle.py
 
 lock-tt: build
 	signoff sim $(CONFIG) settle --corner $(corner_tt)

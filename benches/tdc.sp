@@ -1,12 +1,14 @@
 * tdc bench: TDC transfer, the sampling edge swept over one DCO period
 *
-* What it is: the sixteen ring taps are modelled as 3.2 GHz near-square sources (1.6 V swing
-* about 0.9 V, 30 ps edges) behind the taps' 40-ohm lines, tap k delayed by k*T0/16 (rotation
-* order); each drives a tap_buf whose lane branch drives a lane_load and whose smp branch drives
+* What it is: the sixteen ring taps are modelled as 3.2 GHz sine sources (1.6 V swing about
+* 0.9 V: a sine has no breakpoints, which keeps the run short) behind the taps' 40-ohm lines, tap
+* k delayed by k*T0/16 (rotation order); each drives a tap_buf whose lane branch drives a lane_load and whose smp branch drives
 * its saff in the tdc and the auxiliary gate (div32 on tap 0, div32_dummy on the others). REF_IN
 * is driven through 50 ohm with 150 ps edges and feeds ref_rx, whose CKREF clocks the tdc and a
-* logic clock pin. The reference period is 8*T0 + T0/64, so each sampling edge lands T0/64 later
-* in the DCO cycle than the one before, and 64 edges sweep one whole period. The tap spacing is
+* logic clock pin. The reference period is 4*T0 + T0/64 (1.255 ns, shorter than the product's
+* 10 ns to keep the run short; each q is read 1.25 ns after its edge, against the 0.6 ns the
+* saff bench measures at ss for a 20 mV input), so each sampling edge lands T0/64 later in the
+* DCO cycle than the one before, and 64 edges (ns in the control section) sweep one period. The tap spacing is
 * therefore ideal here: this bench judges the buffers, the flops and the receiver, not the ring's
 * own spacing.
 * The code of a sample is the position of the pattern's 1-to-0 boundary: code = k where
@@ -22,47 +24,45 @@
 
 * ---- parameters --------------------------------------------------------------------------
 .param t0=312.5p              $ DCO period (3.2 GHz)
-.param nsamp=64               $ sampling edges over one DCO period
-.param tref={8*t0 + t0/64}    $ reference period: the edge steps T0/64 a cycle
+.param tref={4*t0 + t0/64}    $ reference period: the edge steps T0/64 a cycle
 .param tfirst=3n              $ first REF_IN edge, after the tap buffers settle
-.param tedge=30p              $ tap source edge time
 .param redge=150p             $ REF_IN source edge time
 
 * ---- supplies ----------------------------------------------------------------------------
 Vdd vdd 0 {vdd}
 
-* ---- sources: sixteen taps through their 40-ohm lines, REF_IN through 50 ohm --------------
-Vtap0 tsrc0 0 pulse(0.1 1.7 {0*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 0
+* ---- sources: sixteen taps (sine, phase -22.5 degrees a tap) through their 40-ohm lines, REF_IN through 50 ohm --------------
+Vtap0 tsrc0 0 sin(0.9 0.8 {1/t0} 0 0 -0.0) $ tap 0: 0*T0/16 behind tap 0
 Rtap0 tsrc0 tap0 40 $ tap 0's line
-Vtap1 tsrc1 0 pulse(0.1 1.7 {1*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 1
+Vtap1 tsrc1 0 sin(0.9 0.8 {1/t0} 0 0 -22.5) $ tap 1: 1*T0/16 behind tap 0
 Rtap1 tsrc1 tap1 40 $ tap 1's line
-Vtap2 tsrc2 0 pulse(0.1 1.7 {2*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 2
+Vtap2 tsrc2 0 sin(0.9 0.8 {1/t0} 0 0 -45.0) $ tap 2: 2*T0/16 behind tap 0
 Rtap2 tsrc2 tap2 40 $ tap 2's line
-Vtap3 tsrc3 0 pulse(0.1 1.7 {3*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 3
+Vtap3 tsrc3 0 sin(0.9 0.8 {1/t0} 0 0 -67.5) $ tap 3: 3*T0/16 behind tap 0
 Rtap3 tsrc3 tap3 40 $ tap 3's line
-Vtap4 tsrc4 0 pulse(0.1 1.7 {4*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 4
+Vtap4 tsrc4 0 sin(0.9 0.8 {1/t0} 0 0 -90.0) $ tap 4: 4*T0/16 behind tap 0
 Rtap4 tsrc4 tap4 40 $ tap 4's line
-Vtap5 tsrc5 0 pulse(0.1 1.7 {5*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 5
+Vtap5 tsrc5 0 sin(0.9 0.8 {1/t0} 0 0 -112.5) $ tap 5: 5*T0/16 behind tap 0
 Rtap5 tsrc5 tap5 40 $ tap 5's line
-Vtap6 tsrc6 0 pulse(0.1 1.7 {6*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 6
+Vtap6 tsrc6 0 sin(0.9 0.8 {1/t0} 0 0 -135.0) $ tap 6: 6*T0/16 behind tap 0
 Rtap6 tsrc6 tap6 40 $ tap 6's line
-Vtap7 tsrc7 0 pulse(0.1 1.7 {7*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 7
+Vtap7 tsrc7 0 sin(0.9 0.8 {1/t0} 0 0 -157.5) $ tap 7: 7*T0/16 behind tap 0
 Rtap7 tsrc7 tap7 40 $ tap 7's line
-Vtap8 tsrc8 0 pulse(0.1 1.7 {8*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 8
+Vtap8 tsrc8 0 sin(0.9 0.8 {1/t0} 0 0 -180.0) $ tap 8: 8*T0/16 behind tap 0
 Rtap8 tsrc8 tap8 40 $ tap 8's line
-Vtap9 tsrc9 0 pulse(0.1 1.7 {9*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 9
+Vtap9 tsrc9 0 sin(0.9 0.8 {1/t0} 0 0 -202.5) $ tap 9: 9*T0/16 behind tap 0
 Rtap9 tsrc9 tap9 40 $ tap 9's line
-Vtap10 tsrc10 0 pulse(0.1 1.7 {10*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 10
+Vtap10 tsrc10 0 sin(0.9 0.8 {1/t0} 0 0 -225.0) $ tap 10: 10*T0/16 behind tap 0
 Rtap10 tsrc10 tap10 40 $ tap 10's line
-Vtap11 tsrc11 0 pulse(0.1 1.7 {11*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 11
+Vtap11 tsrc11 0 sin(0.9 0.8 {1/t0} 0 0 -247.5) $ tap 11: 11*T0/16 behind tap 0
 Rtap11 tsrc11 tap11 40 $ tap 11's line
-Vtap12 tsrc12 0 pulse(0.1 1.7 {12*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 12
+Vtap12 tsrc12 0 sin(0.9 0.8 {1/t0} 0 0 -270.0) $ tap 12: 12*T0/16 behind tap 0
 Rtap12 tsrc12 tap12 40 $ tap 12's line
-Vtap13 tsrc13 0 pulse(0.1 1.7 {13*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 13
+Vtap13 tsrc13 0 sin(0.9 0.8 {1/t0} 0 0 -292.5) $ tap 13: 13*T0/16 behind tap 0
 Rtap13 tsrc13 tap13 40 $ tap 13's line
-Vtap14 tsrc14 0 pulse(0.1 1.7 {14*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 14
+Vtap14 tsrc14 0 sin(0.9 0.8 {1/t0} 0 0 -315.0) $ tap 14: 14*T0/16 behind tap 0
 Rtap14 tsrc14 tap14 40 $ tap 14's line
-Vtap15 tsrc15 0 pulse(0.1 1.7 {15*t0/16} {tedge} {tedge} {t0/2-tedge} {t0}) $ tap 15
+Vtap15 tsrc15 0 sin(0.9 0.8 {1/t0} 0 0 -337.5) $ tap 15: 15*T0/16 behind tap 0
 Rtap15 tsrc15 tap15 40 $ tap 15's line
 Vref rsrc 0 pulse(0 {vdd} {tfirst-redge/2} {redge} {redge} {tref/2-redge} {tref})
 Rref rsrc refin 50 $ source impedance
@@ -163,7 +163,7 @@ XQP15 ql15 q15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 set num_threads=1
 let t0v = 312.5e-12
 let ns = 64
-let trv = 8*t0v + t0v/64
+let trv = 4*t0v + t0v/64
 let tstop = 3e-9 + (ns+1)*trv
 let tstep = t0v/50
 tran $&tstep $&tstop 0 $&tstep

@@ -6,7 +6,7 @@
 * Diffusion: 0.29 um source/drain length (ad = as = W*0.29, pd = ps = 2*(W+0.29)).
 .subckt lane_load in vdd vss
 * lane 0 phase-select input
-XMN0 o0 in vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ Wn+Wp = 8.1 um of minimum length: about 10 fF switching input
+XMN0 o0 in vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ Wn+Wp = 8.1 um of minimum length: 10.2 fF of switching charge per volt at tt
 XMP0 o0 in vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ Wp = 2 Wn: threshold near mid-rail
 Co0 o0 vss 2f $ estimate: wire of lane 0's phase-select output
 * lane 1 phase-select input

@@ -7,9 +7,10 @@
 * Polarity: two inversions from in to lane and two from in to smp, so both outputs are in phase
 * with the tap (a rising tap gives a rising lane and a rising smp).
 * A first inverter, sized by area for delay matching (Pelgrom) rather than for speed, is the only
-* load the ring sees (34 fF of switching charge at tt). Its output n1 splits into two branches: the lane driver,
-* whose load is fixed, and a small inverter for the sense-amplifier flop and the divider, so the
-* flop's input capacitance, which changes as it samples, never reaches the lane output.
+* load the ring sees (34 fF of switching charge at tt). Its output n1 splits into two branches:
+* the lane driver, whose load is fixed, and a small inverter for the sense-amplifier flop and the
+* divider, so the flop's input capacitance, which changes as it samples, never reaches the lane
+* output.
 * Layout assumed in ad/as/pd/ps: the first stage and the lane driver in four fingers with two
 * shared drain strips (ad = W*0.145, pd = W+1.16; three source strips, as = W*0.22,
 * ps = 1.5W+1.74), which halves their drain capacitance; the smp inverter in one finger

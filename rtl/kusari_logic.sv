@@ -32,6 +32,20 @@
 // DCO-gain calibration (cal_busy = 0, cal_fail = 0; the gains are parameters); lock and loss
 // detection (locked = 0, lock_lost = 0); the monitor (mon_active = 0); the register block
 // (reg_rdata = 0, writes ignored); bias enable (bias_en = 1: the ring runs from power-up).
+//
+// Rules for the parts not built yet:
+//   band search      after the medium search, if the medium code lies within two codes of
+//                    either rail or drift remains, repeat it on the neighbouring coarse code and
+//                    keep the result nearer mid-scale (one count in 256 is 0.39%, more than
+//                    half the coarse overlap at ss); a target outside every band ends with
+//                    cal_fail set and no lock claimed.
+//   calibration      each phase drift is formed from all 64 codes of its window (the sum of
+//                    the second half less the first), not from the end points; every medium
+//                    step is measured this way, up and down, and kept per code; a negative
+//                    drift or a Kdco outside 0.5 to 2 times nominal restarts the ring through
+//                    bias_en, at most three times, then sets cal_fail.
+//   drift in lock    before the medium code reaches a rail, hop to the neighbouring coarse
+//                    band with the coarse/medium pair matched in calibration.
 module kusari_logic #(
     parameter int TAPS = 16,                   // TDC taps (sixteenths of T0)
     parameter int CODE_BITS = 4,

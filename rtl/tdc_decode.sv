@@ -15,9 +15,14 @@
 // the most bits (correlation). Since tap j+8 is the complement of tap j on the ring, the
 // agreement with pattern k is the sum over the eight taps j = k-7..k of
 // v[j] = q[j] + (1 - q[j+8]), a window of eight on a circle of sixteen; the windows are
-// built from pairs and quads, and the best one is picked by a balanced tree of comparisons
-// (the lower k wins a tie). A bubble (a single wrong bit, or a few) lowers every score alike
-// except near the true boundary, so the decode never leaves 0..15 and never yields X. The
+// built from pairs and quads, and the best one is picked by a balanced tree of comparisons.
+// A pattern whose duty cycle is not one half (say eleven ones and five zeros, from the
+// threshold of the flops against the taps' edges) gives a plateau of equal windows; the score
+// therefore carries one more, lowest, bit that is set where k is a 1-to-0 boundary
+// (q[k] = 1, q[k+1] = 0), so the plateau resolves to the falling boundary, the point the
+// code is defined by, and the code still moves by one for every sixteenth of a period. The
+// lower k wins a remaining tie. A bubble (a single wrong bit, or a few) lowers every score
+// alike except near the true boundary, so the decode never leaves 0..15 and never yields X. The
 // decode is combinational so that the loop filter can register the new tracking code on the
 // next rising edge (one reference cycle from the sampling edge).
 module tdc_decode #(
@@ -31,7 +36,7 @@ module tdc_decode #(
     output logic                 code_valid
 );
     localparam int HALF_TAPS = TAPS / 2;       // ones in an ideal pattern
-    localparam int SCORE_BITS = CODE_BITS + 1; // a score counts 0..TAPS agreeing bits
+    localparam int SCORE_BITS = CODE_BITS + 2; // agreeing bits 0..TAPS, then the boundary bit
     localparam int LEVELS = CODE_BITS;         // levels of the comparison tree
 
     logic [TAPS-1:0] q_retimed;                // pattern captured on the falling edge
@@ -51,7 +56,8 @@ module tdc_decode #(
     logic [1:0]            v   [TAPS];         // q[j] + (1 - q[j+8]): 0..2
     logic [2:0]            s2  [TAPS];         // v[j] + v[j-1]
     logic [3:0]            s4  [TAPS];         // s2[j] + s2[j-2]
-    logic [SCORE_BITS-1:0] score [TAPS];       // s4[j] + s4[j-4]: agreement with pattern j
+    logic [CODE_BITS:0]    agree [TAPS];       // s4[j] + s4[j-4]: agreement with pattern j
+    logic [SCORE_BITS-1:0] score [TAPS];       // {agree, 1-to-0 boundary at j}
 
     always_comb begin
         for (int j = 0; j < TAPS; j++)
@@ -61,7 +67,9 @@ module tdc_decode #(
         for (int j = 0; j < TAPS; j++)
             s4[j] = {1'b0, s2[j]} + {1'b0, s2[(j + TAPS - 2) % TAPS]};
         for (int j = 0; j < TAPS; j++)
-            score[j] = {1'b0, s4[j]} + {1'b0, s4[(j + TAPS - 4) % TAPS]};
+            agree[j] = {1'b0, s4[j]} + {1'b0, s4[(j + TAPS - 4) % TAPS]};
+        for (int j = 0; j < TAPS; j++)
+            score[j] = {agree[j], q_retimed[j] & ~q_retimed[(j + 1) % TAPS]};
     end
 
     // Balanced tree of comparisons: at each level, pair n keeps the better of entries 2n and

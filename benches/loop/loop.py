@@ -36,7 +36,7 @@ FIRST_SAMPLE = 1           # first CKREF edge whose sample the logic uses: its r
                            # through a two-flop synchroniser clocked by CKREF (edges 0 and 1)
 LATENCY = 1                # a sample at edge n sets the codes just after edge n + 1
 T_REF_NOM = 10e-9          # nominal reference period, s
-WARMUP = 30e-9             # ring start-up and bias settling before the first reference edge, s
+WARMUP = 20e-9             # ring start-up and bias settling before the first reference edge, s
 PERIOD_WINDOW = 5e-9       # window before t1 in which pass 1 measures the DCO period, s
 PHASE_ERR_CODES = 5        # start this many codes above the target
 PRESET_COARSE = 4          # centre codes of the band plan
@@ -46,6 +46,8 @@ EDGE = 100e-12             # reference source edge, s
 R_SOURCE = 50.0            # reference source impedance, ohm
 R_LOGIC = 200.0            # output impedance of the logic's code drivers, ohm (estimate)
 STEPS_PER_DCO_CYCLE = 50   # trap, 50 steps a cycle for frequency
+START_CHECK = 15e-9        # by then the ring runs at its fundamental (it starts within 10 ns)
+F_FUNDAMENTAL = (2.2e9, 4.5e9)  # the band in which the ring's fundamental lies at any code
 
 
 def fail(msg):
@@ -88,9 +90,11 @@ def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
         ".options method=trap",
         "* ---- supply, enable, reset",
         "Vdd VDD 0 {vdd}",
-        "Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})",
-        "Ren en_src en 1k $ enable driven through 1 kohm",
-        f"Vrst rst_src 0 pwl(0 0 {t1 - 2e-9:.6e} 0 {t1 - 2e-9 + 100e-12:.6e} {{vdd}})",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en 1k $ enable driven through 1 kohm, on from the operating point",
+        "* rst_n falls at 0.5 ns (the logic's reset is asynchronous and acts on that edge, loading",
+        "* the preset codes) and rises 2 ns before the first reference edge",
+        f"Vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {t1 - 2e-9:.6e} 0 {t1 - 2e-9 + 100e-12:.6e} {{vdd}})",
         "Rrst rst_src rst_n 1k",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
@@ -114,15 +118,33 @@ def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
         lines.append(f"Cw_{c} d{c} 0 10f $ estimate: code wire from the logic to bank_drv")
     lines.append("Btrk trk 0 v = (v(lt0) + 2*v(lt1) + 4*v(lt2) + 8*v(lt3)) / {vdd} $ tracking code as a number, for the log")
     # ngspice cannot connect a bench element to a node inside a subcircuit, so the start is an
-    # initial condition on one line node, which breaks the symmetric operating point.
+    # initial condition across tap 0 (a0 and b0 held 0.2 V apart in the operating point, then
+    # released): the line carries a current at t = 0 that launches both directions alike, and
+    # the offset gates make the ring turn forward.
     lines += [
-        ".ic v(xdut.a0)=0.2",
+        f".ic v(xdut.a0)={vdd / 2 - 0.1:.3f} v(xdut.b0)={vdd / 2 + 0.1:.3f}",
         "* ---- control",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* the ring must run at its fundamental before the run goes on: a ring caught in a",
+        "* high-frequency mode of the lumped line fails here instead of crawling to the end",
+        f"stop when time > {START_CHECK:.4e}",
         f"tran {1 / 3.2e9 / STEPS_PER_DCO_CYCLE:.4e} {t_stop:.6e} 0 {1 / 3.2e9 / STEPS_PER_DCO_CYCLE:.4e}",
+        "let tr1 = 0",
+        "let tr9 = 0",
+        f"meas tran tr1 when v(xdut.a0)={vdd / 2:.3f} rise=1 td={START_CHECK - 3e-9:.4e}",
+        f"meas tran tr9 when v(xdut.a0)={vdd / 2:.3f} rise=9 td={START_CHECK - 3e-9:.4e}",
+        "let fstart = 0",
+        "if tr9 > tr1",
+        "  let fstart = 8 / (tr9 - tr1)",
+        "end",
+        f"if fstart < {F_FUNDAMENTAL[0]:.3e} or fstart > {F_FUNDAMENTAL[1]:.3e}",
+        "  echo LOOPERROR ring not at its fundamental at the start check: $&fstart Hz",
+        "  quit",
+        "end",
+        "resume",
         f"meas tran ivdd avg i(Vdd) from={t1:.6e} to={t_stop:.6e}",
         "print ivdd",
         f"wrdata {wr_file} v(PH0) v(CKREF) v(trk) " + " ".join(f"v(q{k})" for k in range(TAPS)),
@@ -142,7 +164,8 @@ def run_ngspice(deck, name):
     text = open(log).read()
     if rc != 0 or "simulation interrupted" in text:
         fail(f"ngspice failed on {name} (exit {rc}); see {os.path.abspath(log)}")
-    for bad in ("Timestep too small", "fatal", "could not find a valid modelname", "Error on line"):
+    for bad in ("LOOPERROR", "Timestep too small", "fatal", "could not find a valid modelname",
+                "Error on line"):
         if bad in text:
             fail(f"ngspice reported '{bad}' in {name}; see {os.path.abspath(log)}")
     return text
@@ -150,6 +173,8 @@ def run_ngspice(deck, name):
 
 def read_wrdata(path):
     """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows."""
+    if not os.path.exists(path):
+        fail(f"{path}: no such waveform file")
     with open(path) as f:
         names = f.readline().split()
         cols = [[] for _ in names]
@@ -158,7 +183,10 @@ def read_wrdata(path):
             if len(parts) != len(names):
                 fail(f"{path}:{n}: {len(parts)} columns, expected {len(names)}")
             for c, p in zip(cols, parts):
-                c.append(float(p))
+                try:
+                    c.append(float(p))
+                except ValueError:
+                    fail(f"{path}:{n}: '{p}' is not a number")
     if not cols or len(cols[0]) < 10:
         fail(f"{path}: too few rows")
     return dict(zip(names, cols))
@@ -199,6 +227,34 @@ def tdc_bits(w, at, vdd):
             fail(f"TDC flop {k} unresolved at {at:.4e} s ({v:.3f} V)")
         out.append(1 if v > vdd / 2 else 0)
     return out
+
+
+def unwrap_lsb(delays):
+    """Delays from CKREF to the next PH0 edge, in LSB (0..16), unwrapped across the period."""
+    out = [delays[0]]
+    for d in delays[1:]:
+        step = (d - out[-1] + TAPS / 2) % TAPS - TAPS / 2
+        out.append(out[-1] + step)
+    return out
+
+
+def error_lsb(code, target):
+    """e = code - target + 1/2, with the code difference wrapped into -8..7 as the logic does."""
+    return (code - target + TAPS // 2) % TAPS - TAPS // 2 + 0.5
+
+
+def wrong_sign_cycles(unwrapped, errs, first, cycles, latency):
+    """Cycles whose correction has the wrong sign. The error sampled at edge n sets the codes
+    just after edge n + latency, which move the DCO over the next reference interval; a positive
+    error (DCO ahead) must make the delay from CKREF to PH0 grow. Returns the count and, for each
+    cycle, (n, delay moved in LSB)."""
+    wrong, moves = 0, []
+    for n in range(first, first + cycles):
+        move = unwrapped[n + latency + 1] - unwrapped[n + latency]
+        if move * errs[n] <= 0:
+            wrong += 1
+        moves.append((n, move))
+    return wrong, moves
 
 
 def tool(root, name, args):
@@ -295,25 +351,13 @@ def main():
             delays.append(float(p[4]))
     if len(edges) < last_edge + 1:
         fail(f"only {len(edges)} CKREF edges with a phase in pass 2")
-    # unwrap the delay (LSB) across the period
-    unwrapped = [delays[0]]
-    for d in delays[1:]:
-        step = (d - unwrapped[-1] + TAPS / 2) % TAPS - TAPS / 2
-        unwrapped.append(unwrapped[-1] + step)
+    unwrapped = unwrap_lsb(delays)
     # the error at each edge as the logic forms it, from the flops at the retiming edge
-    errs = []
-    for t in edges[:last_edge + 1]:
-        code = decode(tdc_bits(w2, t + t_ref / 2, vdd))
-        k = (code - target + TAPS // 2) % TAPS - TAPS // 2
-        errs.append(k + 0.5)
-    wrong = 0
-    for n in range(FIRST_SAMPLE, FIRST_SAMPLE + CYCLES):
-        # the error sampled at edge n sets the codes after edge n + LATENCY, which move the DCO
-        # over the next reference interval
-        move = unwrapped[n + LATENCY + 1] - unwrapped[n + LATENCY]
+    errs = [error_lsb(decode(tdc_bits(w2, t + t_ref / 2, vdd)), target)
+            for t in edges[:last_edge + 1]]
+    wrong, moves = wrong_sign_cycles(unwrapped, errs, FIRST_SAMPLE, CYCLES, LATENCY)
+    for n, move in moves:
         trk = value_at(w2["time"], w2["v(trk)"], edges[n + LATENCY] + t_ref / 2)
-        if move * errs[n] <= 0:
-            wrong += 1
         print(f"edge {n}: e {errs[n]:+.1f} LSB, tracking code {trk:.2f} after edge "
               f"{n + LATENCY}, delay moved {move:+.4f} LSB")
     first = FIRST_SAMPLE

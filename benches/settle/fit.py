@@ -1,22 +1,26 @@
 #!/usr/bin/env python3
 """Fit of the settling bench: the behavioural oscillator and divider from the transistor run.
 
-usage: fit.py DIR VDD NCYC
+usage: fit.py DIR VDD NCYC        the fit
+       fit.py target DIR VDD      the logic's target, from the start run
 
-Reads DIR/fit.log (the FITSTAGE lines of fit.sp) and DIR/fit_wave.txt (its wrdata), and writes
-DIR/settle_params.sp (parameters of settle.sp), DIR/fit.json (the figures) and
-DIR/cosim_args.txt (the logic's build-time parameters). Exits non-zero when a figure can't be
-made. What it fits:
+The fit reads DIR/fit.log (the FITSTAGE lines of fit.sp) and DIR/fit_wave.txt (its wrdata),
+and writes DIR/settle_params.sp (parameters of settle.sp) and DIR/fit.json (the figures).
+"target" reads DIR/start_wave.txt (start.sp: the TDC at the second CKREF edge); a code of 8 or
+more sets the target five codes below and writes DIR/cosim_args.txt (the logic's build-time
+parameters); a lower code moves the starting phase in settle_params.sp by whole codes toward
+12 and exits with 3: run start.sp again. Each exits non-zero (1) when a figure can't be made.
+What the fit takes:
   f(track) = fc - kdco*(track - TCEN), a least-squares line through the frequencies of tap 4's
-      smp branch (tap 0's clocks div32, whose state moves its edges cycle by cycle) at tracking codes 0, 8 and 15 (coarse and medium at the codes found), less
-      the ring's drift over the stages (code 8 is measured before and after, the drift taken
-      as a straight line in time)
-  the smp edge time (tap 4, 20-80%, rise and fall averaged), and atap of the behavioural taps, which
-      gives that edge time at fc
+      smp branch (tap 0's also clocks div32, whose state moves its edges cycle by cycle) at
+      tracking codes 0, 8 and 15 (coarse and medium at the codes found), less the ring's drift
+      over the stages (code 8 is measured before and after; a straight line in time)
+  the smp edge time (tap 4, 20-80%, rise and fall averaged), and atap of the behavioural taps,
+      which gives that edge time at fc
   div32's delay from the rising smp0 edge that clocks it to the rising edge of its output
   CKREF's first rising edge (the sampling windows), and the TDC's sampling offset: the decoded
       code less 16 times the phase of smp0 at the CKREF crossing
-It then chooses the starting phase: the first code the logic sees is the target plus about 5.
+It then chooses the starting phase, a quarter of an LSB into a code (by the offset above).
 """
 import json
 import math
@@ -28,8 +32,10 @@ F0 = 3.2e9            # 32 x 100 MHz
 TREF = 10e-9          # reference period
 TREF_DELAY = 1e-9     # the reference source's first rising edge starts here (settle.sp)
 TCEN = 8              # tracking code at which fc is given
-TARGET = 8            # the logic's target code
-START_ERR_LSB = 5.25  # starting phase error: the first code is the target + 5
+START_CODE = 13.25    # the starting phase in LSB, plus the TDC's offset
+FIRST_CODE = 12       # the start run moves the phase toward this code when it reads one below
+FIRST_LOW = 8         # FIRST_LOW (the code, less START_ERR, is the target)
+START_ERR = 5         # the target lies this many codes below the first code
 FRAC_BITS = 20        # fraction bits of the logic's tracking word
 WIN_HALF = 0.25e-9    # half width of the sampling windows in which the taps run free
 RAMP_SHARE = 0.01     # share of the gap over which the parked taps' count ramps up or down
@@ -48,14 +54,31 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
-def frequency(tr, t0, t1):
-    """Frequency from the rising crossings tr inside [t0, t1]: slope of time against count."""
-    sel = tr[(tr >= t0) & (tr <= t1)]
-    if len(sel) < 9:
+def frequency(tr, t0, t1, avoid=()):
+    """Frequency from the rising crossings tr inside [t0, t1]: slope of time against count.
+
+    The times in avoid (the CKREF edges) cut the crossings into segments, each with its own
+    intercept and all with one slope: the flops' load on an smp node changes between sampling
+    and precharge, which moves its edges by about 1 ps, a step in delay, not in frequency.
+    Crossings from 50 ps before to 400 ps after such an edge are left out."""
+    idx = np.where((tr >= t0) & (tr <= t1))[0]
+    avoid = np.sort(np.asarray(avoid, float))
+    seg = np.searchsorted(avoid, tr[idx])                # segment number of each crossing
+    near = np.array([np.any((tr[i] - avoid >= -50e-12) & (tr[i] - avoid <= 400e-12))
+                     for i in idx], bool) if len(avoid) else np.zeros(len(idx), bool)
+    num = den = 0.0
+    used = 0
+    for k in np.unique(seg):
+        sel = idx[(seg == k) & ~near]
+        if len(sel) < 2:
+            continue
+        n = sel - sel.mean()
+        num += float(np.sum(n * (tr[sel] - tr[sel].mean())))
+        den += float(np.sum(n * n))
+        used += len(sel)
+    if len(idx) < 9 or used < 7 or den <= 0:
         raise FitError("fewer than 9 smp edges between %.3g and %.3g s" % (t0, t1))
-    n = np.arange(len(sel))
-    slope = np.polyfit(n, sel, 1)[0]
-    return 1.0 / slope
+    return den / num
 
 
 def edge_time(t, v, vdd, t0, t1):
@@ -155,9 +178,59 @@ def tdc_offset(t, cols, vdd, t0):
     return float(np.mean(offs)), len(offs)
 
 
+class Again(Exception):
+    """The start run must run again with the phase moved."""
+
+
+def target(out, vdd):
+    """The logic's target, START_ERR codes below the code the TDC reads at the second CKREF edge
+    of the start run. The logic starts its unwrapped phase at that code, and the target must
+    lie in the same 0..15 frame, so a code below FIRST_LOW moves the starting phase by whole
+    codes toward FIRST_CODE, and the start run runs again (Again)."""
+    with open(out + "/start_wave.txt") as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(out + "/start_wave.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) or names[1] != "v(ckref)":
+        raise FitError("start_wave.txt is garbled")
+    t = data[:, 0]
+    cols = {n: data[:, i] for i, n in enumerate(names)}
+    ck = crossings(t, cols["v(ckref)"], vdd / 2, True)
+    if len(ck) < 2 or ck[1] + 1e-9 > t[-1]:
+        raise FitError("the start run has no second CKREF edge")
+    j = np.searchsorted(t, ck[1] + 1e-9)
+    bits = [cols["v(q%d)" % k][j] > vdd / 2 for k in range(TAPS)]
+    code = decode(bits)
+    pattern = "".join("1" if b else "0" for b in bits)
+    if code < FIRST_LOW:
+        lines = open(out + "/settle_params.sp").read().splitlines()
+        hits = [i for i, ln in enumerate(lines) if ln.startswith(".param phi0 = ")]
+        if len(hits) != 1:
+            raise FitError("settle_params.sp has no phi0")
+        phi0 = (float(lines[hits[0]].split("=")[1]) + (FIRST_CODE - code) / TAPS) % 1.0
+        lines[hits[0]] = ".param phi0 = %.12g" % phi0
+        with open(out + "/settle_params.sp", "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+        print("fit: the TDC reads code %d on the behavioural taps (pattern %s); the starting "
+              "phase moves %d codes" % (code, pattern, FIRST_CODE - code))
+        raise Again()
+    tgt = code - START_ERR
+    with open(out + "/fit.json") as fh:
+        fit = json.load(fh)
+    fit["info"].update({"start_code": code, "target": tgt})
+    with open(out + "/fit.json", "w") as fh:
+        json.dump(fit, fh, indent=1)
+    with open(out + "/cosim_args.txt", "w") as fh:
+        fh.write("-GTARGET_CODE=%d -GPRESET_TRACK_FRAC=%d\n" % (tgt, fit["info"]["w_frac"]))
+    print("fit: the TDC reads code %d on the behavioural taps (pattern %s); target %d"
+          % (code, pattern, tgt))
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "target":
+        target(sys.argv[2], float(sys.argv[3]))
+        return
     if len(sys.argv) != 4:
-        raise FitError("usage: fit.py DIR VDD NCYC")
+        raise FitError("usage: fit.py DIR VDD NCYC, or fit.py target DIR VDD")
     out, vdd, ncyc = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
     stages = []
     done = False
@@ -182,8 +255,18 @@ def main():
     t = data[:, 0]
     cols = {n: data[:, i] for i, n in enumerate(names)}
     rise = crossings(t, cols["v(smp4)"], vdd / 2, True)
+    ck_edges = np.concatenate([crossings(t, cols["v(ckref)"], vdd / 2, True),
+                               crossings(t, cols["v(ckref)"], vdd / 2, False)])
     for s in stages:
-        s["f"] = frequency(rise, s["t0"], s["t1"])
+        s["f"] = frequency(rise, s["t0"], s["t1"], ck_edges)
+
+    # forward rotation: tap 4 lags tap 0 by a quarter period (backward: three quarters)
+    r0 = crossings(t, cols["v(smp0)"], vdd / 2, True)
+    r0 = r0[(r0 > stages[0]["t0"]) & (r0 < stages[0]["t1"])]
+    lags = [((rise[rise > x][0] - x) * stages[0]["f"]) for x in r0 if len(rise[rise > x])]
+    if not lags or not 0.1 < float(np.median(lags)) < 0.4:
+        raise FitError("tap 4 does not lag tap 0 by a quarter period (%s): the ring does not "
+                       "turn forward" % ("%.3f" % float(np.median(lags)) if lags else "none"))
 
     # the tracking points: T0 (stage 6), T15 (stage 7), T8 the last t = 8 stage before them,
     # T8b (stage 8) the same code again, for the ring's drift
@@ -230,10 +313,11 @@ def main():
     rx_delay = float(np.mean([c - ref_in[ref_in < c][-1] for c in ck if len(ref_in[ref_in < c])]))
     off, noff = tdc_offset(t, cols, vdd, stages[0]["t0"])
 
-    # starting phase: code at the first edges = TARGET + 5 (continuous error START_ERR_LSB)
+    # starting phase: a quarter LSB into code START_CODE by the fit's TDC offset (start.sp reads
+    # the code that the TDC gives on the behavioural taps, and the target follows from it)
     tw0 = TREF_DELAY + ck_lag
     pdrift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + 4 * TREF)   # cycles, until the 5th edge
-    phase = (TARGET + START_ERR_LSB - off) / TAPS
+    phase = (START_CODE - off) / TAPS
     phi0 = (phase - F0 * tw0 - pdrift) % 1.0
     gap = TREF - 2 * WIN_HALF
     mg = int(round(F0 * gap * (1 - RAMP_SHARE)))
@@ -252,15 +336,13 @@ def main():
         fh.write("* settle_params: written by fit.py from this corner's fit\n")
         for k, v in p.items():
             fh.write(".param %s = %.12g\n" % (k, v))
-    with open(out + "/cosim_args.txt", "w") as fh:
-        fh.write("-GTARGET_CODE=%d -GPRESET_TRACK_FRAC=%d\n" % (TARGET, w_frac))
     fig = {"fit_kdco_mhz_per_lsb": kdco / 1e6, "fit_f_center_ghz": fc / 1e9,
            "fit_div_delay_ps": tdiv * 1e12}
     info = {"coarse": t8["c"], "medium": t8["m"], "word": word, "w_int": w_int,
             "w_frac": w_frac, "edge_ps": edge * 1e12, "atap": atap, "ndiv": ndiv,
             "rx_delay_ps": rx_delay * 1e12, "tw0": tw0, "tdc_offset_lsb": off,
             "n_offset_edges": noff, "line_resid_hz": resid, "tstop": tstop,
-            "stages": stages, "target": TARGET, "t_ring_end": tlast,
+            "stages": stages, "t_ring_end": tlast,
             "drift_hz_per_us": drift * 1e-6}
     with open(out + "/fit.json", "w") as fh:
         json.dump({"figures": fig, "info": info}, fh, indent=1)
@@ -276,6 +358,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+    except Again:
+        sys.exit(3)
     except (FitError, OSError, ValueError, IndexError, KeyError) as exc:
         print("fit: error: %s" % exc, file=sys.stderr)
         sys.exit(1)

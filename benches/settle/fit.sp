@@ -1,10 +1,11 @@
 * settle fit: the ring on transistors with its loads, for the behavioural oscillator and divider
 * run.sh replaces @HEADER@, @NETLIST@, @ROOT@, @DIR@ and @VDD@ and runs this deck once.
-* One transient: supply ramp, one kick, the ring left to start (polled every 5 ns until smp0
-* swings rail to rail, then 5 ns more, at most 400 ns), then the bank codes are set in stages
-* (stop, alter, resume) and the frequency of tap 4's smp branch is measured in each (tap 0's
-* smp also clocks div32, whose state moves its edges by about 1 ps from cycle to cycle; tap 4's
-* drives a div32_dummy, a load that does not change):
+* One transient: supply and bias enable up from the operating point (power-up from a ramp is
+* the startup bench's subject), one kick, the ring left to start (polled every 5 ns until smp0
+* swings rail to rail, then 5 ns more; the fit fails when the ring has not started by 30 ns),
+* then the bank codes are set in stages (stop, alter, resume) and the frequency of tap 4's smp
+* branch is measured in each (tap 0's smp also clocks div32, whose state moves its edges by
+* about 1 ps from cycle to cycle; tap 4's drives a div32_dummy, a load that does not change):
 *   S0 preset codes coarse 4, medium 8, tracking 8 (the ring's centre code)
 *   S1, S2 (only when S0 is more than 0.1% from 3.2 GHz) one coarse step and eight medium steps
 *        toward 3.2 GHz, from which the codes nearest 3.2 GHz follow (1/f^2 is linear in the
@@ -13,10 +14,10 @@
 *   T8b the tracking code 8 again: the drift of the ring since T8 (bias settling), which fit.py
 *        takes out of T0 and T15 as a straight line in time
 * Each stage waits 2.5 ns after the code change (bank_drv's tracking edges take about 1 ns),
-* then counts 16 periods (the search stages S1 and S2: 2 ns and 8 periods). The control section chooses the codes; fit.py reads the waveforms
-* (wrdata) and the stage lines (FITSTAGE) and fits f(track), the smp edge time, div32's delay
-* and ref_rx's delay. Time step: at most T0/50 = 6.25 ps (trapezoidal), the house rule for
-* frequency.
+* then counts 16 periods (the search stages S1 and S2: 2 ns and 8 periods). The control
+* section chooses the codes; fit.py reads the waveforms (wrdata) and the stage lines (FITSTAGE)
+* and fits f(track), the smp edge time, div32's delay, ref_rx's delay and the TDC's offset.
+* Time step: at most T0/50 = 6.25 ps (trapezoidal), the house rule for frequency.
 
 * ---- models and cells
 .include @HEADER@
@@ -26,9 +27,9 @@
 .include @ROOT@/circuits/tdc.sp
 .options method=trap
 
-* ---- supply: ramp from 0 in 2 ns; bias enable with it, through the bench's 1 kohm
-Vdd vdd 0 pwl(0 0 2n {vdd})
-Ven ven 0 pwl(0 0 2n {vdd})
+* ---- supply, and the bias enable through the bench's 1 kohm, both up from the operating point
+Vdd vdd 0 {vdd}
+Ven ven 0 {vdd}
 Ren ven en 1k
 
 * ---- bank codes: DC levels set by the control section, each through 10 kohm (bench drive)
@@ -59,8 +60,9 @@ Rt3 vt3 t3 10k
 Xbias en vdd 0 vr bias_beta
 Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
 Xdrv c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 vdd 0 bank_drv
-* one small kick after the ramp: 30 fC into a0 starts the ring
-Ikick 0 a0 pulse(0 1m 2.5n 20p 20p 10p 1)
+* one small differential kick across tap 0 (30 fC) starts the ring; it launches both
+* directions alike and the offset gates make the ring turn forward
+Ikick b0 a0 pulse(0 0.5m 0.1n 20p 20p 40p 1)
 
 * ---- tap buffers, each with its lane load (tap k = a_k, k < 8; b_(k-8), k >= 8)
 Xb0 a0 ph0 smp0 vdd 0 tap_buf
@@ -130,7 +132,7 @@ let vd = @VDD@
 let f0 = 3.2e9
 let tstep = 312.5e-12/50
 let tpoll = 5e-9
-let tlimit = 400e-9
+let tlimit = 30e-9
 let tsettle = 5e-9
 * codes of the first stage: the ring's centre code
 let c = 4

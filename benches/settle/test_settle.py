@@ -13,6 +13,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.dont_write_bytecode = True     # no __pycache__ in the work tree
 import figures  # noqa: E402
 import fit      # noqa: E402
 
@@ -27,6 +28,16 @@ def test_frequency_known():
     v = square(t, 3.21e9, 2.5)
     f = fit.frequency(fit.crossings(t, v, 0.9), 1e-9, 9e-9)
     assert abs(f / 3.21e9 - 1) < 1e-6, f
+
+
+def test_frequency_ignores_delay_steps():
+    t = np.arange(0, 10e-9, 1e-12)
+    r = fit.crossings(t, square(t, 3.2e9, 2.5), 0.9)
+    stepped = r.copy()
+    stepped[12:] += 0.9e-12                          # the smp delay steps at a CKREF edge
+    f_all = fit.frequency(stepped, 1e-9, 9e-9)
+    f_cut = fit.frequency(stepped, 1e-9, 9e-9, avoid=[r[12] - 100e-12])
+    assert abs(f_cut / 3.2e9 - 1) < 1e-6 and abs(f_all / 3.2e9 - 1) > 1e-5, (f_all, f_cut)
 
 
 def test_frequency_too_short_fails():

@@ -1,5 +1,5 @@
-// Unit test of tdc_decode: all sixteen rotations, single and double bubbles, and every one of
-// the 65536 patterns for range and unknown bits.
+// Unit test of tdc_decode: all sixteen rotations, single and double bubbles, duty cycles off
+// one half, and every one of the 65536 patterns for range and unknown bits.
 `timescale 1ns / 1ps
 module tb_tdc_decode;
     localparam int TAPS = 16;
@@ -84,6 +84,19 @@ module tb_tdc_decode;
                 q[(k + 1 + a) % TAPS] = 1'b1;
                 decode(q, c);
                 check(c === 4'(k), $sformatf("code %0d, two bubbles at depth %0d: %0d", k, a, c));
+            end
+        end
+        // Duty cycle off one half: n ones ending at tap k (n = 6, 7, 9, 10, 11) decode to the
+        // 1-to-0 boundary k, so the code moves by one for each sixteenth of a period whatever
+        // the ones count.
+        for (int n = 6; n <= 11; n++) begin
+            if (n == HALF_TAPS) continue;
+            for (int k = 0; k < TAPS; k++) begin
+                logic [TAPS-1:0] q;
+                q = '0;
+                for (int j = 0; j < n; j++) q[(k - j + TAPS) % TAPS] = 1'b1;
+                decode(q, c);
+                check(c === 4'(k), $sformatf("%0d ones ending at tap %0d decoded as %0d", n, k, c));
             end
         end
         // Every pattern: a known code in 0..15.

@@ -1,0 +1,133 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix (or that it is still open). Newest last within a
+block. Figures name the run that showed them.
+
+## Ring (ring_section, ring, bias_beta) and the dco bench
+
+- **Tracking devices at m = 0.** Setting the multiplier to 0 in the sections without the
+  tracking bank stopped ngspice ("multiplier = 0 is not positive"); with `.if` it evaluated
+  unused kit capacitor models ("Undefined parameter crdlm2"). Cause: the kit's models keep
+  internal nodes that float at m = 0. Fix: the tracking devices carry `m = max(track, 1e-3)`, a
+  near-nothing stand-in that still costs simulation time.
+- **Standard-Vt amplifiers never started.** With vr about 1.55 V the inverters' trip point sat
+  at 0.63 V with both devices near threshold (70 uA for the whole ring), too little gain to grow
+  a kick (scratch runs at tt). Cause: Vtn + |Vtp| is close to the supply. Fix: the line
+  inverters are nfet_01v8_lvt and pfet_01v8_lvt.
+- **Common-mode mode near 24 GHz.** Standard-Vt inverters with a kick on one line locked into a
+  mode with a0 = b0. Cause: a high-frequency mode of the lumped line fed by a one-sided kick.
+  Fix: low-Vt amplifiers and a differential kick across tap 0.
+- **Medium and tracking steps half of plan.** First cut gave 0.108% and 0.0081% steps and
+  negative overlaps (-1.13% and -0.012%, dco bench at tt). Cause: a MOS gate capacitor conducts
+  only over part of the swing. Fix: medium W 0.5 to 1.0 um, tracking L 0.2 to 0.55 um, coarse
+  MIM 3.6 to 3.3 um.
+- **dco bench printed nothing.** The crossing count `mean()*length()` came out 2.9999 against a
+  limit of 3. Fix: `floor(x + 0.5)`.
+- **dco bench too long.** 110 ns simulated took 15 min. Fix: windows of 0.8 ns to settle and
+  1.0 ns to measure: 9 min at tt.
+- **A 45 GHz mode at ss (open).** At ss_125C_1v71 the ring runs a few ns at its fundamental and
+  then jumps into a mode at 45 to 46 GHz (dco bench, ngspice copy at ss). Cause, likely: the
+  0.4 nH half coils resonate with the small mid-node capacitance while the low-Vt inverters still
+  have gain there. The bench first printed plausible figures from that mode; fix of the bench:
+  any window outside 2.2 to 4.5 GHz suppresses every figure. Fix of the circuit: not done; to
+  try are a kit poly resistor in series with the inverter gates (a low-pass well above 3.2 GHz),
+  more capacitance on the mid nodes, or a longer inverter L.
+- **Bias start-up from a supply ramp (open).** With the supply and `en` ramped from 0 in 2 ns,
+  bias_beta's `vr` stayed at 0.07 to 0.12 V for 100 to 200 ns (settle fit deck at tt; a scratch
+  deck with 120 ohm standing for the ring gave vr 0.12 V, pb 0.77 V, st 1.53 V): the start-up leg
+  still injects and the loop sits in a low-current state. With a slower ramp and 240 ohm the
+  header reached 1.40 V only 355 ns after the ramp. Benches that are not about power-up start
+  from the operating point; the startup bench (not written) is where this must be fixed.
+
+## Tap buffer, saff, tdc, ref_rx
+
+- **saff reference too low.** A self-biased inverter of standard devices sat at 0.68 to 0.74 V.
+  Cause: both devices in subthreshold, since Vtn + |Vtp| is about VDD. Fix: a low-Vt PMOS in the
+  reference inverter: 0.90 V at 2.7 uA (tt).
+- **saff hysteresis.** About 20 mV of decision memory with the NAND SR latch driven straight from
+  the StrongARM outputs; at ff the saff bench read q = 1 on every edge. Cause: the NAND inputs'
+  capacitance depends on the latch state. Fix: inverters on both outputs, then a NOR SR latch.
+- **Tap-buffer delay sigma at ss.** 0.33 ps rising and 0.54 ps falling with a first stage of
+  8/16 um at L = 0.18 (60 mismatch samples, ss). Cause: the lane driver NMOS and the loaded
+  first-stage PMOS dominate, and at equal width sigma grows about as sqrt(L). Fix: minimum L,
+  first stage 9/18 um, lane driver 6/12 um: 0.27 and 0.25 ps.
+- **Lane edges too slow.** 91 ps rise at tt with a 3/6 um driver. Fix: 6/12 um, 47 ps.
+- **ref_rx edge too slow.** 74 ps at tt with an 8/16 um last stage into about 180 fF. Fix:
+  14/35 um, 37 ps, 0.095 mW.
+- **tdc bench too slow.** Pulse-source taps with 30 ps edges doubled the run. Fix: sine sources.
+- **TDC pattern duty cycle.** On the real ring at tt the flops read twelve ones and four zeros
+  (loop bench, pass 1: 1111111000011111); the correlation decode then ties over a plateau and
+  took the lowest code, so the code did not move by one for each sixteenth of a period. Fix: the
+  decode's score carries a lowest bit set at the 1-to-0 boundary, so a plateau resolves to the
+  falling boundary; tested with six to eleven ones at every rotation.
+
+## div32, div32_dummy, bank_drv and the div bench
+
+- **Dummy mismatch.** Tied-off copies of the first flip-flop's clocked gates loaded their tap
+  buffer about 1 ps more than div32 did, and div32's own load moved tap 0's edge by about 1 ps on
+  alternate cycles. Cause: those gates sit in stacks with switching sources and drains, so their
+  capacitance depends on state. Fix: a two-inverter input buffer in div32 and a dummy that
+  copies it: within 45 fs at ss, no alternation; cost 0.1 mW, 70 ps of delay, f_max at ss from
+  at least 6.0 to 5.4 GHz.
+- **div bench too slow.** 0.1 GHz steps of 144 cycles: 8.5 min at tt. Fix: 0.2 GHz steps away
+  from the 3.77 GHz bar, 136 cycles a step: 1.4 to 4.6 min.
+- **Stray figures.** `meas` inside `.control` prints `name = value`, which the sign-off judges.
+  Fix: each intermediate `meas` goes to /dev/null.
+- **Tracking edges too slow and lopsided.** 3.4 to 4.2 ns with a 14.5 kohm resistor after a
+  buf_1. Fix: buf_2, about 5 kohm and a 4x4 um MIM: 1.0 to 1.4 ns at tt.
+
+## Logic
+
+- **A port named `medium`** would not compile: it is a Verilog keyword (a charge strength).
+  Fix: `coarse_code`, `medium_code`, `track_code`.
+- **Decoder agreement count wrong.** A size cast widened 1-bit operands before the XNOR. Fix:
+  zero-extension by concatenation (Verilator's WIDTHEXPAND warning found it).
+- **First decoder took 15.5 ns at tt** (a serial chain of 16 compares). Fix: a balanced tree,
+  5.8 ns at tt.
+- **The half-cycle path is 5 to 9 times too slow (open).** From the falling-edge retiming to the
+  rising-edge bank code: 23.7 ns at tt and 45.7 ns at ss_100C_1v60 against 5 ns (OpenROAD
+  repair_design and repair_timing before placement, scratch). Cause: wide carry-ripple
+  arithmetic after the decoder. Options: precompute per decoder output, 1.5 or 2 cycles of
+  latency (the loop model must follow), or a cheaper decode. The logic's flow is not built.
+- **vlnggen's output named ".so".** It names its product after the first `*.v` argument and the
+  sources are `.sv`. Fix: build_cosim.sh removes old products and renames the result.
+- **Icarus 13 `$isunknown` on a concatenation with a signed net** reported unknown bits where
+  there were none. Fix: the tests check with an XOR reduction.
+- **Registers stayed x under reset** when rst_n started at 0 (no falling edge at time zero). Fix:
+  the benches drive rst_n from high to low after time zero; the loop deck does the same.
+
+## Settling bench
+
+- **Fit frequencies at one code differed by up to 1.4 MHz.** The flops' load on each smp node
+  changes between sampling and precharge (about 0.9 ps at each CKREF edge), and tap 0's smp also
+  carries div32's state-dependent load. Fix: measure on tap 4 with one shared slope and an
+  intercept per segment between CKREF edges.
+- **`resume` restarted the fit from t = 0** once the first `tran` had reached its stop time.
+  Fix: the stop time lies beyond every stage and each stage pauses at a `stop`.
+- **Settling run at about 6 s a reference cycle.** 32 tap edges a DCO period held the step near
+  7 to 20 ps. Fix: the behavioural taps are parked outside the sampling windows; a 30-cycle run
+  with free taps gave the same error sequence and the phase within 0.002 LSB.
+- **Start error -7.5 and -10.5 LSB instead of about +5.** The TDC offset measured on the
+  transistor smp does not carry over to the behavioural taps. Fix: a start run on the
+  behavioural taps picks the target.
+- **Cycles before the first valid code counted as settled** (e resets to +1 half-LSB). Fix: the
+  first valid cycle is the first e other than +1.
+- **wrdata columns misread** (a time and value pair per vector). Fix: `set wr_singlescale`.
+
+## Loop bench
+
+- **Ring never started in the loop deck.** Pass 1 at tt: PH0 flat, 0.4 mA from the supply. The
+  start was an initial condition on one line node, which every line node shares at DC (the
+  coils short them), and `en` rose after the operating point. Fix: `en` up from the operating
+  point and an initial condition across tap 0 (a0 and b0 apart).
+- **Timestep too small at 21 ps** with a0 and b0 held 0.4 V apart. Fix: 0.2 V apart.
+- **Logic outputs at 0 during the warm-up.** Its reset is asynchronous and Verilated registers
+  see no edge when rst_n starts low. Fix: rst_n falls at 0.5 ns.
+- **A loop run stopped by its 30-minute limit.** Pass 1 (25 ns) takes about 13 minutes and pass
+  2 (about 125 ns) about an hour at tt on one core: 1,400 kit transistors whose subcircuit
+  expansion alone takes 80 s a pass. Fix: the bench's limit is 110 minutes and it runs first.
+
+## Measurement tools
+
+- **`--expect -1` read as "not given".** -1 was the marker. Fix: a separate flag, with a test.
+- **Reading slow** (4.4 s for 2 million rows). Fix: numbers read in place: 2.6 s.
