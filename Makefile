@@ -4,7 +4,6 @@
 #   make lock-tt          the typical-corner lock: settling run and ten transistor cycles
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs)
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
-#   make crossings        each block's shortest bench at the crossings (outside CI, recorded)
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
 BENCHES := loop dco div settle tdc saff reset
@@ -13,7 +12,7 @@ corner_tt := tt_27C_1v80
 corner_ss := ss_125C_1v71
 corner_ff := ff_n40C_1v89
 
-.PHONY: build test lock-tt signoff crossings clean tools cosim
+.PHONY: build test lock-tt signoff clean tools cosim
 
 build: tools cosim
 

@@ -9,9 +9,10 @@ P = dict(
     wm=1.00, lm=0.50, wsm=0.42,               # medium MOS cap unit W, L; switch W per unit
     wt=0.42, lt=0.55, wst=0.42,               # tracking MOS cap unit W, L; switch W per unit
     wpad=6.05, lpad=6.05,                       # fixed differential MIM
+    rgt='res_high_po_5p73', rgl=0.50,         # gate resistor of each line inverter (rgl = 0: none)
 )
 for a in sys.argv[1:]:
-    k, v = a.split('='); P[k] = v if k in ('out','nt','pt') else float(v)
+    k, v = a.split('='); P[k] = v if k in ('out','nt','pt','rgt') else float(v)
 
 MEXTRA = ""
 def mos(name, d, g, s, b, typ, w, l, why):
@@ -51,10 +52,18 @@ w("* ---- line amplifiers (gate offset: a is driven from bm_up, b from am_up)")
 why_n = (f"low Vt: at vr ~1.55 V standard devices leave no gain at mid-rail for start-up; L = {P['ln']:.2f}, twice minimum, for flicker; "
          f"W = {P['wn']:.0f} for start-up margin and ~0.4 mA a device at tt (6 um started too slowly)")
 why_p = f"low Vt as MNA; L = {P['lp']:.2f} is the lvt PMOS minimum (already long); W = 2x NMOS for a crossing near mid-rail"
-w(mos("MNA", "a", "bm_up", "vss", "vss", P["nt"], P['wn'], P['ln'], why_n))
-w(mos("MPA", "a", "bm_up", "vr", "vr", P["pt"], P['wp'], P['lp'], why_p))
-w(mos("MNB", "b", "am_up", "vss", "vss", P["nt"], P['wn'], P['ln'], "as MNA, for line b"))
-w(mos("MPB", "b", "am_up", "vr", "vr", P["pt"], P['wp'], P['lp'], "as MPA, for line b"))
+ga, gb = ("ga", "gb") if P['rgl'] > 0 else ("bm_up", "am_up")
+if P['rgl'] > 0:
+    why_r = (f"gate resistor, about 100 ohm at tt (contact heads 59 + body 42; 5.73 um wide because a narrower "
+             f"head alone is 200 to 700 ohm): with the ~90 fF gate it is a low-pass near 18 GHz, far above 3.2 GHz "
+             f"and far below the 45 GHz mode of the half coils with the mid nodes, which took over at ss_125C without it; "
+             f"2.85 um wide (~190 ohm) also stops the mode but starts the ring at ss twice as slowly")
+    w(f"XRGA bm_up ga vss sky130_fd_pr__{P['rgt']} l={P['rgl']:.3g}   $ {why_r}")
+    w(f"XRGB am_up gb vss sky130_fd_pr__{P['rgt']} l={P['rgl']:.3g}   $ as XRGA, for the inverter that drives b")
+w(mos("MNA", "a", ga, "vss", "vss", P["nt"], P['wn'], P['ln'], why_n))
+w(mos("MPA", "a", ga, "vr", "vr", P["pt"], P['wp'], P['lp'], why_p))
+w(mos("MNB", "b", gb, "vss", "vss", P["nt"], P['wn'], P['ln'], "as MNA, for line b"))
+w(mos("MPB", "b", gb, "vr", "vr", P["pt"], P['wp'], P['lp'], "as MPA, for line b"))
 w("* ---- fixed differential capacitor: sets Cn (and so the centre frequency) with the banks at mid code")
 w(f"XCPAD a b sky130_fd_pr__cap_mim_m3_1 w={P['wpad']:.3g} l={P['lpad']:.3g}   $ sized so the centre code runs at 3.2 GHz at tt with Ls = 0.8 nH")
 w("* ---- coarse bank: 3 bits, MIM unit pairs (bit i = 2^i units), one switch a bit")

@@ -43,6 +43,9 @@ PRESET_COARSE = 4          # centre codes of the band plan
 PRESET_MEDIUM = 8
 PRESET_TRACK = 8
 EDGE = 100e-12             # reference source edge, s
+EARLY_PULSE = (2e-9, 7e-9) # one reference pulse in the warm-up: its CKREF edge applies the
+                           # logic's reset (a Verilated asynchronous reset acts on the clock
+                           # edge when rst_n never falls after time zero), loading the presets
 R_SOURCE = 50.0            # reference source impedance, ohm
 R_LOGIC = 200.0            # output impedance of the logic's code drivers, ohm (estimate)
 STEPS_PER_DCO_CYCLE = 50   # trap, 50 steps a cycle for frequency
@@ -60,6 +63,22 @@ def env(name):
     if not v:
         fail(f"{name} is not set (run through signoff)")
     return v
+
+
+def ref_pwl(t1, t_ref, t_stop):
+    """The reference source's corners: an early pulse from EARLY_PULSE[0] to EARLY_PULSE[1],
+    then rising edges at t1 + k*t_ref (high for half a period) up to t_stop. The level is
+    written as {vdd}."""
+    pts = [(0.0, 0)]
+    def pulse(t_rise, t_fall):
+        pts.extend([(t_rise - EDGE / 2, 0), (t_rise + EDGE / 2, 1),
+                    (t_fall - EDGE / 2, 1), (t_fall + EDGE / 2, 0)])
+    pulse(*EARLY_PULSE)
+    k = 0
+    while t1 + k * t_ref < t_stop:
+        pulse(t1 + k * t_ref, t1 + k * t_ref + t_ref / 2)
+        k += 1
+    return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in pts)
 
 
 def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
@@ -92,15 +111,14 @@ def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
         "Vdd VDD 0 {vdd}",
         "Ven en_src 0 {vdd}",
         "Ren en_src en 1k $ enable driven through 1 kohm, on from the operating point",
-        "* rst_n falls at 0.5 ns (the logic's reset is asynchronous and acts on that edge, loading",
-        "* the preset codes) and rises 2 ns before the first reference edge",
-        f"Vrst rst_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 {t1 - 2e-9:.6e} 0 {t1 - 2e-9 + 100e-12:.6e} {{vdd}})",
+        "* rst_n low from the start (the early reference pulse applies it), high 2 ns before t1",
+        f"Vrst rst_src 0 pwl(0 0 {t1 - 2e-9:.6e} 0 {t1 - 2e-9 + 100e-12:.6e} {{vdd}})",
         "Rrst rst_src rst_n 1k",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
-        "* ---- reference through 50 ohm with 100 ps edges; first rising edge at t1",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {t1 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{t_ref / 2 - EDGE:.6e} {t_ref:.9e})",
+        "* ---- reference through 50 ohm with 100 ps edges: one early pulse whose rising edge",
+        "* clocks the logic's reset (loading the preset codes), then rising edges from t1 on",
+        f"Vref ref_src 0 pwl({ref_pwl(t1, t_ref, t_stop)})",
         f"Rref ref_src REF_IN {R_SOURCE}",
         "Cref_pad REF_IN 0 0.5p $ estimate: input pad and bond",
         "* ---- the IP's analog top",
@@ -144,6 +162,7 @@ def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
         "  echo LOOPERROR ring not at its fundamental at the start check: $&fstart Hz",
         "  quit",
         "end",
+        "delete all",
         "resume",
         f"meas tran ivdd avg i(Vdd) from={t1:.6e} to={t_stop:.6e}",
         "print ivdd",
