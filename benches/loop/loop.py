@@ -181,7 +181,9 @@ def run_ngspice(deck, name):
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT).returncode
     text = open(log).read()
-    if rc != 0 or "simulation interrupted" in text:
+    # the start check's stop prints "simulation interrupted" and a convergence note before the
+    # run resumes; a run that ended early is caught by the check of its last time point
+    if rc != 0:
         fail(f"ngspice failed on {name} (exit {rc}); see {os.path.abspath(log)}")
     for bad in ("LOOPERROR", "Timestep too small", "fatal", "could not find a valid modelname",
                 "Error on line"):
@@ -209,6 +211,12 @@ def read_wrdata(path):
     if not cols or len(cols[0]) < 10:
         fail(f"{path}: too few rows")
     return dict(zip(names, cols))
+
+
+def reached(w, t_stop, name):
+    """A run must reach its stop time: one that ended early fails the bench."""
+    if w["time"][-1] < t_stop * (1 - 1e-6):
+        fail(f"{name} ended at {w['time'][-1]:.4e} s, before its stop time {t_stop:.4e} s")
 
 
 def value_at(t, v, at):
@@ -322,6 +330,7 @@ def main():
     t_stop1 = t1 + T_REF_NOM / 2 + 0.2e-9
     run_ngspice(deck_text(root, so1, vdd, t1, 1.0, t_stop1, False, "pass1.txt"), "pass1")
     w1 = read_wrdata("pass1.txt")
+    reached(w1, t_stop1, "pass 1")
     per = figures(tool(root, "kr_tie", ["pass1.txt", "--sig", "v(ph0)", "--th", f"{vdd / 2}",
                                         "--from", f"{t1 - PERIOD_WINDOW:.6e}", "--to", f"{t1:.6e}"]))
     if "period_ps" not in per:
@@ -339,6 +348,7 @@ def main():
     t_stop2 = t1 + last_edge * t_ref + 0.6 * t_ref
     text = run_ngspice(deck_text(root, so2, vdd, t1, t_ref, t_stop2, True, "pass2.txt"), "pass2")
     w2 = read_wrdata("pass2.txt")
+    reached(w2, t_stop2, "pass 2")
     ivdd = None
     for line in text.splitlines():
         if line.strip().startswith("ivdd") and "=" in line:
@@ -350,8 +360,10 @@ def main():
         fail("no supply current measured in pass 2")
     power_mw = -ivdd * vdd * 1e3
 
+    # from just before t1: the early pulse's CKREF edge is no reference cycle of the run
+    t_from = f"{t1 - 1e-9:.6e}"
     cnt = tool(root, "kr_period", ["pass2.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
-                                   "--th", f"{vdd / 2}", "--expect", str(N_DIV)])
+                                   "--th", f"{vdd / 2}", "--expect", str(N_DIV), "--from", t_from])
     cf = figures(cnt)
     if "bad_intervals" not in cf or "intervals" not in cf:
         fail("kr_period gave no interval count in pass 2")
@@ -361,7 +373,7 @@ def main():
 
     ph = tool(root, "kr_period", ["pass2.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
                                   "--th", f"{vdd / 2}", "--phase", "--period-ps",
-                                  f"{t_dco * 1e12:.6f}"])
+                                  f"{t_dco * 1e12:.6f}", "--from", t_from])
     edges, delays = [], []
     for line in ph.splitlines():
         p = line.split()

@@ -110,6 +110,12 @@ with tempfile.TemporaryDirectory() as d:
     fails(lambda: loop.read_wrdata(short), "a short row fails")
     fails(lambda: loop.read_wrdata(os.path.join(d, "missing.txt")), "a missing file fails")
 
+# a run that ended before its stop time fails
+check_w = {"time": [0.0, 1e-9, 2e-9]}
+loop.reached(check_w, 2e-9, "a full run")
+check(True, "a run that reached its stop time passes")
+fails(lambda: loop.reached(check_w, 3e-9, "a short run"), "a run that ended early fails")
+
 # a flop left between the rails fails
 w = {"time": [0.0, 1e-9], **{f"v(q{k})": [1.8, 1.8] for k in range(16)}}
 w["v(q3)"] = [0.9, 0.9]
