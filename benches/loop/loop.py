@@ -38,7 +38,7 @@ LATENCY = 1                # a sample at edge n sets the codes just after edge n
 T_REF_NOM = 10e-9          # nominal reference period, s
 WARMUP = 20e-9             # ring start-up and bias settling before the first reference edge, s
 PERIOD_WINDOW = 5e-9       # window before t1 in which pass 1 measures the DCO period, s
-PHASE_ERR_CODES = 5        # start this many codes above the target
+PHASE_ERR_CODES = 5        # start this many codes from the target
 PRESET_COARSE = 4          # centre codes of the band plan
 PRESET_MEDIUM = 8
 PRESET_TRACK = 8
@@ -265,6 +265,15 @@ def unwrap_lsb(delays):
     return out
 
 
+def choose_target(first_code):
+    """The target code, PHASE_ERR_CODES away from the first code and in the same 0..15 frame:
+    the logic starts its unwrapped phase at the first code and does not wrap phase - target,
+    so a target across the wrap would read as an error of the other sign."""
+    if first_code >= PHASE_ERR_CODES:
+        return first_code - PHASE_ERR_CODES
+    return first_code + PHASE_ERR_CODES
+
+
 def error_lsb(code, target):
     """e = code - target + 1/2, with the code difference wrapped into -8..7 as the logic does."""
     return (code - target + TAPS // 2) % TAPS - TAPS // 2 + 0.5
@@ -337,7 +346,7 @@ def main():
         fail("kr_tie gave no period_ps in pass 1")
     t_dco = per["period_ps"] * 1e-12
     first_code = decode(tdc_bits(w1, t1 + T_REF_NOM / 2, vdd))
-    target = (first_code - PHASE_ERR_CODES) % TAPS
+    target = choose_target(first_code)
     t_ref = N_DIV * t_dco
     print(f"pass 1: DCO period {t_dco * 1e12:.4f} ps ({1e-9 / t_dco:.5f} GHz), first code "
           f"{first_code}, target {target}, reference period {t_ref * 1e9:.6f} ns")

@@ -55,6 +55,14 @@ check(loop.error_lsb(1, 6) == -4.5, "code 1, target 6: -4.5")
 check(loop.error_lsb(0, 15) == 1.5, "code 0, target 15 wraps to +1.5")
 check(loop.error_lsb(15, 0) == -0.5, "code 15, target 0 wraps to -0.5")
 
+# the target stays in the logic's 0..15 frame, five codes from the first code
+for first in range(16):
+    tg = loop.choose_target(first)
+    logic_e = first - tg + 0.5                  # the logic does not wrap phase - target
+    check(0 <= tg <= 15 and abs(logic_e) == 5.5 - (1 if logic_e < 0 else 0),
+          f"first code {first}: target {tg}, logic's error {logic_e}")
+    check(loop.error_lsb(first, tg) == logic_e, f"first code {first}: bench and logic agree")
+
 # unwrap across the period (16 LSB)
 u = loop.unwrap_lsb([15.5, 0.3, 1.1, 15.9, 15.0])
 check(abs(u[1] - 16.3) < 1e-9 and abs(u[3] - 15.9) < 1e-9 and abs(u[4] - 15.0) < 1e-9,
