@@ -65,7 +65,7 @@ w(mos("MPA", "a", ga, "vr", "vr", P["pt"], P['wp'], P['lp'], why_p))
 w(mos("MNB", "b", gb, "vss", "vss", P["nt"], P['wn'], P['ln'], "as MNA, for line b"))
 w(mos("MPB", "b", gb, "vr", "vr", P["pt"], P['wp'], P['lp'], "as MPA, for line b"))
 w("* ---- fixed differential capacitor: sets Cn (and so the centre frequency) with the banks at mid code")
-w(f"XCPAD a b sky130_fd_pr__cap_mim_m3_1 w={P['wpad']:.3g} l={P['lpad']:.3g}   $ sized so the centre code runs at 3.2 GHz at tt with Ls = 0.8 nH")
+w(f"XCPAD a b sky130_fd_pr__cap_mim_m3_1 w={P['wpad']:.3g} l={P['lpad']:.3g}   $ sets Cn: 3.18 GHz at the centre code at tt without the gate resistors; their delay lowers f by about 1.3 %, and 5.65 um re-centres it (not yet taken)")
 w("* ---- coarse bank: 3 bits, MIM unit pairs (bit i = 2^i units), one switch a bit")
 cunit = 2e-15*(P['wc']+0.15)**2*1e15
 for i in range(3):

@@ -23,7 +23,34 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/kusari.toml`,
+SKY130 models through signoff), schematic netlists (transistors with estimated wire loads) unless
+the run says otherwise. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.925 | no figure (a) | 3.059 | dco bench, transistors |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.524 | no figure (a) | 3.639 | dco bench, transistors |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.01 | no figure (a) | 1.38 | dco bench, transistors |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.142 | no figure (a, b) | 0.142 | dco bench, transistors |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 5.4 | >= 6.0 (top of sweep) | div bench, transistors |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench: transistor TDC, receiver and buffers; taps from ideal sine sources |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0 | 0.25 | 0.25 | same; resolution 0.25 LSB (64 samples a period) |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle bench: behavioural oscillator and divider fitted to transistors at the corner, transistor TDC and ref_rx, logic in d_cosim |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | LOOP_TT_BAD | LOOP_SS_BAD | LOOP_FF_BAD | loop bench, whole transistor deck with the logic in d_cosim |
+| power in lock (power) | <= 60 mW | LOOP_TT_PWR | | | loop bench, transistors |
+| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
+| all other rows | | pending | | | see `signoff/pending` |
+
+(a) At ss one 1.0 ns window of the dco bench held too few crossings, so the bench printed no
+figure; the frequencies it logs for its 40 code windows lie between 2.79 and 3.41 GHz, all at
+the ring's fundamental. (b) Those logged codes show the tracking range at ss (0.19%) short of a
+medium step (up to 0.33%): the medium overlap is negative there.
+
+More figures of the same run: DCO at the centre code (coarse 4, medium 8, tracking 8) 3.144 GHz
+at tt (dco bench); coarse step 2.21%, medium step 0.221%, tracking step 0.0262% (0.82 MHz) at
+tt; ring power 11.8 mW at tt; the settling runs settle within 34 cycles (tt), 32 (ss), 35 (ff)
+from a start error of 8.5 to 9.5 LSB; divider delay 566 ps at tt. Loop bench at tt: LOOP_TT_MORE.
 
 Every figure names its run: the bench (a deck in `benches/`), the corner, and whether it is from
 the schematic (transistors, hand-written netlists with estimated wire loads), a behavioural
@@ -78,4 +105,18 @@ CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test
 
 ## Status
 
-STATUS_TABLE
+| stage | state | comment |
+|---|---|---|
+| specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
+| schematic | first cut | every block of the analog top as hand-written transistors; works at tt, ss and ff in the benches above except where the pending list says otherwise |
+| logic | first cut | TDC decode, unwrap, PI filter with delta-sigma dither and medium hops, divider count with the 64-cycle slip rule; sequencer, band search, calibration, lock detection, monitor and register block not built; too slow for its half-cycle path (see notes) |
+| model | not built | the C++ loop model and every row that it judges are pending |
+| layout | not built | ring_active is not drawn; no DRC, LVS or extraction |
+| extracted simulation | not built | |
+| logic flow | not built | OpenROAD flow rows are pending |
+| faults | not built | the four [[fault]] entries are pending |
+
+What does not work: bias_beta does not start from a 2 ns supply ramp (benches start from the
+operating point; the startup bench is not written); at ss the medium overlap measured in a
+separate run with a re-centred fixed capacitor was -0.18%; the logic's half-cycle path is far
+too slow for a one-cycle latency. Each is in `notes/design-failures.md` and on the pending list.

@@ -25,13 +25,27 @@ block. Figures name the run that showed them.
   limit of 3. Fix: `floor(x + 0.5)`.
 - **dco bench too long.** 110 ns simulated took 15 min. Fix: windows of 0.8 ns to settle and
   1.0 ns to measure: 9 min at tt.
-- **A 45 GHz mode at ss (open).** At ss_125C_1v71 the ring runs a few ns at its fundamental and
-  then jumps into a mode at 45 to 46 GHz (dco bench, ngspice copy at ss). Cause, likely: the
+- **A 45 GHz mode at ss.** At ss_125C_1v71 the ring ran a few ns at its fundamental and then
+  jumped into a mode at 45 to 46 GHz (dco bench, ngspice copy at ss). Cause, most likely: the
   0.4 nH half coils resonate with the small mid-node capacitance while the low-Vt inverters still
   have gain there. The bench first printed plausible figures from that mode; fix of the bench:
-  any window outside 2.2 to 4.5 GHz suppresses every figure. Fix of the circuit: not done; to
-  try are a kit poly resistor in series with the inverter gates (a low-pass well above 3.2 GHz),
-  more capacitance on the mid nodes, or a longer inverter L.
+  any window outside 2.2 to 4.5 GHz suppresses every figure. Fix of the circuit: a kit poly
+  resistor (res_high_po_5p73, l = 0.5, about 100 ohm at tt) in series with each inverter's gate,
+  a low-pass near 18 GHz with the gate; at ss all 40 code windows then lie between 2.84 and
+  3.51 GHz (dco bench at ss, scratch folder). A narrower 190 ohm resistor also stopped the mode
+  but halved the start-up speed; narrower poly is ruled out by its contact resistance.
+- **Centre frequency after the gate resistors.** Their delay (about 9 ps) lowered the centre
+  code from 3.184 to 3.144 GHz at tt. Fix found, not yet taken: fixed MIM 6.05 to 5.65 um gives
+  3.209 GHz (dco bench at tt); the committed ring keeps 6.05 um because the CI run that judged
+  it used that size.
+- **Medium overlap at ss (open).** -0.18% at ss_125C_1v71 (dco bench at ss, with the gate
+  resistors and the 5.65 um MIM): the tracking step falls to 0.0157% at ss against 0.0268% at
+  tt, so the tracking range no longer spans a medium step. Fix not tried: a larger tracking
+  unit, or a smaller medium unit.
+- **A dco window with two crossings hides every figure.** A 1.0 ns window below 3 GHz may hold
+  only two rising crossings, and the bench then prints nothing (seen at ss in a scratch run and
+  again in the CI run, whose 40 logged code frequencies all lie between 2.79 and 3.41 GHz).
+  Fix not taken: longer windows, or two crossings accepted.
 - **Bias start-up from a supply ramp (open).** With the supply and `en` ramped from 0 in 2 ns,
   bias_beta's `vr` stayed at 0.07 to 0.12 V for 100 to 200 ns (settle fit deck at tt; a scratch
   deck with 120 ohm standing for the ring gave vr 0.12 V, pb 0.77 V, st 1.53 V): the start-up leg
@@ -126,6 +140,14 @@ block. Figures name the run that showed them.
 - **A loop run stopped by its 30-minute limit.** Pass 1 (25 ns) takes about 13 minutes and pass
   2 (about 125 ns) about an hour at tt on one core: 1,400 kit transistors whose subcircuit
   expansion alone takes 80 s a pass. Fix: the bench's limit is 110 minutes and it runs first.
+
+- **Corrections of the wrong sign at ss and tt (a bench fault).** The first CI run's loop bench
+  at ss read e = +5.5 LSB while the tracking code fell from 8 to 3 and the phase moved 0.6 LSB a
+  cycle the other way (bad_cycles = 8). Cause: the bench set the target five codes below a first
+  code of 2, across the wrap (13); the logic starts its unwrapped phase at the first code and
+  does not wrap phase - target, so it saw -10.5 LSB and corrected that, rightly. Fix: the target
+  stays in the first code's 0..15 frame (five codes above it when the first code is below 5),
+  with a test over all sixteen first codes.
 
 ## Measurement tools
 
