@@ -8,8 +8,10 @@ CKREF, the receiver's output.
 
 Two runs of the same deck, identical up to the first reference edge, so the ring's phase at that
 edge is known before the loop run starts:
-  pass 1  the ring starts and runs at the preset codes; one reference edge at t1. It measures the
-          DCO period over the last 5 ns before t1 and reads the TDC code of that first edge.
+  pass 1  the ring starts and runs at the preset codes; two warm-up reference pulses at the
+          nominal period (the first applies the logic's reset), then one reference edge at t1.
+          It measures the DCO period over the last whole reference period before t1 (the TDC
+          clocked, as in lock) and reads the TDC code of the edge at t1.
   pass 2  the same deck with the reference period set to 32 DCO periods (within 0.01%, so the
           ring starts in lock), the loop enabled, and the target code set 5 codes below the
           first code (a phase error of 5 to 6 LSB); ten reference cycles.
@@ -36,16 +38,21 @@ FIRST_SAMPLE = 1           # first CKREF edge whose sample the logic uses: its r
                            # through a two-flop synchroniser clocked by CKREF (edges 0 and 1)
 LATENCY = 1                # a sample at edge n sets the codes just after edge n + 1
 T_REF_NOM = 10e-9          # nominal reference period, s
-WARMUP = 20e-9             # ring start-up and bias settling before the first reference edge, s
-PERIOD_WINDOW = 5e-9       # window before t1 in which pass 1 measures the DCO period, s
+WARMUP = 22e-9             # ring start-up and bias settling before the first reference edge, s
+PERIOD_WINDOW = 10e-9      # window before t1 in which pass 1 measures the DCO period: one
+                           # whole reference period of the warm-up pulses, s
 PHASE_ERR_CODES = 5        # start this many codes from the target
 PRESET_COARSE = 4          # centre codes of the band plan
 PRESET_MEDIUM = 8
 PRESET_TRACK = 8
 EDGE = 100e-12             # reference source edge, s
-EARLY_PULSE = (2e-9, 7e-9) # one reference pulse in the warm-up: its CKREF edge applies the
-                           # logic's reset (a Verilated asynchronous reset acts on the clock
-                           # edge when rst_n never falls after time zero), loading the presets
+EARLY_PULSES = ((2e-9, 7e-9), (12e-9, 17e-9))
+                           # reference pulses in the warm-up, at the nominal period and duty:
+                           # the first CKREF edge applies the logic's reset (a Verilated
+                           # asynchronous reset acts on the clock edge when rst_n never falls
+                           # after time zero), loading the presets; and the flops switch as they
+                           # will in lock, so the DCO period measured over the last whole
+                           # reference period before t1 carries their load
 R_SOURCE = 50.0            # reference source impedance, ohm
 R_LOGIC = 200.0            # output impedance of the logic's code drivers, ohm (estimate)
 STEPS_PER_DCO_CYCLE = 50   # trap, 50 steps a cycle for frequency
@@ -66,14 +73,15 @@ def env(name):
 
 
 def ref_pwl(t1, t_ref, t_stop):
-    """The reference source's corners: an early pulse from EARLY_PULSE[0] to EARLY_PULSE[1],
-    then rising edges at t1 + k*t_ref (high for half a period) up to t_stop. The level is
-    written as {vdd}."""
+    """The reference source's corners: the warm-up pulses EARLY_PULSES (rise, fall), then rising
+    edges at t1 + k*t_ref (high for half a period) up to t_stop. The level is written as
+    {vdd}."""
     pts = [(0.0, 0)]
     def pulse(t_rise, t_fall):
         pts.extend([(t_rise - EDGE / 2, 0), (t_rise + EDGE / 2, 1),
                     (t_fall - EDGE / 2, 1), (t_fall + EDGE / 2, 0)])
-    pulse(*EARLY_PULSE)
+    for rise, fall in EARLY_PULSES:
+        pulse(rise, fall)
     k = 0
     while t1 + k * t_ref < t_stop:
         pulse(t1 + k * t_ref, t1 + k * t_ref + t_ref / 2)
@@ -116,8 +124,8 @@ def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
         "Rrst rst_src rst_n 1k",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
-        "* ---- reference through 50 ohm with 100 ps edges: one early pulse whose rising edge",
-        "* clocks the logic's reset (loading the preset codes), then rising edges from t1 on",
+        "* ---- reference through 50 ohm with 100 ps edges: two warm-up pulses (the first clocks",
+        "* the logic's reset, loading the preset codes), then rising edges from t1 on",
         f"Vref ref_src 0 pwl({ref_pwl(t1, t_ref, t_stop)})",
         f"Rref ref_src REF_IN {R_SOURCE}",
         "Cref_pad REF_IN 0 0.5p $ estimate: input pad and bond",
@@ -369,7 +377,7 @@ def main():
         fail("no supply current measured in pass 2")
     power_mw = -ivdd * vdd * 1e3
 
-    # from just before t1: the early pulse's CKREF edge is no reference cycle of the run
+    # from just before t1: the warm-up pulses' CKREF edges are no reference cycles of the run
     t_from = f"{t1 - 1e-9:.6e}"
     cnt = tool(root, "kr_period", ["pass2.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
                                    "--th", f"{vdd / 2}", "--expect", str(N_DIV), "--from", t_from])

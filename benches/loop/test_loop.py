@@ -118,6 +118,22 @@ with tempfile.TemporaryDirectory() as d:
     fails(lambda: loop.read_wrdata(short), "a short row fails")
     fails(lambda: loop.read_wrdata(os.path.join(d, "missing.txt")), "a missing file fails")
 
+# the reference source: warm-up pulses, then rising edges every t_ref from t1
+pts = loop.ref_pwl(22e-9, 10.2e-9, 60e-9).split()
+times = [float(x) for x in pts[0::2]]
+levels = pts[1::2]
+check(all(b > a for a, b in zip(times, times[1:])), "reference corners strictly increasing")
+rises = [times[i] + loop.EDGE / 2 for i in range(len(times) - 1)
+         if levels[i] == "0" and levels[i + 1] == "{vdd}"]
+check(len(rises) == 2 + 4 and abs(rises[2] - 22e-9) < 1e-15 and abs(rises[3] - 32.2e-9) < 1e-15,
+      f"rising edges: {rises}")
+check(abs(rises[1] - rises[0] - 10e-9) < 1e-15, "warm-up pulses a nominal period apart")
+# pass 1 and pass 2 share every corner up to the edge at t1
+p1 = loop.ref_pwl(22e-9, 1.0, 27.2e-9).split()
+p2 = loop.ref_pwl(22e-9, 10.2e-9, 150e-9).split()
+n1 = 2 * (4 * len(loop.EARLY_PULSES) + 1 + 2)   # origin, warm-up corners, t1's rise
+check(p1[:n1] == p2[:n1], "both passes drive the same reference up to t1")
+
 # a run that ended before its stop time fails
 check_w = {"time": [0.0, 1e-9, 2e-9]}
 loop.reached(check_w, 2e-9, "a full run")

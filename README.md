@@ -23,9 +23,10 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/kusari.toml`,
-SKY130 models through signoff), schematic netlists (transistors with estimated wire loads) unless
-the run says otherwise. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
+All figures are from one run of `.ci/run` on a clean clone of the design as committed here
+(`signoff run signoff/kusari.toml`, SKY130 models through signoff; the loop bench has changed
+since, see (c)), on schematic netlists (transistors with estimated wire loads) unless the run
+says otherwise. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -37,8 +38,8 @@ the run says otherwise. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n4
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench: transistor TDC, receiver and buffers; taps from ideal sine sources |
 | TDC DNL (tdc_dnl) | <= 0.5 LSB | 0 | 0.25 | 0.25 | same; resolution 0.25 LSB (64 samples a period) |
 | settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle bench: behavioural oscillator and divider fitted to transistors at the corner, transistor TDC and ref_rx, logic in d_cosim |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | LOOP_TT_BAD | LOOP_SS_BAD | LOOP_FF_BAD | loop bench, whole transistor deck with the logic in d_cosim |
-| power in lock (power) | <= 60 mW | LOOP_TT_PWR | | | loop bench, transistors |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | not shown (c) | not shown (c) | 6 (c) | loop bench, whole transistor deck with the logic in d_cosim |
+| power in the ten cycles (power) | <= 60 mW | not shown (c) | 34.5 (c) | 44.1 | loop bench, transistors |
 | reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
 | all other rows | | pending | | | see `signoff/pending` |
 
@@ -50,7 +51,15 @@ medium step (up to 0.33%): the medium overlap is negative there.
 More figures of the same run: DCO at the centre code (coarse 4, medium 8, tracking 8) 3.144 GHz
 at tt (dco bench); coarse step 2.21%, medium step 0.221%, tracking step 0.0262% (0.82 MHz) at
 tt; ring power 11.8 mW at tt; the settling runs settle within 34 cycles (tt), 32 (ss), 35 (ff)
-from a start error of 8.5 to 9.5 LSB; divider delay 566 ps at tt. Loop bench at tt: LOOP_TT_MORE.
+from a start error of 8.5 to 9.5 LSB; divider delay 566 ps at tt.
+
+(c) The loop bench is not closed yet. In the CI run its tt run was stopped and its ss run
+(34.5 mW) chose a target across the code wrap, which the logic, rightly, read as an error of the
+other sign: both are bench faults, now mended. At ff the logic moved the tracking code the right
+way (8 to 12), but the DCO ran about 0.03% faster once the TDC was clocked than in the quiet
+warm-up where the bench had measured it, so the run did not start in lock and six cycles counted
+as wrong. The bench now measures the DCO over a clocked reference period; that version has not
+run to its end. The transistor lock rows stay on the pending list.
 
 Every figure names its run: the bench (a deck in `benches/`), the corner, and whether it is from
 the schematic (transistors, hand-written netlists with estimated wire loads), a behavioural

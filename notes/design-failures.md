@@ -148,6 +148,15 @@ block. Figures name the run that showed them.
   does not wrap phase - target, so it saw -10.5 LSB and corrected that, rightly. Fix: the target
   stays in the first code's 0..15 frame (five codes above it when the first code is below 5),
   with a test over all sixteen first codes.
+- **Not started in lock at ff (CI run).** With the TDC quiet during the warm-up, the bench
+  measured 3.2756 GHz; once CKREF ran, the DCO sped up to 3.2773 GHz at the same code (about
+  0.03%, 1.3 tracking LSB of phase a cycle) while the logic raised the tracking code from 8 to 12
+  (the right way), so the phase error still grew from 5.5 to 6.5 LSB and six cycles counted as
+  corrections of the wrong sign. Cause: the flops' input load changes between sampling and
+  precharge, and through the tap buffers' first stage it loads the ring; a warm-up with CKREF
+  held low is not the load of lock. Fix (not yet run): two warm-up reference pulses at the
+  nominal period, and the DCO period measured over the last whole reference period before the
+  first loop edge.
 
 ## Measurement tools
 
