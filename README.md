@@ -53,9 +53,9 @@ at tt (dco bench); coarse step 2.21%, medium step 0.221%, tracking step 0.0262% 
 tt; ring power 11.8 mW at tt; the settling runs settle within 34 cycles (tt), 32 (ss), 35 (ff)
 from a start error of 8.5 to 9.5 LSB; divider delay 566 ps at tt.
 
-(c) The loop bench is not closed yet. In the CI run its tt run was stopped and its ss run
-(34.5 mW) chose a target across the code wrap, which the logic, rightly, read as an error of the
-other sign: both are bench faults, now mended. At ff the logic moved the tracking code the right
+(c) The loop bench is not closed yet. In the CI run its tt and ss runs chose a target across the
+code wrap, which the logic, rightly, read as an error of the other sign (ss: bad_cycles 8,
+34.5 mW; the tt run was stopped once this was found): a bench fault, now mended and tested. At ff the logic moved the tracking code the right
 way (8 to 12), but the DCO ran about 0.03% faster once the TDC was clocked than in the quiet
 warm-up where the bench had measured it, so the run did not start in lock and six cycles counted
 as wrong. The bench now measures the DCO over a clocked reference period; that version has not
