@@ -13,8 +13,10 @@ edge is known before the loop run starts:
           It measures the DCO period over the last whole reference period before t1 (the TDC
           clocked, as in lock) and reads the TDC code of the edge at t1.
   pass 2  the same deck with the reference period set to 32 DCO periods (within 0.01%, so the
-          ring starts in lock), the loop enabled, and the target code set 5 codes below the
-          first code (a phase error of 5 to 6 LSB); ten reference cycles.
+          ring starts in lock), the loop enabled, and the target code 5 codes below the first
+          code, or 5 above it when the first code is below 5, so the target stays in the
+          0..15 frame of the logic's unwrapped phase (an error of +5.5 or -4.5 LSB); ten
+          reference cycles.
 Figures (pass 2):
   bad_cycles     reference cycles with other than 32 rising edges of PH0 between CKREF edges
                  (kr_period), plus cycles whose correction has the wrong sign: once the logic
@@ -26,7 +28,6 @@ Figures (pass 2):
   moved_lsb      the DCO phase moved towards lock over the ten cycles, in LSB (T0/16).
 """
 import argparse
-import math
 import os
 import subprocess
 import sys
