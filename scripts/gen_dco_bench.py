@@ -2,7 +2,7 @@
 # Writes benches/dco.sp: the code schedule and measures below are the source, the deck is
 # generated. Usage (from the project root): python3 scripts/gen_dco_bench.py [name=value ...]
 import sys
-OPT = dict(tinit=5.0, tset=0.8, tmeas=1.0, out='benches/dco.sp', tload='')
+OPT = dict(tinit=12.0, tset=0.8, tmeas=1.5, out='benches/dco.sp', tload='')
 for a in sys.argv[1:]:
     k, v = a.split('='); OPT[k] = v if k in ('out', 'tload') else float(v)
 TI, TS, TMW = OPT['tinit'], OPT['tset'], OPT['tmeas']

@@ -79,8 +79,9 @@ def ref_pwl(t1, t_ref, t_stop):
     {vdd}."""
     pts = [(0.0, 0)]
     def pulse(t_rise, t_fall):
-        pts.extend([(t_rise - EDGE / 2, 0), (t_rise + EDGE / 2, 1),
-                    (t_fall - EDGE / 2, 1), (t_fall + EDGE / 2, 0)])
+        pts.extend([(t_rise - EDGE / 2, 0), (t_rise + EDGE / 2, 1)])
+        if t_fall < t_stop:       # a fall after the run's end is left out (the level holds)
+            pts.extend([(t_fall - EDGE / 2, 1), (t_fall + EDGE / 2, 0)])
     for rise, fall in EARLY_PULSES:
         pulse(rise, fall)
     k = 0

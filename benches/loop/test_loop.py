@@ -133,6 +133,9 @@ p1 = loop.ref_pwl(22e-9, 1.0, 27.2e-9).split()
 p2 = loop.ref_pwl(22e-9, 10.2e-9, 150e-9).split()
 n1 = 2 * (4 * len(loop.EARLY_PULSES) + 1 + 2)   # origin, warm-up corners, t1's rise
 check(p1[:n1] == p2[:n1], "both passes drive the same reference up to t1")
+t1s = [float(x) for x in p1[0::2]]
+check(all(b > a for a, b in zip(t1s, t1s[1:])) and t1s[-1] < 27.2e-9,
+      "pass 1's corners strictly increasing, none after its stop time")
 
 # a run that ended before its stop time fails
 check_w = {"time": [0.0, 1e-9, 2e-9]}

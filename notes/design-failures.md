@@ -40,18 +40,42 @@ block. Figures name the run that showed them.
   it used that size.
 - **Medium overlap at ss (open).** -0.18% at ss_125C_1v71 (dco bench at ss, with the gate
   resistors and the 5.65 um MIM): the tracking step falls to 0.0157% at ss against 0.0268% at
-  tt, so the tracking range no longer spans a medium step. Fix not tried: a larger tracking
-  unit, or a smaller medium unit.
+  tt, so the tracking range no longer spans a medium step. With the committed 6.05 um MIM the
+  dco bench at ss gives -0.099% (tracking step 0.0135%, largest medium step about 0.30%). Fix
+  not taken yet: a tracking unit out of the narrow-width region, or a smaller medium unit.
 - **A dco window with two crossings hides every figure.** A 1.0 ns window below 3 GHz may hold
   only two rising crossings, and the bench then prints nothing (seen at ss in a scratch run and
   again in the CI run, whose 40 logged code frequencies all lie between 2.79 and 3.41 GHz).
-  Fix not taken: longer windows, or two crossings accepted.
+  Fix: windows of 1.5 ns (at least four crossings down to 2.7 GHz); the dco bench at ss then
+  printed its figures (f_min 2.789, f_max 3.411 GHz, coarse overlap 0.69%, medium overlap
+  -0.099%) in 12 minutes instead of 9.
 - **Bias start-up from a supply ramp (open).** With the supply and `en` ramped from 0 in 2 ns,
   bias_beta's `vr` stayed at 0.07 to 0.12 V for 100 to 200 ns (settle fit deck at tt; a scratch
   deck with 120 ohm standing for the ring gave vr 0.12 V, pb 0.77 V, st 1.53 V): the start-up leg
   still injects and the loop sits in a low-current state. With a slower ramp and 240 ohm the
   header reached 1.40 V only 355 ns after the ramp. Benches that are not about power-up start
   from the operating point; the startup bench (not written) is where this must be fixed.
+
+- **Tracking step at ss read as half of tt (a dco bench fault).** medium_overlap_pct -0.099% at
+  ss_125C_1v71 with a tracking step of 0.0135% against 0.026% at tt. Cause: at ss the ring's
+  start-up lasts until about 9 ns (vr falls from 1.567 to 1.542 V as the amplitude builds and the
+  frequency dips by up to 11 MHz), and the bench measured tracking codes 0 and 15 at 5.8 to 9.6
+  ns. Held 8 ns each after a 20 ns start, the committed tracking unit steps 0.0257% at ss and
+  0.0255% at tt, and wider units (0.84 x 0.30 and 1.0 x 0.25 um) show the same ss/tt ratio when
+  measured early, so the minimum-width unit was not at fault (scratch decks and dco runs at ss
+  and tt). Fix: a 12 ns start-up window; with the old bias the dco bench at ss then gave +0.068%.
+- **Bias drift spoiled the start in lock.** The loop bench at tt ended with bad_cycles 8: the
+  logic raised the tracking code from 8 to 11 and 12 (the right way), yet the delay from CKREF
+  to PH0 kept shrinking (moved_lsb -0.88). At a fixed code the DCO rose 0.06% between 12 and 47
+  ns in the loop deck, and 0.04% between 7 and 112 ns in a scratch copy of the dco deck, while
+  the header gate line pb crept from 0.5768 to 0.5805 V. Cause: pb carries the header's 7 pF of
+  gate, and the 32 uA beta-multiplier core drives it through several kohm: a time constant of
+  about 60 ns, kicked when the ring starts and vr falls by 15 mV. Pass 1 had measured the DCO
+  over 12 to 22 ns, so the reference ran slow against the later DCO. Fix: eight core units (0.25
+  mA a branch, the header now 25 times MP2; +0.9 mW). A first try with `m = 8` on the kit
+  resistor left the resistor single (the kit's resistor ignores m): the header fell to 0.93 mA;
+  R1 is now eight resistors in parallel (operating point at tt: vr and the header current as
+  before, 0.5 mA more in the core).
 
 ## Tap buffer, saff, tdc, ref_rx
 
@@ -154,9 +178,11 @@ block. Figures name the run that showed them.
   (the right way), so the phase error still grew from 5.5 to 6.5 LSB and six cycles counted as
   corrections of the wrong sign. Cause: the flops' input load changes between sampling and
   precharge, and through the tap buffers' first stage it loads the ring; a warm-up with CKREF
-  held low is not the load of lock. Fix (not yet run): two warm-up reference pulses at the
-  nominal period, and the DCO period measured over the last whole reference period before the
-  first loop edge.
+  held low is not the load of lock. Fix: two warm-up reference pulses at the nominal period, and
+  the DCO period measured over the last whole reference period before the first loop edge. That
+  cause was wrong: at tt the clocked and quiet measures agree within 0.001% (3.14246 and 3.14248
+  GHz), and the next tt run failed the same way; the frequency was still rising as the bias
+  settled (see "Bias drift spoiled the start in lock" above).
 
 ## Measurement tools
 
