@@ -35,8 +35,10 @@ import sys
 N_DIV = 32                 # divide ratio
 TAPS = 16                  # TDC taps and lane phases
 CYCLES = 10                # reference cycles on transistors in which the loop acts
-FIRST_SAMPLE = 1           # first CKREF edge whose sample the logic uses: its reset is released
-                           # through a two-flop synchroniser clocked by CKREF (edges 0 and 1)
+FIRST_SAMPLE = 2           # first CKREF edge whose sample the logic uses: its reset is released
+                           # through a two-flop synchroniser clocked by CKREF (edges 0 and 1),
+                           # so the first edge out of reset is edge 2 (the runs at tt and ss show
+                           # the preset tracking code until just after edge 3)
 LATENCY = 1                # a sample at edge n sets the codes just after edge n + 1
 T_REF_NOM = 10e-9          # nominal reference period, s
 WARMUP = 22e-9             # ring start-up and bias settling before the first reference edge, s

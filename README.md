@@ -23,43 +23,44 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of the design as committed here
-(`signoff run signoff/kusari.toml`, SKY130 models through signoff; the loop bench has changed
-since, see (c)), on schematic netlists (transistors with estimated wire loads) unless the run
-says otherwise. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
+Figures from two kinds of run, both through `signoff` with the SKY130 models, on schematic
+netlists (hand-written transistors with estimated wire loads); nothing here is extracted.
+Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
+- CI: one run of `.ci/run` on a clean clone with an empty HOME (`signoff run
+  signoff/kusari.toml`), design and benches as committed here except the loop bench, whose
+  first judged cycle has since moved one reference edge later (notes/design-failures.md, loop
+  bench).
+- loop: the loop bench as committed here, one `signoff sim` a corner.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.925 | no figure (a) | 3.059 | dco bench, transistors |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.524 | no figure (a) | 3.639 | dco bench, transistors |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.01 | no figure (a) | 1.38 | dco bench, transistors |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.142 | no figure (a, b) | 0.142 | dco bench, transistors |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 5.4 | >= 6.0 (top of sweep) | div bench, transistors |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench: transistor TDC, receiver and buffers; taps from ideal sine sources |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.925 | 2.789 | 3.059 | CI, dco bench |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.525 | 3.411 | 3.638 | CI, dco bench |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.02 | 0.70 | 1.35 | CI, dco bench |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.127 | 0.063 | 0.122 | CI, dco bench |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 5.4 | >= 6.0 (top of sweep) | CI, div bench |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | CI, tdc bench: transistor TDC, receiver and buffers; taps from ideal sine sources |
 | TDC DNL (tdc_dnl) | <= 0.5 LSB | 0 | 0.25 | 0.25 | same; resolution 0.25 LSB (64 samples a period) |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle bench: behavioural oscillator and divider fitted to transistors at the corner, transistor TDC and ref_rx, logic in d_cosim |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | not shown (c) | not shown (c) | 6 (c) | loop bench, whole transistor deck with the logic in d_cosim |
-| power in the ten cycles (power) | <= 60 mW | not shown (c) | 34.5 (c) | 44.1 | loop bench, transistors |
-| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | CI, settle bench: behavioural oscillator and divider fitted to transistors at the corner, transistor TDC and ref_rx, logic in d_cosim |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 1 (c) | loop, whole transistor deck with the logic in d_cosim |
+| power in the ten cycles (power) | <= 60 mW | 40.3 | 35.3 | 44.9 (c) | loop |
+| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | CI, reset test in Icarus |
 | all other rows | | pending | | | see `signoff/pending` |
 
-(a) At ss one 1.0 ns window of the dco bench held too few crossings, so the bench printed no
-figure; the frequencies it logs for its 40 code windows lie between 2.79 and 3.41 GHz, all at
-the ring's fundamental. (b) Those logged codes show the tracking range at ss (0.19%) short of a
-medium step (up to 0.33%): the medium overlap is negative there.
+More figures of the same runs: DCO at the centre code (coarse 4, medium 8, tracking 8) 3.146
+GHz at tt, 3.018 at ss, 3.274 at ff; coarse step 2.21%, medium step 0.220%, tracking step
+0.0254% (0.80 MHz) at tt; ring power 12.6 mW at tt (CI, dco bench). The settling runs settle
+within 34 cycles (tt), 32 (ss), 35 (ff) (CI, settle bench); divider delay 566 ps at tt (CI, div
+bench). In the ten loop cycles the phase moved towards lock by 2.43 LSB at tt, 2.42 at ss and
+3.12 (c) at ff from a start error of +6.5, -4.5 and -4.5 LSB (loop).
 
-More figures of the same run: DCO at the centre code (coarse 4, medium 8, tracking 8) 3.144 GHz
-at tt (dco bench); coarse step 2.21%, medium step 0.221%, tracking step 0.0262% (0.82 MHz) at
-tt; ring power 11.8 mW at tt; the settling runs settle within 34 cycles (tt), 32 (ss), 35 (ff)
-from a start error of 8.5 to 9.5 LSB; divider delay 566 ps at tt.
-
-(c) The loop bench is not closed yet. In the CI run its tt and ss runs chose a target across the
-code wrap, which the logic, rightly, read as an error of the other sign (ss: bad_cycles 8,
-34.5 mW; the tt run was stopped once this was found): a bench fault, now mended and tested. At ff the logic moved the tracking code the right
-way (8 to 12), but the DCO ran about 0.03% faster once the TDC was clocked than in the quiet
-warm-up where the bench had measured it, so the run did not start in lock and six cycles counted
-as wrong. The bench now measures the DCO over a clocked reference period; that version has not
-run to its end. The transistor lock rows stay on the pending list.
+(c) ff figures are from the CI run, whose loop bench still judged one cycle before the logic
+acts (no run of the committed bench at ff is entered here). Every
+cycle there moved the phase the right way, but PH0 rose 0.3 ps after a CKREF edge and, as the
+loop pulled the lag in, crossed it, so one reference interval held 33 PH0 edges: a bad cycle by
+the row's count, on the pending list with the bench fix it needs. The tt and ss runs of the
+committed bench start at phase errors of +6.5 and -4.5 LSB (the sign the logic reads: positive
+is the DCO ahead) and judge the ten cycles from the first edge out of reset.
 
 Every figure names its run: the bench (a deck in `benches/`), the corner, and whether it is from
 the schematic (transistors, hand-written netlists with estimated wire loads), a behavioural
@@ -126,6 +127,7 @@ CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test
 | faults | not built | the four [[fault]] entries are pending |
 
 What does not work: bias_beta does not start from a 2 ns supply ramp (benches start from the
-operating point; the startup bench is not written); at ss the medium overlap measured in a
-separate run with a re-centred fixed capacitor was -0.18%; the logic's half-cycle path is far
-too slow for a one-cycle latency. Each is in `notes/design-failures.md` and on the pending list.
+operating point; the startup bench is not written); the loop bench at ff counts one reference
+interval with 33 PH0 edges as PH0 crosses the CKREF edge (lock_corners); the logic's half-cycle
+path is far too slow for a one-cycle latency. Each is in `notes/design-failures.md` and on the
+pending list.

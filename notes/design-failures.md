@@ -184,6 +184,27 @@ block. Figures name the run that showed them.
   GHz), and the next tt run failed the same way; the frequency was still rising as the bias
   settled (see "Bias drift spoiled the start in lock" above).
 
+- **The first judged cycle came before the logic acted (a bench fault).** With the faster bias
+  the loop bench gave bad_cycles 0 at ss and 1 at tt (local clean-clone run of `.ci/run`): the
+  one wrong cycle at tt was the interval from edge 2 to edge 3, where the delay moved -0.13 LSB
+  with the tracking code still at its preset (8); from edge 3 on, the code rose to 11 and 12 and
+  the delay grew by 0.19 to 0.38 LSB a cycle. Cause: the bench took edge 1 as the first sample
+  the logic uses, but the reset synchroniser takes edges 0 and 1, so the first edge out of reset
+  is edge 2 and the codes first move just after edge 3 (as both runs show). Fix: the first
+  sample is edge 2; the ten judged cycles and the run end one reference period later. With it:
+  bad_cycles 0 at tt (phase moved 2.43 LSB towards lock) and 0 at ss (2.42 LSB), loop bench,
+  one `signoff sim` a corner.
+
+- **33 PH0 edges in one reference interval at ff (open).** With the faster bias the loop bench
+  at ff moved the phase the right way in every cycle (3.1 LSB towards lock in ten cycles, CI
+  run), but kr_period counted 33 PH0 edges in the interval after the first loop edge, so
+  bad_cycles was 1. Cause: in that run PH0 rose 2.2 ps and then 0.3 ps after the CKREF edge,
+  and as the loop pulled the -4.5 LSB lag in, PH0 moved ahead of the CKREF edge: the count
+  window then held one edge at each end. The first code was 3, so the bench had to put the
+  target above it (8), the direction that carries PH0 across the edge. Fix not yet made: place
+  the first loop edge (from pass 1's PH0 timing) so that the ten cycles' phase excursion keeps
+  PH0 clear of the CKREF edge.
+
 ## Measurement tools
 
 - **`--expect -1` read as "not given".** -1 was the marker. Fix: a separate flag, with a test.

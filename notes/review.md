@@ -7,7 +7,7 @@ now. "Not covered yet" means no test or run exists for it yet; the part is on `s
 |---|---|---|---|
 | R1 | TDC dead zone in lock: lock on a code boundary, e = code - target + 1/2 | `rtl/phase_unwrap.sv` forms e in half-LSB units; `tests/logic/tb_phase_unwrap.sv` (e never zero or even, 20,000 random cycles); settle bench `settle.final_err_lsb` (0.5 LSB at tt, ss and ff in the CI run: the loop holds the boundary) | covered in the logic and the settle run; the model rows with and without the half-LSB offset are not built |
 | R2 | per-cycle div_clk count ambiguous in lock | `rtl/div_count.sv`, slip on a 64-cycle sum off by 2 or more; `tests/logic/tb_div_count.sv` (edge at +-20 ps of CKREF: counts 0/1/2, no slip in 200 windows; two edges dropped or added: slip; one dropped: none) | covered (logic test) |
-| R3 | the Gray count can't see 31 or 33 cycles in ten cycles | loop bench counts PH0 rising edges between CKREF edges with `kr_period`; `tools/tests` on 31-, 32- and 33-cycle records and a swapped edge | covered |
+| R3 | the Gray count can't see 31 or 33 cycles in ten cycles | loop bench counts PH0 rising edges between CKREF edges with `kr_period`; `tools/tests` on 31-, 32- and 33-cycle records and a swapped edge | covered; in the CI run at ff it counted 33 edges in one interval as PH0 crossed the CKREF edge (see notes/design-failures.md, loop bench) |
 | R4 | medium hops without hysteresis; medium step unmeasured | `rtl/loop_filter.sv` hops at the integral word's rails 0 and 14 (tested in `tb_loop_filter.sv`); the measured medium step and the TIE case are not built | partly covered |
 | R5 | coarse/medium overlap at ss | dco bench `dco.coarse_overlap_pct` at every corner; band search not built | covered by the dco bench |
 | R6 | power-up, reverse rotation, zero-current bias state | startup bench and kdco_cal restart not built | not covered yet |
@@ -19,4 +19,4 @@ now. "Not covered yet" means no test or run exists for it yet; the part is on `s
 | R12 | Kp and bandwidth margin | `rtl/loop_filter.sv` default Kp 0.05 of phase a cycle; model bandwidth row not built | not covered yet |
 | R13 | drift budget in lock | dco bench temperature coefficient and the model's drift case not built | not covered yet |
 | R14 | Kdco scaling bounds | kdco_cal not built | not covered yet |
-| R15 | kusari_analog's CKREF port | `circuits/kusari_analog.sp` has CKREF as a port; the loop deck clocks the logic from it through an adc_bridge | covered (the loop rows themselves are not met yet) |
+| R15 | kusari_analog's CKREF port | `circuits/kusari_analog.sp` has CKREF as a port; the loop deck clocks the logic from it through an adc_bridge | covered (lock_tt met at tt; lock_corners not met at ff, see signoff/pending) |
