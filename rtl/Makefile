@@ -1,28 +1,27 @@
-# Kusari-Ring logic: lint, unit tests, the d_cosim demonstration, synthesis check.
-#
-#   make -C rtl test    lint, every unit test in tests/logic and the d_cosim demonstration;
-#                       exits non-zero when any of them fails or cannot run
-#   make -C rtl lint    Verilator lint, all warnings
-#   make -C rtl synth   Yosys synthesis of kusari_logic (read_slang)
-#   make -C rtl cosim   the d_cosim library alone, in $(BUILD)/cosim
-#
-# Build products go to $(BUILD) (default build/rtl at the root of the work tree, which is not
-# committed); set BUILD=DIR to put them elsewhere.
+# ----------------------------------------------------------------------------
+# Makefile   Lint, unit tests, d_cosim demonstration, synthesis
+# ----------------------------------------------------------------------------
 
+# ---- paths and sources -----------------------------------------------------
+
+# Build products go to BUILD, outside the committed tree. It can be set on the command line.
 ROOT      := $(abspath $(CURDIR)/..)
 BUILD     ?= $(ROOT)/build/rtl
 TESTDIR   := $(ROOT)/tests/logic
 
-# Sources in dependency order; kusari_logic is the product's top, kusari_cosim its wrapper
-# for ngspice's d_cosim.
+# dependency order, kusari_logic is the top
 LOGIC     := tdc_decode phase_unwrap loop_filter div_count kusari_logic
 LOGIC_SV  := $(addprefix $(CURDIR)/,$(addsuffix .sv,$(LOGIC)))
 COSIM_SV  := $(CURDIR)/kusari_cosim.sv
 UNITS     := tb_tdc_decode tb_phase_unwrap tb_loop_filter tb_div_count tb_kusari_logic
 
+# ---- tools -----------------------------------------------------------------
+
 IVERILOG  := iverilog -g2012 -Wall -Wno-sensitivity-entire-vector -Wno-timescale
 VERILATOR := verilator
 YOSYS     := yosys
+
+# ---- targets ---------------------------------------------------------------
 
 .PHONY: test lint units cosim-demo cosim synth clean
 
@@ -34,9 +33,9 @@ lint:
 $(BUILD):
 	mkdir -p $@
 
-# Runs every unit test even after a failure, then fails if any failed or did not run.
-# Icarus's notes that an always_comb block is sensitive to a whole vector are left out of the
-# output (they only cost simulation time).
+# Every unit test runs even after a failure, and the target fails at the end if any test
+# failed or did not run. Icarus's notes on always_comb blocks sensitive to a whole vector are
+# filtered out because they only cost simulation time.
 units: | $(BUILD)
 	@failed=""; \
 	for t in $(UNITS); do \
@@ -58,6 +57,7 @@ units: | $(BUILD)
 cosim-demo: | $(BUILD)
 	bash $(TESTDIR)/run_cosim_demo.sh $(BUILD)/cosim
 
+# d_cosim library alone
 cosim: | $(BUILD)
 	bash $(ROOT)/scripts/build_cosim.sh $(BUILD)/cosim
 

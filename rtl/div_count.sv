@@ -1,51 +1,37 @@
-// div_count: whole-cycle check of the divider against the reference.
-//
-// Ports:
-//   clk         CKREF (rising edge)
-//   rst_n       asynchronous reset, active low (synchronised to clk)
-//   div_rst_n   asynchronous reset of the div_clk-domain counter, active low
-//   div_clk     divider output, about 100 MHz, asynchronous to CKREF
-//   slip        the last complete window's sum differed from WINDOW_CYCLES by SLIP_DELTA or
-//               more (held until the next window ends)
-//   window_sum  sum of the per-cycle counts over the last complete window
-//   window_done one-cycle pulse when a window completes
-//
-// How it works: div_clk clocks a 3-bit Gray counter; a two-flop synchroniser brings it into
-// the CKREF domain, where only one bit can be in motion at a sampling edge. The per-cycle count
-// is the difference of successive binary values, modulo 8. In lock the div_clk edge may sit
-// on the sampling edge for good, so one count of 0 or 2 is no fault: the counts are summed over
-// WINDOW_CYCLES cycles, and the sum telescopes to the edges between the window's first and
-// last samples, which a jittery edge moves by one at most at either end. A slip is a sum off
-// by SLIP_DELTA or more.
+// ----------------------------------------------------------------------------
+// div_count.sv   Divider edge count and window slip check
+// ----------------------------------------------------------------------------
 module div_count #(
-    parameter int GRAY_BITS = 3,               // divider counter width
+    parameter int GRAY_BITS     = 3,           // divider counter width
     parameter int WINDOW_CYCLES = 64,          // reference cycles a window
-    parameter int SLIP_DELTA = 2,              // window sum error that counts as a slip
-    parameter int SUM_BITS = 10                // holds WINDOW_CYCLES * (2^GRAY_BITS - 1)
+    parameter int SLIP_DELTA    = 2,           // window sum error that counts as a slip
+    parameter int SUM_BITS      = 10           // holds WINDOW_CYCLES * (2^GRAY_BITS - 1)
 ) (
-    input  logic                clk,
-    input  logic                rst_n,
-    input  logic                div_rst_n,
-    input  logic                div_clk,
-    output logic                slip,
-    output logic [SUM_BITS-1:0] window_sum,
-    output logic                window_done
+    input  logic                clk,           // CKREF
+    input  logic                rst_n,         // synchronised to clk
+    input  logic                div_rst_n,     // div_clk domain reset
+    input  logic                div_clk,       // asynchronous to clk
+    output logic                slip,          // held until the next window ends
+    output logic [SUM_BITS-1:0] window_sum,    // last complete window
+    output logic                window_done    // one-cycle pulse
 );
     localparam int WINDOW_BITS = $clog2(WINDOW_CYCLES);
 
-    logic [GRAY_BITS-1:0]   div_bin;           // div_clk domain: binary count
-    logic [GRAY_BITS-1:0]   div_gray;          // div_clk domain: Gray code of div_bin
-    logic [GRAY_BITS-1:0]   gray_meta;         // first synchroniser flop (may go metastable)
-    logic [GRAY_BITS-1:0]   gray_sync;         // second synchroniser flop
-    logic [GRAY_BITS-1:0]   bin_sync;          // gray_sync converted to binary
-    logic [GRAY_BITS-1:0]   bin_prev;          // bin_sync of the previous cycle
-    logic                   prev_valid;        // bin_prev holds a synchronised value
+    logic [GRAY_BITS-1:0]   div_bin;           // div_clk domain
+    logic [GRAY_BITS-1:0]   div_gray;          // div_clk domain
+    logic [GRAY_BITS-1:0]   gray_meta;         // may go metastable
+    logic [GRAY_BITS-1:0]   gray_sync;
+    logic [GRAY_BITS-1:0]   bin_sync;
+    logic [GRAY_BITS-1:0]   bin_prev;
+    logic                   prev_valid;
     logic [GRAY_BITS-1:0]   count;             // div_clk edges this reference cycle
     logic [WINDOW_BITS-1:0] cycle_in_window;
-    logic [SUM_BITS-1:0]    sum_acc;           // running sum of the window
-    logic [SUM_BITS-1:0]    sum_final;         // running sum including this cycle's count
+    logic [SUM_BITS-1:0]    sum_acc;
+    logic [SUM_BITS-1:0]    sum_final;         // sum_acc plus this cycle's count
 
-    // div_clk domain: binary counter and its registered Gray code.
+    // ---- div_clk domain ----------------------------------------------------
+
+    // binary counter and registered Gray code
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             div_bin  <= '0;
@@ -56,7 +42,9 @@ module div_count #(
         end
     end
 
-    // Two-flop synchroniser into the CKREF domain.
+    // ---- CKREF domain ------------------------------------------------------
+
+    // two-flop synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
@@ -67,14 +55,15 @@ module div_count #(
         end
     end
 
+    // Gray to binary, count modulo 2^GRAY_BITS
     always_comb begin
         bin_sync[GRAY_BITS-1] = gray_sync[GRAY_BITS-1];
         for (int i = GRAY_BITS - 2; i >= 0; i--) bin_sync[i] = bin_sync[i+1] ^ gray_sync[i];
-        count = bin_sync - bin_prev;           // modulo 2^GRAY_BITS
+        count = bin_sync - bin_prev;
         sum_final = sum_acc + SUM_BITS'(count);
     end
 
-    // Previous sample: the first sample after reset only sets the reference point.
+    // The first sample after reset only sets the reference point and is not counted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bin_prev   <= '0;
@@ -85,7 +74,10 @@ module div_count #(
         end
     end
 
-    // Window sum and the slip decision.
+    // In lock the div_clk edge can sit on the sampling edge for good, so a single count of 0
+    // or 2 is no fault. The window sum telescopes to the edges between its first and last
+    // samples, which such an edge moves by at most one at either end, so only an error of
+    // SLIP_DELTA or more is a slip.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle_in_window <= '0;

@@ -1,50 +1,21 @@
-// kusari_cosim: kusari_logic behind one input vector and one output vector, for ngspice's
-// d_cosim (built by scripts/build_cosim.sh). Verilator's interface generator for d_cosim may
-// reorder separate ports, and its shim sets and reads bits with shifts of a 32-bit int, so every
-// signal travels in one vector of 32 bits each way: cosim_in and cosim_out.
-//
-// Bit map (in a d_cosim instance the FIRST node of each bracket list is bit 31, the last is
-// bit 0: list the nodes as [in31 in30 ... in0] and [out31 ... out0]):
-//
-//   cosim_in  [0]      clk (CKREF)
-//             [1]      rst_n (active low)
-//             [2]      div_clk
-//             [3]      loop_enable
-//             [19:4]   tdc_q[15:0]              (tdc_q[k] on cosim_in[4+k])
-//             [23:20]  preset_track_word integer part (fraction: PRESET_TRACK_FRAC)
-//             [26:24]  preset_coarse[2:0]
-//             [30:27]  preset_medium[3:0]
-//             [31]     reserved, ignored
-//
-//   cosim_out [2:0]    coarse_code[2:0]
-//             [6:3]    medium_code[3:0]
-//             [10:7]   track_code[3:0]
-//             [14:11]  code[3:0]                (decoded TDC code, registered)
-//             [22:15]  e, two's complement, half-LSB units, saturated to -128..127
-//             [23]     slip
-//             [24]     bias_en
-//             [25]     locked                   (lock detection not built yet: 0)
-//             [26]     cal_fail                 (calibration not built yet: 0)
-//             [31:27]  zero
-//
-// Build-time parameters (Verilator -G, passed on by scripts/build_cosim.sh): TARGET_CODE, the
-// target code 0..15; PRESET_TRACK_FRAC, the fraction of the preset tracking word (FRAC_BITS
-// bits). The register port is not driven from SPICE (writes off).
-//
-// Reset: hold rst_n low over at least two rising clk edges. The Verilated model starts with
-// every register at zero and sees no falling rst_n edge at time zero, so the asynchronous reset
-// (and with it the presets at the outputs) takes hold at the first clk edge while rst_n is low.
+// ----------------------------------------------------------------------------
+// kusari_cosim.sv   kusari_logic on two vectors for ngspice d_cosim
+// ----------------------------------------------------------------------------
 module kusari_cosim #(
-    parameter int TARGET_CODE = 8,                       // target TDC code, 0..15
-    parameter int FRAC_BITS = 20,                        // fraction bits of the tracking word
-    parameter int PRESET_TRACK_FRAC = 1 << (FRAC_BITS - 1) // preset fraction: one half
+    parameter int TARGET_CODE       = 8,                      // target TDC code, 0..15
+    parameter int FRAC_BITS         = 20,                     // tracking word fraction
+    parameter int PRESET_TRACK_FRAC = 1 << (FRAC_BITS - 1)    // preset fraction, one half
 ) (
+    // The d_cosim interface that Verilator generates may reorder separate ports, and its shim
+    // moves bits with shifts of a 32-bit int, so every signal travels in one 32-bit vector
+    // each way. In a d_cosim instance the first node of each bracket list is bit 31 and the
+    // last is bit 0.
     input  logic [31:0] cosim_in,
     output logic [31:0] cosim_out
 );
-    localparam int TAPS = 16;
-    localparam int E_BITS = 12;                          // kusari_logic's error width
-    localparam int E_OUT_BITS = 8;                       // error width in cosim_out
+    localparam int TAPS       = 16;
+    localparam int E_BITS     = 12;                               // kusari_logic error width
+    localparam int E_OUT_BITS = 8;                                // error width in cosim_out
     localparam logic signed [E_BITS-1:0] E_OUT_MAX = (1 <<< (E_OUT_BITS - 1)) - 1;
     localparam logic signed [E_BITS-1:0] E_OUT_MIN = -(1 <<< (E_OUT_BITS - 1));
 
@@ -66,6 +37,9 @@ module kusari_cosim #(
     logic                     mon_active;
     logic [17:0]              reg_rdata;
 
+    // Hold rst_n low over at least two rising clk edges. The Verilated model starts with every
+    // register at zero and sees no falling rst_n edge at time zero, so the asynchronous reset
+    // (and with it the presets at the outputs) takes hold only at the first clk edge.
     kusari_logic #(.FRAC_BITS(FRAC_BITS)) u_logic (
         .clk               (cosim_in[0]),
         .rst_n             (cosim_in[1]),
@@ -97,15 +71,24 @@ module kusari_cosim #(
         .bias_en           (bias_en)
     );
 
+    // saturate e, pack the outputs
     always_comb begin
         if (e > E_OUT_MAX)      e_out = E_OUT_MAX[E_OUT_BITS-1:0];
         else if (e < E_OUT_MIN) e_out = E_OUT_MIN[E_OUT_BITS-1:0];
         else                    e_out = e[E_OUT_BITS-1:0];
-        cosim_out = {5'd0, cal_fail, locked, bias_en, slip, e_out, code, track_code,
-                     medium_code, coarse_code};
+        cosim_out = {5'd0,                     // [31:27]
+                     cal_fail,                 // [26]
+                     locked,                   // [25]
+                     bias_en,                  // [24]
+                     slip,                     // [23]
+                     e_out,                    // [22:15]
+                     code,                     // [14:11]
+                     track_code,               // [10:7]
+                     medium_code,              // [6:3]
+                     coarse_code};             // [2:0]
     end
 
-    // Reserved input bit and outputs that have no place in cosim_out.
+    // reserved bit 31, outputs not packed
     logic unused_ok;
     assign unused_ok = &{1'b0, cosim_in[31], div_window_sum, seq_state, band_busy, cal_busy,
                          lock_lost, mon_active, reg_rdata};

@@ -1,47 +1,25 @@
-// tdc_decode: bubble-tolerant decode of the sixteen sense-amplifier flop outputs.
-//
-// Ports:
-//   clk        CKREF; tdc_q is retimed on its FALLING edge, everything else is combinational
-//   rst_n      asynchronous reset, active low (already synchronised to clk by the caller)
-//   tdc_q      q[k] = 1 when tap k was high at the sampling (rising) edge; taps in rotation
-//              order, tap k lags tap 0 by k*T0/16; ideally a rotation of eight ones and eight
-//              zeros
-//   code       0..15: index k of the last one before the 1-to-0 boundary (q[k] = 1,
-//              q[k+1 mod 16] = 0); rises with the DCO phase, code = floor(16*phase) mod 16
-//   code_valid high once a pattern captured after reset is held in the retiming register
-//
-// How it works: the retimed pattern is compared with the sixteen ideal patterns (eight ones
-// ending at tap k, eight zeros after it); the code is the k whose ideal pattern agrees with
-// the most bits (correlation). Since tap j+8 is the complement of tap j on the ring, the
-// agreement with pattern k is the sum over the eight taps j = k-7..k of
-// v[j] = q[j] + (1 - q[j+8]), a window of eight on a circle of sixteen; the windows are
-// built from pairs and quads, and the best one is picked by a balanced tree of comparisons.
-// A pattern whose duty cycle is not one half (say eleven ones and five zeros, from the
-// threshold of the flops against the taps' edges) gives a plateau of equal windows; the score
-// therefore carries one more, lowest, bit that is set where k is a 1-to-0 boundary
-// (q[k] = 1, q[k+1] = 0), so the plateau resolves to the falling boundary, the point the
-// code is defined by, and the code still moves by one for every sixteenth of a period. The
-// lower k wins a remaining tie. A bubble (a single wrong bit, or a few) lowers every score
-// alike except near the true boundary, so the decode never leaves 0..15 and never yields X. The
-// decode is combinational so that the loop filter can register the new tracking code on the
-// next rising edge (one reference cycle from the sampling edge).
+// ----------------------------------------------------------------------------
+// tdc_decode.sv   Bubble-tolerant decode of the sixteen TDC flops
+// ----------------------------------------------------------------------------
 module tdc_decode #(
-    parameter int TAPS = 16,                   // taps of the rotary ring (16 phases)
+    parameter int TAPS      = 16,              // rotary ring phases
     parameter int CODE_BITS = 4                // log2(TAPS)
 ) (
-    input  logic                 clk,
-    input  logic                 rst_n,
-    input  logic [TAPS-1:0]      tdc_q,
-    output logic [CODE_BITS-1:0] code,
+    input  logic                 clk,          // CKREF
+    input  logic                 rst_n,        // synchronised to clk
+    input  logic [TAPS-1:0]      tdc_q,        // tap k lags tap 0 by k*T0/16
+    output logic [CODE_BITS-1:0] code,         // last one before the 1-to-0 boundary
     output logic                 code_valid
 );
-    localparam int HALF_TAPS = TAPS / 2;       // ones in an ideal pattern
-    localparam int SCORE_BITS = CODE_BITS + 2; // agreeing bits 0..TAPS, then the boundary bit
-    localparam int LEVELS = CODE_BITS;         // levels of the comparison tree
+    localparam int HALF_TAPS  = TAPS / 2;       // ones in an ideal pattern
+    localparam int SCORE_BITS = CODE_BITS + 2;  // agreement 0..TAPS, then the boundary bit
+    localparam int LEVELS     = CODE_BITS;      // comparison tree
 
-    logic [TAPS-1:0] q_retimed;                // pattern captured on the falling edge
+    logic [TAPS-1:0] q_retimed;
 
-    // Retiming on the falling CKREF edge: the flops have resolved by mid-cycle.
+    // The flops sample on the rising edge and have resolved by mid-cycle, so they are retimed
+    // on the falling edge. The decode after them is combinational so that the loop filter can
+    // register the new tracking code one reference cycle after the sampling edge.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             q_retimed  <= '0;
@@ -52,12 +30,18 @@ module tdc_decode #(
         end
     end
 
-    // Window sums: score[k] = sum of v[k-7..k] (mod 16), built as pairs, quads, eights.
-    logic [1:0]            v   [TAPS];         // q[j] + (1 - q[j+8]): 0..2
-    logic [2:0]            s2  [TAPS];         // v[j] + v[j-1]
-    logic [3:0]            s4  [TAPS];         // s2[j] + s2[j-2]
-    logic [CODE_BITS:0]    agree [TAPS];       // s4[j] + s4[j-4]: agreement with pattern j
-    logic [SCORE_BITS-1:0] score [TAPS];       // {agree, 1-to-0 boundary at j}
+    // ---- correlation with the ideal patterns -------------------------------
+
+    // Ideal pattern k has eight ones ending at tap k. Tap j+8 is the complement of tap j, so
+    // the agreement with pattern k is the sum of v[j] = q[j] + (1 - q[j+8]) over the eight
+    // taps k-7..k. A duty cycle off one half gives a plateau of equal agreements, so the score
+    // carries one lower bit set at a 1-to-0 boundary. The plateau then resolves to the falling
+    // boundary and the code still moves by one for every sixteenth of a period.
+    logic [1:0]            v     [TAPS];       // 0..2
+    logic [2:0]            s2    [TAPS];       // pairs
+    logic [3:0]            s4    [TAPS];       // quads
+    logic [CODE_BITS:0]    agree [TAPS];       // eights
+    logic [SCORE_BITS-1:0] score [TAPS];
 
     always_comb begin
         for (int j = 0; j < TAPS; j++)
@@ -72,8 +56,9 @@ module tdc_decode #(
             score[j] = {agree[j], q_retimed[j] & ~q_retimed[(j + 1) % TAPS]};
     end
 
-    // Balanced tree of comparisons: at each level, pair n keeps the better of entries 2n and
-    // 2n+1, the lower index on a tie.
+    // ---- best score --------------------------------------------------------
+
+    // balanced tree, lower index on a tie
     logic [SCORE_BITS-1:0] best_score [LEVELS+1][TAPS];
     logic [CODE_BITS-1:0]  best_code  [LEVELS+1][TAPS];
 

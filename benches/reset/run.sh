@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Reset test of the logic (Icarus): builds benches/reset/tb_reset.sv with rtl/*.sv and prints
-# "unknown_outputs = N", the output bits found x or z after reset. Works in $SIGNOFF_DIR when
-# signoff runs it, else in a temporary folder. Exits non-zero when it cannot build or run, or
-# when the figure was not printed.
+# ----------------------------------------------------------------------------
+# run.sh   Reset test of the logic in Icarus
+# ----------------------------------------------------------------------------
 set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+
+# signoff's folder, else a temporary one
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     work=$SIGNOFF_DIR
     mkdir -p "$work"
@@ -12,10 +13,14 @@ else
     work=$(mktemp -d)
     trap 'rm -rf "$work"' EXIT
 fi
+
+# tools
 for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "reset: $tool not found" >&2; exit 1; }
 done
 echo "simulator: $(iverilog -V 2>&1 | head -n 1)"
+
+# build
 rtl=(tdc_decode phase_unwrap loop_filter div_count kusari_logic)
 srcs=()
 for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done
@@ -25,6 +30,8 @@ if ! iverilog -g2012 -Wno-sensitivity-entire-vector -o "$work/reset.vvp" -s tb_r
     echo "reset: build failed" >&2
     exit 1
 fi
+
+# run, then require the figure
 vvp -n -N "$work/reset.vvp" > "$work/reset.log" 2>&1
 status=$?
 cat "$work/reset.log"

@@ -1,16 +1,14 @@
-// Reset test of kusari_logic in Icarus: reset asserted from power-up (every flop unknown),
-// held over several reference cycles, released, then asserted and released once more in the
-// middle of a run. Every output bit is sampled each nanosecond from the first assertion to
-// the end; a bit that is ever x or z counts once. Prints "unknown_outputs = N" (output bits
-// found unknown) and, for each, its name.
+// ----------------------------------------------------------------------------
+// tb_reset.sv   Unknown output bits through two resets
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module tb_reset;
-    localparam real TCK_NS = 10.0;           // CKREF, 100 MHz
-    localparam real TDIV_NS = 10.0;          // divider output, about 100 MHz
-    localparam real TQ_NS = 3.0;             // flop outputs settle after the sampling edge
-    localparam int HOLD_CYCLES = 8;          // reset held
-    localparam int RUN_CYCLES = 300;         // after release: covers four 64-cycle windows
-    localparam int TAPS = 16;
+    localparam real TCK_NS      = 10.0;      // CKREF, 100 MHz
+    localparam real TDIV_NS     = 10.0;      // divider output
+    localparam real TQ_NS       = 3.0;       // flop outputs settle after the sampling edge
+    localparam int  HOLD_CYCLES = 8;         // reset held
+    localparam int  RUN_CYCLES  = 300;       // four 64-cycle windows after release
+    localparam int  TAPS        = 16;
 
     logic        clk = 1'b0;
     logic        rst_n;                      // unknown at power-up, then asserted
@@ -34,13 +32,16 @@ module tb_reset;
         .band_busy(band_busy), .cal_busy(cal_busy), .cal_fail(cal_fail), .locked(locked),
         .lock_lost(lock_lost), .mon_active(mon_active), .reg_rdata(reg_rdata), .bias_en(bias_en));
 
+    // ---- stimulus ----------------------------------------------------------
+
     always #(TCK_NS / 2) clk = ~clk;
+
     initial begin
-        #(TDIV_NS / 3);                      // divider edges away from CKREF's
+        #(TDIV_NS / 3);                      // divider edges away from CKREF
         forever #(TDIV_NS / 2) div_clk = ~div_clk;
     end
 
-    // The TDC pattern turns slowly (one code every 4 cycles) so the loop has work to do.
+    // TDC pattern, one code every 4 cycles
     int k_tap = 8;
     int cycle = 0;
     always @(posedge clk) begin
@@ -51,7 +52,10 @@ module tb_reset;
         for (int j = 0; j < TAPS / 2; j++) tdc_q[(k_tap - j + TAPS) % TAPS] = 1'b1;
     end
 
-    // Every output bit, with its name, for the report.
+    // ---- output bits -------------------------------------------------------
+
+    // Every output bit is sampled each nanosecond from the first assertion to the end, and a
+    // bit that is ever x or z counts once.
     localparam int N_OUT = 3 + 4 + 4 + 4 + 12 + 1 + 10 + 3 + 7 + 18;
     logic [N_OUT-1:0] outs;
     assign outs = {coarse_code, medium_code, track_code, code, e, slip, div_window_sum,
@@ -63,8 +67,8 @@ module tb_reset;
     always #1 if (sampling)
         for (int i = 0; i < N_OUT; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) ever_unknown[i] = 1'b1;
 
+    // name of bit i, MSB first in the order of outs
     function automatic string out_name(input int i);
-        // outs is packed MSB first in the order of the concatenation above.
         int b;
         b = i;
         if (b < 18) return $sformatf("reg_rdata[%0d]", b); b -= 18;
@@ -85,18 +89,26 @@ module tb_reset;
         return $sformatf("coarse_code[%0d]", b);
     endfunction
 
+    // ---- resets and report -------------------------------------------------
+
     initial begin
         int n;
-        #1 rst_n = 1'b0;                     // power-up: unknown -> asserted
+
+        // power-up reset, every flop unknown
+        #1 rst_n = 1'b0;
         #0.5 sampling = 1'b1;
         repeat (HOLD_CYCLES) @(posedge clk);
         #2 rst_n = 1'b1;                     // release between edges
         repeat (RUN_CYCLES) @(posedge clk);
-        #4 rst_n = 1'b0;                     // asserted again mid-run, off the clock edges
+
+        // reset mid-run, off the clock edges
+        #4 rst_n = 1'b0;
         repeat (HOLD_CYCLES) @(posedge clk);
         #6 rst_n = 1'b1;
         repeat (RUN_CYCLES) @(posedge clk);
         sampling = 1'b0;
+
+        // report
         n = 0;
         for (int i = 0; i < N_OUT; i++) begin
             if (ever_unknown[i]) begin

@@ -1,14 +1,14 @@
-// Shared counters and checks for the logic unit tests (included inside a test module).
-// Each test ends with finish_test: the last line printed is "N passed, N failed", and a
-// failure stops the simulation through $stop, which vvp -N turns into exit status 1.
-// A case known to fail stays in the test as a listed miss (check_listed_miss): it is printed
-// on every run and does not fail the run.
+// ----------------------------------------------------------------------------
+// check.svh   Pass and fail counters for the logic unit tests
+// ----------------------------------------------------------------------------
+
+// counters
 int n_passed = 0;
 int n_failed = 0;
 int n_listed_misses = 0;
 
-// True when no bit is x or z. (Icarus 13's $isunknown on a concatenation of nets reported
-// unknown bits where there were none; the XOR reduction is exact.)
+// Icarus 13's $isunknown reported unknown bits in a concatenation of nets that had none, so
+// the XOR reduction is used instead.
 function automatic bit all_known(input logic [255:0] v);
     return (^v) !== 1'bx;
 endfunction
@@ -22,6 +22,7 @@ task automatic check(input bit ok, input string what);
     end
 endtask
 
+// A listed miss is a case known to fail. It is printed on every run and does not fail it.
 task automatic check_listed_miss(input bit ok, input string what, input string why);
     if (ok === 1'b1) begin
         n_passed++;
@@ -31,6 +32,8 @@ task automatic check_listed_miss(input bit ok, input string what, input string w
     end
 endtask
 
+// The Makefile reads the last line printed. A failure ends the run through $stop, which
+// vvp -N turns into exit status 1.
 task automatic finish_test;
     if (n_listed_misses > 0) $display("%0d listed misses (not counted as failures)", n_listed_misses);
     $display("%0d passed, %0d failed", n_passed, n_failed);

@@ -1,19 +1,24 @@
 #!/usr/bin/env bash
-# Build kusari_cosim for d_cosim into OUTDIR and run tests/logic/cosim_demo.sp there; check
-# the printed codes. Prints "N passed, N failed"; exits non-zero on a failure or when the
-# build or the simulation cannot run.
-# usage: tests/logic/run_cosim_demo.sh OUTDIR
+# ----------------------------------------------------------------------------
+# run_cosim_demo.sh   Build kusari_cosim, run and check the demo deck
+# ----------------------------------------------------------------------------
 set -uo pipefail
 if [ $# -ne 1 ]; then echo "usage: $0 OUTDIR" >&2; exit 2; fi
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 outdir=$1
+
+# build and run
 bash "$here/scripts/build_cosim.sh" "$outdir" || { echo "0 passed, 1 failed"; exit 1; }
 cd "$outdir" || exit 1
 ngspice -b "$here/tests/logic/cosim_demo.sp" > cosim_demo.log 2>&1
 status=$?
+
+# ---- checks ----------------------------------------------------------------
+
 passed=0
 failed=0
-# expect NAME VALUE: the measure must be printed and equal VALUE
+
+# measure printed and equal to a value
 expect() {
     local got
     got=$(awk -v n="$1" '$1 == n && $2 == "=" {print $3}' cosim_demo.log | tail -n 1)
@@ -23,21 +28,29 @@ expect() {
         failed=$((failed + 1)); echo "FAIL: $1 = ${got:-missing}, expected $2"
     fi
 }
+
 if [ $status -ne 0 ]; then failed=$((failed + 1)); echo "FAIL: ngspice exit status $status"; fi
-expect coarse_rst 3      # presets visible while in reset
+
+# presets in reset
+expect coarse_rst 3
 expect medium_rst 7
-expect track_rst 7
-expect code_a 8          # pattern with ones on taps 1..8
-expect e_a 1             # on the target: +1/2 LSB
-expect code_b 10         # ones on taps 3..10
-expect e_b 5             # 2*(10 - 8) + 1 half-LSB
-# slip_b is printed but not judged: no 64-cycle window ends within this run
-# a positive error raises the tracking code above the preset integer part
+expect track_rst  7
+
+# on the target, then 2 LSB ahead
+expect code_a     8
+expect e_a        1
+expect code_b     10
+expect e_b        5
+
+# slip_b is printed but not judged because no 64-cycle window ends within the run.
+
+# tracking code above the preset after a positive error
 got=$(awk '$1 == "track_b" && $2 == "=" {print $3}' cosim_demo.log | tail -n 1)
 if [ -n "$got" ] && awk -v g="$got" 'BEGIN {exit !(g + 0 > 7)}'; then
     passed=$((passed + 1)); echo "pass: track_b = $got > 7"
 else
     failed=$((failed + 1)); echo "FAIL: track_b = ${got:-missing}, expected > 7"
 fi
+
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

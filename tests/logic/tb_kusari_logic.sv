@@ -1,30 +1,29 @@
-// Unit test of kusari_logic (top): presets at the outputs while in reset and registered at
-// release; the first decoded code initialises the phase; a new TDC code changes code, e and
-// the tracking code one reference cycle after its sampling edge; the loop's sign through the
-// whole chain; placeholders at their documented values.
+// ----------------------------------------------------------------------------
+// tb_kusari_logic.sv   Unit test of the logic top
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module tb_kusari_logic;
-    localparam int TAPS = 16;
-    localparam real TCK_NS = 10.0;           // CKREF
-    localparam real TQ_NS = 3.0;             // flop outputs settle 3 ns after the sampling edge
-    localparam int FRAC_BITS = 20;
+    localparam int  TAPS      = 16;
+    localparam real TCK_NS    = 10.0;        // CKREF
+    localparam real TQ_NS     = 3.0;         // flop outputs settle after the sampling edge
+    localparam int  FRAC_BITS = 20;
 
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic [15:0] tdc_q = '0;
-    logic        div_clk = 1'b0;
-    logic [2:0]  preset_coarse = 3'd5;
-    logic [3:0]  preset_medium = 4'd9;
-    logic [23:0] preset_track_word = {4'd6, 20'h80000};
-    logic [3:0]  target = 4'd8;
-    logic        loop_enable = 1'b0;
-    logic [2:0]  coarse_code;
-    logic [3:0]  medium_code, track_code, code;
+    logic               clk = 1'b0;
+    logic               rst_n;
+    logic [15:0]        tdc_q = '0;
+    logic               div_clk = 1'b0;
+    logic [2:0]         preset_coarse = 3'd5;
+    logic [3:0]         preset_medium = 4'd9;
+    logic [23:0]        preset_track_word = {4'd6, 20'h80000};
+    logic [3:0]         target = 4'd8;
+    logic               loop_enable = 1'b0;
+    logic [2:0]         coarse_code;
+    logic [3:0]         medium_code, track_code, code;
     logic signed [11:0] e;
-    logic        slip, band_busy, cal_busy, cal_fail, locked, lock_lost, mon_active, bias_en;
-    logic [9:0]  div_window_sum;
-    logic [2:0]  seq_state;
-    logic [17:0] reg_rdata;
+    logic               slip, band_busy, cal_busy, cal_fail, locked, lock_lost, mon_active, bias_en;
+    logic [9:0]         div_window_sum;
+    logic [2:0]         seq_state;
+    logic [17:0]        reg_rdata;
 
     `include "check.svh"
 
@@ -38,9 +37,12 @@ module tb_kusari_logic;
         .band_busy(band_busy), .cal_busy(cal_busy), .cal_fail(cal_fail), .locked(locked),
         .lock_lost(lock_lost), .mon_active(mon_active), .reg_rdata(reg_rdata), .bias_en(bias_en));
 
+    // ---- stimulus ----------------------------------------------------------
+
     always #(TCK_NS / 2) clk = ~clk;         // rising edges at 5, 15, 25 ... ns
     always #(TCK_NS / 2) div_clk = ~div_clk;
 
+    // ideal pattern for code k
     function automatic logic [TAPS-1:0] ideal(input int k);
         logic [TAPS-1:0] p;
         p = '0;
@@ -48,14 +50,18 @@ module tb_kusari_logic;
         return p;
     endfunction
 
-    // The flops sample at a rising edge and settle TQ_NS later.
+    // sample at a rising edge, settle TQ_NS later
     task automatic sample_code(input int k);
         @(posedge clk);
         #(TQ_NS) tdc_q = ideal(k);
     endtask
 
+    // ---- cases -------------------------------------------------------------
+
     initial begin
         int track_before;
+
+        // in reset
         rst_n = 1'b0;
         tdc_q = ideal(8);
         #2;
@@ -66,8 +72,8 @@ module tb_kusari_logic;
               $sformatf("no unknown output in reset: %b %b %b %b %b", code, e, slip, seq_state, reg_rdata));
         check(seq_state === 3'd0 && bias_en === 1'b1 && reg_rdata === '0, "placeholders in reset");
         repeat (3) @(posedge clk);
-        // Release between edges; the synchroniser takes two edges, the presets register on the
-        // third.
+
+        // release between edges, presets on the third edge
         #2 rst_n = 1'b1;
         preset_coarse = 3'd5;
         repeat (3) @(posedge clk);
@@ -75,43 +81,49 @@ module tb_kusari_logic;
         check(coarse_code === 3'd5 && medium_code === 4'd9 && track_code === 4'd6,
               $sformatf("presets registered: %0d %0d %0d", coarse_code, medium_code, track_code));
         check(code === 4'd8 && e === 12'sd1, $sformatf("first code 8 = target: code %0d, e %0d", code, e));
-        // Presets change after release: no effect.
+
+        // presets changed after release
         preset_coarse = 3'd1; preset_medium = 4'd2; preset_track_word = '0;
         @(posedge clk) #1;
         check(coarse_code === 3'd5 && medium_code === 4'd9, "presets ignored after release");
         check(seq_state === 3'd4, "sequencer placeholder: acquire after reset");
-        // Latency: the code sampled at edge n appears at edge n+1.
-        sample_code(10);                      // sampled at this edge (the flops settle after it)
+
+        // latency, sampled at edge n and shown at edge n+1
+        sample_code(10);
         #1 check(code === 4'd8, "new pattern not visible before the next edge");
         @(posedge clk) #0.1;
         check(code === 4'd10 && e === 12'sd5,
               $sformatf("one reference cycle later: code %0d e %0d (expected 10, 5)", code, e));
-        // Unwrap through the top: 10 -> 15 -> 4 is +5 then +5: phase 20, e = 2*(20-8)+1.
+
+        // unwrap across the wrap, 10 15 4 to phase 20
         sample_code(15);
         sample_code(4);
         @(posedge clk) #0.1;
         check(e === 12'sd25, $sformatf("unwrapped across the wrap: e %0d, expected 25", e));
-        // Loop sign through the chain: closed loop, DCO ahead (e > 0) raises the tracking code
-        // at the edge after sampling.
+
+        // loop sign, DCO ahead
         track_before = track_code;
         loop_enable = 1'b1;
         @(posedge clk) #0.1;
         check(track_code > track_before,
               $sformatf("e = +25: tracking code %0d -> %0d rises", track_before, track_code));
-        // DCO behind: back below the target.
+
+        // loop sign, DCO behind
         sample_code(0);
         sample_code(12);
-        sample_code(6);                       // steps -4, -4, -6: phase 20 -> 6
+        sample_code(6);                       // steps -4, -4, -6 to phase 6
         @(posedge clk) #0.1;
         check(e < 0, $sformatf("DCO behind the target: e %0d negative", e));
         repeat (3) @(posedge clk);
         #0.1 check(track_code < 4'd8, $sformatf("e < 0 lowers the tracking code: %0d", track_code));
         check(all_known({coarse_code, medium_code, track_code, code, e, slip}), $sformatf("no unknown outputs: %b %b %b %b %b %b", coarse_code, medium_code, track_code, code, e, slip));
-        // Reset again: presets return at once.
+
+        // second reset, new presets at once
         preset_coarse = 3'd2; preset_medium = 4'd3; preset_track_word = {4'd11, 20'h0};
         rst_n = 1'b0;
         #0.1 check(coarse_code === 3'd2 && medium_code === 4'd3 && track_code === 4'd11,
                    "a second reset shows the new presets at once");
+
         finish_test;
     end
 endmodule

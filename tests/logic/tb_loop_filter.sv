@@ -1,18 +1,17 @@
-// Unit test of loop_filter: the sign (a positive e raises the tracking code), the
-// proportional and integral gains, the delta-sigma average against the word's fraction, the
-// code range under large errors, the medium hops at the integral's rails, and a long random
-// run against a reference model written from the equations in wide integers.
+// ----------------------------------------------------------------------------
+// tb_loop_filter.sv   Unit test of the loop filter
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module tb_loop_filter;
-    localparam int FRAC_BITS = 20;
-    localparam int WORD_BITS = 4 + FRAC_BITS;
-    localparam int DS_BITS = 8;
-    localparam int DS_CYCLES = 1 << DS_BITS;     // one full cycle of the accumulator
-    localparam int ONE = 1 << FRAC_BITS;         // one tracking LSB in the word
-    localparam int KP_Q = 255852;                // the block's defaults, per half LSB
-    localparam int KI_Q = 786;
-    localparam int MEDIUM_STEP = 10;             // tracking LSBs
-    localparam real TCK_NS = 10.0;
+    localparam int  FRAC_BITS   = 20;
+    localparam int  WORD_BITS   = 4 + FRAC_BITS;
+    localparam int  DS_BITS     = 8;
+    localparam int  DS_CYCLES   = 1 << DS_BITS;     // one accumulator cycle
+    localparam int  ONE         = 1 << FRAC_BITS;   // one tracking LSB in the word
+    localparam int  KP_Q        = 255852;           // block defaults, per half LSB
+    localparam int  KI_Q        = 786;
+    localparam int  MEDIUM_STEP = 10;               // tracking LSBs
+    localparam real TCK_NS      = 10.0;
 
     logic                 clk = 1'b0;
     logic                 rst_n;
@@ -35,23 +34,26 @@ module tb_loop_filter;
                      .medium_step_word(WORD_BITS'(MEDIUM_STEP) << FRAC_BITS),
                      .track_code(track_code), .medium_code(medium_code), .integral(integral));
 
+    // ---- stimulus ----------------------------------------------------------
+
     always #(TCK_NS / 2) clk = ~clk;
 
+    // preset, loop open
     task automatic preset(input int word, input int medium_preset);
         @(negedge clk);
         preset_word = WORD_BITS'(word);
         preset_medium = 4'(medium_preset);
         preset_load = 1'b1;
-        enable = 1'b0;                           // the loop stays open until the next run
+        enable = 1'b0;
         @(negedge clk);
         preset_load = 1'b0;
     endtask
 
-    // Run n cycles with a fixed error; return the sum of the tracking codes.
+    // n cycles at a fixed error, sum of the tracking codes
     task automatic run(input int n, input int e_half, input bit closed, output int sum);
         sum = 0;
         for (int i = 0; i < n; i++) begin
-            if (i > 0) @(negedge clk);           // the first cycle starts at this negedge
+            if (i > 0) @(negedge clk);           // first cycle starts at this negedge
             e = 12'(e_half);
             enable = closed;
             @(posedge clk);
@@ -59,14 +61,15 @@ module tb_loop_filter;
         end
     endtask
 
+    // ---- reference model ---------------------------------------------------
+
     localparam longint WORD_CEIL = 15 * longint'(ONE) - 1;
 
     function automatic longint clamp_word(input longint x);
         return x < 0 ? 0 : (x > WORD_CEIL ? WORD_CEIL : x);
     endfunction
 
-    // Reference: integral += KI*e (clamped, hops at 0 and 14), word = integral + KP*e
-    // (clamped), code = integer part + carry of the 8-bit accumulator of the top fraction bits.
+    // integral, hops at 0 and 14, word, delta-sigma carry
     longint ref_integral;
     int     ref_medium, ref_ds, ref_track;
     task automatic reference_step(input int e_half);
@@ -85,39 +88,43 @@ module tb_loop_filter;
         ref_ds = ref_ds % DS_CYCLES;
     endtask
 
+    // ---- cases -------------------------------------------------------------
+
     initial begin
         int sum, word, integral_before, frac8;
+
+        // reset
         rst_n = 1'b0;
         #12 rst_n = 1'b1;
         check(track_code === 4'd0 && medium_code === 4'd0 && integral === '0, "reset values");
 
-        // Preset: codes follow at the preset edge.
+        // preset
         preset(7 * ONE + ONE / 2, 7);
         check(track_code === 4'd7 && medium_code === 4'd7 && integral === WORD_BITS'(7 * ONE + ONE / 2),
               "preset loads word and medium code");
 
-        // Sign: a positive e (DCO ahead) raises the code, the first cycle already (latency one).
+        // sign, latency one cycle
         run(1, 9, 1'b1, sum);
         check(sum >= 9, $sformatf("e = +9 half-LSB raises the code from 7 to %0d (expected 9 or 10)", sum));
         check(integral === WORD_BITS'(7 * ONE + ONE / 2 + 9 * KI_Q),
               $sformatf("integral grew by KI*e: %0d", integral));
+
         preset(7 * ONE + ONE / 2, 7);
         run(1, -9, 1'b1, sum);
         check(sum <= 5, $sformatf("e = -9 half-LSB lowers the code from 7 to %0d (expected 4 or 5)", sum));
         check(integral === WORD_BITS'(7 * ONE + ONE / 2 - 9 * KI_Q),
               $sformatf("integral fell by KI*e: %0d", integral));
 
-        // Proportional step: word = integral + KP*e; mean code over one accumulator cycle.
+        // proportional step, mean code over one accumulator cycle
         preset(6 * ONE, 7);
         integral_before = 6 * ONE;
         run(DS_CYCLES, 1, 1'b1, sum);
-        word = integral_before + KP_Q + (DS_CYCLES + 1) * KI_Q / 2;   // mid-run integral
+        word = integral_before + KP_Q + (DS_CYCLES + 1) * KI_Q / 2;
         check(sum >= (word * DS_CYCLES / ONE) - 2 && sum <= (word * DS_CYCLES / ONE) + 2,
               $sformatf("mean code with e = +1 over %0d cycles: %0d/%0d, word %0d/%0d",
                         DS_CYCLES, sum, DS_CYCLES, word, ONE));
 
-        // Delta-sigma: with the loop open the code averages exactly to the word's top
-        // fraction bits over one accumulator cycle, for a set of fractions.
+        // delta-sigma average, loop open
         for (int f = 0; f < 16; f++) begin
             frac8 = (f * 37 + 5) % DS_CYCLES;
             preset(5 * ONE + frac8 * (ONE / DS_CYCLES) + 123, 7);
@@ -127,7 +134,7 @@ module tb_loop_filter;
                             frac8, sum, 5 * DS_CYCLES + frac8));
         end
 
-        // Range: large errors keep the code within 0..15, never unknown.
+        // range under large errors
         preset(7 * ONE, 7);
         hop_enable = 1'b0;
         run(2000, 2047, 1'b1, sum);
@@ -136,35 +143,38 @@ module tb_loop_filter;
         run(2000, -2048, 1'b1, sum);
         check(track_code === 4'd0 && integral === '0, $sformatf("e at -max: code %0d", track_code));
 
-        // Medium hop up: the integral reaches 14, the medium code steps up (lower frequency)
-        // and the integral moves down by the medium step.
+        // medium hop up
         hop_enable = 1'b1;
         preset(14 * ONE - 100, 7);
         run(1, 1, 1'b1, sum);
         check(medium_code === 4'd8, $sformatf("hop up: medium code %0d, expected 8", medium_code));
         check(integral === WORD_BITS'(14 * ONE - 100 + KI_Q - MEDIUM_STEP * ONE),
               $sformatf("hop up: integral %0d, expected 4 + fraction", integral));
-        // Medium hop down at the rail 0.
+
+        // medium hop down
         preset(ONE + 1000, 7);
         run(1, -1, 1'b1, sum);
         check(medium_code === 4'd7 && integral === WORD_BITS'(ONE + 1000 - KI_Q), "above the rail: no hop");
+
         preset(100, 7);
         run(1, -1, 1'b1, sum);
         check(medium_code === 4'd6, $sformatf("hop down: medium code %0d, expected 6", medium_code));
         check(integral === WORD_BITS'(MEDIUM_STEP * ONE),
               $sformatf("hop down: integral %0d, expected 10 (clamped at 0, then +10)", integral));
-        // No hop past the medium bank's end.
+
+        // no hop past the bank end
         preset(14 * ONE - 100, 15);
         run(1, 1, 1'b1, sum);
         check(medium_code === 4'd15 && integral >= WORD_BITS'(14 * ONE - 100),
               "medium code 15: no hop, the integral stays at its rail");
-        // Hops off: no medium change.
+
+        // hops disabled
         hop_enable = 1'b0;
         preset(14 * ONE - 100, 7);
         run(1, 1, 1'b1, sum);
         check(medium_code === 4'd7, "hops disabled: medium code unchanged");
 
-        // Long random run against the reference: errors mostly small, now and then large.
+        // random run against the reference
         begin
             int mismatches, e_now, r;
             hop_enable = 1'b1;
@@ -191,6 +201,7 @@ module tb_loop_filter;
             end
             check(mismatches == 0, $sformatf("%0d of 50000 random cycles differ from the reference", mismatches));
         end
+
         finish_test;
     end
 endmodule

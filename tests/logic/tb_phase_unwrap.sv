@@ -1,13 +1,13 @@
-// Unit test of phase_unwrap: initialisation by the first code, unwrapping across the wrap in
-// both directions, the largest steps (+7 and -8), and e odd and never zero over a long random
-// walk compared with an integer model.
+// ----------------------------------------------------------------------------
+// tb_phase_unwrap.sv   Unit test of the phase unwrap
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module tb_phase_unwrap;
-    localparam int TAPS = 16;
+    localparam int  TAPS   = 16;
     localparam real TCK_NS = 10.0;
 
     logic               clk = 1'b0;
-    logic               rst_n;               // unknown until the first statement: a real edge
+    logic               rst_n;               // unknown at first, so reset is a real edge
     logic [3:0]         code = '0;
     logic               code_valid = 1'b0;
     logic [3:0]         target = 4'd13;
@@ -22,9 +22,11 @@ module tb_phase_unwrap;
                       .target(target), .e_next(e_next), .e(e), .phase(phase),
                       .phase_valid(phase_valid));
 
+    // ---- stimulus and model ------------------------------------------------
+
     always #(TCK_NS / 2) clk = ~clk;
 
-    // Present a code before a rising edge and let the edge register it.
+    // code before a rising edge
     task automatic apply(input int c);
         @(negedge clk);
         code = 4'(c);
@@ -33,39 +35,49 @@ module tb_phase_unwrap;
         #1;
     endtask
 
-    // The error as the block must form it: 2*(phase - target) + 1, saturated to 12 bits.
+    // 2*(phase - target) + 1, saturated to 12 bits
     function automatic int model_e(input int ph);
         int x;
         x = 2 * (ph - 13) + 1;
         return x > 2047 ? 2047 : (x < -2048 ? -2048 : x);
     endfunction
 
+    // ---- cases -------------------------------------------------------------
+
     initial begin
         int model_phase, c, step, zero_e, even_e, mismatches;
+
+        // in reset
         rst_n = 1'b0;
         #1;
         check(e === 12'sd1 && phase_valid === 1'b0, "in reset: e = +1, phase not valid");
         #14 rst_n = 1'b1;
-        // The first code sets the phase; target 13 is in the same frame.
+
+        // first code sets the phase
         apply(13);
         check(phase === 32'sd13 && phase_valid === 1'b1, $sformatf("first code: phase %0d", phase));
         check(e === 12'sd1, $sformatf("on target: e = %0d half-LSB, expected +1", e));
-        // Forward across the wrap: 14 15 0 1 2 -> 14 15 16 17 18.
+
+        // forward across the wrap
         apply(14); apply(15); apply(0); apply(1); apply(2);
         check(phase === 32'sd18, $sformatf("forward across the wrap: phase %0d, expected 18", phase));
         check(e === 12'sd11, $sformatf("e = %0d, expected 2*(18-13)+1 = 11", e));
-        // Backward across the wrap: 1 0 15 14 -> 17 16 15 14.
+
+        // backward across the wrap
         apply(1); apply(0); apply(15); apply(14);
         check(phase === 32'sd14, $sformatf("backward across the wrap: phase %0d, expected 14", phase));
-        // Down to below the target: e negative, odd.
+
+        // below the target
         apply(12);
         check(e === -12'sd1, $sformatf("half a code below: e = %0d, expected -1", e));
-        // Largest steps: +7 and -8.
-        apply(3);                              // 12 -> 3 is +7
+
+        // largest steps, +7 and -8
+        apply(3);                              // 12 to 3 is +7
         check(phase === 32'sd19, $sformatf("step +7: phase %0d, expected 19", phase));
-        apply(11);                             // 3 -> 11 is -8 (read as -8, never +8)
+        apply(11);                             // 3 to 11 is read as -8, never +8
         check(phase === 32'sd11, $sformatf("step of 8 read as -8: phase %0d, expected 11", phase));
-        // Random walk with |step| <= 7 against an integer model; e odd and never zero.
+
+        // random walk against the model
         model_phase = 11;
         c = 11;
         zero_e = 0;
@@ -86,16 +98,19 @@ module tb_phase_unwrap;
         check(even_e == 0, $sformatf("e was even %0d times", even_e));
         check(mismatches == 0, $sformatf("%0d cycles differ from the model (last phase %0d, model %0d)",
                                          mismatches, phase, model_phase));
-        // A code that is not valid leaves the phase alone.
+
+        // invalid code
         @(negedge clk) code_valid = 1'b0; code = 4'(c + 5);
         @(posedge clk) #1;
         check(phase == model_phase, "an invalid code does not move the phase");
-        // Reset clears; the next first code sets the phase again.
+
+        // second reset
         rst_n = 1'b0;
         #1 check(phase_valid === 1'b0 && e === 12'sd1, "reset clears the phase");
         @(negedge clk) rst_n = 1'b1;
         apply(4);
         check(phase === 32'sd4, $sformatf("after a second reset the first code sets the phase: %0d", phase));
+
         finish_test;
     end
 endmodule

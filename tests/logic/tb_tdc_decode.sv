@@ -1,10 +1,11 @@
-// Unit test of tdc_decode: all sixteen rotations, single and double bubbles, duty cycles off
-// one half, and every one of the 65536 patterns for range and unknown bits.
+// ----------------------------------------------------------------------------
+// tb_tdc_decode.sv   Unit test of the TDC decode
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module tb_tdc_decode;
-    localparam int TAPS = 16;
-    localparam int HALF_TAPS = 8;
-    localparam real TCK_NS = 10.0;           // CKREF period
+    localparam int  TAPS      = 16;
+    localparam int  HALF_TAPS = 8;
+    localparam real TCK_NS    = 10.0;        // CKREF
 
     logic            clk = 1'b1;
     logic            rst_n = 1'b0;
@@ -16,7 +17,9 @@ module tb_tdc_decode;
 
     tdc_decode dut (.clk(clk), .rst_n(rst_n), .tdc_q(tdc_q), .code(code), .code_valid(code_valid));
 
-    // Ideal pattern for code k: ones on taps k-7..k, zeros on k+1..k+8 (mod 16).
+    // ---- patterns and distances --------------------------------------------
+
+    // ideal pattern, ones on taps k-7..k
     function automatic logic [TAPS-1:0] ideal(input int k);
         logic [TAPS-1:0] p;
         p = '0;
@@ -24,14 +27,14 @@ module tb_tdc_decode;
         return p;
     endfunction
 
-    // Circular distance between two codes.
+    // circular distance between codes
     function automatic int code_dist(input int a, input int b);
         int d;
         d = (a - b + TAPS) % TAPS;
         return (d > TAPS / 2) ? TAPS - d : d;
     endfunction
 
-    // Distance of tap j from the nearer edge of the ideal pattern k (0: a tap next to an edge).
+    // distance of tap j from an edge of pattern k
     function automatic int edge_dist(input int k, input int j);
         int d1, d2, d3, d4;
         d1 = code_dist(j, k);                 // last one
@@ -42,26 +45,30 @@ module tb_tdc_decode;
                         : (d2 < d3 ? (d2 < d4 ? d2 : d4) : (d3 < d4 ? d3 : d4)));
     endfunction
 
-    // Apply a pattern, retime it on the falling edge, return the decoded code.
+    // apply, retime on the falling edge, read
     task automatic decode(input logic [TAPS-1:0] q, output logic [3:0] c);
         tdc_q = q;
-        #(TCK_NS / 2) clk = 1'b0;             // falling edge: retiming
+        #(TCK_NS / 2) clk = 1'b0;             // retiming edge
         #1 c = code;
         #(TCK_NS / 2 - 1) clk = 1'b1;
     endtask
+
+    // ---- cases -------------------------------------------------------------
 
     initial begin
         logic [3:0] c;
         int bad_range, unknown;
         #3 rst_n = 1'b1;
         #2;
-        // All sixteen rotations.
+
+        // all sixteen rotations
         for (int k = 0; k < TAPS; k++) begin
             decode(ideal(k), c);
             check(c === 4'(k), $sformatf("rotation %0d decoded as %0d", k, c));
         end
         check(code_valid === 1'b1, "code_valid after a retiming edge");
-        // Single bubbles: exact away from the edges, within one code next to an edge.
+
+        // single bubbles, within one code next to an edge
         for (int k = 0; k < TAPS; k++) begin
             for (int j = 0; j < TAPS; j++) begin
                 logic [TAPS-1:0] q;
@@ -75,7 +82,8 @@ module tb_tdc_decode;
                           $sformatf("code %0d, bubble on edge tap %0d: %0d", k, j, c));
             end
         end
-        // Double bubbles: one in the ones, one in the zeros, both off the edges.
+
+        // double bubbles off the edges
         for (int k = 0; k < TAPS; k++) begin
             for (int a = 2; a < HALF_TAPS - 2; a++) begin
                 logic [TAPS-1:0] q;
@@ -86,9 +94,8 @@ module tb_tdc_decode;
                 check(c === 4'(k), $sformatf("code %0d, two bubbles at depth %0d: %0d", k, a, c));
             end
         end
-        // Duty cycle off one half: n ones ending at tap k (n = 6, 7, 9, 10, 11) decode to the
-        // 1-to-0 boundary k, so the code moves by one for each sixteenth of a period whatever
-        // the ones count.
+
+        // duty cycle off one half, 6 to 11 ones
         for (int n = 6; n <= 11; n++) begin
             if (n == HALF_TAPS) continue;
             for (int k = 0; k < TAPS; k++) begin
@@ -99,7 +106,8 @@ module tb_tdc_decode;
                 check(c === 4'(k), $sformatf("%0d ones ending at tap %0d decoded as %0d", n, k, c));
             end
         end
-        // Every pattern: a known code in 0..15.
+
+        // every pattern, known code in range
         bad_range = 0;
         unknown = 0;
         for (int p = 0; p < (1 << TAPS); p++) begin
@@ -109,6 +117,7 @@ module tb_tdc_decode;
         end
         check(unknown == 0, $sformatf("%0d patterns decoded to an unknown code", unknown));
         check(bad_range == 0, $sformatf("%0d patterns out of range", bad_range));
+
         finish_test;
     end
 endmodule
