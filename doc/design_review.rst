@@ -1,69 +1,227 @@
-Kusari-Ring: cases from the second reading of the plan
-======================================================
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Failing cases found by review, and their cover
+.. ----------------------------------------------------------------------------
 
-Four cases found by reading the plan, before the parts they concern existed. Each is put in
-this project's own words with what was run to show it and where it stands. None of these parts
-is built yet (band search, medium hops, DCO-gain calibration, the loop model): each rule below
-is written into the part's description (``rtl/loop_filter.sv`` and ``rtl/kusari_logic.sv``
-headers) and each case is a row of ``signoff/pending`` until its part and its test exist.
+Kusari-Ring design review
+=========================
 
-1. Drift held in lock
----------------------
+1. Findings
+-----------
 
-At ss a coarse step is about 2.45% and the medium range about 2.9%. If the two coarse codes
-nearest 3.2 GHz lie about 1.22% either side of it at mid-scale medium, either choice needs about
-six medium codes from mid-scale, leaving about 0.23% of medium range plus 0.15% of tracking on
-that side. Warming from -40 to 125 C at about 30 ppm/C moves the ring about 0.5%, so the medium
-code reaches its rail with no coarse hop and lock is lost inside the specified range; the three
-fitted corners need not land on this case, so the stated 1.4% held is not shown. Shown by
-arithmetic from the band plan; no circuit run yet (the dco bench prints the steps it needs).
+The plan and each landed loop were read by reviewers who had no part in them, working concrete
+cases through headroom, range, stability, start-up, the logic's sequences and the CPU time of the
+longest run. Each finding below is a failing case that was shown, by hand arithmetic, a small
+loop iteration or a short probe run. R1 to R15 are the findings on the plan, S1 to S4 the cases
+of its second reading, F1 to F14 the findings on the first transistor loop and P1 to P5 those on
+the pipelined logic. Severity is high where the case breaks a binding row or the sign-off, medium
+where it breaks a budget, and low otherwise. The table gives the state of the work tree at the
+commit that carries it.
 
-Rule: before the medium rail, hop to the neighbouring coarse band using a coarse/medium code pair
-matched during calibration; state the worst-case drift held; the model runs a full temperature
-drift from the worst starting medium code. State: not built yet (pending row
-``drift_coarse_hop``).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
 
-2. Medium hops and the 25 ps jitter limit
------------------------------------------
-
-Over 64 cycles a tracking LSB drifts about 6.55 TDC LSB; a drift measured from two end codes is
-uncertain by up to 2 TDC LSB, 0.3 tracking LSB on the medium step, and the gain measurement adds
-about 0.38, so a hop can be off by about 0.7 tracking LSB rather than 0.3. Steps measured beside
-the starting code and reused elsewhere add about 0.5. In lock the half-LSB error corrects only
-about 0.24 tracking LSB a cycle, so the phase can walk to the next TDC boundary (19.5 ps) before
-the integrator catches up; with the limit cycle that is about 31 ps peak to peak. Shown by
-arithmetic; no run contains a hop yet.
-
-Rule: each drift is computed from all 64 codes (sum of the second half less the first), every
-medium step is measured this way, and the model judges TIE through several hops with unequal
-steps. State: not built yet (pending row ``medium_hop_tie``).
-
-3. Coarse count resolution against band overlap
------------------------------------------------
-
-One count in 256 is 0.39%, but at ss adjacent bands overlap by only about 0.45%. A coarse code
-1.52% fast and its neighbour 0.93% slow can both read three counts off, so the faster may be
-kept; it needs eight medium steps where mid-scale has seven on that side, and the remaining
-0.19% exceeds the 0.15% of tracking, so start-up fails although the other band would lock.
-Shown by arithmetic; the band search is not built.
-
-Rule: after the medium search, if the medium code is within two of either rail or drift remains,
-repeat it on the neighbouring coarse code and keep the result nearer mid-scale; the logic bench
-carries this case. State: not built yet (pending row ``band_search_neighbour``).
-
-4. Model agreement with a wrong oscillator gain
------------------------------------------------
-
-With Kp = 0.05 and one cycle of latency a 5 LSB error is only partly corrected in ten cycles.
-``scripts/step_response_share.py`` iterates the quantized loop's equations for ten cycles (no
-circuit): at the designed gain the phase moves 1.96 LSB, at half the gain 1.08 LSB; the
-difference is 17.6% of the step, inside a 20% bound on the step, but 44.9% of the phase moved.
-So a model whose DCO gain is half the transistors' would pass a comparison made as a share of the
-step, and its calibration would hide the error in the bandwidth row while its dither steps, and
-so its jitter, are half size.
-
-Rule: keep the specification's row, and add a project row: the difference in phase moved over
-the ten cycles, as a share of the phase the transistors moved, at most 20%, with the
-free-running drift subtracted from both. The loop bench already prints ``moved_lsb`` (phase moved
-towards lock in its ten transistor cycles); the model and the comparison are not built yet
-(pending row ``model_moved_share``).
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The TDC's 19.5 ps dead zone in lock lets the phase drift across the bin (15 to 22 ps TIE).
+     - high
+     - Error e = code - target + 1/2, so the loop locks on a code boundary.
+     - tests/logic/tb_phase_unwrap.sv (e odd, never zero); settle bench final_err_lsb 0.5 at
+       every corner. Model rows not built.
+   * - R2
+     - A per-cycle div_clk count is ambiguous when its edge sits on the sampling edge.
+     - high
+     - Slip judged on the 64-cycle sum, off by 2 or more.
+     - tests/logic/tb_div_count.sv (edge within 20 ps of CKREF: no slip in 200 windows).
+   * - R3
+     - The Gray count cannot see 31 or 33 cycles in ten transistor cycles.
+     - medium
+     - PH0 rising edges counted between CKREF edges on the waveform.
+     - loop bench bad_cycles (kr_period); tools tests on 31-, 32- and 33-cycle records.
+   * - R4
+     - Medium hops without hysteresis, and the medium step never measured.
+     - medium
+     - Hop at the integral word's rails 0 and 14; medium step measured in calibration.
+     - tests/logic/tb_loop_filter.sv (hops). Measured step and TIE case not built
+       (pending: medium_hop_tie).
+   * - R5
+     - Coarse and medium bands overlap by 8% of a step at ss.
+     - high
+     - Coarse step 2.2% at tt, coarse DNL within 5%.
+     - dco bench coarse_overlap_pct and medium_overlap_pct at every corner.
+   * - R6
+     - Power-up never simulated, reverse rotation keeps 92% of the gain, the bias has a
+       zero-current state.
+     - high
+     - startup bench and row; bias start-up leg; restart on a negative drift in calibration.
+     - startup bench at every corner (see section 2); calibration restart not built.
+   * - R7
+     - A spur bench at a free-running code does not kick the ring as lock does.
+     - high
+     - Reference period set to 32 DCO periods within 0.01%; DFT over whole reference periods.
+     - dco_tdc bench spur_dbc.
+   * - R8
+     - The saff's changing input load sits on the node that the spur row measures.
+     - medium
+     - tap_buf splits after its first inverter into a lane branch and a sampling branch.
+     - dco_tdc bench spur_dbc on a lane tap.
+   * - R9
+     - A 10 fF tap-buffer input has about 1 ps of delay mismatch at ss.
+     - medium
+     - First stage sized for delay sigma within 0.35 ps at ss.
+     - 60-sample mismatch run at ss (0.27 and 0.25 ps); taps bench not built (pending).
+   * - R10
+     - Benches re-measure the DCO many times; CI budgeted far too short.
+     - medium
+     - Fit only what the model needs, codes stepped in one transient, per-bench budgets.
+     - .ci/run prints each bench's CPU minutes and their sum.
+   * - R11
+     - Leaving the monitor, the unwrapped phase has run on and the word can overflow.
+     - medium
+     - Offset through the medium code; on exit restore codes, clear the phase, re-acquire.
+     - Monitor not built (pending: logic_seq).
+   * - R12
+     - Kp 0.06 with latency puts the bandwidth at the limit with +15% gain error.
+     - medium
+     - Kp set from the z-domain loop at the real latency.
+     - Model bandwidth row not built (pending: loop_bw).
+   * - R13
+     - No drift budget in lock.
+     - medium
+     - Band search leaves the medium code nearest mid-scale.
+     - Drift case not built (pending: drift_coarse_hop).
+   * - R14
+     - Kdco scaling without bounds.
+     - medium
+     - Outside 0.5 to 2 times nominal or negative: restart, then cal_fail.
+     - Calibration not built (pending: logic_seq).
+   * - R15
+     - kusari_analog had no CKREF port, so the logic would be clocked by the ideal source.
+     - high
+     - CKREF is a port; the loop deck clocks the logic from it.
+     - loop bench deck (lock_tt met at tt).
+   * - S1
+     - Drift held in lock: at ss a full -40 to 125 C drift takes the medium code to its rail.
+     - high
+     - Hop to the neighbouring coarse band with a matched coarse and medium pair.
+     - Not built (pending: drift_coarse_hop).
+   * - S2
+     - Medium hops measured from end points can be 0.7 tracking LSB off (31 ps p-p).
+     - high
+     - Drifts from all codes of a window; every medium step measured.
+     - Not built (pending: medium_hop_tie).
+   * - S3
+     - Coarse count of 0.39% a count against 0.45% overlap at ss keeps the wrong band.
+     - high
+     - Repeat the medium search on the neighbouring coarse code near a rail.
+     - Not built (pending: band_search_neighbour).
+   * - S4
+     - A model with half the DCO gain passes a 20% comparison made on the step.
+     - high
+     - Project row on the phase moved, as a share of the transistors' move.
+     - scripts/step_response_share.py (17.6% of the step, 44.9% of the move); model not built
+       (pending: model_moved_share).
+   * - F1
+     - CI 97 min on 8 cores, the loop bench 90 min a corner at ff.
+     - high
+     - xtrtol 7, KLU, only the vectors read saved, one loop run that pauses after its warm-up, vr started at its running value; benches within their budgets.
+     - .ci/run prints each run's minutes and the sum; loop bench 17 CPU minutes a corner (was 90 at ff).
+   * - F2
+     - At ss, -40 C, 1.71 V the dco bench printed no figures and the tdc bench found no clean
+       pattern.
+     - high
+     - bias_beta's start-up leg pulls the header gate line down and is released by the running core; saff with a low-Vt input pair and vref near 1.0 V.
+     - make crossings (notes/crossings.md).
+   * - F3
+     - The ring's header in triode at ss: -50 MHz/V supply pushing.
+     - high
+     - Header 680 units at 4.1 mA, Vdsat 0.09 to 0.15 V: margin 0.168 V at ss. Supply pushing is still -61 to -94 MHz/V, now from the tap buffers' supply and the low-Vt bank capacitors (open).
+     - dco bench header_margin_v (project row, at least 0.1 V) and pushing_mhz_per_v.
+   * - F4
+     - tap_buf trips 90 mV above the taps' mid-swing (lanes at 44.6% duty); the tdc and div
+       benches driven rail to rail.
+     - high
+     - tap_buf AC-coupled and self-biased at its own trip: worst lane duty 48.7 to 50.3% at the corners (46.2% at ss, -40 C, open). tdc bench driven by the transistor ring, div bench by a per-corner fit of the ring's tap through 20 ohm.
+     - tdc bench lane_duty_pct, tdc_missing and tdc_dnl; div bench div_margin; dco_tdc bench lane_duty_pct.
+   * - F5
+     - 144 ghost tracking devices at m = 0.001: no drawn block could match in LVS.
+     - medium
+     - ring_section and ring_section_track, two hand-written subcircuits.
+     - The netlists (ring_active.sp).
+   * - F6
+     - An off coarse bit's nodes swing to 2.03 V at ff: a forward-biased junction, 2.03 V on
+       three oxides.
+     - high
+     - Coarse pull-ups take their level from the line; medium and tracking pull-ups to vr as low-Vt PMOS. Open: a coarse node below ground for some ns after a turn-off.
+     - dco bench bank_excursion_v (project row dco_bank_excursion, at most 0).
+   * - F7
+     - The logic misses its half-cycle timing by a factor of 6 to 9.
+     - high
+     - Falling-edge capture, rising-edge retime, pipelined decode and filter.
+     - Not built (pending: logic_timing).
+   * - F8
+     - One bubble in eleven ones decodes 4 LSB off.
+     - medium
+     - Three-tap majority filter ahead of the boundary search.
+     - Not built (pending: logic_timing).
+   * - F9
+     - A binary counter in place of the Gray counter passes every test.
+     - medium
+     - Randomise synchroniser bits that change within 50 ps of CKREF.
+     - Not built (pending: logic_seq).
+   * - F10
+     - The first error can be most of a period the wrong way (first code 15, target 0).
+     - medium
+     - Start the phase wrapped into -8..7 of the target.
+     - Not built; the loop bench chooses its target clear of it (pending: logic_seq).
+   * - F11
+     - Gains are compile-time constants, so calibration cannot scale them.
+     - high
+     - Run-time gain registers, products in their own stage.
+     - Not built (pending: logic_seq).
+   * - F12
+     - The main command showed lock and then exited 2.
+     - low
+     - make lock-tt prints LOCK SHOWN and exits 0 when signoff reports lock_tt and settle_tt met.
+     - make lock-tt.
+   * - F13
+     - At ff one loop-bench interval held 33 PH0 edges as the loop pulled PH0 across the CKREF
+       edge.
+     - high
+     - The bench places its first loop edge from the warm-up record so that PH0 stays 1.5 LSB
+       or more from the CKREF edge up to the lock point.
+     - loop bench bad_cycles 0 at tt, ss and ff (lock_corners).
+   * - F14
+     - Source files opened with long summaries of ports and workings.
+     - low
+     - One ruled banner a file, short labels, sentences only for hazards and unusual values.
+     - None (style is not checked).
+   * - P1
+     - Latency enlarges the bang-bang limit cycle (4.0 ps p-p at four cycles).
+     - medium
+     - Proportional path within three cycles; subtractive dither if over 1.2 ps.
+     - Not built (pending: random_jitter).
+   * - P2
+     - A calibration window counted from the step reads Kdco 6 to 9% low.
+     - medium
+     - Windows opened latency + 1 cycles after the step.
+     - Not built (pending: logic_seq).
+   * - P3
+     - A medium code changing one edge before its tracking code costs a whole medium step.
+     - medium
+     - Both registered on one edge, medium bits with slow edges.
+     - Not built (pending: medium_hop_tie).
+   * - P4
+     - A rising-edge capture of tdc_q races the saff's next sample.
+     - high
+     - Capture on the falling edge with no logic before the flops.
+     - Not built (pending: logic_timing).
+   * - P5
+     - Ten transistor cycles with latency carry only about five corrections.
+     - medium
+     - Count ten cycles from the edge at which the correction lands.
+     - Not built (pending: model_agreement).

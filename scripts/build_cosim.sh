@@ -1,13 +1,8 @@
 #!/usr/bin/env bash
-# Build kusari_cosim (rtl/) as a shared library for ngspice's d_cosim code model.
-#
-# usage: scripts/build_cosim.sh OUTDIR [-GTARGET_CODE=N] [-GPRESET_TRACK_FRAC=N] ...
-#
-# Extra arguments go to Verilator (build-time parameters of kusari_cosim). The library is
-# OUTDIR/kusari_cosim.so; load it with
-#   .model logic d_cosim simulation="OUTDIR/kusari_cosim.so"
-# Verilator's objects stay in OUTDIR; nothing is written into the work tree. Exits non-zero
-# when a tool is missing or the library was not made.
+# ----------------------------------------------------------------------------
+# build_cosim.sh   The logic as a library for ngspice d_cosim
+# ----------------------------------------------------------------------------
+# usage: build_cosim.sh OUTDIR [Verilator -G options]; makes OUTDIR/kusari_cosim.so
 set -euo pipefail
 
 if [ $# -lt 1 ]; then
@@ -22,7 +17,7 @@ for tool in ngspice verilator g++; do
     command -v "$tool" >/dev/null || { echo "build_cosim: $tool not found" >&2; exit 1; }
 done
 
-# Sources in dependency order; the wrapper is the top.
+# ---- sources, the wrapper last
 sources=(tdc_decode phase_unwrap loop_filter div_count kusari_logic kusari_cosim)
 paths=()
 for s in "${sources[@]}"; do
@@ -32,9 +27,8 @@ done
 mkdir -p "$outdir"
 outdir=$(cd "$outdir" && pwd)
 cd "$outdir"
-# vlnggen names its products after the first *.v argument; with only *.sv sources the name is
-# empty (".so" and "_obj_dir"). Remove earlier products so that a failed build cannot pass for
-# a new one.
+# vlnggen names its products after the first *.v argument, so with only *.sv sources the
+# library is ".so". Earlier products are removed so that a failed build cannot pass for a new one.
 rm -rf _obj_dir .so verilated_obj_dir verilated.so kusari_cosim.so
 
 # "--" keeps ngspice from reading Verilator's options as its own.

@@ -1,7 +1,6 @@
-# Kusari-Ring measurement tools: kr_period, kr_tie and their tests.
-#   make -C tools         build into tools/build/
-#   make -C tools test    build and run the tests (non-zero exit on any failure)
-#   make -C tools clean
+# ------------------------------------------------------------------------------
+# Makefile   Measurement tools and their tests
+# ------------------------------------------------------------------------------
 
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic -Wshadow -Wconversion
@@ -14,7 +13,7 @@ LIB_OBJ  := $(BUILD)/kr_wave.o
 
 .PHONY: all test clean
 
-all: $(BUILD)/kr_period $(BUILD)/kr_tie
+all: $(BUILD)/kr_period $(BUILD)/kr_tie $(BUILD)/kr_spur
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -32,6 +31,9 @@ $(BUILD)/kr_period: $(BUILD)/kr_period.o $(LIB_OBJ)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/kr_tie: $(BUILD)/kr_tie.o $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/kr_spur: $(BUILD)/kr_spur.o $(LIB_OBJ)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/test_tools: $(BUILD)/test_tools.o $(LIB_OBJ)

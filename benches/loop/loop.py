@@ -1,241 +1,115 @@
 #!/usr/bin/env python3
-"""loop bench: Kusari-Ring's whole transistor deck, ten reference cycles started in lock.
-
-The deck is kusari_analog (ref_rx, bias_beta, the ring with its banks, sixteen tap buffers with
-their lane loads, the TDC, div32 and its dummies, bank_drv) with the logic (rtl/, Verilated) in
-ngspice's d_cosim. REF_IN is driven through 50 ohm with 100 ps edges; the logic is clocked by
-CKREF, the receiver's output.
-
-Two runs of the same deck, identical up to the first reference edge, so the ring's phase at that
-edge is known before the loop run starts:
-  pass 1  the ring starts and runs at the preset codes; two warm-up reference pulses at the
-          nominal period (the first applies the logic's reset), then one reference edge at t1.
-          It measures the DCO period over the last whole reference period before t1 (the TDC
-          clocked, as in lock) and reads the TDC code of the edge at t1.
-  pass 2  the same deck with the reference period set to 32 DCO periods (within 0.01%, so the
-          ring starts in lock), the loop enabled, and the target code 5 codes below the first
-          code, or 5 above it when the first code is below 5, so the target stays in the
-          0..15 frame of the logic's unwrapped phase (an error of +5.5 or -4.5 LSB); ten
-          reference cycles.
-Figures (pass 2):
-  bad_cycles     reference cycles with other than 32 rising edges of PH0 between CKREF edges
-                 (kr_period), plus cycles whose correction has the wrong sign: once the logic
-                 has acted (one cycle of latency), the delay from each CKREF edge to the next
-                 PH0 edge must move the way the error asks (a positive error, DCO ahead, makes
-                 the delay grow).
-  power_mw       mean supply power from the first reference edge to the end.
-  start_err_lsb  the error e at the first edge, from the TDC's flops.
-  moved_lsb      the DCO phase moved towards lock over the ten cycles, in LSB (T0/16).
-"""
+# ----------------------------------------------------------------------------
+# loop.py   Ten transistor reference cycles started in lock
+# ----------------------------------------------------------------------------
 import argparse
+import json
 import os
+import resource
 import subprocess
 import sys
 
-N_DIV = 32                 # divide ratio
-TAPS = 16                  # TDC taps and lane phases
-CYCLES = 10                # reference cycles on transistors in which the loop acts
-FIRST_SAMPLE = 2           # first CKREF edge whose sample the logic uses: its reset is released
-                           # through a two-flop synchroniser clocked by CKREF (edges 0 and 1),
-                           # so the first edge out of reset is edge 2 (the runs at tt and ss show
-                           # the preset tracking code until just after edge 3)
+# ---- loop and deck
+N_DIV = 32
+TAPS = 16
+CYCLES = 10
+FIRST_SAMPLE = 1           # placed edge whose sample the logic first acts on
 LATENCY = 1                # a sample at edge n sets the codes just after edge n + 1
-T_REF_NOM = 10e-9          # nominal reference period, s
-WARMUP = 22e-9             # ring start-up and bias settling before the first reference edge, s
-PERIOD_WINDOW = 10e-9      # window before t1 in which pass 1 measures the DCO period: one
-                           # whole reference period of the warm-up pulses, s
-PHASE_ERR_CODES = 5        # start this many codes from the target
-PRESET_COARSE = 4          # centre codes of the band plan
+# Target code, built into the logic. Every start ends at the lock point, PH0 (15.5 - TARGET + x)
+# LSB after CKREF, where x (the TDC's offset less PH0's lead on smp0) has read 0.8 to 6.5 over
+# the corners and tap buffers so far, so 9 keeps the lock point 3 LSB or more from the edge.
+TARGET = 9
+PHASE_ERR_CODES = 5
+PRESET_COARSE = 4
 PRESET_MEDIUM = 8
 PRESET_TRACK = 8
-EDGE = 100e-12             # reference source edge, s
-EARLY_PULSES = ((2e-9, 7e-9), (12e-9, 17e-9))
-                           # reference pulses in the warm-up, at the nominal period and duty:
-                           # the first CKREF edge applies the logic's reset (a Verilated
-                           # asynchronous reset acts on the clock edge when rst_n never falls
-                           # after time zero), loading the presets; and the flops switch as they
-                           # will in lock, so the DCO period measured over the last whole
-                           # reference period before t1 carries their load
-R_SOURCE = 50.0            # reference source impedance, ohm
-R_LOGIC = 200.0            # output impedance of the logic's code drivers, ohm (estimate)
-STEPS_PER_DCO_CYCLE = 50   # trap, 50 steps a cycle for frequency
-START_CHECK = 15e-9        # by then the ring runs at its fundamental (it starts within 10 ns)
-F_FUNDAMENTAL = (2.2e9, 4.5e9)  # the band in which the ring's fundamental lies at any code
+R_SOURCE = 50.0
+R_LOGIC = 200.0            # logic's code drivers (estimate)
+EDGE = 100e-12
+STEPS_PER_DCO_CYCLE = 50
+T_DCO_NOMINAL = 1 / 3.2e9
+
+# ---- warm-up and placement
+# Warm-up pulses run every WARM_PERIOD from WARM_FIRST (the first applies the logic's reset).
+# After each pulse from WARM_CHECK_FIRST on, the run pauses, and place() either waits for the
+# next pulse or places the loop: rst_n rises, one more pulse E0 clocks the reset synchroniser,
+# and the placed edges follow from t1 at 32 DCO periods.
+WARM_FIRST = 2e-9
+WARM_PERIOD = 10e-9
+WARM_CHECK_FIRST = 2
+WARM_CHECK_LAST = 5
+PAUSE_AFTER_PULSE = 5.2e-9  # after the pulse's falling edge, so no source is altered mid-edge
+E0_LEAD = 5e-9
+RESET_DELAY = 0.1e-9
+READ_AFTER = 4.5e-9         # flops resolved (4 ns at ss)
+LOCAL_FROM = 0.5e-9         # local period inside the sampling half of a warm-up cycle
+LOCAL_TO = 4.5e-9
+WINDOW_AFTER = 1e-9         # mean period from one warm-up cycle to the next, same state
+FLAT_TOLERANCE = 1e-4       # period change over one warm-up cycle: 0.05 LSB a reference cycle
+MIN_CLEAR_LSB = 1.5         # PH0 kept this far from the CKREF edge
+TAIL = 1e-9                 # after the last CKREF edge: the next PH0 edge and the codes
+
+F_FUNDAMENTAL = (2.2e9, 4.5e9)
+
+# Ring supply vr of the running ring, set as its initial condition at the three corners. From
+# the operating point vr falls 150 to 380 mV as the ring starts, which kicks the beta-multiplier
+# core through the header's gate capacitance, and the core then drags the DCO period by up to
+# 0.08% over 10 ns. A stale value or another corner only makes the warm-up wait longer.
+VR_RUNNING = {("tt_27C_1v80", 27.0, 1.80): 1.307,
+              ("ss_125C_1v71", 125.0, 1.71): 1.403,
+              ("ff_n40C_1v89", -40.0, 1.89): 1.233}
 
 
-def fail(msg):
-    print(f"loop: {msg}", file=sys.stderr)
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail(f"{name} is not set (run through signoff)")
-    return v
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (run through signoff)")
+    return value
 
 
-def ref_pwl(t1, t_ref, t_stop):
-    """The reference source's corners: the warm-up pulses EARLY_PULSES (rise, fall), then rising
-    edges at t1 + k*t_ref (high for half a period) up to t_stop. The level is written as
-    {vdd}."""
-    pts = [(0.0, 0)]
-    def pulse(t_rise, t_fall):
-        pts.extend([(t_rise - EDGE / 2, 0), (t_rise + EDGE / 2, 1)])
-        if t_fall < t_stop:       # a fall after the run's end is left out (the level holds)
-            pts.extend([(t_fall - EDGE / 2, 1), (t_fall + EDGE / 2, 0)])
-    for rise, fall in EARLY_PULSES:
-        pulse(rise, fall)
-    k = 0
-    while t1 + k * t_ref < t_stop:
-        pulse(t1 + k * t_ref, t1 + k * t_ref + t_ref / 2)
-        k += 1
-    return " ".join(f"{t:.6e} {'{vdd}' if v else 0}" for t, v in pts)
-
-
-def deck_text(root, so_path, vdd, t1, t_ref, t_stop, loop_enable, wr_file):
-    """The loop deck: kusari_analog, its sources and loads, the logic in d_cosim."""
-    ph = " ".join(f"PH{k}" for k in range(TAPS))
-    q = " ".join(f"q{k}" for k in range(TAPS))
-    codes = "c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3"
-    # cosim_in, bit 31 first: reserved, preset_medium[3:0], preset_coarse[2:0],
-    # preset track integer[3:0], tdc_q[15:0], loop_enable, div_clk, rst_n, clk
-    def bits(v, n):
-        return ["hi" if (v >> i) & 1 else "lo" for i in reversed(range(n))]
-    cin = (["lo"] + bits(PRESET_MEDIUM, 4) + bits(PRESET_COARSE, 3) + bits(PRESET_TRACK, 4)
-           + [f"q{k}" for k in reversed(range(TAPS))]
-           + ["hi" if loop_enable else "lo", "div_clk", "rst_n", "CKREF"])
-    din = [f"i{k}" for k in reversed(range(32))]
-    dout = [f"o{k}" for k in reversed(range(32))]
-    # cosim_out [2:0] coarse, [6:3] medium, [10:7] track
-    code_bits = ["o0", "o1", "o2", "o3", "o4", "o5", "o6", "o7", "o8", "o9", "o10"]
-    lines = [
-        "* Kusari-Ring loop deck: whole transistor top with the logic in d_cosim (written by loop.py)",
-        f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
-        f".include {root}/circuits/ring_active.sp",
-        f".include {root}/circuits/ring.sp",
-        f".include {root}/circuits/tdc.sp",
-        f".include {root}/circuits/kusari_analog.sp",
-        "* ---- options",
-        ".options method=trap",
-        "* ---- supply, enable, reset",
-        "Vdd VDD 0 {vdd}",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en 1k $ enable driven through 1 kohm, on from the operating point",
-        "* rst_n low from the start (the early reference pulse applies it), high 2 ns before t1",
-        f"Vrst rst_src 0 pwl(0 0 {t1 - 2e-9:.6e} 0 {t1 - 2e-9 + 100e-12:.6e} {{vdd}})",
-        "Rrst rst_src rst_n 1k",
-        "Vhi hi 0 {vdd}",
-        "Vlo lo 0 0",
-        "* ---- reference through 50 ohm with 100 ps edges: two warm-up pulses (the first clocks",
-        "* the logic's reset, loading the preset codes), then rising edges from t1 on",
-        f"Vref ref_src 0 pwl({ref_pwl(t1, t_ref, t_stop)})",
-        f"Rref ref_src REF_IN {R_SOURCE}",
-        "Cref_pad REF_IN 0 0.5p $ estimate: input pad and bond",
-        "* ---- the IP's analog top",
-        f"Xdut REF_IN CKREF {ph} div_clk {q} {' '.join('d' + c for c in codes.split())} en VDD 0 kusari_analog",
-        "* ---- the logic: adc_bridge in, d_cosim, dac_bridge out (delays set explicitly)",
-        f"aadc [{' '.join(cin)}] [{' '.join(din)}] to_logic",
-        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        f"alogic [{' '.join(din)}] [{' '.join(dout)}] kusari",
-        f'.model kusari d_cosim simulation="{so_path}"',
-        f"adac [{' '.join(code_bits)}] [{' '.join('l' + c for c in codes.split())}] from_logic",
-        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-    ]
-    for c in codes.split():
-        lines.append(f"Rlg_{c} l{c} d{c} {R_LOGIC} $ logic output driver (estimate)")
-        lines.append(f"Cw_{c} d{c} 0 10f $ estimate: code wire from the logic to bank_drv")
-    lines.append("Btrk trk 0 v = (v(lt0) + 2*v(lt1) + 4*v(lt2) + 8*v(lt3)) / {vdd} $ tracking code as a number, for the log")
-    # ngspice cannot connect a bench element to a node inside a subcircuit, so the start is an
-    # initial condition across tap 0 (a0 and b0 held 0.2 V apart in the operating point, then
-    # released): the line carries a current at t = 0 that launches both directions alike, and
-    # the offset gates make the ring turn forward.
-    lines += [
-        f".ic v(xdut.a0)={vdd / 2 - 0.1:.3f} v(xdut.b0)={vdd / 2 + 0.1:.3f}",
-        "* ---- control",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "* the ring must run at its fundamental before the run goes on: a ring caught in a",
-        "* high-frequency mode of the lumped line fails here instead of crawling to the end",
-        f"stop when time > {START_CHECK:.4e}",
-        f"tran {1 / 3.2e9 / STEPS_PER_DCO_CYCLE:.4e} {t_stop:.6e} 0 {1 / 3.2e9 / STEPS_PER_DCO_CYCLE:.4e}",
-        "let tr1 = 0",
-        "let tr9 = 0",
-        f"meas tran tr1 when v(xdut.a0)={vdd / 2:.3f} rise=1 td={START_CHECK - 3e-9:.4e}",
-        f"meas tran tr9 when v(xdut.a0)={vdd / 2:.3f} rise=9 td={START_CHECK - 3e-9:.4e}",
-        "let fstart = 0",
-        "if tr9 > tr1",
-        "  let fstart = 8 / (tr9 - tr1)",
-        "end",
-        f"if fstart < {F_FUNDAMENTAL[0]:.3e} or fstart > {F_FUNDAMENTAL[1]:.3e}",
-        "  echo LOOPERROR ring not at its fundamental at the start check: $&fstart Hz",
-        "  quit",
-        "end",
-        "delete all",
-        "resume",
-        f"meas tran ivdd avg i(Vdd) from={t1:.6e} to={t_stop:.6e}",
-        "print ivdd",
-        f"wrdata {wr_file} v(PH0) v(CKREF) v(trk) " + " ".join(f"v(q{k})" for k in range(TAPS)),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(deck, name):
-    path = os.path.join(os.getcwd(), name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = name + ".log"
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT).returncode
-    text = open(log).read()
-    # the start check's stop prints "simulation interrupted" and a convergence note before the
-    # run resumes; a run that ended early is caught by the check of its last time point
-    if rc != 0:
-        fail(f"ngspice failed on {name} (exit {rc}); see {os.path.abspath(log)}")
-    for bad in ("LOOPERROR", "Timestep too small", "fatal", "could not find a valid modelname",
-                "Error on line"):
-        if bad in text:
-            fail(f"ngspice reported '{bad}' in {name}; see {os.path.abspath(log)}")
-    return text
-
+# ============================================================================
+# Waveform measurements
+# ============================================================================
 
 def read_wrdata(path):
     """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows."""
     if not os.path.exists(path):
-        fail(f"{path}: no such waveform file")
+        raise BenchError(f"{path}: no such waveform file")
     with open(path) as f:
         names = f.readline().split()
         cols = [[] for _ in names]
         for n, line in enumerate(f, 2):
             parts = line.split()
             if len(parts) != len(names):
-                fail(f"{path}:{n}: {len(parts)} columns, expected {len(names)}")
+                raise BenchError(f"{path}:{n}: {len(parts)} columns, expected {len(names)}")
             for c, p in zip(cols, parts):
                 try:
                     c.append(float(p))
                 except ValueError:
-                    fail(f"{path}:{n}: '{p}' is not a number")
+                    raise BenchError(f"{path}:{n}: '{p}' is not a number") from None
     if not cols or len(cols[0]) < 10:
-        fail(f"{path}: too few rows")
-    return dict(zip(names, cols))
+        raise BenchError(f"{path}: too few rows")
+    return {name.lower(): col for name, col in zip(names, cols)}
 
 
 def reached(w, t_stop, name):
-    """A run must reach its stop time: one that ended early fails the bench."""
     if w["time"][-1] < t_stop * (1 - 1e-6):
-        fail(f"{name} ended at {w['time'][-1]:.4e} s, before its stop time {t_stop:.4e} s")
+        raise BenchError(f"{name} ended at {w['time'][-1]:.4e} s, before {t_stop:.4e} s")
 
 
 def value_at(t, v, at):
-    """Linear interpolation of a sampled waveform at time `at`."""
     lo, hi = 0, len(t) - 1
     if not (t[0] <= at <= t[-1]):
-        fail(f"time {at:.4e} outside the run")
+        raise BenchError(f"time {at:.4e} outside the run")
     while hi - lo > 1:
         mid = (lo + hi) // 2
         if t[mid] <= at:
@@ -247,55 +121,79 @@ def value_at(t, v, at):
     return v[lo] + (v[hi] - v[lo]) * (at - t[lo]) / (t[hi] - t[lo])
 
 
+def rising(t, v, level):
+    out = []
+    for i in range(len(t) - 1):
+        if v[i] < level <= v[i + 1]:
+            out.append(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    return out
+
+
+def first_after(times, at):
+    for x in times:
+        if x > at:
+            return x
+    raise BenchError(f"no edge after {at:.4e} s")
+
+
+def mean_period(edges, start, end):
+    """Mean period from the first edge after start to the first edge after end."""
+    a, b = first_after(edges, start), first_after(edges, end)
+    count = sum(1 for x in edges if a < x <= b)
+    if count < 2:
+        raise BenchError(f"fewer than two periods between {start:.4e} and {end:.4e} s")
+    return (b - a) / count
+
+
+def local_period(edges, start, end):
+    """Least-squares period of the edges inside [start, end]."""
+    sel = [x for x in edges if start <= x <= end]
+    if len(sel) < 4:
+        raise BenchError(f"fewer than four edges between {start:.4e} and {end:.4e} s")
+    n = len(sel)
+    mean_k, mean_t = (n - 1) / 2, sum(sel) / n
+    num = sum((k - mean_k) * (x - mean_t) for k, x in enumerate(sel))
+    den = sum((k - mean_k) ** 2 for k in range(n))
+    return num / den
+
+
 def decode(bits):
-    """TDC code as the logic forms it: the index k of the last one before the 1-to-0 boundary.
-    The bench reads only clean patterns (one boundary each way); anything else fails the run."""
+    """TDC code: the last one before the 1-to-0 boundary; only clean patterns are read."""
     ones = [k for k in range(TAPS) if bits[k] and not bits[(k + 1) % TAPS]]
     zeros = [k for k in range(TAPS) if not bits[k] and bits[(k + 1) % TAPS]]
     if len(ones) != 1 or len(zeros) != 1:
-        fail(f"TDC pattern {''.join(str(b) for b in bits)} has no single boundary")
+        raise BenchError(f"TDC pattern {''.join(str(b) for b in bits)} has no single boundary")
     return ones[0]
 
 
 def tdc_bits(w, at, vdd):
-    t = w["time"]
     out = []
     for k in range(TAPS):
-        v = value_at(t, w[f"v(q{k})"], at)
+        v = value_at(w["time"], w[f"v(q{k})"], at)
         if 0.2 * vdd < v < 0.8 * vdd:
-            fail(f"TDC flop {k} unresolved at {at:.4e} s ({v:.3f} V)")
+            raise BenchError(f"TDC flop {k} unresolved at {at:.4e} s ({v:.3f} V)")
         out.append(1 if v > vdd / 2 else 0)
     return out
 
 
+def wrap_lsb(x):
+    return (x + TAPS / 2) % TAPS - TAPS / 2
+
+
 def unwrap_lsb(delays):
-    """Delays from CKREF to the next PH0 edge, in LSB (0..16), unwrapped across the period."""
     out = [delays[0]]
     for d in delays[1:]:
-        step = (d - out[-1] + TAPS / 2) % TAPS - TAPS / 2
-        out.append(out[-1] + step)
+        out.append(out[-1] + wrap_lsb(d - out[-1]))
     return out
 
 
-def choose_target(first_code):
-    """The target code, PHASE_ERR_CODES away from the first code and in the same 0..15 frame:
-    the logic starts its unwrapped phase at the first code and does not wrap phase - target,
-    so a target across the wrap would read as an error of the other sign."""
-    if first_code >= PHASE_ERR_CODES:
-        return first_code - PHASE_ERR_CODES
-    return first_code + PHASE_ERR_CODES
-
-
 def error_lsb(code, target):
-    """e = code - target + 1/2, with the code difference wrapped into -8..7 as the logic does."""
-    return (code - target + TAPS // 2) % TAPS - TAPS // 2 + 0.5
+    return wrap_lsb(code - target) + 0.5
 
 
 def wrong_sign_cycles(unwrapped, errs, first, cycles, latency):
-    """Cycles whose correction has the wrong sign. The error sampled at edge n sets the codes
-    just after edge n + latency, which move the DCO over the next reference interval; a positive
-    error (DCO ahead) must make the delay from CKREF to PH0 grow. Returns the count and, for each
-    cycle, (n, delay moved in LSB)."""
+    """The sample at edge n moves the DCO after edge n + latency; a positive error (DCO ahead)
+    must make the delay from CKREF to PH0 grow. Returns the count and (n, move) a cycle."""
     wrong, moves = 0, []
     for n in range(first, first + cycles):
         move = unwrapped[n + latency + 1] - unwrapped[n + latency]
@@ -305,13 +203,279 @@ def wrong_sign_cycles(unwrapped, errs, first, cycles, latency):
     return wrong, moves
 
 
+# ============================================================================
+# Placement of the first loop edge
+# ============================================================================
+
+def offset_bounds(code, phase_lsb):
+    """The TDC reads floor(phase + offset): the offsets that one sample allows, near zero."""
+    low = wrap_lsb(code - phase_lsb)
+    return low, low + 1
+
+
+def choose_start(offset, branch, target=TARGET):
+    """The first code, PHASE_ERR_CODES above or below the target, whose PH0 delay after CKREF
+    stays clear of the period's ends from the start to the lock point. Returns (code, smp0
+    phase, start delay, clearance), in LSB."""
+    best = None
+    for code in (target + PHASE_ERR_CODES, target - PHASE_ERR_CODES):
+        if not 0 <= code < TAPS:
+            continue
+        phase = code + 0.5 - offset
+        delay = (TAPS - phase + branch) % TAPS
+        clear = min(min(x, TAPS - x) for x in (delay, delay + error_lsb(code, target)))
+        if best is None or clear > best[3]:
+            best = (code, phase, delay, clear)
+    if best is None or best[3] < MIN_CLEAR_LSB:
+        raise BenchError(f"no first code keeps PH0 {MIN_CLEAR_LSB} LSB clear of CKREF "
+                         f"(offset {offset:+.2f}, PH0 after smp0 {branch:+.2f} LSB)")
+    return best
+
+
+def warm_pulse(j):
+    return WARM_FIRST + j * WARM_PERIOD
+
+
+def place(w, vdd, k):
+    """After warm-up pulse k: ('wait',) while the period still moves, else the placement."""
+    t = w["time"]
+    stop = t[-1]
+    ck = rising(t, w["v(ckref)"], vdd / 2)
+    ph0 = rising(t, w["v(ph0)"], vdd / 2)
+    smp0 = rising(t, w["v(xdut.smp0)"], vdd / 2)
+    ck_warm = [first_after(ck, warm_pulse(j)) for j in range(k + 1)]
+    for j, c in enumerate(ck_warm):
+        if c - warm_pulse(j) > 2e-9:
+            raise BenchError(f"warm-up pulse {j} gave no CKREF edge")
+    receiver = ck_warm[k] - warm_pulse(k)
+    vr = value_at(t, w["v(xdut.vr)"], stop) if "v(xdut.vr)" in w else None
+
+    period = mean_period(ph0, ck_warm[k - 1] + WINDOW_AFTER, ck_warm[k] + WINDOW_AFTER)
+    if not F_FUNDAMENTAL[0] < 1 / period < F_FUNDAMENTAL[1]:
+        raise BenchError(f"the ring runs at {1e-9 / period:.3f} GHz, not its fundamental")
+    before = local_period(ph0, ck_warm[k - 1] + LOCAL_FROM, ck_warm[k - 1] + LOCAL_TO)
+    after = local_period(ph0, ck_warm[k] + LOCAL_FROM, ck_warm[k] + LOCAL_TO)
+    drift = after / before - 1
+    if abs(drift) > FLAT_TOLERANCE:
+        if k < WARM_CHECK_LAST:
+            return {"status": "wait", "drift": drift}
+        raise BenchError(f"the DCO period still moves {drift * 100:+.4f}% a warm-up cycle "
+                         f"after pulse {k}")
+
+    bounds, branches = [], []
+    for j in range(max(1, k - 2), k + 1):
+        phase = TAPS - TAPS * (first_after(smp0, ck_warm[j]) - ck_warm[j]) / period
+        code = decode(tdc_bits(w, ck_warm[j] + READ_AFTER, vdd))
+        a, _ = offset_bounds(code, phase)
+        if bounds:
+            a = bounds[0] + wrap_lsb(a - bounds[0])
+        bounds.append(a)
+        branches.append(wrap_lsb(TAPS * (first_after(ph0, ck_warm[j])
+                                         - first_after(smp0, ck_warm[j])) / period))
+    low, high = max(bounds), min(bounds) + 1
+    offset = (low + high) / 2
+    branch = sum(branches) / len(branches)
+    code, phase, delay, clear = choose_start(offset, branch)
+
+    last_rise = max(x for x in smp0 if x < stop)
+    lead = (TAPS - phase) % TAPS * period / TAPS + receiver
+    earliest = stop + RESET_DELAY + EDGE + E0_LEAD
+    n = 1
+    while last_rise + n * period - lead < earliest:
+        n += 1
+    t1 = last_rise + n * period - lead
+    t_ref = N_DIV * period
+    return {"status": "placed", "t_rst": stop + RESET_DELAY, "t0": t1 - E0_LEAD, "t1": t1,
+            "t_ref": t_ref, "t_end": t1 + (FIRST_SAMPLE + CYCLES + LATENCY) * t_ref + TAIL,
+            "period": period, "drift": drift, "code": code, "offset": offset,
+            "offset_span": high - low, "branch": branch, "delay": delay, "clear": clear,
+            "receiver": receiver, "pulse": k, "vr": vr}
+
+
+def place_command(path, vdd, k):
+    """The placement as one line for the deck: status, then the source timings."""
+    try:
+        p = place(read_wrdata(path), vdd, k)
+    except (BenchError, ArithmeticError, KeyError, ValueError, OSError) as exc:
+        print(f"loop: placement after warm-up pulse {k}: {exc}", file=sys.stderr)
+        print("0 0 0 0 0 0 0")
+        return
+    if p["status"] == "wait":
+        print(f"loop: warm-up pulse {k}: period moved {p['drift'] * 100:+.4f}%, waiting",
+              file=sys.stderr)
+        print("2 0 0 0 0 0 0")
+        return
+    with open("place.json", "w") as f:
+        json.dump(p, f, indent=1)
+    print(f"1 {p['t_rst']:.6e} {p['t0'] - EDGE / 2:.6e} {p['t1'] - EDGE / 2:.6e} "
+          f"{p['t_ref'] / 2 - EDGE:.6e} {p['t_ref']:.6e} {p['t_end']:.6e}")
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def vr_start(corner, temp, vdd):
+    for (name, t, v), vr in VR_RUNNING.items():
+        if name == corner and abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6:
+            return vr
+    return None
+
+
+def deck_text(root, so_path, vdd, python, me, vr=None):
+    ph = " ".join(f"PH{k}" for k in range(TAPS))
+    q = " ".join(f"q{k}" for k in range(TAPS))
+    codes = "c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3".split()
+
+    def bits(v, n):
+        return ["hi" if (v >> i) & 1 else "lo" for i in reversed(range(n))]
+
+    to_logic = (["lo"] + bits(PRESET_MEDIUM, 4) + bits(PRESET_COARSE, 3) + bits(PRESET_TRACK, 4)
+                + [f"q{k}" for k in reversed(range(TAPS))] + ["hi", "div_clk", "rst_n", "CKREF"])
+    din = [f"i{k}" for k in reversed(range(32))]
+    dout = [f"o{k}" for k in reversed(range(32))]
+    step = T_DCO_NOMINAL / STEPS_PER_DCO_CYCLE
+    t_bound = warm_pulse(WARM_CHECK_LAST) + 2 * E0_LEAD + (CYCLES + 4) * 11e-9
+    saved = (["v(PH0)", "v(CKREF)", "v(trk)", "v(xdut.smp0)", "v(xdut.vr)", "i(Vdd)"]
+             + [f"v(q{k})" for k in range(TAPS)])
+    warm_saved = " ".join(["v(PH0)", "v(CKREF)", "v(xdut.smp0)", "v(xdut.vr)"]
+                          + [f"v(q{k})" for k in range(TAPS)])
+    wave_saved = " ".join(["v(PH0)", "v(CKREF)", "v(trk)"] + [f"v(q{k})" for k in range(TAPS)])
+    lines = [
+        "* ----------------------------------------------------------------------------",
+        "* loop.sp   Whole transistor top with the logic (written by loop.py)",
+        "* ----------------------------------------------------------------------------",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {root}/circuits/ring_active.sp",
+        f".include {root}/circuits/ring.sp",
+        f".include {root}/circuits/tdc.sp",
+        f".include {root}/circuits/kusari_analog.sp",
+        "",
+        "* ---- options",
+        ".options method=trap klu",
+        "",
+        "* ---- supply, enable, reset",
+        "Vdd  VDD    0 {vdd}",
+        "Ven  en_src 0 {vdd}",
+        "Ren  en_src en 1k",
+        "Vrst rst_src 0 pulse(0 0 1 100p 100p 1 2)",
+        "Rrst rst_src rst_n 1k",
+        "Vhi  hi 0 {vdd}",
+        "Vlo  lo 0 0",
+        "",
+        "* ---- reference through 50 ohm, 100 ps edges: warm-up pulses, then the placed edges",
+        f"Vwarm ref_mid 0 pulse(0 {{vdd}} {WARM_FIRST - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
+        f"{WARM_PERIOD / 2 - EDGE:.4e} {WARM_PERIOD:.4e})",
+        "Vloop ref_src ref_mid pulse(0 0 1 100p 100p 1 2)",
+        f"Rref  ref_src REF_IN {R_SOURCE:g}",
+        "Cpad  REF_IN 0 0.5p $ estimate: pad and bond",
+        "",
+        "* ---- device under test",
+        f"Xdut REF_IN CKREF {ph} div_clk {q} {' '.join('d' + c for c in codes)} en VDD 0 kusari_analog",
+        "",
+        "* ---- logic, bridge delays set",
+        f"aadc [{' '.join(to_logic)}] [{' '.join(din)}] to_logic",
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f"alogic [{' '.join(din)}] [{' '.join(dout)}] kusari",
+        f'.model kusari d_cosim simulation="{so_path}"',
+        f"adac [{' '.join(f'o{k}' for k in range(11))}] [{' '.join('l' + c for c in codes)}] from_logic",
+        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        "",
+        "* ---- code drivers and wires",
+    ]
+    for c in codes:
+        lines.append(f"Rlg_{c:<3} l{c:<3} d{c:<3} {R_LOGIC:g} $ estimate")
+        lines.append(f"Cw_{c:<3}  d{c:<3} 0    10f $ estimate")
+    lines += [
+        "Btrk trk 0 v = (v(lt0) + 2*v(lt1) + 4*v(lt2) + 8*v(lt3)) / {vdd}",
+        "",
+        "* ---- start",
+        "* An initial condition across tap 0 launches both directions alike; the offset gates",
+        "* turn the ring forward. A kick at one line node would be shared by every node at DC.",
+        f".ic v(xdut.a0)={vdd / 2 - 0.1:.3f} v(xdut.b0)={vdd / 2 + 0.1:.3f}"
+        + (f" v(xdut.vr)={vr:.4f}" if vr else ""),
+        "",
+        "* ---- control",
+        ".control",
+        "set num_threads=1",
+        "* XSPICE devices cut the step-error tolerance to 1; 7 is the tolerance of the dco deck.",
+        "set xtrtol=7",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saved),
+        f"let k = {WARM_CHECK_FIRST}",
+        "let placed = 0",
+        f"stop when time > {warm_pulse(WARM_CHECK_FIRST) + PAUSE_AFTER_PULSE:.6e}",
+        f"tran {step:.4e} {t_bound:.6e} 0 {step:.4e}",
+        f"while k <= {WARM_CHECK_LAST}",
+        f"  wrdata warm.txt {warm_saved}",
+        f"  set place = ( `{python} {me} --place warm.txt --vdd {vdd} --pulse $&k` )",
+        "  let status = $place[1]",
+        "  if status = 0",
+        "    echo LOOPERROR no placement",
+        "    quit",
+        "  end",
+        "  if status = 1",
+        "    let placed = 1",
+        "    break",
+        "  end",
+        "  let k = k + 1",
+        f"  let tnext = {WARM_FIRST + PAUSE_AFTER_PULSE:.6e} + k * {WARM_PERIOD:.6e}",
+        "  delete all",
+        "  stop when time > $&tnext",
+        "  resume",
+        "end",
+        "if placed = 0",
+        "  echo LOOPERROR no placement",
+        "  quit",
+        "end",
+        "delete all",
+        "stop when time > $place[7]",
+        f"alter @vrst[pulse] = [ 0 {vdd} $place[2] {EDGE:.1e} {EDGE:.1e} 1 2 ]",
+        f"alter @vwarm[pulse] = [ 0 {vdd} $place[3] {EDGE:.1e} {EDGE:.1e} {E0_LEAD / 2 - EDGE:.4e} 1 ]",
+        f"alter @vloop[pulse] = [ 0 {vdd} $place[4] {EDGE:.1e} {EDGE:.1e} $place[5] $place[6] ]",
+        "resume",
+        "let tfrom = $place[4]",
+        "let tto = $place[7]",
+        "meas tran ivdd avg i(Vdd) from=$&tfrom to=$&tto",
+        "print ivdd",
+        f"wrdata loop.txt {wave_saved}",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def run_ngspice(deck, name):
+    path = os.path.join(os.getcwd(), name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = name + ".log"
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if rc != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {rc}); see {os.path.abspath(log)}")
+    for bad in ("LOOPERROR", "Timestep too small", "fatal", "could not find a valid modelname",
+                "Error on line", "Error: "):
+        if bad in text:
+            raise BenchError(f"ngspice reported '{bad}' in {name}; see {os.path.abspath(log)}")
+    return text
+
+
 def tool(root, name, args):
     exe = os.path.join(root, "tools", "build", name)
     if not os.access(exe, os.X_OK):
-        fail(f"{exe} is missing: run make build")
+        raise BenchError(f"{exe} is missing: run make build")
     r = subprocess.run([exe] + args, capture_output=True, text=True)
     if r.returncode != 0:
-        fail(f"{name} failed: {r.stderr.strip()}")
+        raise BenchError(f"{name} failed: {r.stderr.strip()}")
     return r.stdout
 
 
@@ -327,93 +491,82 @@ def figures(text):
     return out
 
 
-def build_cosim(root, outdir, target):
+def build_cosim(root, outdir):
     r = subprocess.run(["bash", os.path.join(root, "scripts", "build_cosim.sh"), outdir,
-                        f"-GTARGET_CODE={target}"], capture_output=True, text=True)
+                        f"-GTARGET_CODE={TARGET}"], capture_output=True, text=True)
     so = os.path.join(os.path.abspath(outdir), "kusari_cosim.so")
     if r.returncode != 0 or not os.path.exists(so):
-        fail(f"building the logic for d_cosim failed: {r.stderr.strip()[-500:]}")
+        raise BenchError(f"building the logic for d_cosim failed: {r.stderr.strip()[-500:]}")
     return so
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--root", required=True)
-    a = ap.parse_args()
-    root = a.root
-    os.chdir(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    t1 = WARMUP
-    t_dco = 1 / 3.2e9
-
-    # pass 1: the ring at the preset codes, one reference edge at t1
-    so1 = build_cosim(root, "cosim_pass1", 8)
-    t_stop1 = t1 + T_REF_NOM / 2 + 0.2e-9
-    run_ngspice(deck_text(root, so1, vdd, t1, 1.0, t_stop1, False, "pass1.txt"), "pass1")
-    w1 = read_wrdata("pass1.txt")
-    reached(w1, t_stop1, "pass 1")
-    per = figures(tool(root, "kr_tie", ["pass1.txt", "--sig", "v(ph0)", "--th", f"{vdd / 2}",
-                                        "--from", f"{t1 - PERIOD_WINDOW:.6e}", "--to", f"{t1:.6e}"]))
-    if "period_ps" not in per:
-        fail("kr_tie gave no period_ps in pass 1")
-    t_dco = per["period_ps"] * 1e-12
-    first_code = decode(tdc_bits(w1, t1 + T_REF_NOM / 2, vdd))
-    target = choose_target(first_code)
-    t_ref = N_DIV * t_dco
-    print(f"pass 1: DCO period {t_dco * 1e12:.4f} ps ({1e-9 / t_dco:.5f} GHz), first code "
-          f"{first_code}, target {target}, reference period {t_ref * 1e9:.6f} ns")
-
-    # pass 2: the same deck, reference period 32 DCO periods, loop on, ten cycles
-    so2 = build_cosim(root, "cosim_pass2", target)
-    last_edge = FIRST_SAMPLE + CYCLES + LATENCY
-    t_stop2 = t1 + last_edge * t_ref + 0.6 * t_ref
-    text = run_ngspice(deck_text(root, so2, vdd, t1, t_ref, t_stop2, True, "pass2.txt"), "pass2")
-    w2 = read_wrdata("pass2.txt")
-    reached(w2, t_stop2, "pass 2")
-    ivdd = None
+def supply_current(text):
     for line in text.splitlines():
         if line.strip().startswith("ivdd") and "=" in line:
             try:
-                ivdd = float(line.split("=")[1].split()[0])
+                return float(line.split("=")[1].split()[0])
             except (IndexError, ValueError):
                 pass
-    if ivdd is None:
-        fail("no supply current measured in pass 2")
-    power_mw = -ivdd * vdd * 1e3
+    raise BenchError("no supply current measured")
 
-    # from just before t1: the warm-up pulses' CKREF edges are no reference cycles of the run
-    t_from = f"{t1 - 1e-9:.6e}"
-    cnt = tool(root, "kr_period", ["pass2.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
-                                   "--th", f"{vdd / 2}", "--expect", str(N_DIV), "--from", t_from])
-    cf = figures(cnt)
+
+def main(root):
+    os.chdir(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    so = build_cosim(root, "cosim")
+    me = os.path.abspath(__file__)
+    vr = vr_start(env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP")), vdd)
+    text = run_ngspice(deck_text(root, so, vdd, sys.executable, me, vr), "loop")
+    with open("place.json") as f:
+        p = json.load(f)
+    t_ref = p["t_ref"]
+    print(f"warm-up: DCO period {p['period'] * 1e12:.4f} ps after pulse {p['pulse']} "
+          f"(moved {p['drift'] * 100:+.4f}% over the last warm-up cycle); TDC offset "
+          f"{p['offset']:+.2f} LSB (span {p['offset_span']:.2f}); PH0 after smp0 "
+          f"{p['branch']:+.2f} LSB; vr {p['vr']:.4f} V, started at "
+          + (f"{vr:.4f} V" if vr else "the operating point"))
+    print(f"placed: first code {p['code']} (target {TARGET}), PH0 {p['delay']:.2f} LSB after "
+          f"CKREF, {p['clear']:.2f} LSB clear; t1 {p['t1'] * 1e9:.4f} ns, reference period "
+          f"{t_ref * 1e9:.6f} ns")
+
+    w = read_wrdata("loop.txt")
+    reached(w, p["t_end"], "the loop run")
+    power_mw = -supply_current(text) * vdd * 1e3
+
+    t_from = f"{p['t1'] - 1e-9:.6e}"
+    cf = figures(tool(root, "kr_period", ["loop.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
+                                          "--th", f"{vdd / 2}", "--expect", str(N_DIV),
+                                          "--from", t_from]))
     if "bad_intervals" not in cf or "intervals" not in cf:
-        fail("kr_period gave no interval count in pass 2")
-    if int(cf["intervals"]) < CYCLES:
-        fail(f"only {int(cf['intervals'])} reference intervals in pass 2")
+        raise BenchError("kr_period gave no interval count")
+    last_edge = FIRST_SAMPLE + CYCLES + LATENCY
+    if int(cf["intervals"]) < last_edge:
+        raise BenchError(f"only {int(cf['intervals'])} reference intervals")
     bad_count = int(cf["bad_intervals"])
 
-    ph = tool(root, "kr_period", ["pass2.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
+    ph = tool(root, "kr_period", ["loop.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
                                   "--th", f"{vdd / 2}", "--phase", "--period-ps",
-                                  f"{t_dco * 1e12:.6f}", "--from", t_from])
+                                  f"{p['period'] * 1e12:.6f}", "--from", t_from])
     edges, delays = [], []
     for line in ph.splitlines():
-        p = line.split()
-        if len(p) == 5 and p[0] == "phase":
-            edges.append(float(p[2]))
-            delays.append(float(p[4]))
+        parts = line.split()
+        if len(parts) == 5 and parts[0] == "phase":
+            edges.append(float(parts[2]))
+            delays.append(float(parts[4]))
     if len(edges) < last_edge + 1:
-        fail(f"only {len(edges)} CKREF edges with a phase in pass 2")
+        raise BenchError(f"only {len(edges)} CKREF edges with a phase")
     unwrapped = unwrap_lsb(delays)
-    # the error at each edge as the logic forms it, from the flops at the retiming edge
-    errs = [error_lsb(decode(tdc_bits(w2, t + t_ref / 2, vdd)), target)
-            for t in edges[:last_edge + 1]]
+    codes = [decode(tdc_bits(w, t + t_ref / 2, vdd)) for t in edges[:FIRST_SAMPLE + CYCLES]]
+    errs = [error_lsb(c, TARGET) for c in codes]
     wrong, moves = wrong_sign_cycles(unwrapped, errs, FIRST_SAMPLE, CYCLES, LATENCY)
+    print(f"edge 0: code {codes[0]}, the logic's frame")
     for n, move in moves:
-        trk = value_at(w2["time"], w2["v(trk)"], edges[n + LATENCY] + t_ref / 2)
+        trk = value_at(w["time"], w["v(trk)"], edges[n + LATENCY] + t_ref / 2)
         print(f"edge {n}: e {errs[n]:+.1f} LSB, tracking code {trk:.2f} after edge "
               f"{n + LATENCY}, delay moved {move:+.4f} LSB")
-    first = FIRST_SAMPLE
-    moved = (unwrapped[last_edge] - unwrapped[first]) * (1 if errs[first] > 0 else -1)
+    moved = (unwrapped[last_edge] - unwrapped[FIRST_SAMPLE]) * (1 if errs[FIRST_SAMPLE] > 0 else -1)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
 
     print(f"bad_cycles = {bad_count + wrong}")
     print(f"power_mw = {power_mw:.3f}")
@@ -422,4 +575,16 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--root")
+    ap.add_argument("--place")
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--pulse", type=int)
+    a = ap.parse_args()
+    if a.place:
+        place_command(a.place, a.vdd, a.pulse)
+        sys.exit(0)
+    try:
+        main(a.root)
+    except BenchError as exc:
+        fail(str(exc))

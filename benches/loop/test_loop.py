@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Short tests of the loop bench's own measurement code (loop.py): known answers, a swapped
-sign, unequal values in both orders, and garbled or missing input, which must fail.
-Ends with 'N passed, N failed' and exits non-zero on a failure."""
+# ----------------------------------------------------------------------------
+# test_loop.py   Tests of the loop bench's own measurements
+# ----------------------------------------------------------------------------
+import contextlib
+import io
+import math
 import os
 import sys
 import tempfile
@@ -24,87 +27,93 @@ def check(ok, what):
 def fails(fn, what):
     try:
         fn()
-    except SystemExit as e:
-        check(e.code not in (0, None), what)
+    except loop.BenchError:
+        check(True, what)
         return
     check(False, what + " (did not fail)")
 
 
 def pattern(ones, last):
-    """`ones` ones ending at tap `last` (mod 16)."""
     bits = [0] * 16
     for j in range(ones):
         bits[(last - j) % 16] = 1
     return bits
 
 
-# decode: the last one before the 1-to-0 boundary, whatever the duty cycle
+# ---- decode
 for k in range(16):
     check(loop.decode(pattern(8, k)) == k, f"8 ones ending at {k}")
     check(loop.decode(pattern(12, k)) == k, f"12 ones ending at {k}")
     check(loop.decode(pattern(5, k)) == k, f"5 ones ending at {k}")
 bubbled = pattern(8, 7)
 bubbled[3] = 0
-fails(lambda: loop.decode(bubbled), "a bubbled pattern (two boundaries) fails")
+fails(lambda: loop.decode(bubbled), "a bubbled pattern fails")
 fails(lambda: loop.decode([1] * 16), "all ones fails")
 fails(lambda: loop.decode([0] * 16), "all zeros fails")
 
-# error: wrapped code difference plus a half
-check(loop.error_lsb(6, 1) == 5.5, "code 6, target 1: +5.5")
-check(loop.error_lsb(1, 6) == -4.5, "code 1, target 6: -4.5")
+# ---- error, wrapped code difference plus a half
+check(loop.error_lsb(13, 8) == 5.5, "code 13, target 8: +5.5")
+check(loop.error_lsb(3, 8) == -4.5, "code 3, target 8: -4.5")
 check(loop.error_lsb(0, 15) == 1.5, "code 0, target 15 wraps to +1.5")
 check(loop.error_lsb(15, 0) == -0.5, "code 15, target 0 wraps to -0.5")
 
-# the target stays in the logic's 0..15 frame, five codes from the first code
-for first in range(16):
-    tg = loop.choose_target(first)
-    logic_e = first - tg + 0.5                  # the logic does not wrap phase - target
-    check(0 <= tg <= 15 and abs(logic_e) == 5.5 - (1 if logic_e < 0 else 0),
-          f"first code {first}: target {tg}, logic's error {logic_e}")
-    check(loop.error_lsb(first, tg) == logic_e, f"first code {first}: bench and logic agree")
-
-# unwrap across the period (16 LSB)
+# ---- unwrap across the period
 u = loop.unwrap_lsb([15.5, 0.3, 1.1, 15.9, 15.0])
 check(abs(u[1] - 16.3) < 1e-9 and abs(u[3] - 15.9) < 1e-9 and abs(u[4] - 15.0) < 1e-9,
       f"unwrap across 16: {u}")
 u = loop.unwrap_lsb([0.5, 15.5])
 check(abs(u[1] + 0.5) < 1e-9, f"unwrap backwards across 0: {u}")
 
-# wrong-sign count: a positive error must make the delay grow, one cycle after the sample
+# ---- wrong-sign count, one cycle of latency
 errs = [5.5] * 13
-grow = [float(i) * 0.25 for i in range(13)]        # delay grows 0.25 LSB a cycle
+grow = [float(i) * 0.25 for i in range(13)]
 n, moves = loop.wrong_sign_cycles(grow, errs, 1, 10, 1)
 check(n == 0 and len(moves) == 10, f"right sign: {n} wrong")
-shrink = [-x for x in grow]                          # the DCO moves away from lock
+shrink = [-x for x in grow]
 n, _ = loop.wrong_sign_cycles(shrink, errs, 1, 10, 1)
 check(n == 10, f"swapped sign: {n} wrong of 10")
-neg = [-5.5] * 13
-n, _ = loop.wrong_sign_cycles(shrink, neg, 1, 10, 1)
+n, _ = loop.wrong_sign_cycles(shrink, [-4.5] * 13, 1, 10, 1)
 check(n == 0, f"negative error, delay shrinking: {n} wrong")
-flat = [3.0] * 13
-n, _ = loop.wrong_sign_cycles(flat, errs, 1, 10, 1)
-check(n == 10, f"no correction at all counts as wrong: {n}")
-# latency: a correction that arrives one cycle late is seen in the right interval only
+n, _ = loop.wrong_sign_cycles([3.0] * 13, errs, 1, 10, 1)
+check(n == 10, f"no correction counts as wrong: {n}")
 late = [0.0, 0.0, 0.0, 0.0] + [0.25 * i for i in range(1, 10)]
 n1, _ = loop.wrong_sign_cycles(late, errs, 1, 9, 1)
 n2, _ = loop.wrong_sign_cycles(late, errs, 1, 9, 2)
 check(n1 == 1 and n2 == 0, f"latency 1 sees {n1} wrong, latency 2 sees {n2}")
 
-# interpolation and the waveform reader
-t = [0.0, 1.0, 2.0]
-v = [0.0, 1.8, 0.0]
-check(abs(loop.value_at(t, v, 0.5) - 0.9) < 1e-12, "interpolation midway up")
-check(abs(loop.value_at(t, v, 1.5) - 0.9) < 1e-12, "interpolation midway down")
-fails(lambda: loop.value_at(t, v, 3.0), "a time outside the run fails")
+# ---- crossings and periods
+t = [i * 1e-12 for i in range(4101)]
+sine = [0.9 + 0.9 * math.sin(2 * math.pi * x / 400e-12) for x in t]
+r = loop.rising(t, sine, 0.9)
+check(len(r) == 10 and all(abs(x - 400e-12 * i) < 0.02e-12 for i, x in zip(range(1, 11), r)),
+      f"rising crossings of a sine every 400 ps: {r[:3]}")
+falling = loop.rising(t, [1.8 - v for v in sine], 0.9)
+check(all(abs(x - 200e-12 - 400e-12 * i) < 0.02e-12 for i, x in enumerate(falling)),
+      "an inverted sine crosses upward half a period later")
+edges = [50e-12 + 318.2e-12 * i for i in range(100)]
+check(abs(loop.mean_period(edges, 1e-9, 11e-9) - 318.2e-12) < 1e-18, "mean period, known answer")
+check(abs(loop.mean_period(edges[::2], 1e-9, 11e-9) - 636.4e-12) < 1e-18,
+      "every second edge reads twice the period")
+fails(lambda: loop.mean_period(edges, 1e-9, 1.2e-9), "a window under two periods fails")
+fails(lambda: loop.mean_period(edges, 1e-9, 40e-9), "a window past the last edge fails")
+check(abs(loop.local_period(edges, 2e-9, 4e-9) - 318.2e-12) < 1e-18, "local period, known answer")
+fails(lambda: loop.local_period(edges, 2e-9, 2.5e-9), "a local window of three edges fails")
 
+# ---- interpolation and the waveform reader
+tt = [0.0, 1.0, 2.0]
+vv = [0.0, 1.8, 0.0]
+check(abs(loop.value_at(tt, vv, 0.5) - 0.9) < 1e-12, "interpolation midway up")
+check(abs(loop.value_at(tt, vv, 1.5) - 0.9) < 1e-12, "interpolation midway down")
+fails(lambda: loop.value_at(tt, vv, 3.0), "a time outside the run fails")
 with tempfile.TemporaryDirectory() as d:
     good = os.path.join(d, "good.txt")
     with open(good, "w") as f:
-        f.write(" time v(a) v(b)\n")
+        f.write(" time v(A) v(b)\n")
         for i in range(12):
             f.write(f" {i * 1e-12:.6e} {i * 0.1:.6e} {1.8 - i * 0.1:.6e}\n")
     w = loop.read_wrdata(good)
-    check(abs(w["v(b)"][3] - 1.5) < 1e-9 and len(w["time"]) == 12, "wrdata read back")
+    check(abs(w["v(b)"][3] - 1.5) < 1e-9 and "v(a)" in w and len(w["time"]) == 12,
+          "wrdata read back, names in lower case")
     garbled = os.path.join(d, "garbled.txt")
     with open(garbled, "w") as f:
         f.write(" time v(a)\n")
@@ -118,35 +127,142 @@ with tempfile.TemporaryDirectory() as d:
     fails(lambda: loop.read_wrdata(short), "a short row fails")
     fails(lambda: loop.read_wrdata(os.path.join(d, "missing.txt")), "a missing file fails")
 
-# the reference source: warm-up pulses, then rising edges every t_ref from t1
-pts = loop.ref_pwl(22e-9, 10.2e-9, 60e-9).split()
-times = [float(x) for x in pts[0::2]]
-levels = pts[1::2]
-check(all(b > a for a, b in zip(times, times[1:])), "reference corners strictly increasing")
-rises = [times[i] + loop.EDGE / 2 for i in range(len(times) - 1)
-         if levels[i] == "0" and levels[i + 1] == "{vdd}"]
-check(len(rises) == 2 + 4 and abs(rises[2] - 22e-9) < 1e-15 and abs(rises[3] - 32.2e-9) < 1e-15,
-      f"rising edges: {rises}")
-check(abs(rises[1] - rises[0] - 10e-9) < 1e-15, "warm-up pulses a nominal period apart")
-# pass 1 and pass 2 share every corner up to the edge at t1
-p1 = loop.ref_pwl(22e-9, 1.0, 27.2e-9).split()
-p2 = loop.ref_pwl(22e-9, 10.2e-9, 150e-9).split()
-n1 = 2 * (4 * len(loop.EARLY_PULSES) + 1 + 2)   # origin, warm-up corners, t1's rise
-check(p1[:n1] == p2[:n1], "both passes drive the same reference up to t1")
-t1s = [float(x) for x in p1[0::2]]
-check(all(b > a for a, b in zip(t1s, t1s[1:])) and t1s[-1] < 27.2e-9,
-      "pass 1's corners strictly increasing, none after its stop time")
-
-# a run that ended before its stop time fails
-check_w = {"time": [0.0, 1e-9, 2e-9]}
-loop.reached(check_w, 2e-9, "a full run")
+run = {"time": [0.0, 1e-9, 2e-9]}
+loop.reached(run, 2e-9, "a full run")
 check(True, "a run that reached its stop time passes")
-fails(lambda: loop.reached(check_w, 3e-9, "a short run"), "a run that ended early fails")
-
-# a flop left between the rails fails
+fails(lambda: loop.reached(run, 3e-9, "a short run"), "a run that ended early fails")
 w = {"time": [0.0, 1e-9], **{f"v(q{k})": [1.8, 1.8] for k in range(16)}}
 w["v(q3)"] = [0.9, 0.9]
 fails(lambda: loop.tdc_bits(w, 0.5e-9, 1.8), "an unresolved flop fails")
+
+# ---- the first code and its clearance
+low, high = loop.offset_bounds(10, 9.3)
+check(abs(low - 0.7) < 1e-12 and abs(high - 1.7) < 1e-12, f"offset bounds {low}, {high}")
+low, high = loop.offset_bounds(0, 15.6)
+check(abs(low - 0.4) < 1e-12, f"offset bounds across the wrap: {low}")
+# PH0 3 LSB after smp0: code 13 starts PH0 5.5 LSB after CKREF, code 3 at 15.5
+code, phase, delay, clear = loop.choose_start(0.0, 3.0, target=8)
+check(code == 13 and abs(delay - 5.5) < 1e-9 and abs(clear - 5.0) < 1e-9,
+      f"branch +3: code {code}, delay {delay}, clear {clear}")
+# PH0 11 LSB after smp0: code 13 starts at 13.5 and runs past 16, code 3 starts at 7.5
+code, phase, delay, clear = loop.choose_start(0.0, 11.0, target=8)
+check(code == 3 and abs(delay - 7.5) < 1e-9 and abs(clear - 3.0) < 1e-9,
+      f"branch +11: code {code}, delay {delay}, clear {clear}")
+code, _, _, clear = loop.choose_start(0.5, 3.0, target=8)
+check(code == 13 and abs(clear - 4.5) < 1e-9, f"an offset of half an LSB moves the start: {clear}")
+code, _, _, _ = loop.choose_start(0.0, 3.0, target=9)
+check(code == 14, f"target 9: code {code}")
+# the lock point itself on the CKREF edge
+fails(lambda: loop.choose_start(0.0, 8.0, target=8), "a lock point on the CKREF edge fails")
+
+
+# ---- ring supply at the start
+check(loop.vr_start("tt_27C_1v80", 27.0, 1.8) == loop.VR_RUNNING[("tt_27C_1v80", 27.0, 1.80)],
+      "the typical corner starts from its running vr")
+check(loop.vr_start("ss_125C_1v71", -40.0, 1.71) is None, "a crossing starts from the operating point")
+
+
+# ---- placement on a synthetic warm-up record
+def synthetic(path, period, branch_lsb, offset_lsb, k, drift=0.0):
+    """PH0 and smp0 square waves, CKREF pulses, and flops that read floor(phase + offset)."""
+    vdd, rise, step = 1.8, 20e-12, 2e-12
+    receiver = 150e-12
+    stop = loop.warm_pulse(k) + loop.PAUSE_AFTER_PULSE
+    smp_edges, x, p = [], 0.137e-9, period
+    while x < stop + 1e-9:
+        smp_edges.append(x)
+        x += p
+        p *= 1 + drift / 32
+    ck = [loop.warm_pulse(j) + receiver for j in range(k + 1)]
+
+    def square(at, edges, shift):
+        i = max(0, next((n for n, e in enumerate(edges) if e + shift > at), len(edges)) - 1)
+        e = edges[i] + shift
+        if at < e:
+            return 0.0
+        frac = (at - e) % period
+        if frac < rise:
+            return vdd * frac / rise
+        if frac < period / 2:
+            return vdd
+        if frac < period / 2 + rise:
+            return vdd * (1 - (frac - period / 2) / rise)
+        return 0.0
+
+    def code_at(c):
+        nxt = min(e for e in smp_edges if e > c) + rise / 2
+        phase = 16 - 16 * (nxt - c) / period
+        return math.floor(phase + offset_lsb) % 16
+
+    codes = [code_at(c) for c in ck]
+    branch_s = branch_lsb * period / 16
+    with open(path, "w") as f:
+        f.write(" time v(PH0) v(CKREF) v(xdut.smp0) " + " ".join(f"v(q{n})" for n in range(16)) + "\n")
+        at = 0.0
+        while at <= stop:
+            ck_level = vdd if any(c <= at < c + 5e-9 for c in ck) else 0.0
+            done = [j for j, c in enumerate(ck) if c + 0.3e-9 <= at]
+            bits = pattern(8, codes[done[-1]]) if done else [0] * 8 + [1] * 8
+            f.write(f" {at:.6e} {square(at, smp_edges, branch_s):.4f} {ck_level:.4f} "
+                    f"{square(at, smp_edges, 0.0):.4f} "
+                    + " ".join(f"{vdd * b:.1f}" for b in bits) + "\n")
+            at += step
+    return ck, smp_edges, receiver
+
+
+with tempfile.TemporaryDirectory() as d:
+    path = os.path.join(d, "warm.txt")
+    period = 318.2e-12
+    ck, smp, receiver = synthetic(path, period, 3.0, 0.3, 2)
+    p = loop.place(loop.read_wrdata(path), 1.8, 2)
+    check(p["status"] == "placed", f"a flat record is placed: {p['status']}")
+    check(abs(p["period"] - period) < 1e-16, f"placed period {p['period']}")
+    check(abs(p["t_ref"] - 32 * period) < 1e-15, "reference period 32 DCO periods")
+    check(abs(p["receiver"] - receiver) < 2.5e-12, f"receiver delay {p['receiver']}")
+    check(abs(p["branch"] - 3.0) < 0.01, f"PH0 after smp0: {p['branch']}")
+    check(p["offset"] - p["offset_span"] / 2 <= 0.3 <= p["offset"] + p["offset_span"] / 2,
+          f"offset {p['offset']} +- {p['offset_span'] / 2} holds the true 0.3")
+    t_ck = p["t1"] + receiver
+    nxt = smp[0] + 10e-12 + math.ceil((t_ck - smp[0]) / period) * period
+    phase = 16 - 16 * (nxt - t_ck) / period
+    check(math.floor(phase + 0.3) % 16 == p["code"],
+          f"the placed edge reads code {math.floor(phase + 0.3) % 16}, aimed {p['code']}")
+    check(p["t0"] >= 2e-9 + 2 * 10e-9 + loop.PAUSE_AFTER_PULSE and abs(p["t1"] - p["t0"] - loop.E0_LEAD) < 1e-18,
+          "E0 after the pause, t1 one lead later")
+    check(abs(p["t_end"] - p["t1"] - 12 * p["t_ref"] - loop.TAIL) < 1e-15, "end after edge 12")
+
+    synthetic(path, period, -3.0, 7.8, 2)
+    p = loop.place(loop.read_wrdata(path), 1.8, 2)
+    check(p["offset_span"] > 0 and abs(loop.wrap_lsb(p["offset"] - 7.8)) < 1,
+          f"an offset near half a period is read across the wrap: {p['offset']} span {p['offset_span']}")
+
+    synthetic(path, period, 3.0, 0.3, 2, drift=1e-3)
+    p = loop.place(loop.read_wrdata(path), 1.8, 2)
+    check(p["status"] == "wait", "a drifting period waits for the next pulse")
+    synthetic(path, period, 3.0, 0.3, loop.WARM_CHECK_LAST, drift=1e-3)
+    fails(lambda: loop.place(loop.read_wrdata(path), 1.8, loop.WARM_CHECK_LAST),
+          "a period still drifting at the last pulse fails")
+    synthetic(path, 1 / 6e9, 3.0, 0.3, 2)
+    fails(lambda: loop.place(loop.read_wrdata(path), 1.8, 2), "a ring off its fundamental fails")
+
+# ---- the deck's placement line
+with tempfile.TemporaryDirectory() as d:
+    here = os.getcwd()
+    os.chdir(d)
+    try:
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            loop.place_command("missing.txt", 1.8, 2)
+        check(out.getvalue().split()[0] == "0", "a missing warm-up record gives status 0")
+        synthetic("warm.txt", 318.2e-12, 3.0, 0.3, 2)
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            loop.place_command("warm.txt", 1.8, 2)
+        fields = out.getvalue().split()
+        check(len(fields) == 7 and fields[0] == "1" and os.path.exists("place.json"),
+              f"a flat record gives status 1 and six timings: {fields}")
+    finally:
+        os.chdir(here)
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

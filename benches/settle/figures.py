@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of the settling run, from the logic's outputs at each CKREF edge.
-
-usage: figures.py DIR VDD
-
-Reads DIR/settle_wave.txt (wrdata of settle.sp: ckref, pdev, eh, code, trk, cm, oslip) and
-DIR/fit.json. Cycle k is the k-th rising CKREF edge of the run (k = 0 the first). e_k is the
-logic's error registered on edge k (half-LSB units in the record, printed in LSB), read 2 ns
-after the edge. e holds its reset value, +1 half LSB, until the logic's first valid code; the
-run starts about 5 LSB away, so the first e other than +1 marks the first valid cycle. Prints:
-  final_err_lsb   max |e| over the last LAST cycles
-  phase_pp_lsb    peak-to-peak over the same cycles of 16 x (phi(t_k) - 32 f_ref t_k), where
-                  phi is the oscillator's continuous phase in cycles (f0 t + pdev + phi0)
-  settle_cycles   the least k with |e_j| <= 1 LSB for every valid j >= k
-  and the fit's figures. Exits non-zero when a figure can't be made, or when the logic moved
-the coarse or medium code (the behavioural oscillator models the tracking code alone).
-"""
+# ----------------------------------------------------------------------------
+# figures.py   Figures of the settling run
+# ----------------------------------------------------------------------------
 import json
 import sys
 

@@ -1,27 +1,7 @@
 #!/usr/bin/env python3
-"""Fit of the settling bench: the behavioural oscillator and divider from the transistor run.
-
-usage: fit.py DIR VDD NCYC        the fit
-       fit.py target DIR VDD      the logic's target, from the start run
-
-The fit reads DIR/fit.log (the FITSTAGE lines of fit.sp) and DIR/fit_wave.txt (its wrdata),
-and writes DIR/settle_params.sp (parameters of settle.sp) and DIR/fit.json (the figures).
-"target" reads DIR/start_wave.txt (start.sp: the TDC at the second CKREF edge); a code of 8 or
-more sets the target five codes below and writes DIR/cosim_args.txt (the logic's build-time
-parameters); a lower code moves the starting phase in settle_params.sp by whole codes toward
-12 and exits with 3: run start.sp again. Each exits non-zero (1) when a figure can't be made.
-What the fit takes:
-  f(track) = fc - kdco*(track - TCEN), a least-squares line through the frequencies of tap 4's
-      smp branch (tap 0's also clocks div32, whose state moves its edges cycle by cycle) at
-      tracking codes 0, 8 and 15 (coarse and medium at the codes found), less the ring's drift
-      over the stages (code 8 is measured before and after; a straight line in time)
-  the smp edge time (tap 4, 20-80%, rise and fall averaged), and atap of the behavioural taps,
-      which gives that edge time at fc
-  div32's delay from the rising smp0 edge that clocks it to the rising edge of its output
-  CKREF's first rising edge (the sampling windows), and the TDC's sampling offset: the decoded
-      code less 16 times the phase of smp0 at the CKREF crossing
-It then chooses the starting phase, a quarter of an LSB into a code (by the offset above).
-"""
+# ----------------------------------------------------------------------------
+# fit.py   Fit of the behavioural oscillator and divider
+# ----------------------------------------------------------------------------
 import json
 import math
 import sys
@@ -40,6 +20,7 @@ FRAC_BITS = 20        # fraction bits of the logic's tracking word
 WIN_HALF = 0.25e-9    # half width of the sampling windows in which the taps run free
 RAMP_SHARE = 0.01     # share of the gap over which the parked taps' count ramps up or down
 TAPS = 16
+SINE_MARGIN = 0.1   # share by which an smp edge may be slower than a sine's
 
 
 class FitError(Exception):
@@ -103,6 +84,10 @@ def atap_for(edge, f):
         x = math.asin(min(1.0, math.atanh(0.6 * math.tanh(a)) / a))
         return 2 * x / (2 * math.pi * f)
     lo, hi = 0.05, 200.0
+    # An smp edge up to SINE_MARGIN slower than a sine's takes the sine's: the TDC reads the
+    # crossings, and the start run sets the target on these taps.
+    if t2080(lo) < edge <= t2080(lo) * (1 + SINE_MARGIN):
+        return lo
     if not t2080(hi) <= edge <= t2080(lo):
         raise FitError("smp edge time %.3g s is outside what the taps can take" % edge)
     for _ in range(100):

@@ -1,23 +1,10 @@
-* settle fit: the ring on transistors with its loads, for the behavioural oscillator and divider
-* run.sh replaces @HEADER@, @NETLIST@, @ROOT@, @DIR@ and @VDD@ and runs this deck once.
-* One transient: supply and bias enable up from the operating point (power-up from a ramp is
-* the startup bench's subject), one kick, the ring left to start (polled every 5 ns until smp0
-* swings rail to rail, then 5 ns more; the fit fails when the ring has not started by 30 ns),
-* then the bank codes are set in stages (stop, alter, resume) and the frequency of tap 4's smp
-* branch is measured in each (tap 0's smp also clocks div32, whose state moves its edges by
-* about 1 ps from cycle to cycle; tap 4's drives a div32_dummy, a load that does not change):
-*   S0 preset codes coarse 4, medium 8, tracking 8 (the ring's centre code)
-*   S1, S2 (only when S0 is more than 0.1% from 3.2 GHz) one coarse step and eight medium steps
-*        toward 3.2 GHz, from which the codes nearest 3.2 GHz follow (1/f^2 is linear in the
-*        switched capacitance); S3 checks them and S4 moves medium by the error once if needed
-*   T0, T15 the tracking code 0 and 15 at the codes found (T8, code 8, is the last of S0, S3, S4)
-*   T8b the tracking code 8 again: the drift of the ring since T8 (bias settling), which fit.py
-*        takes out of T0 and T15 as a straight line in time
-* Each stage waits 2.5 ns after the code change (bank_drv's tracking edges take about 1 ns),
-* then counts 16 periods (the search stages S1 and S2: 2 ns and 8 periods). The control
-* section chooses the codes; fit.py reads the waveforms (wrdata) and the stage lines (FITSTAGE)
-* and fits f(track), the smp edge time, div32's delay, ref_rx's delay and the TDC's offset.
-* Time step: at most T0/50 = 6.25 ps (trapezoidal), the house rule for frequency.
+* ----------------------------------------------------------------------------
+* fit.sp   Ring on transistors for the behavioural oscillator's fit
+* ----------------------------------------------------------------------------
+* Stages: S0 the centre code; S1 to S4 (only when S0 is over 0.1% from 3.2 GHz) the coarse and
+* medium codes nearest 3.2 GHz; T0, T15 and T8 again the tracking points, the last for the
+* ring's drift. Tap 4 is timed because tap 0's smp also clocks div32, whose state moves its
+* edges by about 1 ps from cycle to cycle.
 
 * ---- models and cells
 .include @HEADER@
@@ -25,7 +12,7 @@
 .include @ROOT@/circuits/ring_active.sp
 .include @ROOT@/circuits/ring.sp
 .include @ROOT@/circuits/tdc.sp
-.options method=trap
+.options method=trap klu
 
 * ---- supply, and the bias enable through the bench's 1 kohm, both up from the operating point
 Vdd vdd 0 {vdd}
@@ -128,6 +115,7 @@ Xd15 smp15 vdd 0 div32_dummy
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(smp0) v(smp4) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let vd = @VDD@
 let f0 = 3.2e9
 let tstep = 312.5e-12/50

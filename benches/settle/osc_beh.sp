@@ -1,38 +1,12 @@
-* osc_beh t0 t1 t2 t3 tap0 tap1 ... tap15 div pdev
-* Behavioural oscillator and divide-by-32, for the settling bench only. They stand in for the
-* ring with its tap buffers' smp branch, and for div32, and take their parameters from a fit to
-* those blocks on transistors at the same corner (benches/settle/fit.sp).
-*   t0..t3  tracking code bits as numbers, 0 or 1 (V). The bench's dac_bridges ramp them in
-*           about 1 ns, as bank_drv slows the tracking switch gates.
-*   tapK    smp branch of tap K (0..15): a smooth square wave from 0 to vdd that lags tap 0 by
-*           K/16 of a period. The bench drives the TDC from it through a source resistance.
-*   div     div32's output: a square wave at 1/32 of the phase. It rises tdiv after a rising
-*           edge of tap 0.
-*   pdev    the phase integrator's state, in cycles (see below)
-*
-* Phase equation (cycles):  phi(t) = f0*t + pdev(t) + phi0, with
-*     d(pdev)/dt = f(track) - f0,    f(track) = fc - kdco*(track - tcen).
-* f0 is 32 times the reference frequency, so at the CKREF edges pdev + phi0 is the phase
-* against the ideal reference phase. kdco > 0: a higher tracking code lowers f. The capacitor
-* integrates a current that is piecewise linear in time (the dac ramps), which the trapezoidal
-* rule integrates exactly, so the phase does not depend on the time step.
-*
-* Taps: v_k = vdd/2 + vdd/2*tanh(atap*sin(2*pi*(phw - k/16)))/tanh(atap). Tap k is high for
-* frac(phw - k/16) in (0, 1/2): eight ones, the last at k = floor(16*phw) mod 16, so the TDC
-* code is 16 times the phase. atap sets the 20-80% edge time at frequency fc (the fit solves
-* for it).
-* Parked taps (park = 1): phw = phi - nw(t), where nw is an integer inside a window of half
-* width wh around every sampling edge (tw0 + n*tref), so in the windows the taps are exactly
-* those of phi. Between windows nw climbs by the integer mg, at a rate that first ramps up
-* (over a share rr of the gap), holds near f0, and ramps down, so phw, and the taps, stay
-* almost still there. The sense-amplifier flops are in precharge between sampling edges and do
-* not look at their inputs; parking saves the time steps of 32 tap edges per 312 ps. park = 0
-* gives free-running taps (nw = 0). The phase itself, pdev, is never parked.
-*
-* Divider: phid = phi - f0*tdiv (f moves by far less than 1e-3 cycles over tdiv);
-* div = vdd/2 + vdd/2*tanh(adiv*sin(2*pi*(phid - divoff)/32))/tanh(adiv): it rises at
-* phid = 32 n + divoff, i.e. tdiv after a rising edge of tap 0 (divoff: the divider's start
-* state, an integer).
+* ----------------------------------------------------------------------------
+* osc_beh.sp   Behavioural oscillator and divider fitted to transistors
+* ----------------------------------------------------------------------------
+* Phase in cycles: phi = f0*t + pdev + phi0, d(pdev)/dt = fc - kdco*(track - tcen) - f0.
+* Tap k: vdd/2*(1 + tanh(atap*sin(2*pi*(phw - k/16)))/tanh(atap)), so the TDC reads 16*phi.
+* div rises tdiv after a rising edge of tap 0, every 32 cycles of phi.
+* With park = 1 the taps follow phw = phi - nw(t): nw is an integer inside each sampling window
+* (half width wh about tw0 + n*tref), where the taps are exactly those of phi, and climbs by mg
+* between windows, where the flops are in precharge, so the taps stay almost still.
 .subckt osc_beh t0 t1 t2 t3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 div pdev
 + params: f0=3.2e9 fc=3.2e9 kdco=640e3 tcen=8 phi0=0 atap=2.3 adiv=40 tdiv=200e-12 divoff=0

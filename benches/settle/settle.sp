@@ -1,17 +1,10 @@
-* settle: closed-loop settling from preset codes and a phase error
-* run.sh replaces @HEADER@, @NETLIST@, @ROOT@, @DIR@, @TSTOP@ and @TMAX@ and runs this deck after
-* the fit (fit.sp, fit.py), which writes @DIR@/settle_params.sp.
-* Behavioural: the oscillator (ring, tap buffers' smp branch) and the divider (osc_beh.sp),
-* fitted at this corner. Transistors: ref_rx, the TDC (sixteen saff) and the div32_dummy loads.
-* The logic: rtl/kusari_cosim.sv through d_cosim (Verilator), built by run.sh with the target.
-* Digital to analog and back: adc_bridge and dac_bridge, every delay set here.
-* Time step: trapezoidal, at most @TMAX@. The oscillator's phase is an integrated state, exact
-* under the trapezoidal rule for the piecewise-linear tracking ramps, so the step does not set
-* its frequency. Within 250 ps of each sampling edge the taps run free and the truncation error
-* of the flops' input nodes holds the step near 7 ps (about 45 steps a DCO period); between the
-* windows the taps are parked (osc_beh.sp) and nothing faster than the 1 ns tracking ramps and
-* the flops' precharge moves. A 30-cycle run with free-running taps throughout (park = 0, 14
-* times slower) gave the same error sequence and the same phase within 0.002 LSB.
+* ----------------------------------------------------------------------------
+* settle.sp   Closed-loop settling from preset codes and a phase error
+* ----------------------------------------------------------------------------
+* The oscillator's phase is an integrated state, exact under the trapezoidal rule for the
+* piecewise-linear tracking ramps, so the step does not set its frequency. Its taps are parked
+* between sampling windows; a 30-cycle run with free taps gave the same errors and the phase
+* within 0.002 LSB.
 
 * ---- models, cells, the levels above them, fitted parameters
 .include @HEADER@
@@ -19,7 +12,7 @@
 .include @ROOT@/circuits/tdc.sp
 .include @ROOT@/benches/settle/osc_beh.sp
 .include @DIR@/settle_params.sp
-.options method=trap
+.options method=trap klu
 
 * ---- the analog part: supply, reference, ref_rx, oscillator and divider, TDC, loads
 .include @ROOT@/benches/settle/settle_core.sp
@@ -76,6 +69,9 @@ Bcm cm 0 V = v(oc0) + 2*v(oc1) + 4*v(oc2) + 8*(v(om0) + 2*v(om1) + 4*v(om2) + 8*
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* XSPICE devices cut the step-error tolerance to 1; 7 is the tolerance of the dco deck.
+set xtrtol=7
+save v(ckref) v(pdev) v(eh) v(code) v(trk) v(cm) v(oslip)
 tran 10p @TSTOP@ 0 @TMAX@
 rusage time
 wrdata @DIR@/settle_wave.txt v(ckref) v(pdev) v(eh) v(code) v(trk) v(cm) v(oslip)

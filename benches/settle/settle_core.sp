@@ -1,7 +1,6 @@
-* settle_core: the analog part of the settling bench, included by settle.sp and start.sp
-* (parameters from settle_params.sp): the supply, the 100 MHz reference through 50 ohm into
-* ref_rx, the behavioural oscillator and divider with their taps through 300 ohm into the
-* transistor TDC, and the loads of each smp and q node.
+* ----------------------------------------------------------------------------
+* settle_core.sp   Analog part shared by the settle and start decks
+* ----------------------------------------------------------------------------
 
 * ---- supply
 Vdd vdd 0 {vdd}

@@ -1,16 +1,13 @@
-* settle start: the first TDC codes of the settling run, without the logic
-* run.sh replaces @HEADER@, @NETLIST@, @ROOT@ and @DIR@. The same analog part as settle.sp
-* (settle_core.sp) with the same parameters, run to the second CKREF edge: the code the TDC
-* gives there sets the target five codes below it (fit.py target; a code below 8 moves the
-* starting phase by whole codes, and this deck runs again), so the settling run starts 5.5 LSB
-* from lock as the logic computes the error, whatever the flops' offset.
+* ----------------------------------------------------------------------------
+* start.sp   First TDC codes of the settling run, without the logic
+* ----------------------------------------------------------------------------
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/tdc.sp
 .include @ROOT@/benches/settle/osc_beh.sp
 .include @DIR@/settle_params.sp
-.options method=trap
+.options method=trap klu
 .include @ROOT@/benches/settle/settle_core.sp
 * the tracking code at the preset's integer part, as the logic holds it in reset
 Vtb0 tb0 0 {p_t0}
@@ -22,6 +19,7 @@ Vtb3 tb3 0 {p_t3}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(ckref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 10p 14n 0 @TMAX@
 wrdata @DIR@/start_wave.txt v(ckref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 quit

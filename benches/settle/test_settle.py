@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Tests of the settling bench's measurements (fit.py, figures.py) on signals with known answers.
-
-usage: python3 benches/settle/test_settle.py     (prints "N passed, N failed"; exit 1 on a failure)
-"""
+# ----------------------------------------------------------------------------
+# test_settle.py   Tests of the settle bench's measurements
+# ----------------------------------------------------------------------------
 import math
 import os
 import subprocess
@@ -55,6 +54,17 @@ def test_edge_time_round_trip():
         t = np.arange(0, 5e-9, 0.1e-12)
         got = fit.edge_time(t, square(t, 3.2e9, a), 1.8, 0, 5e-9)
         assert abs(got - edge) < 0.2e-12, (edge, got)
+
+
+def test_edge_slower_than_a_sine():
+    sine = 2 * math.asin(0.6) / (2 * math.pi * 3.2e9)
+    a = fit.atap_for(sine * 1.05, 3.2e9)
+    assert a == 0.05, a
+    try:
+        fit.atap_for(sine * 1.2, 3.2e9)
+    except fit.FitError:
+        return
+    raise AssertionError("an edge 20% slower than a sine was taken")
 
 
 def test_decode_codes_and_bubble():

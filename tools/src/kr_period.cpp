@@ -1,46 +1,6 @@
-// kr_period - cycle count of a clock per reference period, and phase of a
-// clock against a reference, from an ngspice wrdata waveform file.
-//
-// Usage:
-//   kr_period FILE --sig NAME --ref NAME [--th V] [--ref-th V] [--hys V]
-//             [--sig-edge rise|fall] [--ref-edge rise|fall]
-//             [--from T] [--to T] [--expect N]
-//   kr_period FILE --sig NAME --ref NAME --phase [--period-ps P] [same options]
-//
-//   FILE          table written by ngspice `wrdata` after `set wr_singlescale`
-//                 and `set wr_vecnames` (header of names, then rows; time in s)
-//   --sig, --ref  column names as in the header (case ignored; NAME also
-//                 matches v(NAME))
-//   --th V        threshold of sig, volts (default 0.9)
-//   --ref-th V    threshold of ref, volts (default: the --th value)
-//   --hys V       hysteresis, volts (default 0): an edge counts only once the
-//                 signal goes on to th + V (rising) or th - V (falling)
-//   --sig-edge, --ref-edge   which edges to use (default rise for both)
-//   --from T, --to T         use only edges with T_from <= t < T_to, seconds
-//   --expect N    expected sig edges per ref interval; adds bad_intervals
-//   --phase       phase mode (below)
-//   --period-ps P sig period used for phase_lsb (default: the measured mean)
-//
-// Count mode prints, for each interval [ref edge i, ref edge i+1):
-//   interval i t_start_s count
-// then the figures
-//   intervals, bad_intervals (with --expect: intervals whose count != N),
-//   count_min, count_max, ref_period_ps, sig_period_ps, sig_freq_ghz.
-// sig_period_ps is (last - first) / (n - 1) over the sig edges in the window.
-//
-// Phase mode prints, for each ref edge that has a later sig edge:
-//   phase i t_ref_s delay_ps phase_lsb
-// where delay_ps runs from the ref edge to the first sig edge at or after it
-// and phase_lsb = 16 * delay / period (sixteenths of the sig period, one TDC
-// LSB of the sixteen-phase ring), then the figures
-//   phases, period_used_ps, [sig_period_ps, sig_freq_ghz,] delay_mean_ps,
-//   phase_mean_lsb, phase_min_lsb, phase_max_lsb.
-// A phase close to 0 may read close to 16 instead; look at min and max.
-//
-// Figures are printed as `name = number`; no other line contains ` = `.
-// Any error (missing file or column, garbled line, time going backwards,
-// too few edges, bad option) prints a message on stderr, no figures, and
-// exits with status 2.
+// -----------------------------------------------------------------------------
+// kr_period.cpp   Cycles per reference period and phase
+// -----------------------------------------------------------------------------
 #include "kr_wave.hpp"
 
 #include <cstdarg>

@@ -1,37 +1,6 @@
-// kr_tie - time-interval error (TIE) of a clock's edges against an ideal
-// clock, from an ngspice wrdata waveform file.
-//
-// Usage:
-//   kr_tie FILE --sig NAME [--th V] [--hys V] [--edge rise|fall]
-//          [--from T] [--to T] [--ideal-ps P] [--dump]
-//
-//   FILE         table written by ngspice `wrdata` after `set wr_singlescale`
-//                and `set wr_vecnames` (header of names, then rows; time in s)
-//   --sig NAME   column name as in the header (case ignored; NAME also
-//                matches v(NAME))
-//   --th V       threshold, volts (default 0.9)
-//   --hys V      hysteresis, volts (default 0): an edge counts only once the
-//                signal goes on to th + V (rising) or th - V (falling)
-//   --edge       which edges to use (default rise)
-//   --from T, --to T   use only edges with T_from <= t < T_to, seconds
-//   --ideal-ps P ideal period in ps; default: the least-squares fit
-//   --dump       also print every edge's TIE
-//
-// With edge times t_k, k = 0..N-1, TIE_k = t_k - (a + b k), positive when an
-// edge is late. By default a and b are the least-squares line through
-// (k, t_k), so a constant frequency offset is removed and b is the mean
-// period. With --ideal-ps, b = P and a is the least-squares offset, so a
-// frequency offset shows as a ramp of TIE.
-//
-// Output: with --dump, one line per edge
-//   tie k t_edge_s tie_ps
-// then the figures
-//   edges, period_ps (fitted or given), freq_ghz, tie_pp_ps, tie_rms_ps,
-//   tie_max_ps, tie_min_ps.
-// Figures are printed as `name = number`; no other line contains ` = `.
-// Any error (missing file or column, garbled line, time going backwards,
-// fewer than 3 edges, bad option) prints a message on stderr, no figures,
-// and exits with status 2.
+// -----------------------------------------------------------------------------
+// kr_tie.cpp   Time-interval error and duty cycle of a clock
+// -----------------------------------------------------------------------------
 #include "kr_wave.hpp"
 
 #include <cstdarg>
@@ -104,6 +73,9 @@ std::string run(const Options& o) {
         throw kr::Error("need at least 3 edges of sig '" + o.sig + "' in the window, found " +
                         std::to_string(e.size()));
     const kr::TieResult r = o.ideal_given ? kr::tie_ideal(e, o.ideal_ps * 1e-12) : kr::tie_fit(e);
+    const double duty = kr::duty_cycle(
+        kr::window(kr::find_edges(w.time_s, w.cols[0], o.th_v, o.hys_v, kr::Slope::Rise), o.from_s, o.to_s),
+        kr::window(kr::find_edges(w.time_s, w.cols[0], o.th_v, o.hys_v, kr::Slope::Fall), o.from_s, o.to_s));
     std::string out;
     if (o.dump) {
         out += "# tie index t_edge_s tie_ps\n";
@@ -117,6 +89,7 @@ std::string run(const Options& o) {
     out += fmt("tie_rms_ps = %.4f\n", r.rms_s * 1e12);
     out += fmt("tie_max_ps = %.4f\n", r.max_s * 1e12);
     out += fmt("tie_min_ps = %.4f\n", r.min_s * 1e12);
+    out += fmt("duty_pct = %.4f\n", duty * 100.0);
     return out;
 }
 

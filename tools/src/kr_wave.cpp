@@ -1,4 +1,6 @@
-// kr_wave.cpp - see kr_wave.hpp for the input format and the edge definition.
+// -----------------------------------------------------------------------------
+// kr_wave.cpp   Waveform reader, edges and timing statistics
+// -----------------------------------------------------------------------------
 #include "kr_wave.hpp"
 
 #include <algorithm>
@@ -206,6 +208,19 @@ std::vector<PhasePoint> phase_delays(const std::vector<double>& ref,
         out.push_back({r, *it - r});
     }
     return out;
+}
+
+double duty_cycle(const std::vector<double>& rises, const std::vector<double>& falls) {
+    double sum = 0.0;
+    std::size_t n = 0;
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k) {
+        const auto fall = std::upper_bound(falls.begin(), falls.end(), rises[k]);
+        if (fall == falls.end() || *fall >= rises[k + 1]) continue;
+        sum += (*fall - rises[k]) / (rises[k + 1] - rises[k]);
+        ++n;
+    }
+    if (n == 0) throw Error("no whole period (a rise, a fall, a rise) for a duty cycle");
+    return sum / static_cast<double>(n);
 }
 
 double max_of(const std::vector<double>& x) {

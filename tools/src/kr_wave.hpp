@@ -1,21 +1,6 @@
-// kr_wave.hpp - shared reader, edge finder and timing statistics for the
-// Kusari-Ring measurement tools (kr_period, kr_tie).
-//
-// Input format: the text table that ngspice `wrdata` writes after
-// `set wr_singlescale` and `set wr_vecnames`: one header line of column
-// names (the first one is `time`), then rows of numbers separated by blanks,
-// time in seconds with non-uniform steps. Every row is checked: a row with
-// the wrong number of fields, a non-numeric or non-finite field, or a time
-// smaller than the previous one is an error.
-//
-// Edges: crossings of a threshold, located by linear interpolation between the
-// two samples on either side. With hysteresis h > 0 an edge counts only once
-// the signal, after crossing the threshold, goes on to th + h (rising) or
-// th - h (falling); the edge time is the last threshold crossing before that,
-// so a glitch that crosses the threshold without reaching th +- h is ignored.
-// With h = 0 every crossing is an edge.
-//
-// All times in this library are in seconds; the tools convert to ps on output.
+// -----------------------------------------------------------------------------
+// kr_wave.hpp   Waveform reader, edges and timing statistics
+// -----------------------------------------------------------------------------
 #ifndef KR_WAVE_HPP
 #define KR_WAVE_HPP
 
@@ -82,6 +67,10 @@ struct TieResult {
 };
 TieResult tie_fit(const std::vector<double>& edges);
 TieResult tie_ideal(const std::vector<double>& edges, double period_s);
+
+// Mean share of each period spent high: for each rise k with a fall before rise k + 1,
+// (fall - rise_k) / (rise_k+1 - rise_k). Throws when no period is complete.
+double duty_cycle(const std::vector<double>& rises, const std::vector<double>& falls);
 
 // Extremes of a non-empty list (throws when empty).
 double max_of(const std::vector<double>& x);

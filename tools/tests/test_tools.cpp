@@ -1,18 +1,6 @@
-// test_tools.cpp - tests of kr_wave (direct calls) and of the kr_period and
-// kr_tie command lines (run as programs on synthetic waveforms with known
-// answers, and on the small bad-input files in tests/cases/tools/).
-//
-// Usage: test_tools BUILD_DIR CASES_DIR DATA_DIR
-//   BUILD_DIR  holds kr_period and kr_tie
-//   CASES_DIR  tests/cases/tools
-//   DATA_DIR   scratch folder for the synthetic waveforms (created)
-// Prints one PASS/FAIL line per check, then `N passed, N failed`; exits 1 on
-// any failure.
-//
-// The synthetic waveforms are piecewise linear clocks between 0 V and 1.8 V
-// with 20 ps linear ramps centred on the wanted 0.9 V crossing times, written
-// the way ngspice wrdata writes them (header of names, %.8e fields) with
-// non-uniform time steps, so the expected edge times are known exactly.
+// -----------------------------------------------------------------------------
+// test_tools.cpp   Known-answer tests of the measurement tools
+// -----------------------------------------------------------------------------
 #include "kr_wave.hpp"
 
 #include <sys/wait.h>
@@ -331,6 +319,15 @@ void test_library() {
         check("lib phase delay to next edge, last ref dropped",
               p.size() == 2 && std::fabs(p[0].delay_s - 4) < 1e-12 && std::fabs(p[1].delay_s - 3) < 1e-12);
     }
+    {
+        const double d = kr::duty_cycle({0, 10, 20}, {3, 13});
+        check("lib duty 30 % from rise to fall to rise", std::fabs(d - 0.3) < 1e-12);
+        const double e = kr::duty_cycle({0, 10, 20}, {-5, 7, 12});
+        check("lib duty takes the first fall after each rise", std::fabs(e - 0.45) < 1e-12);
+        bool threw = false;
+        try { kr::duty_cycle({0, 10}, {12}); } catch (const kr::Error&) { threw = true; }
+        check("lib duty with no whole period throws", threw);
+    }
     check("lib max_of 3,5", kr::max_of({3, 5}) == 5 && kr::max_of({5, 3}) == 5);
     check("lib min_of 3,5", kr::min_of({3, 5}) == 3 && kr::min_of({5, 3}) == 3);
     {
@@ -560,6 +557,7 @@ void test_tie() {
         near("tie clean", r, "freq_ghz", 3.2, 1e-5);
         near("tie clean", r, "tie_pp_ps", 0.0, 0.02);
         near("tie clean", r, "tie_rms_ps", 0.0, 0.01);
+        near("tie clean", r, "duty_pct", 50.0, 0.01);
         const Run rf = run("kr_tie", {f, "--sig", "clk", "--from", num(2e-9 + 100.5 * T0)});
         near("tie clean --from", rf, "edges", 300, 0);
         const Run rt = run("kr_tie", {f, "--sig", "clk", "--from", num(2e-9 + 100.5 * T0),
@@ -609,6 +607,15 @@ void test_tie() {
         near("tie falling edges modulated", run("kr_tie", {f, "--sig", "clk", "--edge", "fall"}), "tie_pp_ps", 10.0, 0.1);
     }
     {
+        // 25 % and 70 % duty: a swapped edge would read 75 and 30.
+        const std::vector<double> rises = counted_rises({32, 32, 32, 32});
+        near("tie duty 25 %", run("kr_tie", {make_pair_file("t_duty25.txt", rises, 4), "--sig", "sig"}),
+             "duty_pct", 25.0, 0.05);
+        near("tie duty 70 %", run("kr_tie", {make_pair_file("t_duty70.txt", rises, 4, falls_for(rises, 0.7)),
+                                              "--sig", "sig"}),
+             "duty_pct", 70.0, 0.05);
+    }
+    {
         const std::string f = make_tie_file("t_half.txt", N, 2 * T0, none);
         const Run r = run("kr_tie", {f, "--sig", "clk"});
         near("tie half rate", r, "period_ps", 625.0, 0.001);
@@ -632,6 +639,158 @@ void test_tie() {
         const Run r = run("kr_tie", {data("t_sine_pm.txt"), "--sig", "clk", "--from", "2.35e-9", "--to", "122.65e-9"});
         near("tie sine 10 ps p-p", r, "tie_pp_ps", 10.0, 0.5);
         near("tie sine 10 ps p-p", r, "period_ps", 312.5, 0.05);
+    }
+}
+
+// ---------------------------------------------------------------- kr_spur
+
+// Sideband of a sine phase-modulated by beta: J1(beta) / J0(beta), in dBc.
+double pm_dbc(double beta) {
+    const double b2 = beta * beta / 4;
+    const double j0 = 1 - b2 + b2 * b2 / 4;
+    const double j1 = beta / 2 * (1 - b2 / 2 + b2 * b2 / 12);
+    return 20 * std::log10(j1 / j0);
+}
+
+void test_spur() {
+    const double FC = 3.2e9, FM = 100e6, BETA = 0.0159;
+    const double WC = 2 * PI * FC, WM = 2 * PI * FM;
+    std::vector<double> ts;
+    const double st[] = {1.1e-12, 2.3e-12, 2.9e-12, 1.7e-12};
+    int s = 0;
+    for (double x = 0.0; x < 50e-9; x += st[s++ % 4]) ts.push_back(x);
+
+    // A clock whose edges move by 0.79 ps sin(2 pi 100 MHz t): beta = 2 pi 3.2 GHz 0.79 ps.
+    const double SHIFT = 0.79e-12;
+    std::vector<double> rises, falls;
+    for (int k = 1; k < 159; ++k) {
+        const double r = k * T0, f = (k + 0.5) * T0;
+        rises.push_back(r + SHIFT * std::sin(WM * r));
+        falls.push_back(f + SHIFT * std::sin(WM * f));
+    }
+    const Pwl clk = clock_pwl(rises, falls, 50e-9);
+
+    auto tone = [](double a, double w, double x) { return a * std::cos(w * x); };
+    write_sampled(data("s_tones.txt"),
+                  {"v(pm42)", "v(pm42off)", "v(up40)", "v(lo40)", "v(far)", "v(flat)", "v(clk)"},
+                  {[&](double x) { return 0.9 + 0.9 * std::sin(WC * x + BETA * std::sin(WM * x)); },
+                   [&](double x) { return 0.9 + 0.9 * std::sin(WC * 1.0001 * x + BETA * std::sin(WM * x)); },
+                   [&](double x) { return 0.9 + tone(0.6, WC, x) + tone(0.006, WC + WM, x) + tone(0.0006, WC - WM, x); },
+                   [&](double x) { return 0.9 + tone(0.6, WC, x) + tone(0.0006, WC + WM, x) + tone(0.006, WC - WM, x); },
+                   [&](double x) { return 0.9 + tone(0.6, WC, x) + tone(0.018, WC + 2 * WM, x) + tone(0.0006, WC + WM, x); },
+                   [](double) { return 0.9; },
+                   [&](double x) { return clk.at(x); }},
+                  ts);
+    const std::string f = data("s_tones.txt");
+    auto args = [&](std::vector<std::string> sigs, std::vector<std::string> extra = {}) {
+        std::vector<std::string> a{f};
+        for (const std::string& g : sigs) {
+            a.push_back("--sig");
+            a.push_back(g);
+        }
+        if (extra.empty()) extra = {"--ref-mhz", "100"};
+        if (std::find(extra.begin(), extra.end(), "--carrier-ghz") == extra.end()) extra.insert(extra.end(), {"--carrier-ghz", "3.2"});
+        if (std::find(extra.begin(), extra.end(), "--from") == extra.end()) extra.insert(extra.end(), {"--from", "5e-9"});
+        if (std::find(extra.begin(), extra.end(), "--periods") == extra.end()) extra.insert(extra.end(), {"--periods", "4"});
+        a.insert(a.end(), extra.begin(), extra.end());
+        return a;
+    };
+
+    const double want = pm_dbc(BETA);
+    {
+        const Run r = run("kr_spur", args({"pm42"}));
+        near("spur PM -42 dBc", r, "spur_dbc", want, 0.1);
+        near("spur PM -42 dBc", r, "spur_lower_dbc", want, 0.1);
+        near("spur PM -42 dBc", r, "spur_upper_dbc", want, 0.1);
+        near("spur PM -42 dBc", r, "carrier_v", 0.9, 0.01);
+        near("spur PM -42 dBc", r, "window_ns", 40.0, 1e-6);
+        near("spur PM -42 dBc", r, "signals", 1, 0);
+        check("spur PM -42 dBc row", rows_of(r, "spur").size() == 1 && std::fabs(cell(r, "spur", 0, 3) - want) < 0.1,
+              show(r));
+    }
+    near("spur PM, period given", run("kr_spur", args({"pm42"}, {"--ref-period-ps", "10000"})), "spur_dbc", want, 0.1);
+    near("spur PM, carrier 0.01 % off", run("kr_spur", args({"pm42off"}, {"--ref-mhz", "100", "--carrier-ghz", "3.20032"})),
+         "spur_dbc", want, 0.1);
+    near("spur 1.58 ps p-p edge shift", run("kr_spur", args({"clk"})), "spur_dbc", pm_dbc(WC * SHIFT), 0.3);
+    {
+        // A clock with 40 ps edges sampled at 4.1 to 6.25 ps, the bench's 50 steps a cycle.
+        std::vector<double> coarse;
+        const double cs[] = {6.25e-12, 4.1e-12, 5.3e-12, 6.0e-12};
+        int c = 0;
+        for (double x = 0.0; x < 50e-9; x += cs[c++ % 4]) coarse.push_back(x);
+        write_sampled(data("s_steps.txt"), {"v(soft)"},
+                      {[&](double x) { return 0.9 + 0.9 * std::tanh(3 * std::sin(WC * x + BETA * std::sin(WM * x))); }},
+                      coarse);
+        near("spur at 50 steps a cycle", run("kr_spur", {data("s_steps.txt"), "--sig", "soft", "--carrier-ghz", "3.2",
+                                                         "--ref-mhz", "100", "--from", "5e-9", "--periods", "4"}),
+             "spur_dbc", want, 0.2);
+    }
+    {
+        const Run u = run("kr_spur", args({"up40"}));
+        near("spur upper -40", u, "spur_upper_dbc", -40.0, 0.1);
+        near("spur upper -40", u, "spur_lower_dbc", -60.0, 0.2);
+        near("spur upper -40", u, "spur_dbc", -40.0, 0.1);
+        const Run l = run("kr_spur", args({"lo40"}));
+        near("spur lower -40", l, "spur_upper_dbc", -60.0, 0.2);
+        near("spur lower -40", l, "spur_lower_dbc", -40.0, 0.1);
+        near("spur lower -40", l, "spur_dbc", -40.0, 0.1);
+    }
+    for (int order = 0; order < 2; ++order) {
+        const std::vector<std::string> sigs = order == 0 ? std::vector<std::string>{"up40", "pm42"}
+                                                         : std::vector<std::string>{"pm42", "up40"};
+        const std::string tag = order == 0 ? "spur worst of up40, pm42" : "spur worst of pm42, up40";
+        const Run r = run("kr_spur", args(sigs));
+        near(tag, r, "spur_dbc", -40.0, 0.1);
+        near(tag, r, "spur_upper_dbc", -40.0, 0.1);
+        near(tag, r, "spur_lower_dbc", want, 0.1);
+        near(tag, r, "carrier_v", 0.6, 0.01);
+        near(tag, r, "signals", 2, 0);
+        check(tag + " rows in order", rows_of(r, "spur").size() == 2 && rows_of(r, "spur")[static_cast<std::size_t>(order)][1] == "up40",
+              show(r));
+    }
+    {
+        const Run r = run("kr_spur", args({"far"}));
+        near("spur beside a 200 MHz tone", r, "spur_upper_dbc", -60.0, 0.2);
+        check("spur beside a 200 MHz tone, lower side empty", r.fig.count("spur_lower_dbc") && r.fig.at("spur_lower_dbc") < -90,
+              show(r));
+        near("spur at 200 MHz", run("kr_spur", args({"far"}, {"--ref-mhz", "200"})), "spur_upper_dbc",
+             20 * std::log10(0.03), 0.1);
+    }
+
+    // bad input
+    fails("spur missing record", run("kr_spur", {data("no_such_file.txt"), "--sig", "clk", "--carrier-ghz", "3.2",
+                                                 "--ref-mhz", "100", "--from", "0", "--periods", "4"}),
+          "cannot open");
+    fails("spur garbled record", run("kr_spur", {cases("garbled_line.txt"), "--sig", "clk", "--carrier-ghz", "3.2",
+                                                 "--ref-mhz", "100", "--from", "0", "--periods", "4"}),
+          ":10: field 2");
+    fails("spur record shorter than the window", run("kr_spur", {cases("three_edges.txt"), "--sig", "clk",
+                                                                 "--carrier-ghz", "3.2", "--ref-mhz", "100",
+                                                                 "--from", "0", "--periods", "4"}),
+          "outside the record");
+    fails("spur window past the end", run("kr_spur", args({"pm42"}, {"--ref-mhz", "100", "--from", "20e-9"})),
+          "outside the record");
+    fails("spur missing column", run("kr_spur", args({"vctrl"})), "no column named 'vctrl'");
+    fails("spur flat signal", run("kr_spur", args({"flat"})), "no carrier");
+    fails("spur two periods", run("kr_spur", args({"pm42"}, {"--ref-mhz", "100", "--periods", "2"})), "at least 3");
+    fails("spur periods 3.5", run("kr_spur", args({"pm42"}, {"--ref-mhz", "100", "--periods", "3.5"})), "--periods");
+    fails("spur both references", run("kr_spur", args({"pm42"}, {"--ref-mhz", "100", "--ref-period-ps", "10000"})),
+          "exactly one");
+    fails("spur no reference", run("kr_spur", {f, "--sig", "pm42", "--carrier-ghz", "3.2", "--from", "5e-9",
+                                               "--periods", "4"}),
+          "exactly one");
+    fails("spur no carrier given", run("kr_spur", {f, "--sig", "pm42", "--ref-mhz", "100", "--from", "5e-9",
+                                                   "--periods", "4"}),
+          "--carrier-ghz");
+    fails("spur reference above carrier", run("kr_spur", args({"pm42"}, {"--ref-mhz", "5000"})), "below the carrier");
+    {
+        std::vector<double> coarse;
+        for (double x = 0.0; x < 50e-9; x += 40e-12) coarse.push_back(x);
+        write_sampled(data("s_coarse.txt"), {"v(pm42)"},
+                      {[&](double x) { return 0.9 + 0.9 * std::sin(WC * x); }}, coarse);
+        fails("spur coarse record", run("kr_spur", {data("s_coarse.txt"), "--sig", "pm42", "--carrier-ghz", "3.2",
+                                                    "--ref-mhz", "100", "--from", "5e-9", "--periods", "4"}),
+              "time step");
     }
 }
 
@@ -712,6 +871,7 @@ int main(int argc, char** argv) {
         test_period_counts();
         test_period_phase();
         test_tie();
+        test_spur();
         test_bad_inputs();
     } catch (const std::exception& e) {
         check("test harness", false, e.what());

@@ -1,0 +1,164 @@
+* startup: power-up of bias and ring from a supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp   Power-up of bias and ring from a supply ramp
+* ----------------------------------------------------------------------------
+
+* ---- include -----------------------------------------------------------------
+.include ../../circuits/ring_active.sp
+.include ../../circuits/ring.sp
+.include ../../circuits/tdc.sp
+
+* ---- options -----------------------------------------------------------------
+.option method=trap klu
+
+* ---- parameters --------------------------------------------------------------
+.param tramp = 20n
+.param tsave = 15n
+.param tstop = 70n
+.param tkick = 40n
+.tran 10p {tstop} {tsave} 100p
+
+* ---- sources -----------------------------------------------------------------
+* ring and bias on their own supply, for the bias current
+VDDR  vddr_s 0    pwl(0 0 {tramp} {vdd})
+RDDR  vddr_s vddr 0.2
+VDDL  vddl_s 0    pwl(0 0 {tramp} {vdd})
+RDDL  vddl_s vddl 0.2
+
+* enable tied high, as the logic holds it
+REN   vddl   en   1k
+
+* centre code: coarse 4, medium 8, tracking 8
+RCI0  ci0  0    1k
+RCI1  ci1  0    1k
+RCI2  ci2  vddl 1k
+RMI0  mi0  0    1k
+RMI1  mi1  0    1k
+RMI2  mi2  0    1k
+RMI3  mi3  vddl 1k
+RTI0  ti0  0    1k
+RTI1  ti1  0    1k
+RTI2  ti2  0    1k
+RTI3  ti3  vddl 1k
+
+* reference clock idle
+VCK   ck_s   0    0
+RCK   ck_s   ck   50
+
+* ---- device under test -------------------------------------------------------
+* One kick across tap 0 launches both directions alike: 20 ns after a 20 ns ramp, when the bias
+* is up at every corner, and 10 ns before the end of a 500 ns ramp. Without it the ring grows
+* from rounding error alone, at a rate set by the step control (at ss it had not started 50 ns
+* after a 20 ns ramp).
+IKICK b0 a0 pulse(0 0.1m {tkick} 20p 20p 40p 1)
+XBIAS en vddr 0 vr bias_beta
+XRING a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring
+XDRV  ci0 ci1 ci2 mi0 mi1 mi2 mi3 ti0 ti1 ti2 ti3 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 vddl 0 bank_drv
+
+* ---- loads -------------------------------------------------------------------
+XTB0  a0  lane0  smp0  vddl 0 tap_buf
+XLL0  lane0  vddl 0 lane_load
+XDD0  smp0  vddl 0 div32_dummy
+XTB1  a1  lane1  smp1  vddl 0 tap_buf
+XLL1  lane1  vddl 0 lane_load
+XDD1  smp1  vddl 0 div32_dummy
+XTB2  a2  lane2  smp2  vddl 0 tap_buf
+XLL2  lane2  vddl 0 lane_load
+XDD2  smp2  vddl 0 div32_dummy
+XTB3  a3  lane3  smp3  vddl 0 tap_buf
+XLL3  lane3  vddl 0 lane_load
+XDD3  smp3  vddl 0 div32_dummy
+XTB4  a4  lane4  smp4  vddl 0 tap_buf
+XLL4  lane4  vddl 0 lane_load
+XDD4  smp4  vddl 0 div32_dummy
+XTB5  a5  lane5  smp5  vddl 0 tap_buf
+XLL5  lane5  vddl 0 lane_load
+XDD5  smp5  vddl 0 div32_dummy
+XTB6  a6  lane6  smp6  vddl 0 tap_buf
+XLL6  lane6  vddl 0 lane_load
+XDD6  smp6  vddl 0 div32_dummy
+XTB7  a7  lane7  smp7  vddl 0 tap_buf
+XLL7  lane7  vddl 0 lane_load
+XDD7  smp7  vddl 0 div32_dummy
+XTB8  b0  lane8  smp8  vddl 0 tap_buf
+XLL8  lane8  vddl 0 lane_load
+XDD8  smp8  vddl 0 div32_dummy
+XTB9  b1  lane9  smp9  vddl 0 tap_buf
+XLL9  lane9  vddl 0 lane_load
+XDD9  smp9  vddl 0 div32_dummy
+XTB10 b2  lane10 smp10 vddl 0 tap_buf
+XLL10 lane10 vddl 0 lane_load
+XDD10 smp10 vddl 0 div32_dummy
+XTB11 b3  lane11 smp11 vddl 0 tap_buf
+XLL11 lane11 vddl 0 lane_load
+XDD11 smp11 vddl 0 div32_dummy
+XTB12 b4  lane12 smp12 vddl 0 tap_buf
+XLL12 lane12 vddl 0 lane_load
+XDD12 smp12 vddl 0 div32_dummy
+XTB13 b5  lane13 smp13 vddl 0 tap_buf
+XLL13 lane13 vddl 0 lane_load
+XDD13 smp13 vddl 0 div32_dummy
+XTB14 b6  lane14 smp14 vddl 0 tap_buf
+XLL14 lane14 vddl 0 lane_load
+XDD14 smp14 vddl 0 div32_dummy
+XTB15 b7  lane15 smp15 vddl 0 tap_buf
+XLL15 lane15 vddl 0 lane_load
+XDD15 smp15 vddl 0 div32_dummy
+XTDC smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 smp14 smp15 ck
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 tdc
+
+* ---- control -----------------------------------------------------------------
+* The step error tolerance is 7 until 5 ns before the end of each ramp and 0.3 from there on.
+* The running ring then takes at least 50 steps a period wherever a figure is measured
+* (measure.py rejects the run otherwise), while the ramp itself costs little. An option set
+* while a run is paused takes effect only in a run started by `run` from .tran.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(vr) vddr#branch
+
+* 20 ns ramp
+option trtol=7
+stop when time > 15n
+run
+delete all
+option trtol=0.3
+resume
+let d0 = v(a0) - v(b0)
+let d1 = v(a1) - v(b1)
+let d2 = v(a2) - v(b2)
+let d3 = v(a3) - v(b3)
+let d4 = v(a4) - v(b4)
+let d5 = v(a5) - v(b5)
+let d6 = v(a6) - v(b6)
+let d7 = v(a7) - v(b7)
+let cm0 = v(a0) + v(b0)
+let ib = -i(VDDR)
+wrdata ramp_20ns.txt d0 d1 d2 d3 d4 d5 d6 d7 cm0 vr ib
+
+* 500 ns ramp
+alterparam tramp = 500n
+alterparam tsave = 495n
+alterparam tstop = 520n
+alterparam tkick = 490n
+reset
+option trtol=7
+stop when time > 495n
+run
+delete all
+option trtol=0.3
+resume
+let d0 = v(a0) - v(b0)
+let d1 = v(a1) - v(b1)
+let d2 = v(a2) - v(b2)
+let d3 = v(a3) - v(b3)
+let d4 = v(a4) - v(b4)
+let d5 = v(a5) - v(b5)
+let d6 = v(a6) - v(b6)
+let d7 = v(a7) - v(b7)
+let cm0 = v(a0) + v(b0)
+let ib = -i(VDDR)
+wrdata ramp_500ns.txt d0 d1 d2 d3 d4 d5 d6 d7 cm0 vr ib
+.endc
+.end

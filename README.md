@@ -23,49 +23,48 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-Figures from two kinds of run, both through `signoff` with the SKY130 models, on schematic
-netlists (hand-written transistors with estimated wire loads); nothing here is extracted.
-Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89.
-- CI: one run of `.ci/run` on a clean clone with an empty HOME (`signoff run
-  signoff/kusari.toml`), design and benches as committed here except the loop bench, whose
-  first judged cycle has since moved one reference edge later (notes/design-failures.md, loop
-  bench).
-- loop: the loop bench as committed here, one `signoff sim` a corner.
+Every figure below is from the schematic (hand-written transistors with estimated wire loads and
+junction areas) through `signoff sim` with the kit's models, one bench at one corner a run, on
+the circuits of this commit; nothing is extracted, no block is drawn, and no figure comes from
+the model, which is not built yet. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff =
+ff_n40C_1v89. The CPU column is the bench's time a corner on one core (machine shared with
+other runs, so an upper figure).
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.925 | 2.789 | 3.059 | CI, dco bench |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.525 | 3.411 | 3.638 | CI, dco bench |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.02 | 0.70 | 1.35 | CI, dco bench |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.127 | 0.063 | 0.122 | CI, dco bench |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 5.4 | >= 6.0 (top of sweep) | CI, div bench |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | CI, tdc bench: transistor TDC, receiver and buffers; taps from ideal sine sources |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0 | 0.25 | 0.25 | same; resolution 0.25 LSB (64 samples a period) |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | CI, settle bench: behavioural oscillator and divider fitted to transistors at the corner, transistor TDC and ref_rx, logic in d_cosim |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 1 (c) | loop, whole transistor deck with the logic in d_cosim |
-| power in the ten cycles (power) | <= 60 mW | 40.3 | 35.3 | 44.9 (c) | loop |
-| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | CI, reset test in Icarus |
-| all other rows | | pending | | | see `signoff/pending` |
+| row | limit | tt | ss | ff | bench | CPU min |
+|---|---|---|---|---|---|---|
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 11 to 14 |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.556 | 3.413 | 3.689 | dco | |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.173 | 0.941 | 1.450 | dco | |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.165 | 0.151 | 0.183 | dco | |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.384 | 0.168 | 0.563 | dco | |
+| off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco | |
+| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.5 | -75.9 | -78.2 | dco_tdc | 9 to 14 |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 6 to 8 |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 10 |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.198 | 0.198 | 0.199 | tdc, 71 samples over 1.1 to 1.2 periods | |
+| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.6 | startup | 13 to 23 |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 7 to 14 |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim | 17 |
+| power in the ten cycles (power) | <= 60 mW | 37.3 | 33.1 | 42.8 | loop | |
+| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus | |
+| all other rows | | pending | | | see `signoff/pending` | |
 
-More figures of the same runs: DCO at the centre code (coarse 4, medium 8, tracking 8) 3.146
-GHz at tt, 3.018 at ss, 3.274 at ff; coarse step 2.21%, medium step 0.220%, tracking step
-0.0254% (0.80 MHz) at tt; ring power 12.6 mW at tt (CI, dco bench). The settling runs settle
-within 34 cycles (tt), 32 (ss), 35 (ff) (CI, settle bench); divider delay 566 ps at tt (CI, div
-bench). In the ten loop cycles the phase moved towards lock by 2.43 LSB at tt, 2.42 at ss and
-3.12 (c) at ff from a start error of +6.5, -4.5 and -4.5 LSB (loop).
+More figures of the same runs. DCO at the centre code (coarse 4, medium 8, tracking 8): 3.182
+GHz at tt, 3.035 at ss, 3.325 at ff; coarse step 2.26%, medium step 0.222%, tracking step
+0.0286% (0.91 MHz) at tt; supply pushing at the centre code -77 MHz/V at tt, -61 at ss, -94 at
+ff; ring and bias 8.4 mW at tt (dco bench). The dco bench's step error, from one run at half the
+largest step at tt: every code reads 0.06% to 0.23% higher at 3 ps than at 6 ps. Worst lane duty
+cycle 49.2% at tt, 50.6% at ss, 48.8% at ff; spur on PH0 (div32's tap) -74.0, -77.2 and -79.6
+dBc; the spur floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench). saff resolves
+a 20 mV input in 0.34 ns at tt and 0.46 ns at ss (saff bench). The settling runs settle within
+28 (tt), 31 (ss) and 30 (ff) cycles. In the ten loop cycles the phase moved towards lock by 2.42
+LSB at tt, 2.94 at ss and 2.49 at ff from start errors of -4.5, +5.5 and -4.5 LSB (positive is
+the DCO ahead), with 32 PH0 edges in every reference interval. Random jitter and phase noise
+are not estimated yet; no figure here is random jitter.
 
-(c) ff figures are from the CI run, whose loop bench still judged one cycle before the logic
-acts (no run of the committed bench at ff is entered here). Every
-cycle there moved the phase the right way, but PH0 rose 0.3 ps after a CKREF edge and, as the
-loop pulled the lag in, crossed it, so one reference interval held 33 PH0 edges: a bad cycle by
-the row's count, on the pending list with the bench fix it needs. The tt and ss runs of the
-committed bench start at phase errors of +6.5 and -4.5 LSB (the sign the logic reads: positive
-is the DCO ahead) and judge the ten cycles from the first edge out of reset.
-
-Every figure names its run: the bench (a deck in `benches/`), the corner, and whether it is from
-the schematic (transistors, hand-written netlists with estimated wire loads), a behavioural
-stand-in fitted to transistors, or the model. Nothing here is extracted: no block is drawn yet.
-Random jitter and phase noise are not estimated yet; no figure here is random jitter.
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
+passives against the transistors) are run by `make crossings`, outside CI; their figures and
+failures are in `notes/crossings.md`.
 
 ## Sign-off
 
@@ -78,13 +77,19 @@ reason. The project is not signed off.
 
 ## Two commands
 
-On a fresh machine with the EDA tools and the SKY130 kit (`PDK_ROOT`):
+On a fresh machine with the EDA tools, the SKY130 kit (`PDK_ROOT`) and `signoff`:
 
-    make lock-tt     # the main job: settling run and ten transistor cycles of lock at the typical corner
-    make test        # the project's own tests (measurement tools, logic); builds what they need
+    make lock-tt     # the main job: settling run and ten transistor cycles of lock at tt
+    make test        # the project's own tests (measurement tools, logic, benches' measurements)
+
+`make lock-tt` runs the settle and loop benches at tt through `signoff sim` (about 14 minutes on
+two cores) and ends with `LOCK SHOWN` and exit 0 when signoff reports both lock_tt and settle_tt
+met, or `LOCK NOT SHOWN` and exit 1. signoff's own table above that line also lists the rows that
+the two benches cannot judge yet (model_agreement), which is expected.
 
 CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, prints the pending list and each bench's time.
+`signoff run` on each configuration in `signoff/`, prints the pending list, each bench run's
+minutes and their sum, and the CPU minutes of every process it started.
 
 ## Signal interface (kusari_analog)
 
@@ -104,13 +109,13 @@ CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test
 | folder | what |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, sizes explained beside each device |
-| `benches/` | ngspice decks (dco, div, tdc, saff) and command benches (settle, loop, reset) |
+| `benches/` | ngspice decks (dco, tdc, saff, startup) and command benches (div, dco_tdc, settle, loop, reset); `crossings.toml` |
 | `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
-| `tools/` | C++ measurement tools (period and phase, TIE) with their tests |
-| `tests/` | the logic's unit tests, tool test inputs (`tests/cases/`) |
+| `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT) with their tests |
+| `tests/` | the logic's unit tests, test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
-| `notes/` | design failures, the review table |
-| `doc/` | design review cases |
+| `notes/` | design failures, crossings |
+| `doc/` | the design review table |
 | `scripts/` | the d_cosim build script and small analysis scripts |
 
 ## Status
@@ -118,16 +123,21 @@ CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test
 | stage | state | comment |
 |---|---|---|
 | specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
-| schematic | first cut | every block of the analog top as hand-written transistors; works at tt, ss and ff in the benches above except where the pending list says otherwise |
-| logic | first cut | TDC decode, unwrap, PI filter with delta-sigma dither and medium hops, divider count with the 64-cycle slip rule; sequencer, band search, calibration, lock detection, monitor and register block not built; too slow for its half-cycle path (see notes) |
-| model | not built | the C++ loop model and every row that it judges are pending |
-| layout | not built | ring_active is not drawn; no DRC, LVS or extraction |
+| schematic | second cut | every block of the analog top as hand-written transistors; every row above met at tt, ss and ff |
+| layout | not built | ring_active is not drawn |
+| extraction | not built | |
 | extracted simulation | not built | |
+| DRC | not run | no drawn block |
+| LVS | not run | no drawn block |
+| logic | first cut | TDC decode, unwrap, PI filter with delta-sigma dither and medium hops, divider count with the 64-cycle slip rule; sequencer, band search, calibration, lock detection, monitor and register block not built; too slow for its half-cycle path |
+| model | not built | the C++ loop model and every row that it judges are pending |
 | logic flow | not built | OpenROAD flow rows are pending |
-| faults | not built | the four [[fault]] entries are pending |
+| faults | one of four | div32's last stage clocked from the wrong stage, caught by div_margin; the other three are pending |
 
-What does not work: bias_beta does not start from a 2 ns supply ramp (benches start from the
-operating point; the startup bench is not written); the loop bench at ff counts one reference
-interval with 33 PH0 edges as PH0 crosses the CKREF edge (lock_corners); the logic's half-cycle
-path is far too slow for a one-cycle latency. Each is in `notes/design-failures.md` and on the
-pending list.
+What does not work or is open: the tap buffer's delay sigma at ss is 0.60 and 0.64 ps against
+the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MHz/V; an off
+coarse bank node is driven below ground for some ns after its bit turns off; the ring's
+frequency creeps for tens of ns after a code change, which the dco bench's 0.8 ns windows do not
+wait out; the worst lane duty cycle is 46.2% at ss, -40 C; the medium step from 7 to 8 is about
+20% larger than the others; the logic's half-cycle path is far too slow. Each is in
+`notes/design-failures.md` and on the pending list.

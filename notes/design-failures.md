@@ -77,6 +77,76 @@ block. Figures name the run that showed them.
   R1 is now eight resistors in parallel (operating point at tt: vr and the header current as
   before, 0.5 mA more in the core).
 
+- **Ghost tracking devices.** Six of eight sections carried the tracking bank at m = 0.001 (144
+  stand-in FETs in the loop deck), which a drawn ring_active could never match in LVS. Fix: two
+  hand-written cells, ring_section (no tracking bank, no t ports) and ring_section_track
+  (sections 0 and 4); the section generator is gone.
+- **Header in triode at ss.** Vds 0.169 V against Vdsat 0.278 V at ss_125C_1v71 (operating point
+  with vr forced to 1.541 V, scratch): a 50 mV supply step moved vr by 33 mV. Cause: 200 header
+  units at about 2 uA a square and 6.3 mA. Fix: mirror and header 6 and 3.4 times wider (680
+  units) at 4.1 mA, Vdsat 0.09 to 0.15 V. Header margin (Vds - Vdsat) from the dco bench: 0.384 V
+  at tt, 0.168 V at ss, 0.563 V at ff, 0.261 V at ss -40 C (runs r4_tt, r4_ss, r4_ff, r4_sc);
+  vr now moves 0.13 V per volt of supply at tt (was 0.67, scratch dc with the ring as a fitted
+  load). The ring and bias draw 8.4 mW at tt (was 12.6).
+- **Bias core held in its low-current state at ss, -40 C.** The dco bench there printed no
+  figures (st at 1.68 V, 10 mV across R1). Cause: the start-up leg ran from pb into n1 and, once
+  n1 rose above pb, clamped the two together. Fix: the injector pulls pb to ground and the
+  running core releases it, so it can only raise the current; 8 um injector and 35 fF from st to
+  VDD so st rises with a fast ramp (a 2 um injector started the core 25 ns after a 20 ns ramp).
+- **No start at ss without a kick (startup bench).** With no kick the ring grew from rounding
+  error (1e-8 V at 40 ns, 3.3 times every 3 ns) under 100 ps steps, and tap 0 swung 1.7 mV 50
+  ns after a 20 ns ramp (run st_ss, first try). Fix: one 6 fC differential kick across tap 0 once
+  the bias is up, which launches both directions alike. The deck without it had started at
+  29.45 ns at tt and 30.11 ns at ss, -40 C.
+- **Step tolerance changed while paused was ignored** when `tran` ran from the control section
+  (same step count for 0.5 and 7). Fix: `.tran` in the deck and `run`, so a changed option takes
+  effect on `resume`.
+- **Coarse off-state above the supply.** An off coarse bit's nodes follow the line through the
+  MIM, so with pull-ups to vr xc0 swung 0.80 to 2.03 V at ff_n40C_1v89: the pull-up's drain
+  junction forward-biased and 2.03 V across three gate oxides. Fix: the pull-up's source goes to
+  the line node itself, so the node's DC level sits inside the line's swing (0.28 to 1.12 V while
+  a1 swings 0.15 to 1.14 V at tt, scratch probe_c). The dco bench's largest excursion above the
+  supply in the settled windows is 0 V at every corner (row dco_bank_excursion).
+- **Line-referenced pull-ups too slow for the MOS banks.** On the medium and tracking banks the
+  same pull-up conducts only near the line's peaks, so a node left at 0 V by a turn-off took
+  several ns to rise: medium step 7 to 8 of about 0.4% against 0.16% on average (dco bench at tt,
+  run r2_tt). Fix: medium and tracking pull-ups back to vr, as low-Vt PMOS; their nodes see the
+  line only through the gate overlap.
+- **MOS banks collapse with the smaller swing.** With the 4.1 mA header (a1 swings 0.15 to
+  1.11 V at tt) standard-Vt gate capacitors were inverted over less of the cycle: medium step
+  0.164% and tracking step 0.0116% at tt, medium overlap -0.239% (run r2_tt); at ss, -40 C the
+  tracking step fell to 0.0013% and both overlaps went negative (run r2_sc). Fix: low-Vt gate
+  capacitors (nfet_01v8_lvt): medium overlap 0.165% at tt and 0.040% at ss, -40 C (runs r4).
+- **Medium step 7 to 8 too large (open).** 8.37 MHz at tt and 8.50 MHz at ss_125C_1v71 against
+  about 7 MHz for the others (runs r4_tt, r4_ss); building the medium bits of W = 1 um units did
+  not cure it and cost range at ss, -40 C (overlaps 0.076% coarse and 0.040% medium there, run
+  r4_sc, against 0.33% and 0.053% with one wide device a bit, run r3_sc). Cause not found.
+- **Supply pushing larger, not smaller (open).** With the header saturated the dco bench reads
+  -77 MHz/V at tt, -61 at ss and -94 at ff (runs r4); standard-Vt gate capacitors gave -12 MHz/V
+  at tt (run r2_tt). A 50 mV step of both supplies at a fixed code (scratch push_both, tt) split
+  about half through the tap buffers' supply and half through the ring, whose swing grows with
+  vr so the low-Vt gate capacitors stay inverted longer. No row holds pushing.
+- **Coarse nodes below ground after a turn-off (open).** The line-referenced pull-up is weak, so
+  in the dco bench's windows 0.8 ns after a coarse change an off node is still below ground: a
+  junction forward-biased by up to 0.48 V at tt, 0.44 V at ss, 0.50 V at ff and 0.56 V at ss,
+  -40 C (runs r4). Settled, the nodes stay within the line's swing. A wider pull-up is the
+  candidate fix, not tried.
+- **A medium node above the supply at code edges (open).** Counting the bench's 50 ps code edges
+  (through 1 kohm, faster than bank_drv's), a medium node rose 0.138 V above the supply at
+  ss_125C_1v71 and 0.155 V at ff, 125 C, 1.71 V (runs r4_ss, r5_ffh).
+- **The ring's frequency creeps after a code change.** The dco_tdc bench saw the ring rise 0.26%
+  with a time constant near 12 ns after a change of coarse and medium code (run tt2, while every
+  bank's pull-up still went to the line), and still about 50 ppm every 5.5 ns for 20 ns at ff on
+  the final circuits (run ff8). Part of it is vr settling on its 18 pF as the ring's current
+  changes with the code. The dco bench measures 0.8 ns after each change (open: its code
+  frequencies can carry part of this creep); the dco_tdc bench waits until successive windows
+  agree.
+- **dco bench step error.** The same deck with a 3 ps largest step at tt (run r5_half_tt) read
+  every window 0.057% to 0.227% higher than with 6 ps (centre code 3.1850 against 3.1816 GHz,
+  overlaps 1.232% and 0.197% against 1.173% and 0.165%). Stated in the deck.
+- **Centre code 0.57% low (open).** 3.1816 GHz at tt (run r4_tt). The fixed MIM stays at 6.05 um
+  because ff keeps only 10 MHz on dco_low (f_min 3.1103 GHz, run r4_ff).
+
 ## Tap buffer, saff, tdc, ref_rx
 
 - **saff reference too low.** A self-biased inverter of standard devices sat at 0.68 to 0.74 V.
@@ -99,6 +169,36 @@ block. Figures name the run that showed them.
   decode's score carries a lowest bit set at the 1-to-0 boundary, so a plateau resolves to the
   falling boundary; tested with six to eleven ones at every rotation.
 
+- **The 0.27 and 0.25 ps delay sigma above came from a 1.6 V pulse stimulus.** With the ring's
+  own ss tap waveform through 20 ohm (30 mismatch samples, scratch tbm2_ss) the same buffer gives
+  0.77 ps rising and 0.48 ps falling.
+- **Tap buffer off the taps' mid-swing.** The first stage tripped at 0.833 V while the taps
+  swing 0.143 to 1.136 V at tt and 0.281 to 1.141 V at ss with the 4.1 mA header (mid-swing
+  0.64 and 0.71 V, div bench fits). A fixed trip (0.737 V tt, 0.754 V ss) gave lane duty 45.3%
+  at tt and 48.6% at ss (runs div_tt1, div_ss1): mid-swing moves 70 mV from tt to ss, a trip
+  about 20 mV. Fix: the tap reaches the first stage through a 290 fF MIM and a 30 kohm kit
+  resistor from the first stage's output sets its input's mean at its own trip. Worst lane duty
+  49.25% at tt, 50.28% at ss, 48.70% at ff (tdc bench runs tdc_*3).
+- **Tap buffer delay sigma above budget at ss (open).** Self-biased buffer 0.60 ps rising and
+  0.64 ps falling (30 samples, scratch tbm2_ss) against 0.35 ps; fixed-trip attempt 0.50 and
+  0.38. Cause: the ring swings only about 0.82 V at ss, a slope of about 7 mV/ps at the trip, and
+  the self-bias removes about 45% of the first stage's offset. Reaching 0.35 ps needs about three
+  times the gate area.
+- **Lane duty 46.2% at ss, -40 C (open).** The lane driver's standard PMOS trips near 0.75 V there
+  against VDD/2 = 0.855 V (saff and tdc benches, runs saff_ssc3, tdc_ssc3). Candidate fix, not run
+  at the corners: a low-Vt PMOS lane driver of about 11 um.
+- **saff never resolved a low input at ss, -40 C.** The tdc bench there read 1 on all sixteen
+  flops at every sample and then stopped on a division by zero (scratch run tdcx_cold). Cause:
+  vref at 0.82 V, hardly above the standard NMOS threshold in the cold. Fix: low-Vt input pair
+  and a weaker reference NMOS (L 6 um): vref 1.01 V at tt and 0.88 V cold, a low input decided in
+  198 ps there. The bench now prints why it cannot form a figure and leaves it out.
+- **tdc bench driven by ideal taps.** Sixteen 1.6 V sine sources stood for the ring, 1.65 times
+  its ss swing. Fix: the transistor ring drives the bench, the reference period is set from the
+  ring's own period and retuned between chunks of samples, and each sample's phase is read from
+  tap 0's own crossings (DNL 0.198 LSB at tt, 0.314 LSB at ss, -40 C).
+- **saff bench delays read negative.** The trig and targ searches both started at 25 ns
+  (tapbuf_delay_ps -217, run saff_tt1). Fix: the second search starts at the first edge found.
+
 ## div32, div32_dummy, bank_drv and the div bench
 
 - **Dummy mismatch.** Tied-off copies of the first flip-flop's clocked gates loaded their tap
@@ -113,6 +213,13 @@ block. Figures name the run that showed them.
   Fix: each intermediate `meas` goes to /dev/null.
 - **Tracking edges too slow and lopsided.** 3.4 to 4.2 ns with a 14.5 kohm resistor after a
   buf_1. Fix: buf_2, about 5 kohm and a 4x4 um MIM: 1.0 to 1.4 ns at tt.
+
+- **div bench driven rail to rail.** Fix: each run fits tap 0 of the loaded ring at its corner
+  (mean and five harmonics) and drives tap_buf with that waveform through about 20 ohm, swept in
+  frequency. f_max at ss fell from 5.4 to 4.8 GHz with the self-biased tap buffer (run div_ss2).
+- **Planted fault.** The last stage clocked from q3 in place of q4 (tests/faults) makes div32
+  count 16: the div bench then prints f_max_ghz = 0 at tt and div_margin fails (copy of the
+  tree, one `signoff sim` at tt).
 
 ## Logic
 
@@ -205,7 +312,33 @@ block. Figures name the run that showed them.
   the first loop edge (from pass 1's PH0 timing) so that the ten cycles' phase excursion keeps
   PH0 clear of the CKREF edge.
 
+- **Loop bench 90 minutes a corner (CI).** Cause: XSPICE devices made ngspice cut its step
+  tolerance to 1 (3.4 ps steps at ff), two passes simulated the warm-up twice, and pass 1
+  measured a bias still settling. Fix: `set xtrtol=7`, KLU, only the vectors read saved, one run
+  that pauses after the warm-up, places the loop edges and resumes, and vr started at its running
+  value: 16.8 to 17.5 CPU minutes a corner (runs below).
+- **lock_corners at ff: 33 PH0 edges in one interval.** Every start ends at the same lock point,
+  PH0 (15.5 - target + x) LSB after the CKREF edge (x the TDC's offset less PH0's lead on smp0),
+  and with the target chosen from the first code PH0 crossed the CKREF edge as the loop pulled in.
+  Fix: the bench measures the period, the TDC's offset and PH0's lag from the warm-up record and
+  places the first loop edge so that PH0 stays at least 1.5 LSB from the CKREF edge from the
+  start to the lock point, with the first code five codes from a fixed target (9).
+- **The main command ended in an error.** `make lock-tt` showed lock_tt met, then exited 2 on the
+  unmeasured model_agreement. `signoff run --only` takes whole check groups, so it cannot narrow
+  a run to two rows. Fix: `make lock-tt` runs `signoff sim` on the settle and loop benches at tt
+  and prints LOCK SHOWN, exit 0, when signoff's own lines give lock_tt and settle_tt met.
+
 ## Measurement tools
 
 - **`--expect -1` read as "not given".** -1 was the marker. Fix: a separate flag, with a test.
 - **Reading slow** (4.4 s for 2 million rows). Fix: numbers read in place: 2.6 s.
+
+## dco_tdc bench and kr_spur
+
+- **Reference period 193 ppm, then 984 ppm off.** The period was taken 2.5 ns, then 10 ns, after
+  the last code change while the ring still crept (0.26% with a time constant near 12 ns at tt,
+  run tt2). Fix: back-to-back 16-period windows until two agree within 10 ppm, the tail
+  extrapolated as a geometric series: 1.4 to 57.9 ppm over the window (runs ss7, ff8, tt9).
+- **Bench too slow.** 16.5 minutes of wall time (run tt3). Fix: shorter search stages, three
+  reference periods in the window after half a period, the settling tail extrapolated: 9.0 to
+  11.5 CPU minutes a corner.
