@@ -64,7 +64,8 @@ are not estimated yet; no figure here is random jitter.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run by `make crossings`, outside CI; their figures and
-failures are in `notes/crossings.md`.
+failures are in `notes/crossings.md`. Every specification row that those benches print holds
+there; the header margin and the bank excursion miss at ss with low resistors and capacitors.
 
 ## Sign-off
 
@@ -139,5 +140,6 @@ the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MH
 coarse bank node is driven below ground for some ns after its bit turns off; the ring's
 frequency creeps for tens of ns after a code change, which the dco bench's 0.8 ns windows do not
 wait out; the worst lane duty cycle is 46.2% at ss, -40 C; the medium step from 7 to 8 is about
-20% larger than the others; the logic's half-cycle path is far too slow. Each is in
+20% larger than the others; at ss transistors with low resistors and capacitors (a crossing) the header leaves saturation
+(margin -0.037 V); the logic's half-cycle path is far too slow. Each is in
 `notes/design-failures.md` and on the pending list.
