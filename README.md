@@ -24,39 +24,42 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 ## Results
 
 Every figure below is from the schematic (hand-written transistors with estimated wire loads and
-junction areas) through `signoff sim` with the kit's models, one bench at one corner a run, on
-the circuits of this commit; nothing is extracted, no block is drawn, and no figure comes from
-the model, which is not built yet. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff =
-ff_n40C_1v89. The CPU column is the bench's time a corner on one core (machine shared with
-other runs, so an upper figure).
+junction areas) with the kit's models, from one run of `.ci/run` on a clean clone of commit
+1da6ee4 with an empty HOME (`signoff run signoff/kusari.toml`, 44 minutes on 8 cores); nothing is
+extracted, no block is drawn, and no figure comes from the model, which is not built yet.
+Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The last column is each bench
+run's minutes on one core in that run; the runs add up to 217 minutes, and every process that
+CI started to 234 CPU minutes.
 
-| row | limit | tt | ss | ff | bench | CPU min |
+| row | limit | tt | ss | ff | bench | minutes |
 |---|---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 11 to 14 |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 9 to 10 |
 | highest DCO frequency (dco_high) | >= 3.28 GHz | 3.556 | 3.413 | 3.689 | dco | |
 | coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.173 | 0.941 | 1.450 | dco | |
 | medium band overlap (dco_medium_overlap) | >= 0 % | 0.165 | 0.151 | 0.183 | dco | |
 | header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.384 | 0.168 | 0.563 | dco | |
 | off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco | |
-| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.5 | -75.9 | -78.2 | dco_tdc | 9 to 14 |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 6 to 8 |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 10 |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.198 | 0.198 | 0.199 | tdc, 71 samples over 1.1 to 1.2 periods | |
-| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.6 | startup | 13 to 23 |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 7 to 14 |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim | 17 |
+| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.5 | -75.9 | -78.2 | dco_tdc | 8 to 9 |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 5 |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 8 to 9 |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.201 | 0.198 | 0.199 | tdc, 71 samples over 1.1 to 1.2 periods | |
+| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.6 | startup | 11 to 23 |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 9 to 10 |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim | 14 to 18 |
 | power in the ten cycles (power) | <= 60 mW | 37.3 | 33.1 | 42.8 | loop | |
 | reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus | |
 | all other rows | | pending | | | see `signoff/pending` | |
 
-More figures of the same runs. DCO at the centre code (coarse 4, medium 8, tracking 8): 3.182
+More figures of the same run. DCO at the centre code (coarse 4, medium 8, tracking 8): 3.182
 GHz at tt, 3.035 at ss, 3.325 at ff; coarse step 2.26%, medium step 0.222%, tracking step
 0.0286% (0.91 MHz) at tt; supply pushing at the centre code -77 MHz/V at tt, -61 at ss, -94 at
-ff; ring and bias 8.4 mW at tt (dco bench). The dco bench's step error, from one run at half the
-largest step at tt: every code reads 0.06% to 0.23% higher at 3 ps than at 6 ps. Worst lane duty
-cycle 49.2% at tt, 50.6% at ss, 48.8% at ff; spur on PH0 (div32's tap) -74.0, -77.2 and -79.6
-dBc; the spur floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench). saff resolves
-a 20 mV input in 0.34 ns at tt and 0.46 ns at ss (saff bench). The settling runs settle within
+ff; ring and bias 8.4 mW at tt (dco bench). The dco bench's step error, from one `signoff sim`
+run at half the largest step at tt: every code reads 0.06% to 0.23% higher at 3 ps than at 6 ps.
+Worst lane duty cycle 49.2% at tt, 50.6% at ss, 48.8% at ff; spur on PH0 (div32's tap) -74.0, -77.2 and -79.6
+dBc; the spur floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench, one `signoff
+sim` run with the reference held off the TDC). saff resolves a 20 mV input in 0.34 ns at tt and
+0.46 ns at ss (saff bench, one `signoff sim` run a corner: CI does not run it, since no row reads
+it). The settling runs settle within
 28 (tt), 31 (ss) and 30 (ff) cycles. In the ten loop cycles the phase moved towards lock by 2.42
 LSB at tt, 2.94 at ss and 2.49 at ff from start errors of -4.5, +5.5 and -4.5 LSB (positive is
 the DCO ahead), with 32 PH0 edges in every reference interval. Random jitter and phase noise

@@ -316,7 +316,10 @@ block. Figures name the run that showed them.
   tolerance to 1 (3.4 ps steps at ff), two passes simulated the warm-up twice, and pass 1
   measured a bias still settling. Fix: `set xtrtol=7`, KLU, only the vectors read saved, one run
   that pauses after the warm-up, places the loop edges and resumes, and vr started at its running
-  value: 16.8 to 17.5 CPU minutes a corner (runs below).
+  value: 16.8 to 17.5 CPU minutes a corner (one `signoff sim` a corner, three side by side),
+  14 to 18 minutes in the CI run of commit 1da6ee4. The whole `.ci/run` went from 97 to 44
+  minutes on 8 cores (234 CPU minutes of every process it started, 217 of bench runs); settle 8
+  to 10 minutes a corner (120 cycles instead of 150, the same levers).
 - **lock_corners at ff: 33 PH0 edges in one interval.** Every start ends at the same lock point,
   PH0 (15.5 - target + x) LSB after the CKREF edge (x the TDC's offset less PH0's lead on smp0),
   and with the target chosen from the first code PH0 crossed the CKREF edge as the loop pulled in.
