@@ -1,21 +1,22 @@
 # Kusari-Ring: build, tests and benches.
-#   make build            C++ tools and the Verilated logic for ngspice's d_cosim
-#   make test             the project's own tests (tools, logic, the benches' own measurements)
+#   make build            C++ tools, the Verilated logic for ngspice's d_cosim, the loop model
+#   make test             the project's own tests (tools, logic, model, the benches' own measurements)
+#   make logic-timing     the logic synthesised and timed at the slowest and fastest hd libraries
 #   make lock-tt          the typical-corner lock (settling run, ten transistor cycles) and its verdict
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs)
 #   make crossings        each block's shortest bench at the crossings (outside CI)
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
-BENCHES := loop dco div settle tdc saff reset dco_tdc
+BENCHES := loop model logic dco div settle tdc saff reset dco_tdc startup
 CORNERS := tt ss ff
 corner_tt := tt_27C_1v80
 corner_ss := ss_125C_1v71
 corner_ff := ff_n40C_1v89
 
-.PHONY: build test lock-tt signoff crossings clean tools cosim
+.PHONY: build test lock-tt signoff crossings clean tools cosim model logic-timing
 
-build: tools cosim
+build: tools cosim model
 
 tools:
 	$(MAKE) -C tools
@@ -23,9 +24,17 @@ tools:
 cosim:
 	bash scripts/build_cosim.sh build/cosim
 
+model:
+	$(MAKE) -C model
+
+logic-timing:
+	$(MAKE) -C rtl logic-timing
+
 test: build
 	$(MAKE) -C tools test
 	$(MAKE) -C rtl test
+	$(MAKE) -C model test
+	/usr/bin/python3 benches/model/test_fit.py
 	/usr/bin/python3 benches/loop/test_loop.py
 	/usr/bin/python3 benches/settle/test_settle.py
 	/usr/bin/python3 benches/dco_tdc/test_dco_tdc.py

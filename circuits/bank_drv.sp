@@ -12,10 +12,16 @@ Cw_co1 co1 vss 100f   $ estimate: wire round the ring
 Cw_co2 co2 vss 100f   $ estimate: wire round the ring
 
 * ---- medium, eight sections' switch gates (75 fF)
-xm0 mi0 vss vss vdd vdd mo0 sky130_fd_sc_hd__buf_2   $ codes change only at band search and hops
-xm1 mi1 vss vss vdd vdd mo1 sky130_fd_sc_hd__buf_2
-xm2 mi2 vss vss vdd vdd mo2 sky130_fd_sc_hd__buf_2
-xm3 mi3 vss vss vdd vdd mo3 sky130_fd_sc_hd__buf_2
+* Medium edges are slowed to about 1 ns by the kit resistor, as the tracking edges are, so a hop
+* moves its charge gradually and the ring never sees a fast medium edge.
+xm0 mi0 vss vss vdd vdd mb0 sky130_fd_sc_hd__buf_4   $ twice the tracking load, so twice the tracking buffer
+xm1 mi1 vss vss vdd vdd mb1 sky130_fd_sc_hd__buf_4
+xm2 mi2 vss vss vdd vdd mb2 sky130_fd_sc_hd__buf_4
+xm3 mi3 vss vss vdd vdd mb3 sky130_fd_sc_hd__buf_4
+XRM0 mb0 mo0 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35   $ about 2.3 kohm into 175 fF: 0.8 to 1.4 ns at tt
+XRM1 mb1 mo1 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
+XRM2 mb2 mo2 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
+XRM3 mb3 mo3 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
 Cw_mo0 mo0 vss 100f   $ estimate: wire round the ring
 Cw_mo1 mo1 vss 100f   $ estimate: wire round the ring
 Cw_mo2 mo2 vss 100f   $ estimate: wire round the ring

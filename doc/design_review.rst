@@ -12,7 +12,7 @@ The plan and each landed loop were read by reviewers who had no part in them, wo
 cases through headroom, range, stability, start-up, the logic's sequences and the CPU time of the
 longest run. Each finding below is a failing case that was shown, by hand arithmetic, a small
 loop iteration or a short probe run. R1 to R15 are the findings on the plan, S1 to S4 the cases
-of its second reading, F1 to F14 the findings on the first transistor loop and P1 to P5 those on
+of its second reading, F1 to F17 the findings on the first transistor loop and the logic and P1 to P5 those on
 the pipelined logic. Severity is high where the case breaks a binding row or the sign-off, medium
 where it breaks a budget, and low otherwise. The table gives the state of the work tree at the
 commit that carries it.
@@ -161,28 +161,28 @@ commit that carries it.
    * - F7
      - The logic misses its half-cycle timing by a factor of 6 to 9.
      - high
-     - Falling-edge capture, rising-edge retime, pipelined decode and filter.
-     - Not built (pending: logic_timing).
+     - Falling-edge capture with no logic, rising-edge retime, decode and a narrow unwrap in one cycle, the proportional term from a table of sixteen entries: the bank code three cycles after the sampling edge, the integral one cycle later.
+     - make logic-timing: worst setup slack +0.19 ns at ss_100C_1v60 and +0.92 ns at ff_n40C_1v95, hold +0.65 and +0.20 ns (5% derate, ideal wires); tb_loop_filter counts the three cycles.
    * - F8
      - One bubble in eleven ones decodes 4 LSB off.
      - medium
      - Three-tap majority filter ahead of the boundary search.
-     - Not built (pending: logic_timing).
+     - tb_tdc_decode: every rotation of 5 to 11 ones with one bubble at every position within 1 LSB, the eleven-ones case by name.
    * - F9
      - A binary counter in place of the Gray counter passes every test.
      - medium
-     - Randomise synchroniser bits that change within 50 ps of CKREF.
-     - Not built (pending: logic_seq).
+     - The first synchroniser flop takes the old or new value at random (fixed seed) when a Gray bit changes within 50 ps of CKREF.
+     - tb_div_count; tests/logic/run_patched.sh applies the binary counter to a copy and passes only when tb_div_count fails.
    * - F10
      - The first error can be most of a period the wrong way (first code 15, target 0).
      - medium
-     - Start the phase wrapped into -8..7 of the target.
-     - Not built; the loop bench chooses its target clear of it (pending: logic_seq).
+     - The first code after reset or a phase clear sets the phase wrapped into -8..7 of the target.
+     - tb_phase_unwrap: all 256 first-code and target pairs, first code 15 with target 0 gives e = -1.
    * - F11
      - Gains are compile-time constants, so calibration cannot scale them.
      - high
-     - Run-time gain registers, products in their own stage.
-     - Not built (pending: logic_seq).
+     - kp and ki are registers; the proportional entries and ki x e are formed in their own stages, and calibration scales both.
+     - tb_loop_filter, tb_kdco_cal; model bench loop_bw after calibration.
    * - F12
      - The main command showed lock and then exited 2.
      - low
@@ -200,6 +200,21 @@ commit that carries it.
      - low
      - One ruled banner a file, short labels, sentences only for hazards and unusual values.
      - None (style is not checked).
+   * - F15
+     - Two dropped divider edges read 63 and no slip at some window phases.
+     - low
+     - The 64-cycle rule keeps a one-edge tolerance at each window end. Not changed: the cases stay as listed misses.
+     - tb_div_count: the drop at each of the 64 window positions, 23 listed misses.
+   * - F16
+     - After a preset start the proportional table was empty for 17 cycles, so ten transistor cycles carried no correction.
+     - high
+     - The table resets filled for the reset kp.
+     - loop bench (first correction after edge 3); tb_loop_filter.
+   * - F17
+     - The tracking bank is neither binary nor additive (bit weights 1, 1.96, 4.72 and 10.4 LSB at tt).
+     - medium
+     - Open. The separable fit moves 15% less than the transistors at tracking code 11.
+     - loop bench moved_share_pct; notes/design-failures.md.
    * - P1
      - Latency enlarges the bang-bang limit cycle (4.0 ps p-p at four cycles).
      - medium
@@ -208,20 +223,20 @@ commit that carries it.
    * - P2
      - A calibration window counted from the step reads Kdco 6 to 9% low.
      - medium
-     - Windows opened latency + 1 cycles after the step.
-     - Not built (pending: logic_seq).
+     - Each window opened latency + 1 cycles after its step, drift from every code of the window (second half's sum less the first's).
+     - tb_kdco_cal (Kdco within 0.05% of a known drift); model bench bw_mhz.
    * - P3
      - A medium code changing one edge before its tracking code costs a whole medium step.
      - medium
-     - Both registered on one edge, medium bits with slow edges.
-     - Not built (pending: medium_hop_tie).
+     - The new medium code and the tracking code from the moved word on one edge; the medium bits through the kit resistor like the tracking bits. Open: a 7 to 8 carry still shortens two ring periods (about 13 ps of phase at tt).
+     - tb_loop_filter (hop cases); notes/design-failures.md (medium carry).
    * - P4
      - A rising-edge capture of tdc_q races the saff's next sample.
      - high
-     - Capture on the falling edge with no logic before the flops.
-     - Not built (pending: logic_timing).
+     - Capture on the falling edge with no logic before the flops; tdc_q timed from the rising edge with 4.0 ns maximum and 0.1 ns minimum delay.
+     - tb_tdc_decode (latency case); make logic-timing (rtl/timing/kusari_logic.sdc).
    * - P5
      - Ten transistor cycles with latency carry only about five corrections.
      - medium
-     - Count ten cycles from the edge at which the correction lands.
-     - Not built (pending: model_agreement).
+     - The ten judged cycles start at the edge where the first correction reaches the DCO (ten plus the latency placed); the model is judged on the phase moved as a share of the transistors' move.
+     - loop bench: model_err_pct (model_agreement) and moved_share_pct (project row model_moved_share).

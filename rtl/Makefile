@@ -10,10 +10,12 @@ BUILD     ?= $(ROOT)/build/rtl
 TESTDIR   := $(ROOT)/tests/logic
 
 # dependency order, kusari_logic is the top
-LOGIC     := tdc_decode phase_unwrap loop_filter div_count kusari_logic
+LOGIC     := tdc_decode phase_unwrap loop_filter div_count lock_det monitor regs seq band_search \
+             kdco_cal kusari_logic
 LOGIC_SV  := $(addprefix $(CURDIR)/,$(addsuffix .sv,$(LOGIC)))
 COSIM_SV  := $(CURDIR)/kusari_cosim.sv
-UNITS     := tb_tdc_decode tb_phase_unwrap tb_loop_filter tb_div_count tb_kusari_logic
+UNITS     := tb_tdc_decode tb_phase_unwrap tb_loop_filter tb_div_count tb_lock_det tb_monitor \
+             tb_band_search tb_kdco_cal tb_kusari_logic
 
 # ---- tools -----------------------------------------------------------------
 
@@ -23,9 +25,9 @@ YOSYS     := yosys
 
 # ---- targets ---------------------------------------------------------------
 
-.PHONY: test lint units cosim-demo cosim synth clean
+.PHONY: test lint units patched timing-test cosim-demo cosim synth logic-timing clean
 
-test: lint units cosim-demo
+test: lint units patched timing-test cosim-demo
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module kusari_cosim $(LOGIC_SV) $(COSIM_SV)
@@ -54,6 +56,11 @@ units: | $(BUILD)
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
 	echo "all unit tests passed"
 
+# Every patch in tests/logic/patches plants a known bug in a copy of rtl/ and must make its own
+# testbench fail.
+patched: | $(BUILD)
+	bash $(TESTDIR)/run_patched.sh $(BUILD)/patched
+
 cosim-demo: | $(BUILD)
 	bash $(TESTDIR)/run_cosim_demo.sh $(BUILD)/cosim
 
@@ -65,6 +72,13 @@ synth: | $(BUILD)
 	cd $(ROOT) && $(YOSYS) -q -l $(BUILD)/synth.log \
 	    -p "read_slang --top kusari_logic $(LOGIC_SV) $(COSIM_SV); synth -top kusari_logic; check -assert; stat"
 	@grep -A3 "Number of cells\|cells$$" $(BUILD)/synth.log | head -4
+
+# slack at the slowest and fastest hd libraries
+timing-test: | $(BUILD)
+	bash $(CURDIR)/timing/test_timing.sh $(BUILD)/timing-test
+
+logic-timing: | $(BUILD)
+	bash $(CURDIR)/timing/run_timing.sh $(BUILD)/timing $(LOGIC_SV)
 
 clean:
 	rm -rf $(BUILD)

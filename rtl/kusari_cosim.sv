@@ -3,8 +3,7 @@
 // ----------------------------------------------------------------------------
 module kusari_cosim #(
     parameter int TARGET_CODE       = 8,                      // target TDC code, 0..15
-    parameter int FRAC_BITS         = 20,                     // tracking word fraction
-    parameter int PRESET_TRACK_FRAC = 1 << (FRAC_BITS - 1)    // preset fraction, one half
+    parameter int PRESET_TRACK_FRAC = 1 << 19                 // preset fraction, one half
 ) (
     // The d_cosim interface that Verilator generates may reorder separate ports, and its shim
     // moves bits with shifts of a 32-bit int, so every signal travels in one 32-bit vector
@@ -14,6 +13,7 @@ module kusari_cosim #(
     output logic [31:0] cosim_out
 );
     localparam int TAPS       = 16;
+    localparam int FRAC_BITS  = 20;                               // tracking word fraction
     localparam int E_BITS     = 12;                               // kusari_logic error width
     localparam int E_OUT_BITS = 8;                                // error width in cosim_out
     localparam logic signed [E_BITS-1:0] E_OUT_MAX = (1 <<< (E_OUT_BITS - 1)) - 1;
@@ -30,7 +30,7 @@ module kusari_cosim #(
     logic                     locked;
     logic                     cal_fail;
     logic [9:0]               div_window_sum;
-    logic [2:0]               seq_state;
+    logic [3:0]               seq_state;
     logic                     band_busy;
     logic                     cal_busy;
     logic                     lock_lost;
@@ -40,22 +40,29 @@ module kusari_cosim #(
     // Hold rst_n low over at least two rising clk edges. The Verilated model starts with every
     // register at zero and sees no falling rst_n edge at time zero, so the asynchronous reset
     // (and with it the presets at the outputs) takes hold only at the first clk edge.
-    kusari_logic #(.FRAC_BITS(FRAC_BITS)) u_logic (
+    // preset_start is tied high, so the loop runs from the presets at reset release with the
+    // reset gains. Bit 3, the loop enable of earlier decks, is no longer read.
+    kusari_logic u_logic (
         .clk               (cosim_in[0]),
         .rst_n             (cosim_in[1]),
-        .div_clk           (cosim_in[2]),
-        .loop_enable       (cosim_in[3]),
         .tdc_q             (cosim_in[4 +: TAPS]),
-        .preset_track_word ({cosim_in[23:20], FRAC_BITS'(PRESET_TRACK_FRAC)}),
+        .div_clk           (cosim_in[2]),
+        .preset_start      (1'b1),
         .preset_coarse     (cosim_in[26:24]),
         .preset_medium     (cosim_in[30:27]),
+        .preset_track_word ({cosim_in[23:20], FRAC_BITS'(PRESET_TRACK_FRAC)}),
         .target            (4'(TARGET_CODE)),
         .reg_we            (1'b0),
         .reg_addr          (6'd0),
         .reg_wdata         (18'd0),
+        .reg_rdata         (reg_rdata),
         .coarse_code       (coarse_code),
         .medium_code       (medium_code),
         .track_code        (track_code),
+        .bias_en           (bias_en),
+        .locked            (locked),
+        .lock_lost         (lock_lost),
+        .cal_fail          (cal_fail),
         .code              (code),
         .e                 (e),
         .slip              (slip),
@@ -63,12 +70,7 @@ module kusari_cosim #(
         .seq_state         (seq_state),
         .band_busy         (band_busy),
         .cal_busy          (cal_busy),
-        .cal_fail          (cal_fail),
-        .locked            (locked),
-        .lock_lost         (lock_lost),
-        .mon_active        (mon_active),
-        .reg_rdata         (reg_rdata),
-        .bias_en           (bias_en)
+        .mon_active        (mon_active)
     );
 
     // saturate e, pack the outputs
@@ -88,8 +90,8 @@ module kusari_cosim #(
                      coarse_code};             // [2:0]
     end
 
-    // reserved bit 31, outputs not packed
+    // reserved bits 31 and 3, outputs not packed
     logic unused_ok;
-    assign unused_ok = &{1'b0, cosim_in[31], div_window_sum, seq_state, band_busy, cal_busy,
-                         lock_lost, mon_active, reg_rdata};
+    assign unused_ok = &{1'b0, cosim_in[31], cosim_in[3], div_window_sum, seq_state, band_busy,
+                         cal_busy, lock_lost, mon_active, reg_rdata};
 endmodule

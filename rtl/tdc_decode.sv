@@ -1,88 +1,85 @@
 // ----------------------------------------------------------------------------
-// tdc_decode.sv   Bubble-tolerant decode of the sixteen TDC flops
+// tdc_decode.sv   Capture, retime and decode of the TDC flops
 // ----------------------------------------------------------------------------
-module tdc_decode #(
-    parameter int TAPS      = 16,              // rotary ring phases
-    parameter int CODE_BITS = 4                // log2(TAPS)
-) (
-    input  logic                 clk,          // CKREF
-    input  logic                 rst_n,        // synchronised to clk
-    input  logic [TAPS-1:0]      tdc_q,        // tap k lags tap 0 by k*T0/16
-    output logic [CODE_BITS-1:0] code,         // last one before the 1-to-0 boundary
-    output logic                 code_valid
+module tdc_decode (
+    input  logic        clk,                   // CKREF
+    input  logic        rst_n,                 // synchronised to clk
+    input  logic [15:0] tdc_q,                 // tap k lags tap 0 by k*T0/16
+    output logic [3:0]  code,                  // last one before the 1-to-0 boundary
+    output logic        code_valid
 );
-    localparam int HALF_TAPS  = TAPS / 2;       // ones in an ideal pattern
-    localparam int SCORE_BITS = CODE_BITS + 2;  // agreement 0..TAPS, then the boundary bit
-    localparam int LEVELS     = CODE_BITS;      // comparison tree
+    localparam int TAPS = 16;
 
-    logic [TAPS-1:0] q_retimed;
+    logic [TAPS-1:0] captured;
+    logic            captured_valid;
+    logic [TAPS-1:0] retimed;
+    logic [TAPS-1:0] voted;
+    logic [TAPS-1:0] boundary;
 
-    // The flops sample on the rising edge and have resolved by mid-cycle, so they are retimed
-    // on the falling edge. The decode after them is combinational so that the loop filter can
-    // register the new tracking code one reference cycle after the sampling edge.
+    // ---- capture and retime ------------------------------------------------
+
+    // The saff outputs are captured on the falling edge with no logic before the flops. A
+    // rising-edge capture behind the clock tree's insertion delay would race the saff's next
+    // sample.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            q_retimed  <= '0;
+            captured       <= '0;
+            captured_valid <= 1'b0;
+        end else begin
+            captured       <= tdc_q;
+            captured_valid <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            retimed    <= '0;
             code_valid <= 1'b0;
         end else begin
-            q_retimed  <= tdc_q;
-            code_valid <= 1'b1;
+            retimed    <= captured;
+            code_valid <= captured_valid;
         end
     end
 
-    // ---- correlation with the ideal patterns -------------------------------
+    // ---- majority filter ---------------------------------------------------
 
-    // Ideal pattern k has eight ones ending at tap k. Tap j+8 is the complement of tap j, so
-    // the agreement with pattern k is the sum of v[j] = q[j] + (1 - q[j+8]) over the eight
-    // taps k-7..k. A duty cycle off one half gives a plateau of equal agreements, so the score
-    // carries one lower bit set at a 1-to-0 boundary. The plateau then resolves to the falling
-    // boundary and the code still moves by one for every sixteenth of a period.
-    logic [1:0]            v     [TAPS];       // 0..2
-    logic [2:0]            s2    [TAPS];       // pairs
-    logic [3:0]            s4    [TAPS];       // quads
-    logic [CODE_BITS:0]    agree [TAPS];       // eights
-    logic [SCORE_BITS-1:0] score [TAPS];
-
+    // Each tap votes with its two neighbours around the ring. A single bubble inside a run of
+    // at least three equal taps disappears, and one beside a boundary moves it by one tap.
     always_comb begin
-        for (int j = 0; j < TAPS; j++)
-            v[j] = {1'b0, q_retimed[j]} + {1'b0, ~q_retimed[(j + HALF_TAPS) % TAPS]};
-        for (int j = 0; j < TAPS; j++)
-            s2[j] = {1'b0, v[j]} + {1'b0, v[(j + TAPS - 1) % TAPS]};
-        for (int j = 0; j < TAPS; j++)
-            s4[j] = {1'b0, s2[j]} + {1'b0, s2[(j + TAPS - 2) % TAPS]};
-        for (int j = 0; j < TAPS; j++)
-            agree[j] = {1'b0, s4[j]} + {1'b0, s4[(j + TAPS - 4) % TAPS]};
-        for (int j = 0; j < TAPS; j++)
-            score[j] = {agree[j], q_retimed[j] & ~q_retimed[(j + 1) % TAPS]};
+        for (int k = 0; k < TAPS; k++) begin
+            logic upstream, own, downstream;
+            upstream   = retimed[(k + TAPS - 1) % TAPS];
+            own        = retimed[k];
+            downstream = retimed[(k + 1) % TAPS];
+            voted[k]   = (upstream & own) | (own & downstream) | (upstream & downstream);
+        end
     end
 
-    // ---- best score --------------------------------------------------------
+    // ---- boundary search ---------------------------------------------------
 
-    // balanced tree, lower index on a tie
-    logic [SCORE_BITS-1:0] best_score [LEVELS+1][TAPS];
-    logic [CODE_BITS-1:0]  best_code  [LEVELS+1][TAPS];
+    // The lowest 1-to-0 boundary wins when there are several, found by a tree of pairs so
+    // that the code settles early in the cycle. All ones or all zeros give code 0.
+    logic       found [5][TAPS];
+    logic [3:0] index [5][TAPS];
 
     always_comb begin
-        for (int j = 0; j < TAPS; j++) begin
-            best_score[0][j] = score[j];
-            best_code[0][j]  = CODE_BITS'(j);
+        for (int k = 0; k < TAPS; k++) begin
+            boundary[k] = voted[k] & ~voted[(k + 1) % TAPS];
+            found[0][k] = boundary[k];
+            index[0][k] = '0;
         end
-        for (int l = 1; l <= LEVELS; l++) begin
+        for (int level = 1; level <= 4; level++) begin
             for (int n = 0; n < TAPS; n++) begin
-                if (n < (TAPS >> l)) begin
-                    if (best_score[l-1][2*n+1] > best_score[l-1][2*n]) begin
-                        best_score[l][n] = best_score[l-1][2*n+1];
-                        best_code[l][n]  = best_code[l-1][2*n+1];
-                    end else begin
-                        best_score[l][n] = best_score[l-1][2*n];
-                        best_code[l][n]  = best_code[l-1][2*n];
-                    end
+                if (n < (TAPS >> level)) begin
+                    found[level][n] = found[level-1][2*n] | found[level-1][2*n+1];
+                    index[level][n] = found[level-1][2*n] ? index[level-1][2*n]
+                                    : index[level-1][2*n+1] | 4'(1 << (level - 1));
                 end else begin
-                    best_score[l][n] = '0;     // unused slots
-                    best_code[l][n]  = '0;
+                    found[level][n] = 1'b0;    // unused slots
+                    index[level][n] = '0;
                 end
             end
         end
-        code = best_code[LEVELS][0];
+        code = found[4][0] ? index[4][0] : 4'd0;
     end
 endmodule

@@ -18,7 +18,8 @@ for tool in ngspice verilator g++; do
 done
 
 # ---- sources, the wrapper last
-sources=(tdc_decode phase_unwrap loop_filter div_count kusari_logic kusari_cosim)
+sources=(tdc_decode phase_unwrap loop_filter div_count lock_det monitor regs seq band_search kdco_cal
+         kusari_logic kusari_cosim)
 paths=()
 for s in "${sources[@]}"; do
     paths+=("$here/rtl/$s.sv")

@@ -4,30 +4,37 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import math
 import os
 import resource
+import signal
 import subprocess
 import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import fit as block_fit  # noqa: E402
+import kusari_top as top  # noqa: E402
+from kusari_top import VR_RUNNING, vr_start  # noqa: E402,F401
 
 # ---- loop and deck
 N_DIV = 32
-TAPS = 16
+TAPS = top.TAPS
 CYCLES = 10
-FIRST_SAMPLE = 1           # placed edge whose sample the logic first acts on
-LATENCY = 1                # a sample at edge n sets the codes just after edge n + 1
+FIRST_SAMPLE = 0           # placed edge whose sample the logic first acts on
+LATENCY = 3                # a sample at edge n sets the codes just after edge n + 3
 # Target code, built into the logic. Every start ends at the lock point, PH0 (15.5 - TARGET + x)
 # LSB after CKREF, where x (the TDC's offset less PH0's lead on smp0) has read 0.8 to 6.5 over
 # the corners and tap buffers so far, so 9 keeps the lock point 3 LSB or more from the edge.
 TARGET = 9
 PHASE_ERR_CODES = 5
-PRESET_COARSE = 4
 PRESET_MEDIUM = 8
 PRESET_TRACK = 8
-R_SOURCE = 50.0
-R_LOGIC = 200.0            # logic's code drivers (estimate)
-EDGE = 100e-12
-STEPS_PER_DCO_CYCLE = 50
-T_DCO_NOMINAL = 1 / 3.2e9
+EDGE = top.EDGE
 
 # ---- warm-up and placement
 # Warm-up pulses run every WARM_PERIOD from WARM_FIRST (the first applies the logic's reset).
@@ -50,15 +57,6 @@ MIN_CLEAR_LSB = 1.5         # PH0 kept this far from the CKREF edge
 TAIL = 1e-9                 # after the last CKREF edge: the next PH0 edge and the codes
 
 F_FUNDAMENTAL = (2.2e9, 4.5e9)
-
-# Ring supply vr of the running ring, set as its initial condition at the three corners. From
-# the operating point vr falls 150 to 380 mV as the ring starts, which kicks the beta-multiplier
-# core through the header's gate capacitance, and the core then drags the DCO period by up to
-# 0.08% over 10 ns. A stale value or another corner only makes the warm-up wait longer.
-VR_RUNNING = {("tt_27C_1v80", 27.0, 1.80): 1.307,
-              ("ss_125C_1v71", 125.0, 1.71): 1.403,
-              ("ff_n40C_1v89", -40.0, 1.89): 1.233}
-
 
 class BenchError(Exception):
     pass
@@ -203,6 +201,79 @@ def wrong_sign_cycles(unwrapped, errs, first, cycles, latency):
     return wrong, moves
 
 
+def relative_phase_transistors(unwrapped):
+    """DCO phase against the reference, in LSB from edge 0, from the unwrapped delays from
+    CKREF to PH0: a growing delay is a DCO falling behind."""
+    return [-(u - unwrapped[0]) for u in unwrapped]
+
+
+def relative_phase_model(phases):
+    """The same from the model's unwrapped DCO phase (periods) at each reference edge."""
+    return [TAPS * (p - phases[0] - N_DIV * n) for n, p in enumerate(phases)]
+
+
+def drift_per_cycle(psi, upto):
+    """Free-running drift: the phase's slope from edge 0 to the edge the correction reaches."""
+    if upto < 1 or upto >= len(psi):
+        raise BenchError(f"no free-running cycles before edge {upto}")
+    return (psi[upto] - psi[0]) / upto
+
+
+def model_error_pct(psi_model, psi_tr, first, cycles, step_lsb):
+    """Largest |model - transistors| over the judged edges, each with its own free-running
+    drift removed, as a share of the phase step."""
+    if len(psi_model) <= first + cycles or len(psi_tr) <= first + cycles:
+        raise BenchError(f"fewer than {first + cycles + 1} edges to compare")
+    dm, dt = drift_per_cycle(psi_model, first), drift_per_cycle(psi_tr, first)
+    worst = max(abs((psi_model[n] - dm * n) - (psi_tr[n] - dt * n))
+                for n in range(first, first + cycles + 1))
+    return worst / step_lsb * 100
+
+
+def moved_share_pct(psi_model, psi_tr, first, cycles):
+    """Difference of the phase moved over the judged cycles, free-running drift removed from
+    both, as a share of the transistors' move."""
+    if len(psi_model) <= first + cycles or len(psi_tr) <= first + cycles:
+        raise BenchError(f"fewer than {first + cycles + 1} edges to compare")
+    moved = []
+    for psi in (psi_model, psi_tr):
+        d = drift_per_cycle(psi, first)
+        moved.append(psi[first + cycles] - psi[first] - d * cycles)
+    if abs(moved[1]) < 0.1:
+        raise BenchError(f"the transistors moved only {moved[1]:+.3f} LSB")
+    return abs(moved[0] - moved[1]) / abs(moved[1]) * 100, moved
+
+
+def first_correction(tracks, preset):
+    """The first edge after which the tracking code leaves the dither's reach of its preset."""
+    for n, track in enumerate(tracks):
+        if abs(track - preset) > 1:
+            return n
+    raise BenchError("the tracking code never left its preset")
+
+
+def parse_model_steps(text, count):
+    """Lines 'edge n time phase code track' of the model's step run, n = 0 .. count - 1."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != "edge":
+            continue
+        if len(parts) != 6:
+            raise BenchError(f"model line '{line}' has {len(parts)} fields, not 6")
+        try:
+            n, t, phase, code, track = (int(parts[1]), float(parts[2]), float(parts[3]),
+                                        int(parts[4]), int(parts[5]))
+        except ValueError:
+            raise BenchError(f"model line '{line}' is garbled") from None
+        if n != len(rows) or not math.isfinite(t) or not math.isfinite(phase):
+            raise BenchError(f"model line '{line}' is out of order or not finite")
+        rows.append((n, t, phase, code, track))
+    if len(rows) != count:
+        raise BenchError(f"the model printed {len(rows)} edges, not {count}")
+    return rows
+
+
 # ============================================================================
 # Placement of the first loop edge
 # ============================================================================
@@ -315,27 +386,19 @@ def place_command(path, vdd, k):
 # Deck
 # ============================================================================
 
-def vr_start(corner, temp, vdd):
-    for (name, t, v), vr in VR_RUNNING.items():
-        if name == corner and abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6:
-            return vr
-    return None
-
-
-def deck_text(root, so_path, vdd, python, me, vr=None):
-    ph = " ".join(f"PH{k}" for k in range(TAPS))
-    q = " ".join(f"q{k}" for k in range(TAPS))
-    codes = "c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3".split()
+def deck_text(root, so_path, vdd, python, me, vr, preset):
+    codes = top.CODE_PINS
 
     def bits(v, n):
         return ["hi" if (v >> i) & 1 else "lo" for i in reversed(range(n))]
 
-    to_logic = (["lo"] + bits(PRESET_MEDIUM, 4) + bits(PRESET_COARSE, 3) + bits(PRESET_TRACK, 4)
-                + [f"q{k}" for k in reversed(range(TAPS))] + ["hi", "div_clk", "rst_n", "CKREF"])
+    coarse, medium, track = preset
+    to_logic = (["lo"] + bits(medium, 4) + bits(coarse, 3) + bits(track, 4)
+                + [f"q{k}" for k in reversed(range(TAPS))] + ["lo", "div_clk", "rst_n", "CKREF"])
     din = [f"i{k}" for k in reversed(range(32))]
     dout = [f"o{k}" for k in reversed(range(32))]
-    step = T_DCO_NOMINAL / STEPS_PER_DCO_CYCLE
-    t_bound = warm_pulse(WARM_CHECK_LAST) + 2 * E0_LEAD + (CYCLES + 4) * 11e-9
+    t_bound = (warm_pulse(WARM_CHECK_LAST) + PAUSE_AFTER_PULSE + 2 * E0_LEAD
+               + (FIRST_SAMPLE + LATENCY + CYCLES + 2) * 11e-9)
     saved = (["v(PH0)", "v(CKREF)", "v(trk)", "v(xdut.smp0)", "v(xdut.vr)", "i(Vdd)"]
              + [f"v(q{k})" for k in range(TAPS)])
     warm_saved = " ".join(["v(PH0)", "v(CKREF)", "v(xdut.smp0)", "v(xdut.vr)"]
@@ -345,20 +408,13 @@ def deck_text(root, so_path, vdd, python, me, vr=None):
         "* ----------------------------------------------------------------------------",
         "* loop.sp   Whole transistor top with the logic (written by loop.py)",
         "* ----------------------------------------------------------------------------",
-        f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
-        f".include {root}/circuits/ring_active.sp",
-        f".include {root}/circuits/ring.sp",
-        f".include {root}/circuits/tdc.sp",
-        f".include {root}/circuits/kusari_analog.sp",
+        *top.includes(root),
         "",
         "* ---- options",
         ".options method=trap klu",
         "",
         "* ---- supply, enable, reset",
-        "Vdd  VDD    0 {vdd}",
-        "Ven  en_src 0 {vdd}",
-        "Ren  en_src en 1k",
+        *top.supply(),
         "Vrst rst_src 0 pulse(0 0 1 100p 100p 1 2)",
         "Rrst rst_src rst_n 1k",
         "Vhi  hi 0 {vdd}",
@@ -368,11 +424,10 @@ def deck_text(root, so_path, vdd, python, me, vr=None):
         f"Vwarm ref_mid 0 pulse(0 {{vdd}} {WARM_FIRST - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
         f"{WARM_PERIOD / 2 - EDGE:.4e} {WARM_PERIOD:.4e})",
         "Vloop ref_src ref_mid pulse(0 0 1 100p 100p 1 2)",
-        f"Rref  ref_src REF_IN {R_SOURCE:g}",
-        "Cpad  REF_IN 0 0.5p $ estimate: pad and bond",
+        *top.reference_pad("ref_src"),
         "",
         "* ---- device under test",
-        f"Xdut REF_IN CKREF {ph} div_clk {q} {' '.join('d' + c for c in codes)} en VDD 0 kusari_analog",
+        *top.dut(),
         "",
         "* ---- logic, bridge delays set",
         f"aadc [{' '.join(to_logic)}] [{' '.join(din)}] to_logic",
@@ -383,18 +438,11 @@ def deck_text(root, so_path, vdd, python, me, vr=None):
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         "",
         "* ---- code drivers and wires",
-    ]
-    for c in codes:
-        lines.append(f"Rlg_{c:<3} l{c:<3} d{c:<3} {R_LOGIC:g} $ estimate")
-        lines.append(f"Cw_{c:<3}  d{c:<3} 0    10f $ estimate")
-    lines += [
+        *top.code_drivers("l"),
         "Btrk trk 0 v = (v(lt0) + 2*v(lt1) + 4*v(lt2) + 8*v(lt3)) / {vdd}",
         "",
         "* ---- start",
-        "* An initial condition across tap 0 launches both directions alike; the offset gates",
-        "* turn the ring forward. A kick at one line node would be shared by every node at DC.",
-        f".ic v(xdut.a0)={vdd / 2 - 0.1:.3f} v(xdut.b0)={vdd / 2 + 0.1:.3f}"
-        + (f" v(xdut.vr)={vr:.4f}" if vr else ""),
+        *top.start(vdd, vr),
         "",
         "* ---- control",
         ".control",
@@ -407,7 +455,7 @@ def deck_text(root, so_path, vdd, python, me, vr=None):
         f"let k = {WARM_CHECK_FIRST}",
         "let placed = 0",
         f"stop when time > {warm_pulse(WARM_CHECK_FIRST) + PAUSE_AFTER_PULSE:.6e}",
-        f"tran {step:.4e} {t_bound:.6e} 0 {step:.4e}",
+        f"tran {top.STEP:.4e} {t_bound:.6e} 0 {top.STEP:.4e}",
         f"while k <= {WARM_CHECK_LAST}",
         f"  wrdata warm.txt {warm_saved}",
         f"  set place = ( `{python} {me} --place warm.txt --vdd {vdd} --pulse $&k` )",
@@ -510,13 +558,145 @@ def supply_current(text):
     raise BenchError("no supply current measured")
 
 
-def main(root):
+def start_fit(root):
+    """The block fit as a parallel process in fit/. Its run pauses after the coarse sweep and
+    writes the coarse code nearest 3.2 GHz to fit/chosen.txt, and the loop deck can start from
+    there while the fit goes on."""
+    os.makedirs("fit", exist_ok=True)
+    for stale in ("chosen.txt", "model.fit"):
+        if os.path.exists(os.path.join("fit", stale)):
+            os.remove(os.path.join("fit", stale))
+    env_fit = dict(os.environ, SIGNOFF_DIR=os.path.abspath("fit"))
+    log = open(os.path.join("fit", "fit.out"), "w")
+    return subprocess.Popen([sys.executable, block_fit.__file__, "--root", root, "--out",
+                             "model.fit"], env=env_fit, stdout=log, stderr=subprocess.STDOUT,
+                            start_new_session=True)
+
+
+def stop_fit(proc):
+    if proc.poll() is None:
+        os.killpg(proc.pid, signal.SIGTERM)
+        proc.wait()
+
+
+def fit_output():
+    with open(os.path.join("fit", "fit.out")) as f:
+        return f.read().strip()
+
+
+def fit_coarse(proc):
+    """Waits for the fit's coarse choice; the fit ending without one is an error."""
+    path = os.path.join("fit", "chosen.txt")
+    while not os.path.exists(path):
+        if proc.poll() is not None:
+            raise BenchError(f"the fit ended with no coarse code: {fit_output()[-500:]}")
+        time.sleep(2)
+    time.sleep(0.5)
+    try:
+        return int(open(path).read())
+    except ValueError:
+        raise BenchError("the fit's coarse choice is garbled") from None
+
+
+def fit_table(proc):
+    if proc.wait() != 0:
+        raise BenchError(f"the fit failed: {fit_output()[-500:]}")
+    try:
+        with open(os.path.join("fit", "model.fit")) as f:
+            return block_fit.read_fit(f.read())
+    except (block_fit.FitError, OSError) as exc:
+        raise BenchError(f"fit file: {exc}") from None
+
+
+def refit_sample_delay(w, vdd, table, t_from):
+    """The fit's sampling delay again, from this run's CKREF edges after t_from and the fit's
+    thresholds: the fit's own run has seven edges, this one about twenty."""
+    t = w["time"]
+    arrays = {name: np.asarray(w[name]) for name in w}
+    ph0 = block_fit.crossings(arrays["time"], arrays["v(ph0)"], vdd / 2, True)
+    edges = [x for x in rising(t, w["v(ckref)"], vdd / 2) if x > t_from]
+    try:
+        samples = block_fit.flop_samples(arrays, vdd, np.asarray(edges))
+        thresholds = [tuple(table["tap"][k]) for k in range(TAPS)]
+        return block_fit.fit_sample_delay(samples, thresholds, ph0, True), len(samples)
+    except block_fit.FitError as exc:
+        raise BenchError(f"sampling delay from the loop run: {exc}") from None
+
+
+def loop_fit_file(delay, count):
+    """The fit file with the sampling delay of this run, for the model's start in lock."""
+    with open(os.path.join("fit", "model.fit")) as f:
+        lines = f.read().splitlines()
+    out = []
+    for line in lines:
+        if line.split() and line.split()[0] == "sample_delay_s":
+            out.append(f"# sample_delay_s from the loop bench's {count} CKREF edges; the fit "
+                       f"read {line.split()[1]} s")
+            out.append(f"sample_delay_s {delay:.4e}")
+        else:
+            out.append(line)
+    if len(out) != len(lines) + 1:
+        raise BenchError("the fit file has no sampling delay")
+    path = os.path.join("fit", "model_loop.fit")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    try:
+        with open(path) as f:
+            block_fit.read_fit(f.read())
+    except block_fit.FitError as exc:
+        raise BenchError(f"{path}: {exc}") from None
+    return path
+
+
+def model_steps(model, fit_path, code, phase0, t_ref, e0_lead, count):
+    if not os.access(model, os.X_OK):
+        raise BenchError(f"{model} is missing (make -C model)")
+    args = [model, "--fit", fit_path, "step", "--coarse", str(code[0]), "--medium",
+            str(code[1]), "--track", str(code[2]), "--target", str(TARGET), "--tref-s",
+            f"{t_ref:.9e}", "--phase0", f"{phase0:.6f}", "--edges", str(count),
+            "--e0-lead-s", f"{e0_lead:.4e}"]
+    r = subprocess.run(args, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"the model failed: {r.stderr.strip()[-500:]}")
+    return parse_model_steps(r.stdout, count)
+
+
+def model_program(root):
+    """The project's build of the model, or one built in the run's folder: a planted fault runs
+    in a copy of the project that may hold no build."""
+    program = os.path.join(root, "build", "model", "kr_model")
+    if os.access(program, os.X_OK):
+        return program
+    build = os.path.join(env("SIGNOFF_DIR"), "model")
+    program = os.path.join(build, "kr_model")
+    with open(os.path.join(env("SIGNOFF_DIR"), "model_build.log"), "w") as log:
+        if subprocess.run(["make", "-C", os.path.join(root, "model"), f"BUILD={build}", program],
+                          stdout=log, stderr=subprocess.STDOUT).returncode != 0:
+            raise BenchError("model build failed (model_build.log)")
+    return program
+
+
+def main(root, model):
     os.chdir(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
+    # A time-out's SIGTERM must still stop the fit beside the deck.
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
+    fit_proc = start_fit(root)
+    try:
+        run(root, model, vdd, fit_proc)
+    finally:
+        stop_fit(fit_proc)
+
+
+def run(root, model, vdd, fit_proc):
     so = build_cosim(root, "cosim")
+    code = (fit_coarse(fit_proc), PRESET_MEDIUM, PRESET_TRACK)
+    print(f"start: codes {code[0]}, {code[1]}, {code[2]}, the coarse code nearest 3.2 GHz at "
+          f"the centre medium and tracking codes")
+
     me = os.path.abspath(__file__)
     vr = vr_start(env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP")), vdd)
-    text = run_ngspice(deck_text(root, so, vdd, sys.executable, me, vr), "loop")
+    text = run_ngspice(deck_text(root, so, vdd, sys.executable, me, vr, code), "loop")
     with open("place.json") as f:
         p = json.load(f)
     t_ref = p["t_ref"]
@@ -529,10 +709,19 @@ def main(root):
           f"CKREF, {p['clear']:.2f} LSB clear; t1 {p['t1'] * 1e9:.4f} ns, reference period "
           f"{t_ref * 1e9:.6f} ns")
 
+    table = fit_table(fit_proc)
+    print(fit_output())
+    analyse(root, model, vdd, code, table, p, text)
+
+
+def analyse(root, model, vdd, code, table, p, text):
+    t_ref = p["t_ref"]
+    f_start = block_fit.model_frequency(table, *code)
     w = read_wrdata("loop.txt")
     reached(w, p["t_end"], "the loop run")
     power_mw = -supply_current(text) * vdd * 1e3
 
+    # ---- whole cycles and the correction's sign
     t_from = f"{p['t1'] - 1e-9:.6e}"
     cf = figures(tool(root, "kr_period", ["loop.txt", "--sig", "v(ph0)", "--ref", "v(ckref)",
                                           "--th", f"{vdd / 2}", "--expect", str(N_DIV),
@@ -565,13 +754,54 @@ def main(root):
         print(f"edge {n}: e {errs[n]:+.1f} LSB, tracking code {trk:.2f} after edge "
               f"{n + LATENCY}, delay moved {move:+.4f} LSB")
     moved = (unwrapped[last_edge] - unwrapped[FIRST_SAMPLE]) * (1 if errs[FIRST_SAMPLE] > 0 else -1)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
 
-    print(f"bad_cycles = {bad_count + wrong}")
-    print(f"power_mw = {power_mw:.3f}")
-    print(f"start_err_lsb = {errs[FIRST_SAMPLE]:.1f}")
-    print(f"moved_lsb = {moved:.4f}")
+    # ---- the model from the same start
+    # The model's reference is 32 periods of its own DCO at the start codes, as the deck's is of
+    # the transistors' DCO, so both start in lock. A comparison that cannot be made prints its
+    # reason and leaves its figures out, so their rows fail and the transistors' rows stand.
+    figures_out = {"bad_cycles": f"{bad_count + wrong}", "power_mw": f"{power_mw:.3f}",
+                   "start_err_lsb": f"{errs[FIRST_SAMPLE]:.1f}", "moved_lsb": f"{moved:.4f}"}
+    try:
+        figures_out.update(compare(w, vdd, table, model, code, f_start, p, delays, unwrapped,
+                                   codes))
+    except BenchError as exc:
+        print(f"loop: no comparison with the model: {exc}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min, fit included")
+    for name, value in figures_out.items():
+        print(f"{name} = {value}")
+
+
+def compare(w, vdd, table, model, code, f_start, p, delays, unwrapped, codes):
+    last_edge = FIRST_SAMPLE + CYCLES + LATENCY
+    (delay, wrong_bits, span), count = refit_sample_delay(w, vdd, table, WARM_FIRST + WARM_PERIOD)
+    print(f"sampling delay from this run: {delay * 1e12:.2f} ps over {count} CKREF edges "
+          f"({wrong_bits} wrong bits, span {span * 1e12:.2f} ps); the fit read "
+          f"{table['sample_delay_s'] * 1e12:.2f} ps")
+    fit_path = loop_fit_file(delay, count)
+    phase0 = (1 - delays[0] / TAPS) % 1.0
+    steps = model_steps(model, fit_path, code, phase0, N_DIV / f_start, p["t1"] - p["t0"],
+                        last_edge + 1)
+    psi_model = relative_phase_model([row[2] for row in steps])
+    psi_tr = relative_phase_transistors(unwrapped[:last_edge + 1])
+    for n in range(last_edge + 1):
+        print(f"edge {n}: phase {psi_tr[n]:+.3f} LSB transistors, {psi_model[n]:+.3f} LSB model; "
+              f"code {codes[n] if n < len(codes) else '-'} and {steps[n][3]}, model tracking "
+              f"code {steps[n][4]} after the edge")
+    first = FIRST_SAMPLE + LATENCY
+    try:
+        landed = first_correction([row[4] for row in steps], PRESET_TRACK)
+        if landed != first:
+            print(f"loop: the model's first correction follows edge {landed}, not edge {first} "
+                  f"as the logic's pipeline intends; the judged cycles still start at edge {first}")
+    except BenchError as exc:
+        print(f"loop: the model made no correction: {exc}")
+    out = {"model_err_pct": f"{model_error_pct(psi_model, psi_tr, first, CYCLES, PHASE_ERR_CODES):.2f}"}
+    share, (moved_model, moved_tr) = moved_share_pct(psi_model, psi_tr, first, CYCLES)
+    print(f"moved over the judged cycles, drift removed: {moved_tr:+.3f} LSB transistors, "
+          f"{moved_model:+.3f} LSB model")
+    out["moved_share_pct"] = f"{share:.2f}"
+    return out
 
 
 if __name__ == "__main__":
@@ -584,7 +814,8 @@ if __name__ == "__main__":
     if a.place:
         place_command(a.place, a.vdd, a.pulse)
         sys.exit(0)
+    # KR_MODEL may name another build of the model program.
     try:
-        main(a.root)
+        main(a.root, os.environ.get("KR_MODEL") or model_program(a.root))
     except BenchError as exc:
         fail(str(exc))

@@ -81,6 +81,75 @@ n1, _ = loop.wrong_sign_cycles(late, errs, 1, 9, 1)
 n2, _ = loop.wrong_sign_cycles(late, errs, 1, 9, 2)
 check(n1 == 1 and n2 == 0, f"latency 1 sees {n1} wrong, latency 2 sees {n2}")
 
+# ---- wrong-sign count, three cycles of latency
+late3 = [0.0] * 8 + [0.25 * i for i in range(1, 12)]
+n3, _ = loop.wrong_sign_cycles(late3, [5.5] * 19, 4, 10, 3)
+n1, _ = loop.wrong_sign_cycles(late3, [5.5] * 19, 4, 10, 1)
+check(n3 == 0 and n1 == 2, f"a correction landing after edge 7: latency 3 sees {n3}, latency 1 {n1}")
+
+# ---- model against transistors
+# The transistors: 0.02 LSB a cycle of drift, then from edge 7 a pull of 0.5 LSB a cycle.
+first, cycles = 7, 10
+psi_tr = [0.02 * n - (0.5 * (n - first) if n > first else 0.0) for n in range(18)]
+delays = [3.0 - x for x in psi_tr]
+check(all(abs(a - b) < 1e-12 for a, b in zip(loop.relative_phase_transistors(delays), psi_tr)),
+      "transistor phase from the unwrapped delays: a growing delay is a falling phase")
+periods = [0.16 + 32 * n + x / 16 for n, x in enumerate(psi_tr)]
+psi_m = loop.relative_phase_model(periods)
+check(all(abs(a - b) < 1e-9 for a, b in zip(psi_m, psi_tr)), "model phase from its periods")
+check(abs(loop.drift_per_cycle(psi_tr, first) - 0.02) < 1e-12, "drift before the correction")
+check(loop.model_error_pct(psi_tr, psi_tr, first, cycles, 5) < 1e-9, "identical runs agree")
+# the model pulls 0.6 LSB a cycle: 1 LSB apart after ten cycles, 20% of the step
+psi_fast = [0.02 * n - (0.6 * (n - first) if n > first else 0.0) for n in range(18)]
+e1 = loop.model_error_pct(psi_fast, psi_tr, first, cycles, 5)
+e2 = loop.model_error_pct(psi_tr, psi_fast, first, cycles, 5)
+check(abs(e1 - 20) < 1e-9 and abs(e2 - 20) < 1e-9, f"a 20% faster pull, both orders: {e1}, {e2}")
+# a model without drift against drifting transistors: drift is removed from each
+psi_still = [x - 0.02 * n for n, x in enumerate(psi_tr)]
+check(loop.model_error_pct(psi_still, psi_tr, first, cycles, 5) < 1e-9, "each run's own drift removed")
+share, (mm, mt) = loop.moved_share_pct(psi_fast, psi_tr, first, cycles)
+check(abs(mt + 5.0) < 1e-9 and abs(mm + 6.0) < 1e-9 and abs(share - 20) < 1e-9,
+      f"moved share: transistors {mt}, model {mm}, share {share}")
+share2, _ = loop.moved_share_pct(psi_tr, psi_fast, first, cycles)
+check(abs(share2 - 100 / 6) < 1e-9, f"moved share with the roles swapped: {share2}")
+half = [0.02 * n - (0.25 * (n - first) if n > first else 0.0) for n in range(18)]
+check(abs(loop.moved_share_pct(half, psi_tr, first, cycles)[0] - 50) < 1e-9, "a half-gain model is 50% off")
+wrong_way = [0.02 * n + (0.5 * (n - first) if n > first else 0.0) for n in range(18)]
+check(loop.model_error_pct(wrong_way, psi_tr, first, cycles, 5) > 150, "a swapped sign is far off")
+fails(lambda: loop.moved_share_pct([0.0] * 18, [0.0] * 18, first, cycles), "transistors that never moved fail")
+fails(lambda: loop.model_error_pct(psi_tr[:12], psi_tr, first, cycles, 5), "too few model edges fail")
+
+# ---- the model's step lines
+lines = "\n".join(f"edge {n} {n * 1e-8:.9e} {p:.9f} 4 8" for n, p in enumerate(periods))
+rows = loop.parse_model_steps("kr_model: a note\n" + lines, 18)
+check(len(rows) == 18 and abs(rows[3][2] - periods[3]) < 1e-8, "model lines read back")
+fails(lambda: loop.parse_model_steps(lines, 19), "a short model run fails")
+fails(lambda: loop.parse_model_steps(lines.replace("edge 5 ", "edge 6 ", 1), 18), "edges out of order fail")
+fails(lambda: loop.parse_model_steps(lines.replace(" 4 8", " x 8", 1), 18), "a garbled model line fails")
+fails(lambda: loop.parse_model_steps(lines.replace(" 4 8", " 4", 1), 18), "a short model line fails")
+check(loop.first_correction([8, 8, 9, 8, 9, 8, 9, 6, 6], 8) == 7, "first correction after edge 7")
+fails(lambda: loop.first_correction([8, 9, 8, 9], 8), "a tracking code that never moves fails")
+
+# ---- the fit file with this run's sampling delay
+fit_text = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests",
+                             "cases", "model", "fit_tt_27C_1v80.txt")).read()
+with tempfile.TemporaryDirectory() as d:
+    here = os.getcwd()
+    os.chdir(d)
+    try:
+        os.makedirs("fit")
+        with open(os.path.join("fit", "model.fit"), "w") as f:
+            f.write(fit_text)
+        path = loop.loop_fit_file(37.5e-12, 21)
+        table = loop.block_fit.read_fit(open(path).read())
+        check(abs(table["sample_delay_s"] - 37.5e-12) < 1e-16 and table["tap"] ==
+              loop.block_fit.read_fit(fit_text)["tap"], "the loop's fit file differs in its delay alone")
+        with open(os.path.join("fit", "model.fit"), "w") as f:
+            f.write(fit_text.replace("sample_delay_s", "sample_delay"))
+        fails(lambda: loop.loop_fit_file(37.5e-12, 21), "a fit file without a sampling delay fails")
+    finally:
+        os.chdir(here)
+
 # ---- crossings and periods
 t = [i * 1e-12 for i in range(4101)]
 sine = [0.9 + 0.9 * math.sin(2 * math.pi * x / 400e-12) for x in t]
@@ -229,7 +298,7 @@ with tempfile.TemporaryDirectory() as d:
           f"the placed edge reads code {math.floor(phase + 0.3) % 16}, aimed {p['code']}")
     check(p["t0"] >= 2e-9 + 2 * 10e-9 + loop.PAUSE_AFTER_PULSE and abs(p["t1"] - p["t0"] - loop.E0_LEAD) < 1e-18,
           "E0 after the pause, t1 one lead later")
-    check(abs(p["t_end"] - p["t1"] - 12 * p["t_ref"] - loop.TAIL) < 1e-15, "end after edge 12")
+    check(abs(p["t_end"] - p["t1"] - 13 * p["t_ref"] - loop.TAIL) < 1e-15, "end after edge 13")
 
     synthetic(path, period, -3.0, 7.8, 2)
     p = loop.place(loop.read_wrdata(path), 1.8, 2)

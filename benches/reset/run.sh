@@ -21,7 +21,8 @@ done
 echo "simulator: $(iverilog -V 2>&1 | head -n 1)"
 
 # build
-rtl=(tdc_decode phase_unwrap loop_filter div_count kusari_logic)
+rtl=(tdc_decode phase_unwrap loop_filter div_count lock_det monitor regs seq band_search kdco_cal
+     kusari_logic)
 srcs=()
 for m in "${rtl[@]}"; do srcs+=("$root/rtl/$m.sv"); done
 if ! iverilog -g2012 -Wno-sensitivity-entire-vector -o "$work/reset.vvp" -s tb_reset \

@@ -298,10 +298,12 @@ def main():
     rx_delay = float(np.mean([c - ref_in[ref_in < c][-1] for c in ck if len(ref_in[ref_in < c])]))
     off, noff = tdc_offset(t, cols, vdd, stages[0]["t0"])
 
-    # starting phase: a quarter LSB into code START_CODE by the fit's TDC offset (start.sp reads
-    # the code that the TDC gives on the behavioural taps, and the target follows from it)
+    # starting phase: a quarter LSB into code START_CODE by the fit's TDC offset at the second
+    # CKREF edge, where start.sp reads the code that sets the target. The logic takes its first
+    # code from the sample of the fourth edge, and the preset's integer code moves the phase by
+    # at most 0.1 LSB a cycle until then, so both read the same code.
     tw0 = TREF_DELAY + ck_lag
-    pdrift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + 4 * TREF)   # cycles, until the 5th edge
+    pdrift = (fc - F0 - kdco * (w_int - TCEN)) * (tw0 + TREF)   # cycles, until the 2nd edge
     phase = (START_CODE - off) / TAPS
     phi0 = (phase - F0 * tw0 - pdrift) % 1.0
     gap = TREF - 2 * WIN_HALF

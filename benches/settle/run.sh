@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
-NCYC=120          # settling (about 35 cycles) plus the 50 judged cycles
+NCYC=140          # settling (40 cycles at tt) with margin, then the 50 judged cycles
 TMAX=500e-12
 
 root=$(pwd)

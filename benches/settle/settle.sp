@@ -17,7 +17,8 @@
 * ---- the analog part: supply, reference, ref_rx, oscillator and divider, TDC, loads
 .include @ROOT@/benches/settle/settle_core.sp
 
-* ---- the logic's static inputs: presets from the fit, loop enabled, reset released at 15 ns
+* ---- the logic's static inputs: presets from the fit, reset released at 15 ns (the logic
+* starts from the presets at reset release; bit 3 of its input vector is reserved)
 Vpm3 pm3 0 {p_m3*vdd}
 Vpm2 pm2 0 {p_m2*vdd}
 Vpm1 pm1 0 {p_m1*vdd}
@@ -30,21 +31,21 @@ Vpt2 pt2 0 {p_t2*vdd}
 Vpt1 pt1 0 {p_t1*vdd}
 Vpt0 pt0 0 {p_t0*vdd}
 Vres res 0 0
-Ven en 0 {vdd}
+Vres3 res3 0 0
 Vrst rstn 0 pwl(0 0 15n 0 15.1n {vdd})
 
 * ---- analog to the logic: every bridge switches at vdd/2 after 1 ps
 Aclk [ckref div] [d_clk d_div] adc_fast
 Aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] adc_fast
-Apre [res pm3 pm2 pm1 pm0 pc2 pc1 pc0 pt3 pt2 pt1 pt0 en rstn]
-+ [d_res d_pm3 d_pm2 d_pm1 d_pm0 d_pc2 d_pc1 d_pc0 d_pt3 d_pt2 d_pt1 d_pt0 d_en d_rstn] adc_fast
+Apre [res pm3 pm2 pm1 pm0 pc2 pc1 pc0 pt3 pt2 pt1 pt0 res3 rstn]
++ [d_res d_pm3 d_pm2 d_pm1 d_pm0 d_pc2 d_pc1 d_pc0 d_pt3 d_pt2 d_pt1 d_pt0 d_res3 d_rstn] adc_fast
 .model adc_fast adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 
 * ---- the logic (bit map in rtl/kusari_cosim.sv: first node of a list is bit 31)
 Alogic [d_res d_pm3 d_pm2 d_pm1 d_pm0 d_pc2 d_pc1 d_pc0 d_pt3 d_pt2 d_pt1 d_pt0
 + d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
-+ d_en d_div d_rstn d_clk]
++ d_res3 d_div d_rstn d_clk]
 + [d_z31 d_z30 d_z29 d_z28 d_z27 d_calfail d_locked d_biasen d_slip
 + d_e7 d_e6 d_e5 d_e4 d_e3 d_e2 d_e1 d_e0 d_k3 d_k2 d_k1 d_k0
 + d_t3 d_t2 d_t1 d_t0 d_m3 d_m2 d_m1 d_m0 d_c2 d_c1 d_c0] logic

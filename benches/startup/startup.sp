@@ -14,7 +14,7 @@
 * ---- parameters --------------------------------------------------------------
 .param tramp = 20n
 .param tsave = 15n
-.param tstop = 70n
+.param tstop = 120n
 .param tkick = 40n
 .tran 10p {tstop} {tsave} 100p
 
@@ -108,57 +108,120 @@ XTDC smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 s
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddl 0 tdc
 
 * ---- control -----------------------------------------------------------------
-* The step error tolerance is 7 until 5 ns before the end of each ramp and 0.3 from there on.
-* The running ring then takes at least 50 steps a period wherever a figure is measured
-* (measure.py rejects the run otherwise), while the ramp itself costs little. An option set
-* while a run is paused takes effect only in a run started by `run` from .tran.
+* Each ramp runs at the default step tolerance until 5 ns before its end and then in 2 ns
+* chunks. Once tap 0 swings 0.5 V the tolerance is reset after every chunk for about 64 steps a
+* period (0.3 to 7): measure.py needs 50 in every period it reads and rejects the run otherwise.
+* A ramp stops once full amplitude is proven, no earlier than 15 ns after the kick: tap 0 swings
+* at least 1 V, within 2% of its swing 6 ns before and at a frequency within 0.3%. A ring that
+* never gets there runs on to tstop. An option set while a run is paused takes effect only in a
+* run started by `run` from .tran.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(vr) vddr#branch
 
-* 20 ns ramp
-option trtol=7
-stop when time > 15n
-run
-delete all
-option trtol=0.3
-resume
-let d0 = v(a0) - v(b0)
-let d1 = v(a1) - v(b1)
-let d2 = v(a2) - v(b2)
-let d3 = v(a3) - v(b3)
-let d4 = v(a4) - v(b4)
-let d5 = v(a5) - v(b5)
-let d6 = v(a6) - v(b6)
-let d7 = v(a7) - v(b7)
-let cm0 = v(a0) + v(b0)
-let ib = -i(VDDR)
-wrdata ramp_20ns.txt d0 d1 d2 d3 d4 d5 d6 d7 cm0 vr ib
+let ramp = 0
+while ramp lt 2
 
-* 500 ns ramp
-alterparam tramp = 500n
-alterparam tsave = 495n
-alterparam tstop = 520n
-alterparam tkick = 490n
-reset
-option trtol=7
-stop when time > 495n
-run
-delete all
-option trtol=0.3
-resume
-let d0 = v(a0) - v(b0)
-let d1 = v(a1) - v(b1)
-let d2 = v(a2) - v(b2)
-let d3 = v(a3) - v(b3)
-let d4 = v(a4) - v(b4)
-let d5 = v(a5) - v(b5)
-let d6 = v(a6) - v(b6)
-let d7 = v(a7) - v(b7)
-let cm0 = v(a0) + v(b0)
-let ib = -i(VDDR)
-wrdata ramp_500ns.txt d0 d1 d2 d3 d4 d5 d6 d7 cm0 vr ib
+  * ramp settings, kept in the constant plot so that every run finds them
+  if ramp eq 0
+    set table = ramp_20ns.txt
+    let tquiet = 15n
+    let tproof = 55n
+  else
+    set table = ramp_500ns.txt
+    alterparam tramp = 500n
+    alterparam tsave = 495n
+    alterparam tstop = 600n
+    alterparam tkick = 490n
+    reset
+    let tquiet = 495n
+    let tproof = 505n
+  end
+
+  * supply ramp
+  option trtol=7
+  stop when time > $&tquiet
+  run
+  delete all
+
+  * chunks to full amplitude
+  let tol = 0.3
+  option trtol=$&tol
+  let tend = tquiet
+  let swing1 = 0
+  let swing2 = 0
+  let swing3 = 0
+  let freq1 = 0
+  let freq2 = 0
+  let freq3 = 0
+  let proven = 0
+  while proven eq 0
+    let tnext = tend + 2n
+    stop when time > $&tnext
+    resume
+    delete all
+    let points = length(time)
+    let tend = time[points-1]
+    * tstop reached (a stop time prints to six digits, so it can land just short of tnext)
+    if tend lt tnext - 10p
+      break
+    end
+
+    * swing, rising edges and steps of the last chunk
+    let inside = time gt (tend - 2n)
+    let d0 = v(a0) - v(b0)
+    let before = d0[0,points-2]
+    let after = d0[1,points-1]
+    let up = (before lt 0) and (after ge 0) and inside[1,points-1]
+    let span = time[1,points-1] - time[0,points-2]
+    let cross = time[0,points-2] - before * span / ((after - before) * up + 1 - up)
+    let edges = floor(mean(up) * length(up) + 0.5)
+    let swing = vecmax(d0 * inside) - vecmin(d0 * inside)
+    let freq = 0
+    if edges ge 3
+      let first = vecmin(cross * up + 1 - up)
+      let last = vecmax(cross * up)
+      let freq = (edges - 1) / (last - first)
+      let steps = floor(mean((time gt first) and (time le last)) * points + 0.5) / (edges - 1)
+      if swing gt 0.5
+        let gain = (steps / 64) ^ 2
+        let gain = (gain gt 0.25) * gain + (gain le 0.25) * 0.25
+        let gain = (gain lt 4) * gain + (gain ge 4) * 4
+        let tol = tol * gain
+        let tol = (tol gt 0.3) * tol + (tol le 0.3) * 0.3
+        let tol = (tol lt 7) * tol + (tol ge 7) * 7
+        option trtol=$&tol
+      end
+    end
+
+    * full amplitude proven
+    if (tend ge tproof) and (swing ge 1) and (abs(swing - swing3) le 0.02 * swing) and (abs(freq - freq3) le 0.003 * freq)
+      let proven = 1
+    end
+    let swing3 = swing2
+    let swing2 = swing1
+    let swing1 = swing
+    let freq3 = freq2
+    let freq2 = freq1
+    let freq1 = freq
+  end
+
+  * record
+  let d0 = v(a0) - v(b0)
+  let d1 = v(a1) - v(b1)
+  let d2 = v(a2) - v(b2)
+  let d3 = v(a3) - v(b3)
+  let d4 = v(a4) - v(b4)
+  let d5 = v(a5) - v(b5)
+  let d6 = v(a6) - v(b6)
+  let d7 = v(a7) - v(b7)
+  let cm0 = v(a0) + v(b0)
+  let ib = -i(VDDR)
+  wrdata $table d0 d1 d2 d3 d4 d5 d6 d7 cm0 vr ib
+  setplot const
+  let ramp = ramp + 1
+end
 .endc
 .end

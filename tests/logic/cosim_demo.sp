@@ -14,7 +14,6 @@
 vclk   clk    0 pulse(0 {vdd} 5n 50p 50p 4.95n {tck})
 vrst   rst_n  0 pwl(0 0 42n 0 42.05n {vdd})
 vdiv   div    0 pulse(0 {vdd} 8n 50p 50p 4.95n {tck})
-ven    en     0 {vdd}
 vhi    hi     0 {vdd}
 vlo    lo     0 0
 
@@ -27,13 +26,13 @@ vq10   q10    0 pwl(0 0     300n 0     300.05n {vdd})
 * ---- device under test -----------------------------------------------------
 * bridge in, threshold mid-supply, 10 ps delay
 * cosim_in from bit 31: reserved, preset_medium 7, preset_coarse 3, preset track integer 7,
-* tdc_q[15:0], loop_enable, div_clk, rst_n, clk
+* tdc_q[15:0], reserved, div_clk, rst_n, clk. The logic starts from the presets at reset release.
 aadc [lo
 +     lo hi hi hi
 +     lo hi hi
 +     lo hi hi hi
 +     lo lo lo lo lo q10 q9 hi hi hi hi hi hi q2 q1 lo
-+     en div rst_n clk]
++     lo div rst_n clk]
 +    [i31
 +     i30 i29 i28 i27
 +     i26 i25 i24

@@ -1,0 +1,728 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fit.py   DCO and TDC measurements fitted for the loop model
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kusari_top as top  # noqa: E402
+
+# ============================================================================
+# Schedule
+# ============================================================================
+
+TAPS = top.TAPS
+F_TARGET = 3.2e9
+TRACK_CODES = (0, 1, 2, 4, 8, 15)
+MEDIUM_HELD = 8
+TRACK_HELD = 8
+
+COARSE_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
+TRACK_ORDER = (4, 2, 1, 0, 15, 8)
+
+# Times in s. A window opens at its code change; the period is measured over its last part.
+# A code change reaches the ring through bank_drv's slow edges (the medium gate crosses 90% of
+# its swing 1.1 ns after its source at tt), and the period then creeps by about 2% of a coarse
+# step over the next 2 ns as vr settles (scratch run at tt with one step of each bank), so every
+# wait covers the gate's edge and the creep that matters to that bank.
+START_HOLD = 6.0e-9         # start from the running vr, first coarse window
+SETTLE_COARSE = 1.6e-9
+SETTLE_JUMP = 2.6e-9        # four coarse steps within the sweep
+SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medium 15
+SETTLE_MEDIUM = 1.3e-9
+SETTLE_TRACK = 1.5e-9
+MEASURE_COARSE = 0.7e-9
+MEASURE_MEDIUM = 0.9e-9
+MEASURE_TRACK = 1.2e-9
+THRESHOLD_PRECHARGE = 1.5e-9   # the centre code's window holds this much of CKREF low
+CHOICE_PAUSE = 0.15e-9      # the run pauses at the coarse sweep's end to choose the code
+SAMPLES_FROM = 4e-9         # CKREF edges before this find the tap buffers' bias still settling
+
+REF_FIRST = 2.1e-9          # first reference edge: none in the first window, few holds at the centre
+REF_PERIOD = 10e-9
+CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the loop deck
+
+# The loop deck's logic drives its code pins from CKREF through an adc_bridge (10 ps) and a
+# dac_bridge (50 ps ramp): the pin's half swing comes 35 ps after CKREF's.
+LOGIC_DELAY = 10e-12 + CODE_EDGE / 2
+
+# The second, short run for the temperature coefficient: the first window only, at this offset
+# from the corner's temperature, within the specified -40 to 125 C.
+TC_OFFSET = 20.0
+TEMP_RANGE = (-40.0, 125.0)
+
+EXCLUDE_BEFORE = 50e-12     # tap crossings this close before a CKREF edge are no precharge
+EXCLUDE_AFTER = 400e-12     # nor those this close after its falling edge
+READ_AFTER = 4.5e-9         # saff outputs resolved (4 ns at ss)
+SAMPLE_SEARCH = (-60e-12, 180e-12)   # narrower than the shortest period, so never aliased
+SAMPLE_GRID = 0.05e-12
+F_FUNDAMENTAL = (2.2e9, 4.5e9)
+
+
+class FitError(Exception):
+    pass
+
+
+def precharge_time(t0, t1):
+    """Time inside [t0, t1] with the reference low, clear of its edges, at the source."""
+    total, k = 0.0, 0
+    while REF_FIRST + k * REF_PERIOD < t1:
+        low_from = REF_FIRST + k * REF_PERIOD + REF_PERIOD / 2 + EXCLUDE_AFTER
+        low_to = REF_FIRST + (k + 1) * REF_PERIOD - EXCLUDE_BEFORE
+        total += max(0.0, min(t1, low_to) - max(t0, low_from))
+        k += 1
+    return total
+
+
+def schedule(chosen=None):
+    """Windows as (bank, code index, code, t_change, t_measure_from, t_end). Before the coarse
+    code nearest 3.2 GHz is chosen (chosen None) only the coarse sweep is listed.
+
+    The period creeps on after a code change by about 2% of the step over the next 2 to 4 ns,
+    so the tracking sweep, whose steps are the smallest, is entered from medium 8 in the middle
+    of the medium sweep and each of its codes follows a step of the same order as its own. Its
+    last window, at the centre code, also gives the tap thresholds."""
+    out = []
+    t = 0.0
+    last = COARSE_ORDER[0]
+    for c in COARSE_ORDER:
+        if c == COARSE_ORDER[0]:
+            settle = START_HOLD - MEASURE_COARSE
+        else:
+            settle = SETTLE_JUMP if abs(c - last) > 1 else SETTLE_COARSE
+        begin = t + settle
+        out.append(("coarse", c, (c, MEDIUM_HELD, TRACK_HELD), t, begin, begin + MEASURE_COARSE))
+        t = begin + MEASURE_COARSE
+        last = c
+    if chosen is None:
+        return out
+    t += CHOICE_PAUSE
+
+    def medium(m):
+        settle = SETTLE_CHOSEN if m == 15 else SETTLE_MEDIUM
+        out.append(("medium", m, (chosen, m, TRACK_HELD), t, t + settle,
+                    t + settle + MEASURE_MEDIUM))
+        return t + settle + MEASURE_MEDIUM
+
+    for m in range(15, MEDIUM_HELD - 1, -1):
+        t = medium(m)
+    for k in TRACK_ORDER:
+        begin, end = t + SETTLE_TRACK, t + SETTLE_TRACK + MEASURE_TRACK
+        while k == TRACK_ORDER[-1] and precharge_time(begin, end) < THRESHOLD_PRECHARGE:
+            end += 0.1e-9
+        out.append(("track", k, (chosen, MEDIUM_HELD, k), t, begin, end))
+        t = end
+    for m in range(MEDIUM_HELD - 1, -1, -1):
+        t = medium(m)
+    return out
+
+
+def coarse_end():
+    return schedule()[-1][5]
+
+
+# ============================================================================
+# Waveform measurements
+# ============================================================================
+
+def read_wave(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: names in lower case to columns."""
+    if not os.path.exists(path):
+        raise FitError(f"{path}: no such waveform file")
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+        rows = []
+        for n, line in enumerate(f, 2):
+            parts = line.split()
+            if len(parts) != len(names):
+                raise FitError(f"{path}:{n}: {len(parts)} columns, expected {len(names)}")
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise FitError(f"{path}:{n}: a field is not a number") from None
+    if not names or names[0] != "time" or len(rows) < 10:
+        raise FitError(f"{path}: no time column or too few rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise FitError(f"{path}: a value is not finite or time runs backwards")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(w, name):
+    if name not in w:
+        raise FitError(f"the waveform has no column {name}")
+    return w[name]
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, by linear interpolation."""
+    a, b = v[:-1], v[1:]
+    if rising:
+        idx = np.where((a < level) & (b >= level))[0]
+    else:
+        idx = np.where((a > level) & (b <= level))[0]
+    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def pooled_period(edge_sets, t0, t1):
+    """Period from the rising edges of several taps inside [t0, t1]: the least-squares slope of
+    time against cycle count, one intercept for each tap."""
+    num = den = 0.0
+    for edges in edge_sets:
+        edges = np.asarray(edges, float)
+        sel = edges[(edges >= t0) & (edges <= t1)]
+        if len(sel) < 2:
+            raise FitError(f"fewer than two edges of a tap between {t0:.4e} and {t1:.4e} s")
+        gaps = np.diff(sel)
+        if np.max(gaps) > 1.5 * np.min(gaps):
+            raise FitError(f"a missing or extra edge between {t0:.4e} and {t1:.4e} s")
+        n = np.arange(len(sel), dtype=float)
+        num += float(np.sum((n - n.mean()) * (sel - sel.mean())))
+        den += float(np.sum((n - n.mean()) ** 2))
+    if den <= 0:
+        raise FitError(f"no whole cycle between {t0:.4e} and {t1:.4e} s")
+    return num / den
+
+
+def circular_mean(fractions):
+    """Mean of phases given as fractions of a period, in [0, 1)."""
+    angles = 2 * math.pi * np.asarray(fractions, float)
+    return (math.atan2(float(np.mean(np.sin(angles))), float(np.mean(np.cos(angles))))
+            / (2 * math.pi)) % 1.0
+
+
+def tap_thresholds(ph0_edges, rise_sets, fall_sets, t0, t1, allowed=None):
+    """RISE and FALL of each tap: the delay from each PH0 rising edge in [t0, t1) to the tap's
+    next crossing, as a fraction of that cycle. allowed(t) may reject crossings."""
+    starts = [x for x in ph0_edges if t0 <= x < t1]
+    if len(starts) < 3:
+        raise FitError(f"fewer than three PH0 cycles between {t0:.4e} and {t1:.4e} s")
+    out = []
+    for rises, falls in zip(rise_sets, fall_sets):
+        pair = []
+        for crossing_times in (rises, falls):
+            fractions = []
+            for a, b in zip(ph0_edges[:-1], ph0_edges[1:]):
+                if not t0 <= a < t1:
+                    continue
+                inside = [x for x in crossing_times if a <= x < b]
+                if len(inside) > 1:
+                    raise FitError(f"a tap crosses twice in the PH0 cycle at {a:.4e} s")
+                if inside and (allowed is None or allowed(inside[0])):
+                    fractions.append((inside[0] - a) / (b - a))
+            if len(fractions) < 2:
+                raise FitError(f"fewer than two crossings of a tap between {t0:.4e} and {t1:.4e} s")
+            spread = max(abs(((x - circular_mean(fractions)) + 0.5) % 1 - 0.5) for x in fractions)
+            if spread > 0.02:
+                raise FitError(f"a tap's crossing moves {spread:.3f} of a period within a window")
+            pair.append(circular_mean(fractions))
+        out.append(tuple(pair))
+    return out
+
+
+def phase_at(ph0_edges, t):
+    """DCO phase in periods, counted from the first PH0 rising edge, by interpolation."""
+    i = int(np.searchsorted(ph0_edges, t, side="right")) - 1
+    if i < 0 or i + 1 >= len(ph0_edges):
+        raise FitError(f"no PH0 cycle around {t:.4e} s")
+    return i + (t - ph0_edges[i]) / (ph0_edges[i + 1] - ph0_edges[i])
+
+
+def fit_sample_delay(samples, thresholds, ph0_edges, rising):
+    """The delay from the CKREF edge to the sampling instant that makes the thresholds read the
+    bits the flops resolved, from the taps whose input was rising (or falling) at the sample.
+    A wrong bit costs the distance by which its threshold misses, so a flop that read a tap
+    within a picosecond of its threshold the other way moves the delay only a little: the
+    middle of the delays of least cost. samples is a list of (CKREF edge time, bits). Returns
+    (delay, wrong bits there, width of the span of least cost)."""
+    if len(samples) < 3:
+        raise FitError(f"only {len(samples)} CKREF edges with resolved flops")
+    grid = np.arange(SAMPLE_SEARCH[0], SAMPLE_SEARCH[1] + SAMPLE_GRID / 2, SAMPLE_GRID)
+    cost = np.zeros(len(grid))
+    wrong = np.zeros(len(grid), int)
+    for t_edge, bits in samples:
+        phase_at(ph0_edges, t_edge + grid[0])
+        phase_at(ph0_edges, t_edge + grid[-1])
+        phases = np.interp(t_edge + grid, ph0_edges, np.arange(len(ph0_edges), dtype=float))
+        for k, (r, f) in enumerate(thresholds):
+            after_rise = (phases - r + 0.5) % 1 - 0.5
+            after_fall = (phases - f + 0.5) % 1 - 0.5
+            mine = (np.abs(after_rise) <= np.abs(after_fall)) == rising
+            # a rising input reads 1 once past RISE, a falling one 0 once past FALL
+            distance = after_rise if rising else -after_fall
+            miss = np.maximum(0.0, -distance) if bits[k] else np.maximum(0.0, distance)
+            cost += np.where(mine, miss, 0.0)
+            wrong += mine & (miss > 0)
+    best = float(np.min(cost))
+    where = np.where(cost <= best + 1e-6)[0]
+    if np.any(np.diff(where) != 1):
+        raise FitError("the sampling delay is ambiguous: separate spans of least cost")
+    if where[0] == 0 or where[-1] == len(grid) - 1:
+        raise FitError("the sampling delay lies at the end of its search range")
+    if best > 0.01 * len(samples):
+        raise FitError(f"no sampling delay reads the flops: {best:.3f} periods of misses")
+    lo, hi = grid[where[0]], grid[where[-1]]
+    middle = (where[0] + where[-1]) // 2
+    return (lo + hi) / 2, int(wrong[middle]), hi - lo
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def pwl_levels(windows, pin, vdd):
+    """PWL of one code pin over the listed windows, with CODE_EDGE edges at each change."""
+    points, last = [], None
+    for _, _, code, t_change, _, _ in windows:
+        level = vdd * top.code_bits(code)[pin]
+        if last is None:
+            points.append((0.0, level))
+        elif level != last:
+            points.append((t_change, last))
+            points.append((t_change + CODE_EDGE, level))
+        last = level
+    return " ".join(f"{t:.5e} {v:g}" for t, v in points)
+
+
+def code_changes(windows):
+    """(time, pin, rising) of every tracking pin change after the first window."""
+    out = []
+    for before, after in zip(windows[:-1], windows[1:]):
+        a, b = top.code_bits(before[2]), top.code_bits(after[2])
+        for pin in top.CODE_PINS:
+            if pin.startswith("t") and a[pin] != b[pin]:
+                out.append((after[3], pin, b[pin] == 1))
+    return out
+
+
+def full_schedule_pins(vdd):
+    """Every pin's PWL over the whole run, with the coarse code after the sweep left at the
+    sweep's last: a series source per coarse pin steps it to the chosen code."""
+    windows = schedule(chosen=COARSE_ORDER[-1])
+    return {pin: pwl_levels(windows, pin, vdd) for pin in top.CODE_PINS}
+
+
+def saved_vectors():
+    out = [f"v(PH{k})" for k in range(TAPS)] + ["v(CKREF)", "v(xdut.vr)"]
+    out += [f"v(xdut.smp{k})" for k in range(TAPS)]
+    out += [f"v(xdut.xtdc.xs{k}.vref)" for k in range(TAPS)]
+    out += [f"v(q{k})" for k in range(TAPS)]
+    out += [f"v(xdut.g{pin})" for pin in top.CODE_PINS if pin.startswith("t")]
+    return out
+
+
+def header_at(temp):
+    """The corner's header with its temperature replaced: a .temp card outranks an option."""
+    with open(env("SIGNOFF_HEADER")) as f:
+        every = f.readlines()
+    lines = [line for line in every if not line.lower().startswith(".temp")]
+    if len(lines) == len(every):
+        raise FitError("the corner's header sets no temperature")
+    path = os.path.abspath("header_tc.spice")
+    with open(path, "w") as f:
+        f.writelines(lines)
+        f.write(f".temp {temp:g}\n")
+    return path
+
+
+def deck_text(root, vdd, vr, python, me, temp=None):
+    """The fit deck, or with temp the short run of the first window at another temperature."""
+    pins = full_schedule_pins(vdd)
+    stop_all = schedule(chosen=COARSE_ORDER[-1])[-1][5] + 0.05e-9
+    tc_stop = schedule()[0][5] + 0.05e-9
+    saved = " ".join(saved_vectors())
+    name = "fit_tc" if temp is not None else "fit"
+    lines = [
+        "* ----------------------------------------------------------------------------",
+        f"* {name}.sp   Blocks of the loop at stepped codes (written by fit.py)",
+        "* ----------------------------------------------------------------------------",
+        *top.includes(root, header_at(temp) if temp is not None else None),
+        "",
+        "* ---- options",
+        ".options method=trap klu",
+        "",
+        "* ---- supply and enable",
+        *top.supply(),
+        "",
+        "* ---- reference through 50 ohm, 100 ps edges",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_FIRST - top.EDGE / 2:.4e} {top.EDGE:.1e} "
+        f"{top.EDGE:.1e} {REF_PERIOD / 2 - top.EDGE:.4e} {REF_PERIOD:.4e})",
+        *top.reference_pad("ref_src"),
+        "",
+        "* ---- device under test",
+        *top.dut(),
+        "",
+        "* ---- code sources, 50 ps edges",
+        "* A coarse pin's second source steps it to the chosen code after the sweep.",
+    ]
+    for pin in top.CODE_PINS:
+        if pin.startswith("c"):
+            lines.append(f"Vs_{pin} sw_{pin} 0 pwl({pins[pin]})")
+            lines.append(f"Va_{pin} s_{pin} sw_{pin} pulse(0 0 1 {CODE_EDGE:.1e} {CODE_EDGE:.1e} 1 2)")
+        else:
+            lines.append(f"Vs_{pin} s_{pin} 0 pwl({pins[pin]})")
+    lines += [
+        *top.code_drivers("s_"),
+        "",
+        "* ---- start",
+        *top.start(vdd, vr),
+        "",
+        "* ---- control",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved}",
+    ]
+    if temp is not None:
+        lines += [f"tran {top.STEP:.4e} {tc_stop:.6e} 0 {top.STEP:.4e}",
+                  f"wrdata {name}_wave.txt {saved}"]
+    else:
+        t_choose = coarse_end() + CHOICE_PAUSE / 3
+        lines += [
+            f"stop when time > {t_choose:.6e}",
+            f"tran {top.STEP:.4e} {stop_all:.6e} 0 {top.STEP:.4e}",
+            f"wrdata coarse.txt v(PH0) v(PH4) v(PH8) v(PH12) v(CKREF)",
+            f"set choice = ( `{python} {me} --choose coarse.txt --vdd {vdd}` )",
+            "let chosen = $choice[1]",
+            "if chosen < 0",
+            "  echo FITERROR no coarse code chosen",
+            "  quit",
+            "end",
+            "delete all",
+        ]
+        for bit in range(3):
+            lines.append(f"alter @va_c{bit}[pulse] = [ 0 $choice[{bit + 2}] {coarse_end() + CHOICE_PAUSE:.6e} "
+                         f"{CODE_EDGE:.1e} {CODE_EDGE:.1e} 1 2 ]")
+        lines += ["resume", f"wrdata {name}_wave.txt {saved}"]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Analysis
+# ============================================================================
+
+def ckref_edges(w, vdd):
+    t, v = column(w, "time"), column(w, "v(ckref)")
+    return crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)
+
+
+def window_frequency(w, vdd, window, taps=range(TAPS)):
+    """Mean frequency over a window's measurement. The flops' load step at CKREF edges moved
+    the PH edges by under 0.1 ps at tt, so no reference edge is left out."""
+    t = column(w, "time")
+    _, _, _, _, t0, t1 = window
+    edge_sets = [crossings(t, column(w, f"v(ph{k})"), vdd / 2, True) for k in taps]
+    f = 1 / pooled_period(edge_sets, t0, t1)
+    if not F_FUNDAMENTAL[0] < f < F_FUNDAMENTAL[1]:
+        raise FitError(f"window {window[0]} {window[1]}: {f / 1e9:.4f} GHz is no fundamental")
+    return f
+
+
+def choose_coarse(frequencies):
+    """The coarse code whose frequency (a dictionary by code) lies nearest 3.2 GHz."""
+    return min(frequencies, key=lambda c: abs(frequencies[c] - F_TARGET))
+
+
+def choose_command(path, vdd):
+    """The chosen coarse code and each coarse pin's step from the sweep's last code."""
+    try:
+        w = read_wave(path)
+        f = {win[1]: window_frequency(w, vdd, win, taps=(0, 4, 8, 12)) for win in schedule()}
+        chosen = choose_coarse(f)
+    except (FitError, OSError, ValueError, ArithmeticError) as exc:
+        print(f"fit: coarse choice: {exc}", file=sys.stderr)
+        print("-1 0 0 0")
+        return
+    with open("chosen.txt", "w") as out:
+        out.write(f"{chosen}\n")
+    last = COARSE_ORDER[-1]
+    steps = [vdd * (((chosen >> bit) & 1) - ((last >> bit) & 1)) for bit in range(3)]
+    print(f"{chosen} " + " ".join(f"{s:g}" for s in steps))
+
+
+def flop_samples(w, vdd, rises):
+    """(CKREF edge, bits) for every edge whose flops can be read before the next edge."""
+    t = column(w, "time")
+    out = []
+    for n, edge in enumerate(rises):
+        at = edge + READ_AFTER
+        if at > t[-1] or (n + 1 < len(rises) and rises[n + 1] < at):
+            continue
+        bits = []
+        for k in range(TAPS):
+            v = float(np.interp(at, t, column(w, f"v(q{k})")))
+            if 0.2 * vdd < v < 0.8 * vdd:
+                raise FitError(f"flop {k} unresolved {READ_AFTER * 1e9:.1f} ns after the CKREF "
+                               f"edge at {edge:.4e} s ({v:.3f} V)")
+            bits.append(1 if v > vdd / 2 else 0)
+        out.append((edge, bits))
+    return out
+
+
+def bank_delay(w, vdd, changes):
+    """Mean delay from a tracking code source's half swing to its bank gate's."""
+    t = column(w, "time")
+    delays = []
+    for t_change, pin, rising in changes:
+        gate = crossings(t, column(w, f"v(xdut.g{pin})"), vdd / 2, rising)
+        later = gate[gate > t_change]
+        if not len(later) or later[0] - t_change > 5e-9:
+            raise FitError(f"bank gate g{pin} did not follow its code change at {t_change:.4e} s")
+        delays.append(later[0] - (t_change + CODE_EDGE / 2))
+    if len(delays) < 2:
+        raise FitError("fewer than two tracking code changes to time")
+    return float(np.mean(delays)), len(delays)
+
+
+def measure(w, vdd, chosen):
+    windows = schedule(chosen)
+    rises, falls = ckref_edges(w, vdd)
+    t = column(w, "time")
+    if t[-1] < windows[-1][5] * (1 - 1e-6):
+        raise FitError(f"the run ended at {t[-1]:.4e} s, before {windows[-1][5]:.4e} s")
+    freq = {}
+    for win in windows:
+        freq[(win[0], win[1])] = window_frequency(w, vdd, win)
+
+    # tap thresholds in the precharge half of the reference, at the centre code
+    win = [x for x in windows if x[0] == "track" and x[1] == TRACK_HELD][0]
+    ph0 = crossings(t, column(w, "v(ph0)"), vdd / 2, True)
+
+    def precharge(x):
+        before = falls[falls <= x]
+        after = rises[rises > x]
+        return (len(before) and x - before[-1] > EXCLUDE_AFTER
+                and (not len(after) or after[0] - x > EXCLUDE_BEFORE)
+                and (not len(rises[rises <= x]) or rises[rises <= x][-1] < before[-1]))
+
+    rise_sets, fall_sets = [], []
+    for k in range(TAPS):
+        smp = column(w, f"v(xdut.smp{k})")
+        sel = (t >= win[4]) & (t <= win[5])
+        level = float(np.mean(column(w, f"v(xdut.xtdc.xs{k}.vref)")[sel]))
+        rise_sets.append(list(crossings(t, smp, level, True)))
+        fall_sets.append(list(crossings(t, smp, level, False)))
+    thresholds = tap_thresholds(list(ph0), rise_sets, fall_sets, win[4], win[5], precharge)
+
+    samples = [x for x in flop_samples(w, vdd, rises) if x[0] > SAMPLES_FROM]
+    d_rise = fit_sample_delay(samples, thresholds, ph0, True)
+    d_fall = fit_sample_delay(samples, thresholds, ph0, False)
+    f_centre = freq[(win[0], win[1])]
+    shift = (d_fall[0] - d_rise[0]) * f_centre
+    thresholds = [(r, (f - shift) % 1.0) for r, f in thresholds]
+    code_delay, code_count = bank_delay(w, vdd, code_changes(windows))
+    return {"freq": freq, "thresholds": thresholds, "sample_delay": d_rise[0],
+            "rise_fit": d_rise, "fall_fit": d_fall, "samples": len(samples),
+            "code_delay": LOGIC_DELAY + code_delay, "code_count": code_count}
+
+
+def temperature_coefficient(w_main, w_tc, vdd, temp, temp_tc):
+    """ppm/C at the first window's code, the two runs started alike."""
+    first = schedule()[0]
+    values = []
+    for w in (w_main, w_tc):
+        values.append(window_frequency(w, vdd, first))
+    return (values[1] / values[0] - 1) / (temp_tc - temp) * 1e6, values
+
+
+# ============================================================================
+# Fit file
+# ============================================================================
+
+def fit_text(corner, source, chosen, m, tc, notes=()):
+    freq = m["freq"]
+    rows = [f"# generated by benches/model/fit.py from bench model at {corner}, {source}",
+            *(f"# {line}" for line in notes),
+            f"corner        {corner}",
+            f"source        {source} fit run of bench model at {corner}",
+            f"coarse_at     {MEDIUM_HELD} {TRACK_HELD}"]
+    rows += [f"coarse        {c}  {freq[('coarse', c)]:.6f}" for c in range(8)]
+    rows.append(f"medium_at     {chosen} {TRACK_HELD}")
+    rows += [f"medium        {k:<2} {freq[('medium', k)]:.6f}" for k in range(16)]
+    rows.append(f"track_at      {chosen} {MEDIUM_HELD}")
+    rows += [f"track         {k:<2} {freq[('track', k)]:.6f}" for k in TRACK_CODES]
+    rows += [f"tap           {k:<2} {r:.6f} {f:.6f}" for k, (r, f) in enumerate(m["thresholds"])]
+    rows += [f"code_delay_s  {m['code_delay']:.4e}",
+             f"sample_delay_s {m['sample_delay']:.4e}",
+             f"tc_ppm_per_c  {tc:.3f}"]
+    return "\n".join(rows) + "\n"
+
+
+FIT_KEYS = {"corner": 1, "source": 1, "coarse_at": 1, "coarse": 8, "medium_at": 1, "medium": 16,
+            "track_at": 1, "track": 6, "tap": 16, "code_delay_s": 1, "sample_delay_s": 1,
+            "tc_ppm_per_c": 1}
+
+
+def read_fit(text):
+    """Reads a fit file into a dictionary; any departure from the format is an error."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise FitError("the first line must be a comment naming the generator")
+    seen = {key: [] for key in FIT_KEYS}
+    for n, raw in enumerate(lines, 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        key, fields = line[0], line[1:]
+        if key not in FIT_KEYS:
+            raise FitError(f"line {n}: unknown key {key}")
+        seen[key].append((n, fields))
+    for key, count in FIT_KEYS.items():
+        if len(seen[key]) != count:
+            raise FitError(f"{key} appears {len(seen[key])} times, not {count}")
+
+    def number(n, text, kind=float):
+        try:
+            value = kind(text)
+        except ValueError:
+            raise FitError(f"line {n}: '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise FitError(f"line {n}: '{text}' is not finite")
+        return value
+
+    def table(key, indices, width):
+        out = {}
+        for n, fields in seen[key]:
+            if len(fields) != width + 1:
+                raise FitError(f"line {n}: {key} needs {width + 1} fields")
+            index = number(n, fields[0], int)
+            if index in out:
+                raise FitError(f"line {n}: {key} {index} given twice")
+            if index not in indices:
+                raise FitError(f"line {n}: {key} index {index} not allowed")
+            out[index] = [number(n, x) for x in fields[1:]]
+        return out
+
+    fit = {"corner": " ".join(seen["corner"][0][1]), "source": " ".join(seen["source"][0][1])}
+    if len(seen["corner"][0][1]) != 1 or not seen["source"][0][1]:
+        raise FitError("corner needs one name and source at least one word")
+    for key in ("coarse_at", "medium_at", "track_at"):
+        n, fields = seen[key][0]
+        if len(fields) != 2:
+            raise FitError(f"line {n}: {key} needs two codes")
+        fit[key] = [number(n, x, int) for x in fields]
+    for key, indices in (("coarse", range(8)), ("medium", range(16)), ("track", TRACK_CODES)):
+        fit[key] = {k: v[0] for k, v in table(key, set(indices), 1).items()}
+        if any(f <= 0 for f in fit[key].values()):
+            raise FitError(f"a {key} frequency is not positive")
+    fit["tap"] = table("tap", set(range(TAPS)), 2)
+    if any(not 0 <= x < 1 for pair in fit["tap"].values() for x in pair):
+        raise FitError("a tap threshold lies outside [0, 1)")
+    for key in ("code_delay_s", "sample_delay_s", "tc_ppm_per_c"):
+        n, fields = seen[key][0]
+        if len(fields) != 1:
+            raise FitError(f"line {n}: {key} needs one value")
+        fit[key] = number(n, fields[0])
+    return fit
+
+
+def model_frequency(fit, c, m, t):
+    """The model's separable DCO frequency at a code."""
+    medium_c, track_c = fit["coarse_at"]
+
+    def g(code):
+        return 1 + sum(fit["track"][2 ** b] / fit["track"][0] - 1
+                       for b in range(4) if (code >> b) & 1)
+
+    return fit["coarse"][c] * fit["medium"][m] / fit["medium"][medium_c] * g(t) / g(track_c)
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FitError(f"{name} is not set (run through signoff)")
+    return value
+
+
+def run_deck(name, text):
+    with open(name + ".sp", "w") as f:
+        f.write(text)
+    with open(name + ".log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", name + ".sp"], stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    out = open(name + ".log").read()
+    where = os.path.abspath(name + ".log")
+    if rc != 0:
+        raise FitError(f"ngspice failed on {name} (exit {rc}); see {where}")
+    for bad in ("FITERROR", "Timestep too small", "fatal", "could not find a valid modelname",
+                "Error on line", "Error: "):
+        if bad in out:
+            raise FitError(f"ngspice reported '{bad}' in {name}; see {where}")
+
+
+def tc_temperature(temp):
+    up = temp + TC_OFFSET
+    return up if up <= TEMP_RANGE[1] else temp - TC_OFFSET
+
+
+def main(root, out, source):
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    corner = env("SIGNOFF_CORNER")
+    vr = top.vr_start(corner, temp, vdd)
+    me = os.path.abspath(__file__)
+    temp_tc = tc_temperature(temp)
+    run_deck("fit", deck_text(root, vdd, vr, sys.executable, me))
+    run_deck("fit_tc", deck_text(root, vdd, vr, sys.executable, me, temp=temp_tc))
+    try:
+        chosen = int(open("chosen.txt").read())
+    except (OSError, ValueError):
+        raise FitError("the deck left no coarse choice") from None
+    w = read_wave("fit_wave.txt")
+    m = measure(w, vdd, chosen)
+    tc, tc_freq = temperature_coefficient(w, read_wave("fit_tc_wave.txt"), vdd, temp, temp_tc)
+    notes = [f"RISE is saff K's input crossing its vref; FALL is moved by the falling inputs' "
+             f"later sampling ({(m['fall_fit'][0] - m['rise_fit'][0]) * 1e12:+.2f} ps), both "
+             f"fitted to the flops at {m['samples']} CKREF edges",
+             f"code_delay_s is {LOGIC_DELAY * 1e12:.0f} ps of the loop deck's logic bridges plus "
+             f"the tracking gates' delay through bank_drv",
+             f"tc_ppm_per_c from a second run at {temp_tc:g} C, coarse {COARSE_ORDER[0]}, "
+             f"medium {MEDIUM_HELD}, tracking {TRACK_HELD}"]
+    text = fit_text(corner, source, chosen, m, tc, notes)
+    read_fit(text)
+    with open(out, "w") as f:
+        f.write(text)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    f = m["freq"]
+    print(f"fit: coarse {chosen} nearest 3.2 GHz ({f[('coarse', chosen)] / 1e9:.5f} GHz); "
+          f"tracking 0 to 15 {(f[('track', 15)] / f[('track', 0)] - 1) * 1e6:+.1f} ppm; "
+          f"sampling delay {m['rise_fit'][0] * 1e12:.2f} ps for rising and "
+          f"{m['fall_fit'][0] * 1e12:.2f} ps for falling inputs over {m['samples']} CKREF edges "
+          f"({m['rise_fit'][1]} and {m['fall_fit'][1]} wrong bits, spans "
+          f"{m['rise_fit'][2] * 1e12:.2f} and {m['fall_fit'][2] * 1e12:.2f} ps); "
+          f"code delay {m['code_delay'] * 1e12:.1f} ps over {m['code_count']} tracking changes; "
+          f"{tc:+.2f} ppm/C from {temp:g} and {temp_tc:g} C")
+    print(f"fit: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min (both runs)")
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--root")
+    ap.add_argument("--out", default="model.fit")
+    ap.add_argument("--source", default="schematic")
+    ap.add_argument("--choose")
+    ap.add_argument("--vdd", type=float)
+    a = ap.parse_args()
+    if a.choose:
+        choose_command(a.choose, a.vdd)
+        sys.exit(0)
+    try:
+        os.chdir(env("SIGNOFF_DIR"))
+        main(a.root, a.out, a.source)
+    except FitError as exc:
+        print(f"fit: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_fit.py   Tests of the model fit's measurements
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+
+passed = failed = 0
+VDD = 1.8
+
+
+def check(ok, what):
+    global passed, failed
+    if ok:
+        passed += 1
+    else:
+        failed += 1
+        print(f"FAIL: {what}")
+
+
+def fails(fn, what):
+    try:
+        fn()
+    except fit.FitError:
+        check(True, what)
+        return
+    check(False, what + " (did not fail)")
+
+
+def square(t, period, delay, duty=0.5, rise=20e-12):
+    """A clock of the given period whose rising edge crosses VDD/2 at delay + k period."""
+    x = ((t - delay) / period + rise / 2 / period) % 1.0 * period
+    high = duty * period
+    v = np.where(x < rise, x / rise, np.where(x < high, 1.0,
+                 np.where(x < high + rise, 1 - (x - high) / rise, 0.0)))
+    return VDD * v
+
+
+def tap_reads(phase, thresholds):
+    """The bits that the model's TDC reads at a phase (periods)."""
+    return [1 if (phase - r) % 1.0 < (f - r) % 1.0 else 0 for r, f in thresholds]
+
+
+def nearer_rise(phase, rise, fall):
+    return abs((phase - rise + 0.5) % 1 - 0.5) <= abs((phase - fall + 0.5) % 1 - 0.5)
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    with open(path, "w") as f:
+        f.write(" " + " ".join(names) + "\n")
+        for row in zip(*(columns[n] for n in names)):
+            f.write(" " + " ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+# ---- crossings
+t = np.arange(0, 4.201e-9, 1e-12)
+sine = 0.9 + 0.9 * np.sin(2 * np.pi * t / 400e-12)
+r = fit.crossings(t, sine, 0.9, True)
+check(len(r) == 10 and np.all(np.abs(r - 400e-12 * np.arange(1, 11)) < 0.02e-12),
+      f"rising crossings of a sine every 400 ps: {r[:3]}")
+f_ = fit.crossings(t, sine, 0.9, False)
+check(np.all(np.abs(f_ - 200e-12 - 400e-12 * np.arange(len(f_))) < 0.02e-12),
+      "falling crossings half a period later")
+
+# ---- pooled period: 16 taps
+period = 312.37e-12
+sets = [0.11e-9 + k * period / 16 + period * np.arange(40) for k in range(16)]
+p = fit.pooled_period(sets, 1e-9, 11e-9)
+check(abs(p - period) < 1e-17, f"pooled period of sixteen taps: {p}")
+check(abs(fit.pooled_period([s[::2] for s in sets], 1e-9, 11e-9) - 2 * period) < 1e-16,
+      "every second edge reads twice the period")
+gap = [np.delete(s, 12) for s in sets]
+fails(lambda: fit.pooled_period(gap, 1e-9, 11e-9), "a missing edge fails")
+fails(lambda: fit.pooled_period(sets, 1e-9, 1.2e-9), "a window under two edges fails")
+
+# ---- window frequency from a synthetic record
+t = np.arange(0, 12e-9, 2e-12)
+cols = {"time": t}
+for k in range(16):
+    cols[f"v(ph{k})"] = square(t, period, 0.05e-9 + k * period / 16)
+win = ("coarse", 0, (0, 8, 8), 0.0, 2e-9, 11e-9)
+f0 = fit.window_frequency(cols, VDD, win)
+check(abs(f0 * period - 1) < 2e-6, f"frequency of a synthetic record: {f0 / 1e9:.6f} GHz")
+slow = dict(cols)
+for k in range(16):
+    slow[f"v(ph{k})"] = square(t, 2 * period, 0.05e-9 + k * period / 8)
+fails(lambda: fit.window_frequency(slow, VDD, win), "a ring at half the frequency fails")
+
+# ---- tap thresholds, one of them across the period's end
+ph0 = list(0.1e-9 + period * np.arange(30))
+truth = [((0.02 + k / 16) % 1, (0.52 + k / 16) % 1) for k in range(16)]
+truth[15] = (0.97, 0.43)
+rise_sets = [[e + r * period for e in ph0] for r, _ in truth]
+fall_sets = [[e + f * period for e in ph0] for _, f in truth]
+th = fit.tap_thresholds(ph0, rise_sets, fall_sets, 1e-9, 8e-9)
+check(all(abs(a - ra) < 1e-9 and abs(b - fa) < 1e-9 for (a, b), (ra, fa) in zip(th, truth)),
+      f"thresholds read back: {th[15]}")
+swapped = fit.tap_thresholds(ph0, fall_sets, rise_sets, 1e-9, 8e-9)
+check(abs(swapped[3][0] - truth[3][1]) < 1e-9, "rise and fall lists given swapped read swapped")
+fails(lambda: fit.tap_thresholds(ph0, rise_sets, fall_sets, 20e-9, 30e-9),
+      "a threshold window with no cycles fails")
+jitter = [list(s) for s in rise_sets]
+jitter[2][10] += 0.1 * period
+fails(lambda: fit.tap_thresholds(ph0, jitter, fall_sets, 1e-9, 8e-9),
+      "a crossing that moves a tenth of a period fails")
+
+# ---- tap thresholds from synthetic smp waveforms at a 1.01 V decision level
+t = np.arange(0, 8e-9, 1e-12)
+level, rise_time, duty = 1.01, 20e-12, 0.47
+ph0_wave = square(t, period, 0.2e-9)
+ph0_edges = list(fit.crossings(t, ph0_wave, VDD / 2, True))
+rise_sets, fall_sets, expected = [], [], []
+for k in range(16):
+    smp = square(t, period, 0.2e-9 + (k / 16 + 0.03) * period, duty, rise_time)
+    rise_sets.append(list(fit.crossings(t, smp, level, True)))
+    fall_sets.append(list(fit.crossings(t, smp, level, False)))
+    late = (level / VDD - 0.5) * rise_time
+    expected.append(((k / 16 + 0.03 + late / period) % 1,
+                     (k / 16 + 0.03 + duty - late / period) % 1))
+th = fit.tap_thresholds(ph0_edges, rise_sets, fall_sets, 1e-9, 7e-9)
+check(all(abs(a - ea) < 2e-4 and abs(b - eb) < 2e-4 for (a, b), (ea, eb) in zip(th, expected)),
+      f"thresholds of synthetic smp waveforms: {th[5]} against {expected[5]}")
+
+# ---- model's tap bits
+bits = tap_reads(0.3, [((k / 16) % 1, (k / 16 + 0.5) % 1) for k in range(16)])
+check(bits == [1] * 5 + [0] * 8 + [1] * 3, f"bits at phase 0.3: {bits}")
+
+# ---- sampling delays from resolved flops, rising and falling inputs apart
+edges = [0.5e-9 + n * 1.7371e-9 for n in range(30)]
+ph0 = 0.1e-9 + period * np.arange(180)
+
+
+def flops(e, d_rise, d_fall):
+    """Bits with rising inputs sampled d_rise after e and falling ones d_fall after it."""
+    a = tap_reads(fit.phase_at(ph0, e + d_rise), truth)
+    b = tap_reads(fit.phase_at(ph0, e + d_fall), truth)
+    middle = fit.phase_at(ph0, e + d_rise)
+    return [x if nearer_rise(middle, r, f) else y for x, y, (r, f) in zip(a, b, truth)]
+
+
+for d_rise, d_fall in ((37e-12, 43e-12), (142e-12, 131e-12), (-41e-12, -33e-12)):
+    samples = [(e, flops(e, d_rise, d_fall)) for e in edges]
+    got_r = fit.fit_sample_delay(samples, truth, ph0, True)
+    got_f = fit.fit_sample_delay(samples, truth, ph0, False)
+    check(got_r[1] == 0 and abs(got_r[0] - d_rise) < 3e-12,
+          f"rising delay {d_rise * 1e12:.0f} ps read {got_r[0] * 1e12:.2f} ps")
+    check(got_f[1] == 0 and abs(got_f[0] - d_fall) < 3e-12,
+          f"falling delay {d_fall * 1e12:.0f} ps read {got_f[0] * 1e12:.2f} ps")
+samples = [(e, flops(e, 37e-12, 37e-12)) for e in edges]
+d, _, _ = fit.fit_sample_delay(samples, truth, ph0, True)
+check(abs(d - 37e-12) < 2e-12, "equal delays read alike")
+fails(lambda: fit.fit_sample_delay(samples[:2], truth, ph0, True), "two CKREF edges are too few")
+late = [(e, flops(e, 210e-12, 210e-12)) for e in edges]
+fails(lambda: fit.fit_sample_delay(late, truth, ph0, True), "a delay beyond the search range fails")
+
+# ---- bank gate delay: gates ramp 1 ns and cross half swing 0.8 ns after the source's
+t = np.arange(0, 8e-9, 2e-12)
+changes = [(1.0e-9, "t0", True), (4.0e-9, "t0", False), (1.0e-9, "t2", True)]
+ramp_up = np.clip((t - (1.0e-9 + fit.CODE_EDGE / 2 + 0.8e-9) + 0.5e-9) / 1e-9, 0, 1)
+ramp_down = np.clip((t - (4.0e-9 + fit.CODE_EDGE / 2 + 0.8e-9) + 0.5e-9) / 1e-9, 0, 1)
+w = {"time": t, "v(xdut.gt0)": VDD * (ramp_up - ramp_down), "v(xdut.gt2)": VDD * ramp_up}
+delay, count = fit.bank_delay(w, VDD, changes)
+check(count == 3 and abs(delay - 0.8e-9) < 3e-12, f"bank gate delay {delay * 1e12:.1f} ps")
+w_dead = {"time": t, "v(xdut.gt0)": 0 * t, "v(xdut.gt2)": VDD * ramp_up}
+fails(lambda: fit.bank_delay(w_dead, VDD, changes), "a gate that never moves fails")
+
+# ---- tracking changes of a schedule
+windows = fit.schedule(chosen=4)
+changes = fit.code_changes(windows)
+pins = sorted({pin for _, pin, _ in changes})
+check(pins == ["t0", "t1", "t2", "t3"], f"every tracking pin changes in the run: {pins}")
+
+# ---- coarse choice, both orders
+f = [3.50e9, 3.42e9, 3.34e9, 3.27e9, 3.19e9, 3.12e9, 3.05e9, 2.98e9]
+check(fit.choose_coarse(dict(enumerate(f))) == 4, "nearest 3.2 GHz, falling frequencies")
+check(fit.choose_coarse(dict(enumerate(f[::-1]))) == 3, "nearest 3.2 GHz, rising frequencies")
+in_order = {c: f[c] for c in fit.COARSE_ORDER}
+check(fit.choose_coarse(in_order) == 4, "nearest 3.2 GHz, codes in the sweep's order")
+
+# ---- waveform reader
+with tempfile.TemporaryDirectory() as d:
+    good = os.path.join(d, "good.txt")
+    write_wave(good, {"time": np.arange(12) * 1e-12, "v(A)": np.arange(12) * 0.1})
+    w = fit.read_wave(good)
+    check(abs(w["v(a)"][3] - 0.3) < 1e-9 and len(w["time"]) == 12, "wrdata read back")
+    garbled = os.path.join(d, "garbled.txt")
+    with open(garbled, "w") as out:
+        out.write(open(good).read() + " 1.2e-11 oops\n")
+    fails(lambda: fit.read_wave(garbled), "a garbled row fails")
+    short = os.path.join(d, "short.txt")
+    with open(short, "w") as out:
+        out.write(open(good).read() + " 1.2e-11\n")
+    fails(lambda: fit.read_wave(short), "a short row fails")
+    back = os.path.join(d, "back.txt")
+    write_wave(back, {"time": np.arange(12)[::-1] * 1e-12, "v(a)": np.zeros(12)})
+    fails(lambda: fit.read_wave(back), "time running backwards fails")
+    fails(lambda: fit.read_wave(os.path.join(d, "missing.txt")), "a missing file fails")
+    fails(lambda: fit.column(w, "v(ph0)"), "a missing column fails")
+
+# ---- fit file: written, read back, and every departure from the format
+measured = {"freq": {}, "thresholds": truth, "sample_delay": 41e-12, "code_delay": 1.1e-9}
+for c in range(8):
+    measured["freq"][("coarse", c)] = 3.5e9 * (1 - 0.022 * c)
+for m in range(16):
+    measured["freq"][("medium", m)] = 3.2e9 * (1 - 0.002 * (m - 8))
+for k in fit.TRACK_CODES:
+    measured["freq"][("track", k)] = 3.2e9 * (1 - 0.0002 * (k - 8))
+text = fit.fit_text("tt_27C_1v80", "schematic", 4, measured, -35.0)
+parsed = fit.read_fit(text)
+check(parsed["coarse"][3] == round(3.5e9 * (1 - 0.066), 6) and parsed["medium_at"] == [4, 8]
+      and abs(parsed["tap"][15][0] - 0.97) < 1e-6 and parsed["tc_ppm_per_c"] == -35.0,
+      "fit file read back")
+check(text.splitlines()[0].startswith("# generated by benches/model/fit.py"), "first line names the generator")
+f_model = fit.model_frequency(parsed, 4, 8, 8)
+check(abs(f_model - parsed["coarse"][4]) < 1e-3, "the model's frequency at the held codes is coarse[c]")
+f_model = fit.model_frequency(parsed, 4, 8, 12)
+check(abs(f_model / parsed["coarse"][4] - (1 - 0.0002 * 4 / (1 - 0.0002 * 0) / (1 - 0.0002 * 8) * 1)) < 2e-6,
+      f"tracking 12 against 8: {f_model / parsed['coarse'][4] - 1:.6e}")
+f_lo = fit.model_frequency(parsed, 4, 9, 8)
+check(f_lo < parsed["coarse"][4], "a higher medium code runs slower")
+
+
+def edited(old, new):
+    return text.replace(old, new, 1)
+
+
+fails(lambda: fit.read_fit(text.split("\n", 1)[1]), "no generator comment fails")
+fails(lambda: fit.read_fit(edited("coarse        7", "# coarse        7")), "a missing coarse line fails")
+fails(lambda: fit.read_fit(edited("coarse        7", "coarse        6")), "a duplicate index fails")
+fails(lambda: fit.read_fit(edited("track         15", "track         14")), "a tracking code not in the set fails")
+fails(lambda: fit.read_fit(text + "offset 3\n"), "an unknown key fails")
+fails(lambda: fit.read_fit(edited("tc_ppm_per_c  -35.000", "tc_ppm_per_c  -3x")), "an unparsable number fails")
+fails(lambda: fit.read_fit(edited("tap           15 0.970000", "tap           15 1.000000")),
+      "a threshold of 1 fails")
+first_medium = [line for line in text.splitlines() if line.startswith("medium        0")][0]
+fails(lambda: fit.read_fit(edited(first_medium, "medium        0  -3200000000.0")),
+      "a negative frequency fails")
+fails(lambda: fit.read_fit(text + "corner tt_27C_1v80\n"), "a repeated key fails")
+
+# ---- decks: the second run's own temperature, the pause and the coarse step
+with tempfile.TemporaryDirectory() as d:
+    here = os.getcwd()
+    os.chdir(d)
+    try:
+        with open("header.spice", "w") as out:
+            out.write("* tt_27C_1v80\n.include models.spice\n.temp 27\n.param vdd=1.8\n")
+        os.environ["SIGNOFF_HEADER"] = os.path.join(d, "header.spice")
+        os.environ["SIGNOFF_NETLIST"] = os.path.join(d, "cells.spice")
+        deck = fit.deck_text("/root", 1.8, 1.3, "python3", "fit.py", temp=47.0)
+        copy = open("header_tc.spice").read()
+        check(".temp 47" in copy and ".temp 27" not in copy and "header_tc.spice" in deck,
+              "the second run's header carries its own temperature")
+        main = fit.deck_text("/root", 1.8, 1.3, "python3", "fit.py").splitlines()
+        pause = main.index("delete all")
+        check(main.index("resume") > pause > main.index("let chosen = $choice[1]"),
+              "the pause's stop is deleted before the run resumes")
+        steps = [line for line in main if line.startswith("alter @va_c")]
+        check(len(steps) == 3 and all(f"{fit.coarse_end() + fit.CHOICE_PAUSE:.6e}" in x for x in steps),
+              "each coarse pin steps at the end of the pause, not before")
+        with open("header.spice", "w") as out:
+            out.write("* nokit\n.param vdd=1.8\n")
+        fails(lambda: fit.header_at(47.0), "a header with no temperature fails")
+    finally:
+        os.chdir(here)
+
+# ---- schedule: every code once, the tracking sweep inside the medium sweep
+windows = fit.schedule(chosen=3)
+codes = [(w[0], w[1]) for w in windows]
+check(sorted(c for b, c in codes if b == "coarse") == list(range(8))
+      and sorted(c for b, c in codes if b == "medium") == list(range(16))
+      and sorted(c for b, c in codes if b == "track") == sorted(fit.TRACK_CODES),
+      "every code of the fit file is measured once")
+check(all(w[3] < w[4] < w[5] for w in windows) and all(a[5] <= b[3] + 1e-15 for a, b in zip(windows, windows[1:])),
+      "windows in order, each measured after its change")
+first_track = [n for n, w in enumerate(windows) if w[0] == "track"][0]
+check(windows[first_track - 1][2] == (3, 8, 8), "the tracking sweep follows medium 8")
+centre = [w for w in windows if w[0] == "track" and w[1] == 8][0]
+check(fit.precharge_time(centre[4], centre[5]) >= fit.THRESHOLD_PRECHARGE - 1e-15,
+      "the threshold window holds enough of CKREF low")
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)

@@ -95,6 +95,72 @@ CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test
 `signoff run` on each configuration in `signoff/`, prints the pending list, each bench run's
 minutes and their sum, and the CPU minutes of every process it started.
 
+## Logic
+
+The logic runs in the CKREF domain (100 MHz). The sixteen TDC flops sample the taps on the rising
+CKREF edge; their outputs are captured on the falling edge with no logic before the capture
+flops, retimed on the next rising edge, decoded (a three-tap majority vote, then the 1-to-0
+boundary) and unwrapped. The proportional term is selected from sixteen precomputed entries of
+kp x e, so the tracking code carries the correction of a sample three reference cycles after its
+sampling edge; the integral (ki x e in its own stage) lands one cycle later. A first-order
+delta-sigma on the word's fraction dithers the tracking code every cycle. At the word's rails the
+medium code hops by its measured step, registered on the same edge as the tracking code from the
+moved word; at the medium code's rails the coarse code hops to the neighbouring band, landing on
+the medium code and word that the calibrated spans give.
+
+After reset the sequencer runs the cold start: bias wait, coarse band search by div_clk counts
+over 256 cycles, medium search by TDC phase drift (repeated on the neighbouring coarse code when
+the medium code ends within two of a rail), DCO-gain calibration, acquisition and lock. The
+calibration steps the tracking word to 4 and 12 (two 128-cycle windows, each opened four cycles
+after its step) and scales kp and ki by Kdco,nominal / Kdco; it then measures the medium step at
+every code within five of the band code (128-cycle windows) and the spans to the neighbouring
+coarse bands. A Kdco below 0.5 or above 2 times nominal, a negative one (a ring turning
+backwards), or no lock within 2,000 cycles of acquisition restarts the ring through bias_en, at
+most three times, and then sets cal_fail. With preset_start high at reset release the loop starts
+from the preset codes with the reset gains (the transistor benches).
+
+The sequencer's states read in STATUS[3:0]:
+
+| code | state | what happens |
+|---|---|---|
+| 0 | RESET | in reset; after a restart, bias_en low for 20 cycles |
+| 1 | BIAS_WAIT | bias_en high, 200 reference cycles for the ring and its supply |
+| 2 | BAND_COARSE | coarse search by divider counts, loop open |
+| 3 | BAND_MEDIUM | medium search by drift, loop open |
+| 4 | CALIBRATE | Kdco, gains, medium steps and coarse spans, loop open |
+| 5 | ACQUIRE | loop closed; lock when \|e\| <= 2 LSB for 128 cycles |
+| 6 | LOCK | locked; loss (\|e\| > 6 LSB for 8 cycles, or a divider slip) goes back to ACQUIRE |
+| 7 | MONITOR | loop frozen, medium code offset by MON_OFFSET, 2^18 codes histogrammed, then codes restored, phase cleared and ACQUIRE |
+| 8 | FAIL | cal_fail set, loop open at the last codes; left by reset or a register restart |
+
+The register block has a synchronous port (reg_we, reg_addr[5:0], reg_wdata[17:0]); reg_rdata
+holds the word at the address of the previous rising edge. Unused addresses and bits read 0.
+
+| address | name | access | contents |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | bit 0 restart (write 1), bit 1 monitor_start (write 1, acted on in LOCK), bit 2 dither_en (reset 1), bit 3 hop_en (reset 1); a write sets bits 2 and 3 as written |
+| 0x01 | STATUS | ro | [3:0] state, bit 4 locked, bit 5 lock_lost, bit 6 cal_fail, bit 7 mon_done, [9:8] restarts used |
+| 0x02 | CODES | ro | [2:0] coarse, [6:3] medium, [10:7] tracking |
+| 0x03 | KDCO | ro | measured Kdco, TDC LSB a reference cycle per tracking LSB, Q2.16 (nominal 0.1024) |
+| 0x04 | KP | rw | proportional gain, tracking LSB per half-LSB of error, Q0.18, reset 61,341 (0.234) |
+| 0x05 | KI | rw | integral gain, same units, reset 188 |
+| 0x06 | MON_OFFSET | rw | [3:0] signed medium-code offset of the monitor, reset +2 |
+| 0x07 | MON_COUNT | ro | top 18 bits of the monitor's 19-bit edge count |
+| 0x08 | SPAN_UP | rw | frequency distance from (coarse, medium 0) to (coarse + 1, medium 0), tracking LSB, Q9.8 |
+| 0x09 | SPAN_DOWN | rw | the same from (coarse - 1, medium 0), Q9.8 |
+| 0x10-0x1F | STEP_UP[m] | rw | medium step from m to m + 1, tracking LSB, Q4.8, reset 10.0; written by calibration |
+| 0x20-0x2F | STEP_DOWN[m] | rw | medium step from m to m - 1, same format |
+| 0x30-0x3F | MON_BIN[k] | ro | monitor histogram bin k, 18 bits, saturating |
+
+## Loop model
+
+The model (model/, C++) is event-driven on reference edges, div_clk edges and code changes. The
+DCO phase integrates f(codes) from the tables that the fit at the corner measures on the
+transistors (eight coarse codes, the medium and tracking banks, each code change arriving after
+the measured bank-driver delay); the TDC compares the phase with the sixteen measured tap
+thresholds at the measured sampling instant; the Verilated kusari_logic closes the loop. It is
+noiseless: its figures are deterministic, and no figure of it is random jitter. MODEL_SPEED
+
 ## Signal interface (kusari_analog)
 
 | signal | direction | domain | description |
@@ -113,10 +179,11 @@ minutes and their sum, and the CPU minutes of every process it started.
 | folder | what |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, sizes explained beside each device |
-| `benches/` | ngspice decks (dco, tdc, saff, startup) and command benches (div, dco_tdc, settle, loop, reset); `crossings.toml` |
-| `rtl/` | the logic in SystemVerilog and its d_cosim wrapper |
+| `benches/` | ngspice decks (dco, tdc, saff, startup) and command benches (div, dco_tdc, settle, model and loop from one fit script, logic, reset); `crossings.toml` |
+| `rtl/` | the logic in SystemVerilog, its d_cosim wrapper and its timing script (`rtl/timing/`) |
+| `model/` | the event-driven C++ loop model around the Verilated logic, with its tests |
 | `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT) with their tests |
-| `tests/` | the logic's unit tests, test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
+| `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that the model bench generated at each corner), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
 | `notes/` | design failures, crossings |
 | `doc/` | the design review table |
@@ -133,10 +200,10 @@ minutes and their sum, and the CPU minutes of every process it started.
 | extracted simulation | not built | |
 | DRC | not run | no drawn block |
 | LVS | not run | no drawn block |
-| logic | first cut | TDC decode, unwrap, PI filter with delta-sigma dither and medium hops, divider count with the 64-cycle slip rule; sequencer, band search, calibration, lock detection, monitor and register block not built; too slow for its half-cycle path |
-| model | not built | the C++ loop model and every row that it judges are pending |
+| logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
+| model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
 | logic flow | not built | OpenROAD flow rows are pending |
-| faults | one of four | div32's last stage clocked from the wrong stage, caught by div_margin; the other three are pending |
+| faults | three of four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench); the layout fault is pending |
 
 What does not work or is open: the tap buffer's delay sigma at ss is 0.60 and 0.64 ps against
 the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MHz/V; an off

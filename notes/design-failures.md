@@ -101,6 +101,15 @@ block. Figures name the run that showed them.
 - **Step tolerance changed while paused was ignored** when `tran` ran from the control section
   (same step count for 0.5 and 7). Fix: `.tran` in the deck and `run`, so a changed option takes
   effect on `resume`.
+- **Startup bench 23 to 26 minutes at ff.** The tight step tolerance (trtol 0.3) gave 112 steps
+  a period once the ring ran, and at ff the ring starts on its own inside the 500 ns ramp, so
+  about 195 ns of running ring are simulated before any figure is read. Fix: after the ramp the
+  run goes in 2 ns chunks, the tolerance reset after each to aim at 64 steps a period, and each
+  ramp stops once full amplitude is proven. 16.8 min at ff, 11.8 at tt, 8.8 at ss with the same
+  start-up times (open: over the 15-minute budget at ff; the ring inside the ramp is the floor).
+- **Settings made with `let` inside a run were lost.** A vector made while a run's plot is
+  current is not seen by the next run, so the second ramp read the first ramp's proof time.
+  Fix: the per-ramp settings live in the constant plot.
 - **Coarse off-state above the supply.** An off coarse bit's nodes follow the line through the
   MIM, so with pull-ups to vr xc0 swung 0.80 to 2.03 V at ff_n40C_1v89: the pull-up's drain
   junction forward-biased and 2.03 V across three gate oxides. Fix: the pull-up's source goes to
@@ -229,17 +238,93 @@ block. Figures name the run that showed them.
   zero-extension by concatenation (Verilator's WIDTHEXPAND warning found it).
 - **First decoder took 15.5 ns at tt** (a serial chain of 16 compares). Fix: a balanced tree,
   5.8 ns at tt.
-- **The half-cycle path is 5 to 9 times too slow (open).** From the falling-edge retiming to the
-  rising-edge bank code: 23.7 ns at tt and 45.7 ns at ss_100C_1v60 against 5 ns (OpenROAD
-  repair_design and repair_timing before placement, scratch). Cause: wide carry-ripple
-  arithmetic after the decoder. Options: precompute per decoder output, 1.5 or 2 cycles of
-  latency (the loop model must follow), or a cheaper decode. The logic's flow is not built.
+- **The half-cycle path was 5 to 9 times too slow.** From the falling-edge retiming to the
+  rising-edge bank code: 23.7 ns at tt and 45.7 ns at ss_100C_1v60 against 5 ns. Cause: wide
+  carry-ripple arithmetic after the decoder. Fix: the pipelined logic below.
 - **vlnggen's output named ".so".** It names its product after the first `*.v` argument and the
   sources are `.sv`. Fix: build_cosim.sh removes old products and renames the result.
 - **Icarus 13 `$isunknown` on a concatenation with a signed net** reported unknown bits where
   there were none. Fix: the tests check with an XOR reduction.
 - **Registers stayed x under reset** when rst_n started at 0 (no falling edge at time zero). Fix:
   the benches drive rst_n from high to low after time zero; the loop deck does the same.
+
+## Logic, pipelined (capture, decode, filter, sequencer)
+
+- **Old decode not bubble-tolerant away from eight ones.** A correlation with eight-ones
+  patterns failed 36, 19, 2, 14, 29 and 44 single-bubble cases at 5, 6, 7, 9, 10 and 11 ones
+  (11 ones ending at tap 4, bubble on tap 1, read as 0). Fix: a three-tap majority vote, then
+  the boundary search.
+- **First error most of a period the wrong way.** First code 15 with target 0 gave e = +31.
+  Fix: the first code is read against the target as a step of -8..7.
+- **First rewrite of the filter missed timing by 5.3 ns at ss.** A rippled add costs about
+  0.45 ns a bit at ss_100C_1v60, d's register drove about 100 loads through the table mux, and
+  ABC leaves flop outputs unbuffered. Fix: one-hot table select with the dither added beside
+  it, ki x e and the hop move as carry-save rows, the integral in two halves with a pending
+  carry, d formed for every code before the code arrives.
+- **ABC's ripple carries from three-input cells.** With `abc -D 9500` the integral's high half
+  became a chain of six maj3 cells (5.4 ns at ss), which ABC's delay model reads 25% faster
+  than STA. Fix: maj3, xor3 and xnor3 are kept out of the mapping (+0.19 ns at ss, was -1.67).
+- **Reset fanout.** The synchronised reset (1,933 loads) came out of one flop, 62 ns of
+  clock-to-output. Fix: the timing script buffers high-fanout nets with OpenROAD's
+  repair_design (zero wire parasitics) before STA.
+- **kdco_cal, band_search and the coarse-hop walk missed timing at ss** by 1.1 to 5.3 ns (wide
+  differences, compares and their muxes in one cycle). Fix: sums accumulated in two parts with
+  a late carry, operands inverted a cycle ahead, choices registered in states of their own,
+  the divider's trial subtract over two cycles.
+- **Monitor bin increment 0.18 ns short at ss** (16-way select of an 18-bit bin, saturation and
+  add in one cycle). Fix: a one-hot hit register and an incrementer a bin.
+- **Loss of lock taken from lock_lost.** lock_lost stays high until lock_det's enable falls, so
+  LOCK fell back to ACQUIRE at every lock after the first loss. Fix: the loss is `locked`
+  falling.
+- **A backwards ring failed in the band search with no restart.** Fix: the band search fails
+  only at its end bands or on counts, so a backwards ring reaches calibration and its restarts.
+- **A dead TDC hung the cold start** (windows stalled on `valid`). Fix: every cycle is sampled
+  and a held phase reads as zero drift.
+- **Proportional table empty after a preset start.** The table's copy of kp reset to 0, so it
+  was rebuilt over 17 cycles and a ten-cycle transistor run started in lock saw no correction
+  (settle run: e at +5.5 LSB from cycle 5 to 24). Fix: the table resets filled for the reset kp.
+- **A hop straight back read the wrong step.** At tt the 6 to 7 medium step is 12.9 tracking
+  LSB, so a hop down from 7 landed the word at 13.9 and the filter hopped back two cycles
+  later, reading STEP_UP[7] in place of STEP_UP[6]. Fix: hops held off for three cycles after
+  one, and regs picks the neighbour's entry in the cycle the code changes.
+- **Two dropped divider edges unflagged at 23 of 64 window phases (open, listed misses).** With
+  the div_clk edge on the sampling edge each window reads its true sum +-1, so the one-edge
+  tolerance at each window end can hide a second lost edge. A running deficit since the last
+  slip would flag all 64 phases (scratch copy); not taken.
+- **Testbench keywords.** `before`, `matches` and `medium` are SystemVerilog keywords, and
+  Icarus reports the error several lines later. Renamed.
+- **tb_monitor crashed vvp** instead of printing FAIL when a bin was wrong (Icarus 13, a string
+  function returning `$sformatf` from a loop). Fix: one return at the end.
+
+## Loop model, fit and logic bench
+
+- **Tests first saw the reset gains.** The registers were written while the reset synchroniser
+  still held regs. Fix: written from the third edge after release and read back.
+- **Ramps sized for -50 ppm/C.** The fitted -111 to -264 ppm/C made the temperature ramps 3 to 5
+  times too fast, so lock was lost from the ramp, not the hops. Fix: the ramp is set in
+  frequency (5e-8 a cycle) and the temperature rate follows from tc.
+- **The divider crept off the DCO** when a div_clk edge inside the synchroniser window was taken
+  early and the divider's phase snapped to the boundary. Fix: the next boundary is counted,
+  never derived.
+- **The fit's coarse choice named the sweep index, not the code**, and the run paused again at
+  once after the choice (the `stop when` stays set). Fix: a table by code; `delete all` before
+  `resume`.
+- **tc read 0.00 ppm/C at ss**: `.options temp` does not override the header's `.temp`. Fix: the
+  second run includes the corner's header with its own `.temp`.
+- **One sampling delay for both input directions left 2 to 3 wrong bits** (falling inputs sample
+  about 9 ps later at tt). Fix: rising and falling inputs fitted apart.
+- **Creep after large code jumps** made tracking 0 read 1 MHz high at tt. Fix: the tracking sweep
+  is entered from medium 8 in the middle of the medium sweep, and large jumps get 6 ns.
+- **The tracking bank is neither binary nor additive (open).** Bit weights 1, 1.96, 4.72 and 10.4
+  tracking LSB at tt (1, 2.41, 6.04, 11.6 at ss), and bits 0 to 2 move the DCO 23% more with bit
+  3 on. The fit file's separable model moves 15% less than the transistors at tracking code 11
+  in the loop bench.
+- **Medium 6 to 7 step 12.9 tracking LSB at tt, 16.4 at ss (open).** Larger than the tracking
+  bank at ss, so a hop there loses lock in the model's drift run at ss.
+- **A medium carry 7 to 8 shortens two ring periods (open).** About 300 ps against 304 ps at tt,
+  13 ps of phase against the 9 ps a hop may cost. The medium bits' slow edges mended 8 to 7 only;
+  bit 3's pull-ups and pull-down are the same width as bit 0's, so its nodes move eight times
+  slower.
 
 ## Settling bench
 
