@@ -300,7 +300,16 @@ int run_figures(const Fit& fit, const FigureOptions& options) {
         config.seed = options.seed;
         Loop loop(fit, config);
         const Start start = start_loop(loop, Presets{0, 0, 0, options.target}, false, kColdStartCycles);
-        if (!start.locked) throw std::runtime_error("cold start: no lock within 200 us");
+        // A start that never locks is a result, not a failed run: the lock time is printed as
+        // the run's length, a lower bound, and the figures that need lock are left out, so
+        // their rows stand unmeasured.
+        if (!start.locked) {
+            const double run_us = kColdStartCycles * loop.reference().period_s * 1e6;
+            std::fprintf(stderr, "kr_model: cold start: no lock within %.0f us; lock_time_us is the "
+                                 "run's length, a lower bound\n", run_us);
+            print_figure("lock_time_us", run_us);
+            return 0;
+        }
         if (wanted(options, "lock")) print_figure("lock_time_us", start.lock_time * 1e6);
 
         if (wanted(options, "bw")) {

@@ -23,47 +23,75 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistors with estimated wire loads and
-junction areas) with the kit's models, from one run of `.ci/run` on a clean clone of commit
-1da6ee4 with an empty HOME (`signoff run signoff/kusari.toml`, 44 minutes on 8 cores); nothing is
-extracted, no block is drawn, and no figure comes from the model, which is not built yet.
-Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The last column is each bench
-run's minutes on one core in that run; the runs add up to 217 minutes, and every process that
-CI started to 234 CPU minutes.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 81258ab with an
+empty HOME (`signoff run signoff/kusari.toml`, 77 minutes on 8 cores). Transistor figures are
+from the schematic (hand-written transistors with estimated wire loads and junction areas) with
+the kit's models; nothing is extracted and no block is drawn. Model figures come from the C++ loop
+model fitted, in the same bench run, to the schematic transistors at that corner; they are
+noiseless, and none of them is random jitter. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71,
+ff = ff_n40C_1v89. The last column is each bench run's minutes in that run, on a loaded machine;
+the runs add up to 321 minutes, and every process that CI started to 384 CPU minutes. That run
+ended SIGNOFF FAIL on one item: with the tracking bits reversed (a planted fault) the model's cold
+start never locked and the model printed no lock time, so the fault's row had no value instead of
+a failing one. The model now prints the run's length (200 us) as a lower bound when a cold start
+does not lock; that change came after the run and was checked on the fault at tt alone.
 
 | row | limit | tt | ss | ff | bench | minutes |
 |---|---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 9 to 10 |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.556 | 3.413 | 3.689 | dco | |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 12.5 to 13.5 |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.556 | 3.412 | 3.689 | dco | |
 | coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.173 | 0.941 | 1.450 | dco | |
 | medium band overlap (dco_medium_overlap) | >= 0 % | 0.165 | 0.151 | 0.183 | dco | |
 | header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.384 | 0.168 | 0.563 | dco | |
 | off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco | |
-| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.5 | -75.9 | -78.2 | dco_tdc | 8 to 9 |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 5 |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 8 to 9 |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.201 | 0.198 | 0.199 | tdc, 71 samples over 1.1 to 1.2 periods | |
-| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.6 | startup | 11 to 23 |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 9 to 10 |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim | 14 to 18 |
-| power in the ten cycles (power) | <= 60 mW | 37.3 | 33.1 | 42.8 | loop | |
+| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.3 | -75.9 | -78.2 | dco_tdc | 10.4 to 12.0 |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 5.9 to 6.2 |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 8.6 to 9.1 |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.201 | 0.198 | 0.199 | tdc | |
+| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.2 | startup | 7.8 to 15.3 |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 14.6 to 15.8 |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim, counted from the first corrected edge, block fit beside it | 25.7 to 28.2 |
+| power in the ten cycles (power) | <= 60 mW | 37.2 | | | loop | |
+| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 10.56 | 10.33 | 10.18 | loop, with the model from the same start | |
+| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 15.5 | 12.9 | 21.5 (missed) | loop | |
+| cold start, reset to lock (cold_start) | <= 50 us | 38.3 | 40.6 | 41.8 | model: block fit at the corner, then the model | 11.1 to 16.7 |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 0.784 | 1.044 | 0.855 | model | |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.08 | 0.19 | 0.12 | model | |
+| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 22.6 | 169.7 (lock lost) | 26.2 (missed) | model | |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.006 | 0.006 | 0.002 | model, spacings fed within +-1.5 ps | |
+| logic bench, failed checks (logic_bench) | 0 | 0 | | | logic, closed around the model with every corner's fit | 1.2 |
+| logic bench, cases run (logic_cases) | >= 8 | 15 | | | logic | |
 | reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus | |
 | all other rows | | pending | | | see `signoff/pending` | |
 
-More figures of the same run. DCO at the centre code (coarse 4, medium 8, tracking 8): 3.182
-GHz at tt, 3.035 at ss, 3.325 at ff; coarse step 2.26%, medium step 0.222%, tracking step
-0.0286% (0.91 MHz) at tt; supply pushing at the centre code -77 MHz/V at tt, -61 at ss, -94 at
-ff; ring and bias 8.4 mW at tt (dco bench). The dco bench's step error, from one `signoff sim`
-run at half the largest step at tt: every code reads 0.06% to 0.23% higher at 3 ps than at 6 ps.
-Worst lane duty cycle 49.2% at tt, 50.6% at ss, 48.8% at ff; spur on PH0 (div32's tap) -74.0, -77.2 and -79.6
-dBc; the spur floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench, one `signoff
-sim` run with the reference held off the TDC). saff resolves a 20 mV input in 0.34 ns at tt and
-0.46 ns at ss (saff bench, one `signoff sim` run a corner: CI does not run it, since no row reads
-it). The settling runs settle within
-28 (tt), 31 (ss) and 30 (ff) cycles. In the ten loop cycles the phase moved towards lock by 2.42
-LSB at tt, 2.94 at ss and 2.49 at ff from start errors of -4.5, +5.5 and -4.5 LSB (positive is
-the DCO ahead), with 32 PH0 edges in every reference interval. Random jitter and phase noise
-are not estimated yet; no figure here is random jitter.
+The logic's timing before placement (`make logic-timing` in the same CI run: yosys and OpenSTA,
+ideal wires, 5% derate, high-fanout nets buffered): worst setup slack +0.645 ns at
+sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, worst hold slack +0.648 and
++0.195 ns.
+
+Model figures of the same run beyond the rows. The bandwidth at 2 LSB of modulation is 0.686,
+0.840 and 0.821 MHz, 12.5%, 19.5% and 4.0% off the 4-LSB one. The TIE without a hop is 4.0, 8.8
+and 4.5 ps peak to peak and between hops 13.5, 12.4 and 13.6 ps. A cold start at -40 C followed by
+a drift to 125 C held 145, 104 and 151 C of the 165 (the logic bench lists the three drift cases
+as misses). The model takes 9.0 us a reference cycle at tt, and the transistor deck about 81 s
+(1,331 s of analysis for 16.5 reference cycles): the model is about nine million times faster.
+
+Transistor figures of the same run beyond the rows. DCO at the centre code (coarse 4, medium 8,
+tracking 8): 3.182 GHz at tt, 3.035 at ss, 3.325 at ff; supply pushing there -77 MHz/V at tt,
+-61 at ss, -94 at ff (dco bench). Worst lane duty cycle 49.2% at tt, 50.7% at ss, 48.8% at ff;
+spur on PH0 (div32's tap) -73.9, -76.1 and -78.9 dBc (dco_tdc bench). The settling runs settle
+within 27 (tt), 26 (ss) and 29 (ff) cycles. In the loop bench's ten judged cycles the phase
+moved towards lock by 3.45 LSB at tt, 3.33 at ss and 2.51 at ff from start errors of +5.5, +4.5
+and -4.5 LSB (positive is the DCO ahead), with 32 PH0 edges in every reference interval.
+
+Figures of earlier runs on the same ring (the CI run of commit 1da6ee4 and single `signoff sim`
+runs): at tt the coarse step is
+2.26%, the medium step 0.222% and the tracking step 0.0286% (0.91 MHz), and ring and bias take
+8.4 mW (dco bench); every code reads 0.06% to 0.23% higher at a 3 ps step than at 6 ps; the spur
+floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench with the reference held off
+the TDC); saff resolves a 20 mV input in 0.34 ns at tt and 0.46 ns at ss (saff bench, which CI
+does not run, since no row reads it). Random jitter and phase noise are not estimated yet; no
+figure here is random jitter.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
 passives against the transistors) are run by `make crossings`, outside CI; their figures and
@@ -84,16 +112,18 @@ reason. The project is not signed off.
 On a fresh machine with the EDA tools, the SKY130 kit (`PDK_ROOT`) and `signoff`:
 
     make lock-tt     # the main job: settling run and ten transistor cycles of lock at tt
-    make test        # the project's own tests (measurement tools, logic, benches' measurements)
+    make test        # the project's own tests (measurement tools, logic, model, benches' measurements)
 
-`make lock-tt` runs the settle and loop benches at tt through `signoff sim` (about 14 minutes on
-two cores) and ends with `LOCK SHOWN` and exit 0 when signoff reports both lock_tt and settle_tt
-met, or `LOCK NOT SHOWN` and exit 1. signoff's own table above that line also lists the rows that
-the two benches cannot judge yet (model_agreement), which is expected.
+`make lock-tt` runs the settle and loop benches at tt through `signoff sim` and ends with `LOCK
+SHOWN` and exit 0 when signoff reports both lock_tt and settle_tt met, or `LOCK NOT SHOWN` and
+exit 1. The loop bench runs its block fit beside the transistor deck, so the target takes about
+25 minutes on three cores. signoff's own lines above the verdict also show the loop bench's
+comparison with the model (model_agreement and model_moved_share).
 
-CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test`, then
-`signoff run` on each configuration in `signoff/`, prints the pending list, each bench run's
-minutes and their sum, and the CPU minutes of every process it started.
+CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test` and `make
+logic-timing` (which fails CI on a negative slack), then `signoff run` on each configuration in
+`signoff/`, prints the pending list, each bench run's minutes and their sum, and the CPU minutes
+of every process it started.
 
 ## Logic
 
@@ -205,11 +235,15 @@ noiseless: its figures are deterministic, and no figure of it is random jitter. 
 | logic flow | not built | OpenROAD flow rows are pending |
 | faults | three of four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench); the layout fault is pending |
 
-What does not work or is open: the tap buffer's delay sigma at ss is 0.60 and 0.64 ps against
-the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MHz/V; an off
-coarse bank node is driven below ground for some ns after its bit turns off; the ring's
-frequency creeps for tens of ns after a code change, which the dco bench's 0.8 ns windows do not
-wait out; the worst lane duty cycle is 46.2% at ss, -40 C; the medium step from 7 to 8 is about
-20% larger than the others; at ss transistors with low resistors and capacitors (a crossing) the header leaves saturation
-(margin -0.037 V); the logic's half-cycle path is far too slow. Each is in
+What does not work or is open: the deterministic jitter through medium hops misses at ss (lock
+lost where the medium step 6 to 7 is wider than the tracking bank) and at ff (26.2 ps); the
+tracking bank is neither binary nor additive, so the model moves 21.5% less than the transistors
+at ff; the medium carry 7 to 8 is 1.5 to 2.5 ordinary steps and shortens two ring periods; a
+drift from -40 to 125 C is held over 104 to 151 C only; the two modulation amplitudes of the
+bandwidth measurement differ by up to 19.5%; the tap buffer's delay sigma at ss is 0.60 and 0.64
+ps against the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MHz/V;
+an off coarse bank node is driven below ground for some ns after its bit turns off; the ring's
+frequency creeps for tens of ns after a code change; the worst lane duty cycle is 46.2% at ss,
+-40 C; at ss transistors with low resistors and capacitors (a crossing) the header leaves
+saturation (margin -0.037 V); CI takes longer than its 45 minutes. Each is in
 `notes/design-failures.md` and on the pending list.

@@ -315,6 +315,11 @@ block. Figures name the run that showed them.
   about 9 ps later at tt). Fix: rising and falling inputs fitted apart.
 - **Creep after large code jumps** made tracking 0 read 1 MHz high at tt. Fix: the tracking sweep
   is entered from medium 8 in the middle of the medium sweep, and large jumps get 6 ns.
+- **A planted fault read as an error, not a failure.** With the tracking bits reversed the cold
+  start never locked, the model exited 2 and the bench printed no lock time, so signoff found no
+  row going from pass to fail (CI run of 81258ab, SIGNOFF FAIL on the faults item). Fix: a cold
+  start that does not lock prints the run's length, 200 us, as a lower bound of the lock time
+  and leaves out the figures that need lock.
 - **The tracking bank is neither binary nor additive (open).** Bit weights 1, 1.96, 4.72 and 10.4
   tracking LSB at tt (1, 2.41, 6.04, 11.6 at ss), and bits 0 to 2 move the DCO 23% more with bit
   3 on. The fit file's separable model moves 15% less than the transistors at tracking code 11
