@@ -1,6 +1,6 @@
 # Kusari-Ring: build, tests and benches.
-#   make build            C++ tools, the Verilated logic for ngspice's d_cosim, the loop model
-#   make test             the project's own tests (tools, logic, model, the benches' own measurements)
+#   make build            C++ tools, the Verilated logic for ngspice's d_cosim, the loop model, the GDS of ring_active
+#   make -j8 test         the project's own tests (tools, logic, model, the benches' own measurements)
 #   make logic-timing     the logic synthesised and timed at the slowest and fastest hd libraries
 #   make lock-tt          the typical-corner lock (settling run, ten transistor cycles) and its verdict
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs)
@@ -8,7 +8,7 @@
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
-BENCHES := loop model logic dco div settle tdc saff reset dco_tdc startup
+BENCHES := loop model logic dco div settle tdc saff reset dco_tdc startup taps
 CORNERS := tt ss ff
 corner_tt := tt_27C_1v80
 corner_ss := ss_125C_1v71
@@ -16,7 +16,7 @@ corner_ff := ff_n40C_1v89
 
 .PHONY: build test lock-tt signoff crossings clean tools cosim model logic-timing
 
-build: tools cosim model
+build: tools cosim model layout
 
 tools:
 	$(MAKE) -C tools
@@ -30,15 +30,43 @@ model:
 logic-timing:
 	$(MAKE) -C rtl logic-timing
 
+PYTHON_EXE ?= /opt/eda/bin/python
+.PHONY: layout
+layout: build/layout/ring_active.gds
+
+build/layout/ring_active.gds: layout/ring_active.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/ring_active.py $@
+
+# The logic's suites (the longest, parallel within under make -j) run beside the others. Every
+# suite runs even after a failure, its log is printed in order at the end, and the target fails
+# if any suite failed or left no status.
 test: build
-	$(MAKE) -C tools test
-	$(MAKE) -C rtl test
-	$(MAKE) -C model test
-	/usr/bin/python3 benches/model/test_fit.py
-	/usr/bin/python3 benches/loop/test_loop.py
-	/usr/bin/python3 benches/settle/test_settle.py
-	/usr/bin/python3 benches/dco_tdc/test_dco_tdc.py
-	/usr/bin/python3 benches/startup/test_measure.py
+	@rm -rf build/test && mkdir -p build/test
+	+@run() { \
+	    name=$$1; shift; start=$$SECONDS; \
+	    "$$@" > build/test/$$name.log 2>&1; echo "$$? $$((SECONDS - start))" > build/test/$$name.status; \
+	}; \
+	run rtl $(MAKE) --no-print-directory -C rtl test & \
+	run tools $(MAKE) --no-print-directory -C tools test; \
+	run model $(MAKE) --no-print-directory -C model test; \
+	run fit /usr/bin/python3 benches/model/test_fit.py; \
+	run loop /usr/bin/python3 benches/loop/test_loop.py; \
+	run settle /usr/bin/python3 benches/settle/test_settle.py; \
+	run dco_tdc /usr/bin/python3 benches/dco_tdc/test_dco_tdc.py; \
+	run startup /usr/bin/python3 benches/startup/test_measure.py; \
+	run taps /usr/bin/python3 benches/taps/test_taps.py; \
+	wait; \
+	suites="tools rtl model fit loop settle dco_tdc startup taps"; failed=""; \
+	for s in $$suites; do echo "== $$s"; cat build/test/$$s.log; done; \
+	echo "== results"; \
+	for s in $$suites; do \
+	    status=missing; seconds=-; read -r status seconds 2>/dev/null < build/test/$$s.status; \
+	    if [ "$$status" = 0 ]; then result=passed; else result=FAILED; failed="$$failed $$s"; fi; \
+	    printf '%-9s %-7s %5s s\n' "$$s" "$$result" "$$seconds"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "test: failed:$$failed"; exit 1; fi; \
+	echo "test: every suite passed"
 
 # The two benches also print rows that other benches complete (the model's agreement), so
 # signoff sim exits non-zero; the verdict is taken from its own lines for the two lock rows.
@@ -54,7 +82,7 @@ lock-tt: build
 	fi
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in signoff/kusari.toml signoff/ring_active.toml; do signoff run $$config || exit 1; done
 
 # crossings of process, supply and temperature: each block's shortest bench, run once outside
 # CI; the figures and failures are recorded in notes/crossings.md

@@ -44,7 +44,7 @@ def code_bits(code):
 def includes(root, header=None):
     lines = [f".include {header or os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    for level in ("ring_active", "ring", "tdc", "kusari_analog"):
+    for level in ("ring", "tdc", "kusari_analog"):
         lines.append(f".include {root}/circuits/{level}.sp")
     return lines
 

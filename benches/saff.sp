@@ -6,7 +6,6 @@
 * by the transistor ring at its centre code, each with its lane and TDC loads.
 
 * ---- include -----------------------------------------------------------------
-.include ../circuits/ring_active.sp
 .include ../circuits/ring.sp
 .include ../circuits/tdc.sp
 

@@ -8,7 +8,6 @@
 * the samples beside it (resolution 1/4 LSB), and DNL is the width in LSB less one.
 
 * ---- include -----------------------------------------------------------------
-.include ../circuits/ring_active.sp
 .include ../circuits/ring.sp
 .include ../circuits/tdc.sp
 

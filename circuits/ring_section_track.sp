@@ -6,15 +6,12 @@
 * ---- line amplifiers ----------------------------------------------------------
 * Gate resistors of about 100 ohm: without them the half coils and the mid nodes
 * oscillate near 45 GHz at ss_125C_1v71.
-XRGA  bm_up ga    vss sky130_fd_pr__res_high_po_5p73 l=0.5                                          $ 5.73 um wide: narrower heads alone are 200 to 700 ohm
-XRGB  am_up gb    vss sky130_fd_pr__res_high_po_5p73 l=0.5                                          $ as XRGA
+XRGA  bm_up ga    vss sky130_fd_pr__res_high_po_5p73 l=0.51                                         $ 5.73 um wide: narrower heads alone are 200 to 700 ohm; l=0.51, the shortest body Magic passes (P+ poly.1a)
+XRGB  am_up gb    vss sky130_fd_pr__res_high_po_5p73 l=0.51                                         $ as XRGA
 XMNA  a     ga    vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58   $ low Vt for gain at vr; L twice minimum, flicker
 XMPA  a     ga    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ lvt minimum L; 2x NMOS, mid-rail crossing
 XMNB  b     gb    vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58   $ as XMNA
 XMPB  b     gb    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as XMPA
-
-* ---- fixed capacitor -----------------------------------------------------------
-XCPAD a     b     sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05                                          $ centres the ring at the mid codes
 
 * ---- coarse bank ---------------------------------------------------------------
 * An off bit's x and y follow the line through the MIM almost fully. Their pull-ups
@@ -60,22 +57,22 @@ XMDM0x xm0  m0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMUM0x xm0  m0    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off at vr; low Vt, fast at the lower vr
 XMUM0y ym0  m0    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKM1a xm1  a     xm1 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2  $ bits built of the unit cell
-XMKM1b ym1  b     ym1 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=2
+XMKM1a xm1  a     xm1 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ width doubles a bit; one finger, one extracted device
+XMKM1b ym1  b     ym1 vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSM1 xm1   m1    ym1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMDM1x xm1  m1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUM1x xm1  m1    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMUM1y ym1  m1    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKM2a xm2  a     xm2 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4
-XMKM2b ym2  b     ym2 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=4
+XMKM2a xm2  a     xm2 vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMKM2b ym2  b     ym2 vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMSM2 xm2   m2    ym2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
 XMDM2x xm2  m2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUM2x xm2  m2    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMUM2y ym2  m2    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKM3a xm3  a     xm3 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8
-XMKM3b ym3  b     ym3 vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  m=8
+XMKM3a xm3  a     xm3 vss sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMKM3b ym3  b     ym3 vss sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMSM3 xm3   m3    ym3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3   ps=7.3
 XMDM3x xm3  m3    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUM3x xm3  m3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -109,11 +106,5 @@ XMST3 xt3   t3    yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.97
 XMDT3x xt3  t3    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUT3x xt3  t3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMUT3y yt3  t3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ---- wire loads (estimates) ----------------------------------------------------
-C_wire_a     a     vss 15f                                                                          $ amplifier drains, bank and pad leads
-C_wire_b     b     vss 15f
-C_wire_am_up am_up vss 6f                                                                           $ gate lead from the upstream mid node
-C_wire_bm_up bm_up vss 6f
 
 .ends ring_section_track

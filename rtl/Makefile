@@ -27,7 +27,25 @@ YOSYS     := yosys
 
 .PHONY: test lint units patched timing-test cosim-demo cosim synth logic-timing clean
 
-test: lint units patched timing-test cosim-demo
+# The suites run side by side under make -j. Each one's output is held in its log and printed
+# in order at the end, and the target fails if any suite failed or left no status.
+SUITES    := lint units patched timing-test cosim-demo
+SUITE_RUNS := $(addprefix suite-,$(SUITES))
+.PHONY: $(SUITE_RUNS)
+
+test: $(SUITE_RUNS)
+	@failed=""; \
+	for s in $(SUITES); do \
+	    echo "== $$s"; \
+	    cat $(BUILD)/suite-$$s.log 2>/dev/null; \
+	    if [ "$$(cat $(BUILD)/suite-$$s.status 2>/dev/null)" != 0 ]; then failed="$$failed $$s"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "rtl suites failed:$$failed"; exit 1; fi; \
+	echo "all rtl suites passed"
+
+$(SUITE_RUNS): suite-%: | $(BUILD)
+	@rm -f $(BUILD)/suite-$*.status
+	+@$(MAKE) --no-print-directory $* > $(BUILD)/suite-$*.log 2>&1; echo $$? > $(BUILD)/suite-$*.status
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module kusari_cosim $(LOGIC_SV) $(COSIM_SV)
@@ -35,26 +53,37 @@ lint:
 $(BUILD):
 	mkdir -p $@
 
-# Every unit test runs even after a failure, and the target fails at the end if any test
-# failed or did not run. Icarus's notes on always_comb blocks sensitive to a whole vector are
-# filtered out because they only cost simulation time.
-units: | $(BUILD)
+# Every unit test runs even after a failure, side by side under make -j, and `units` fails at
+# the end if any test failed or did not run. Icarus's notes on always_comb blocks sensitive to a
+# whole vector are filtered out because they only cost simulation time.
+UNIT_RUNS := $(addprefix unit-,$(UNITS))
+.PHONY: $(UNIT_RUNS)
+
+units: $(UNIT_RUNS)
 	@failed=""; \
 	for t in $(UNITS); do \
 	    echo "== $$t"; \
-	    if ! $(IVERILOG) -I $(TESTDIR) -o $(BUILD)/$$t.vvp -s $$t $(LOGIC_SV) $(TESTDIR)/$$t.sv \
-	            > $(BUILD)/$$t.build.log 2>&1; then \
+	    status=$$(cat $(BUILD)/$$t.status 2>/dev/null); \
+	    if [ "$$status" = build ]; then \
 	        cat $(BUILD)/$$t.build.log; echo "$$t: build failed"; failed="$$failed $$t"; continue; \
 	    fi; \
 	    grep -v 'sorry: constant selects in always_' $(BUILD)/$$t.build.log; \
-	    vvp -n -N $(BUILD)/$$t.vvp > $(BUILD)/$$t.log 2>&1; status=$$?; \
 	    grep -v '^VCD info' $(BUILD)/$$t.log | grep -E 'FAIL|listed miss|passed,'; \
-	    if [ $$status -ne 0 ] || ! tail -n 1 $(BUILD)/$$t.log | grep -Eq '^[0-9]+ passed, 0 failed$$'; then \
+	    if [ "$$status" != 0 ] || ! tail -n 1 $(BUILD)/$$t.log | grep -Eq '^[0-9]+ passed, 0 failed$$'; then \
 	        failed="$$failed $$t"; \
 	    fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
 	echo "all unit tests passed"
+
+$(UNIT_RUNS): unit-%: | $(BUILD)
+	@rm -f $(BUILD)/$*.status $(BUILD)/$*.log
+	@if $(IVERILOG) -I $(TESTDIR) -o $(BUILD)/$*.vvp -s $* $(LOGIC_SV) $(TESTDIR)/$*.sv \
+	        > $(BUILD)/$*.build.log 2>&1; then \
+	    vvp -n -N $(BUILD)/$*.vvp > $(BUILD)/$*.log 2>&1; echo $$? > $(BUILD)/$*.status; \
+	else \
+	    echo build > $(BUILD)/$*.status; \
+	fi
 
 # Every patch in tests/logic/patches plants a known bug in a copy of rtl/ and must make its own
 # testbench fail.

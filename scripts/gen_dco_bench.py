@@ -5,11 +5,12 @@
 """Write benches/dco.sp from the code schedule below.
 
 Usage, from the project root: python3 scripts/gen_dco_bench.py [name=value ...]
-with name one of start_ns, settle_ns, measure_ns, supply_settle_ns, max_step_ps, out.
+with name one of start_ns, settle_ns, long_settle_ns, measure_ns, supply_settle_ns, max_step_ps,
+out.
 """
 import sys
 
-options = dict(start_ns=16.0, settle_ns=0.8, measure_ns=1.5, supply_settle_ns=6.0,
+options = dict(start_ns=16.0, settle_ns=0.8, long_settle_ns=3.0, measure_ns=1.5, supply_settle_ns=6.0,
                max_step_ps=6.0, out='benches/dco.sp')
 for argument in sys.argv[1:]:
     name, value = argument.split('=')
@@ -35,6 +36,12 @@ for number, (code, supply) in enumerate(schedule[1:-2], 1):
     index[code] = number
 supply_before, supply_after = len(schedule) - 2, len(schedule) - 1
 
+# A medium bit of four or eight units, or a tracking word that toggles bit 3, takes over 2 ns to
+# settle: 0.8 ns after medium 7 to 8 the extracted ring read 0.6% high at ss. These windows set
+# the medium overlap, so they wait longer.
+long_settle = {index[(coarse_c, medium, track_c)] for medium in (0, 4, 8, 12)}
+long_settle |= {index[(coarse_c, medium_c, 0)], index[(coarse_c, medium_c, 15)]}
+
 # ---- window times (ns) -------------------------------------------------------
 begin, end = [], []
 time = 0.0
@@ -43,6 +50,8 @@ for number, (code, supply) in enumerate(schedule):
         hold = options['start_ns']
     elif number >= len(schedule) - 2:
         hold = options['supply_settle_ns'] + options['measure_ns']
+    elif number in long_settle:
+        hold = options['long_settle_ns'] + options['measure_ns']
     else:
         hold = options['settle_ns'] + options['measure_ns']
     begin.append(time)
@@ -74,9 +83,9 @@ def supply(entry):
 
 
 taps = [f'a{k}' for k in range(8)] + [f'b{k}' for k in range(8)]
-bank_nodes = [f'xring.xact.xs{s}.{side}{bank}{b}' for s in range(8) for bank, width in (('c', 3), ('m', 4))
+bank_nodes = [f'xring.xact.xs{s}_{side}{bank}{b}' for s in range(8) for bank, width in (('c', 3), ('m', 4))
               for b in range(width) for side in 'xy']
-bank_nodes += [f'xring.xact.xs{s}.{side}t{b}' for s in (0, 4) for b in range(4) for side in 'xy']
+bank_nodes += [f'xring.xact.xs{s}_{side}t{b}' for s in (0, 4) for b in range(4) for side in 'xy']
 header = '@m.xbias.xmph.msky130_fd_pr__pfet_01v8'
 count = len(schedule)
 nominal = [number for number, entry in enumerate(schedule) if entry[1] == 0.0]
@@ -92,14 +101,15 @@ w('*')
 w('* Step error: this deck with the maximum step halved to 3 ps (max_step_ps=3, tt_27C_1v80)')
 w('* read every frequency higher, by 0.07% at f_min, 0.11% at the centre code and 0.23% at')
 w('* f_max; the coarse and medium overlaps rose by 0.06 and 0.03 points (1.23% and 0.197%).')
+w('* Device bypass (bypass=1) moved no frequency by more than 0.02% and neither overlap by more')
+w('* than 0.006 points against the same deck without it (tt_27C_1v80).')
 w('')
 w('* ---- include -----------------------------------------------------------------')
-w('.include ../circuits/ring_active.sp')
 w('.include ../circuits/ring.sp')
 w('.include ../circuits/tdc.sp')
 w('')
 w('* ---- options -----------------------------------------------------------------')
-w('.option method=trap klu')
+w('.option method=trap klu bypass=1')
 w('')
 w('* ---- supplies ----------------------------------------------------------------')
 w('* Both supplies step up by 50 mV at the centre code for the last window.')
@@ -136,7 +146,10 @@ w('')
 w('* ---- control -------------------------------------------------------------------')
 w('.control')
 w('set num_threads=1')
-w(f'save all {header}[vdsat]')
+w('save v(a0) v(b0) v(a1) v(b1) v(vddr) v(vr) i(VDDR)')
+w(f'save {header}[vdsat]')
+for first in range(0, len(bank_nodes), 8):
+    w('save ' + ' '.join(f'v({node})' for node in bank_nodes[first:first + 8]))
 w(f'tran 5p {stop_time:.3f}n 0 {options["max_step_ps"]:g}p')
 w('')
 w('* zero crossings of taps 0 and 1')

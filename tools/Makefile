@@ -13,7 +13,7 @@ LIB_OBJ  := $(BUILD)/kr_wave.o
 
 .PHONY: all test clean
 
-all: $(BUILD)/kr_period $(BUILD)/kr_tie $(BUILD)/kr_spur
+all: $(BUILD)/kr_period $(BUILD)/kr_tie $(BUILD)/kr_spur $(BUILD)/kr_spacing
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -34,6 +34,9 @@ $(BUILD)/kr_tie: $(BUILD)/kr_tie.o $(LIB_OBJ)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/kr_spur: $(BUILD)/kr_spur.o $(LIB_OBJ)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/kr_spacing: $(BUILD)/kr_spacing.o $(LIB_OBJ)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/test_tools: $(BUILD)/test_tools.o $(LIB_OBJ)

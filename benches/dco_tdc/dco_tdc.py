@@ -304,7 +304,6 @@ def deck_text(root, vdd, floor):
         "* dco_tdc deck (written by dco_tdc.py)",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
-        f".include {root}/circuits/ring_active.sp",
         f".include {root}/circuits/ring.sp",
         f".include {root}/circuits/tdc.sp",
         f".include {root}/circuits/kusari_analog.sp",

@@ -51,6 +51,14 @@ XLP  outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 .control
 set num_threads=1
 save v(ck) v(out) v(vdd) v(lane) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) i(vdiv)
+
+* step ends, then the end of the tail
+* A step is judged once the next one has run, because its last edge search reaches past its own
+* end. The run stops there after the first failed step, since no later step can raise f_max.
+compose ends values 71.428571e-9 113.928571e-9 151.706349e-9 188.463106e-9 224.252580e-9 259.124375e-9 293.124375e-9 325.505327e-9 356.414418e-9 385.979635e-9 414.312969e-9 441.512969e-9 467.666815e-9 492.852000e-9 517.137714e-9 540.585990e-9 563.252657e-9 595.252657e-9
+let k = 0
+let tnext = ends[1]
+stop when time > $&tnext
 tran 1p 595.252657n 0 3.33p
 let vth = v(vdd)[0]/2
 let vsup = v(vdd)[0]
@@ -149,6 +157,19 @@ foreach fg 2.8 3.2 3.6 3.7 3.8 3.9 4 4.2 4.4 4.6 4.8 5 5.2 5.4 5.6 5.8 6
     end
   end
   let ts = te
+
+  * next step, or none after a failure
+  if failed > 0
+    echo note: the sweep stopped after the step at $fg GHz failed
+    break
+  end
+  let k = k + 1
+  if k < 17
+    delete all
+    let tnext = ends[k+1]
+    stop when time > $&tnext
+    resume
+  end
 end
 let f_max_ghz = fmax
 print f_max_ghz

@@ -5,7 +5,6 @@
 * ---- include -----------------------------------------------------------------
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/ring_active.sp
 .include @ROOT@/circuits/ring.sp
 .include @ROOT@/circuits/tdc.sp
 

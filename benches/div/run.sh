@@ -13,7 +13,7 @@ for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
     fi
 done
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/ring.sp" \
-         "$root/circuits/ring_active.sp" "$root/circuits/tdc.sp" "$here/fit.sp" "$here/div.sp"; do
+         "$root/circuits/tdc.sp" "$here/fit.sp" "$here/div.sp"; do
     if [ ! -s "$f" ]; then
         echo "div: missing $f" >&2
         exit 1

@@ -27,6 +27,17 @@ TRACK_HELD = 8
 COARSE_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
 TRACK_ORDER = (4, 2, 1, 0, 15, 8)
 
+# Medium codes measured, in order, with the tracking sweep entered after MEDIUM_HELD: 4 to 12
+# hold the lock codes at the three corners (4, 6 and 9) with their hops, the carry from 7 to 8
+# and the group 8 to 11 whose low-bit steps form the codes left out, and 0 is the lowest
+# group's base. Codes 0 and 4 come first, so the tracking sweep starts 23 ns after the coarse
+# step to the chosen code: vr still creeps then, and 16 ns after it the tracking steps read 6
+# to 20% larger at ss. Medium 7 is entered from 8, a change of all four bits, whose nodes take
+# over 2 ns to settle: read 1.3 ns after it, the step from 6 to 7 came out 22 tracking LSB at ss
+# where the dco bench reads an ordinary step once settled, so that window waits SETTLE_CARRY.
+MEDIUM_ORDER = (0, 4, 12, 11, 10, 9, 8, 7, 6, 5)
+MEDIUM_SOURCE = 8
+
 # Times in s. A window opens at its code change; the period is measured over its last part.
 # A code change reaches the ring through bank_drv's slow edges (the medium gate crosses 90% of
 # its swing 1.1 ns after its source at tt), and the period then creeps by about 2% of a coarse
@@ -34,9 +45,10 @@ TRACK_ORDER = (4, 2, 1, 0, 15, 8)
 # wait covers the gate's edge and the creep that matters to that bank.
 START_HOLD = 6.0e-9         # start from the running vr, first coarse window
 SETTLE_COARSE = 1.6e-9
-SETTLE_JUMP = 2.6e-9        # four coarse steps within the sweep
-SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medium 15
+SETTLE_JUMP = 2.6e-9        # four coarse steps within the sweep, or a medium jump
+SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medium 0
 SETTLE_MEDIUM = 1.3e-9
+SETTLE_CARRY = 3.0e-9       # a one-code medium step that toggles bit 3 (7 and 8)
 SETTLE_TRACK = 1.5e-9
 MEASURE_COARSE = 0.7e-9
 MEASURE_MEDIUM = 0.9e-9
@@ -45,7 +57,7 @@ THRESHOLD_PRECHARGE = 1.5e-9   # the centre code's window holds this much of CKR
 CHOICE_PAUSE = 0.15e-9      # the run pauses at the coarse sweep's end to choose the code
 SAMPLES_FROM = 4e-9         # CKREF edges before this find the tap buffers' bias still settling
 
-REF_FIRST = 2.1e-9          # first reference edge: none in the first window, few holds at the centre
+REF_FIRST = 4.85e-9         # first reference edge: none in a tracking or loop-code medium window
 REF_PERIOD = 10e-9
 CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the loop deck
 
@@ -105,22 +117,56 @@ def schedule(chosen=None):
         return out
     t += CHOICE_PAUSE
 
-    def medium(m):
-        settle = SETTLE_CHOSEN if m == 15 else SETTLE_MEDIUM
+    def medium(m, last):
+        settle = medium_settle(m, last)
         out.append(("medium", m, (chosen, m, TRACK_HELD), t, t + settle,
                     t + settle + MEASURE_MEDIUM))
         return t + settle + MEASURE_MEDIUM
 
-    for m in range(15, MEDIUM_HELD - 1, -1):
-        t = medium(m)
+    held = MEDIUM_ORDER.index(MEDIUM_HELD)
+    last = None
+    for m in MEDIUM_ORDER[:held + 1]:
+        t = medium(m, last)
+        last = m
     for k in TRACK_ORDER:
         begin, end = t + SETTLE_TRACK, t + SETTLE_TRACK + MEASURE_TRACK
         while k == TRACK_ORDER[-1] and precharge_time(begin, end) < THRESHOLD_PRECHARGE:
             end += 0.1e-9
         out.append(("track", k, (chosen, MEDIUM_HELD, k), t, begin, end))
         t = end
-    for m in range(MEDIUM_HELD - 1, -1, -1):
-        t = medium(m)
+    for m in MEDIUM_ORDER[held + 1:]:
+        t = medium(m, last)
+        last = m
+    return out
+
+
+def medium_settle(m, last):
+    """The wait of a medium window entered from last (None: from the coarse sweep)."""
+    if last is None:
+        return SETTLE_CHOSEN
+    if abs(m - last) > 1:
+        return SETTLE_JUMP
+    return SETTLE_CARRY if (m ^ last) & 8 else SETTLE_MEDIUM
+
+
+def formed_medium(measured):
+    """All sixteen medium frequencies from the measured ones (a dictionary by code). Bit 0's
+    step grows with bit 1 on and neither bit's step is constant across the bank, so a code left
+    out takes the low-bit step of MEDIUM_SOURCE's group (codes 8 to 11) over its own group's
+    base: f(m) = f(m & 12) + f(8 | m & 3) - f(8)."""
+    group = [MEDIUM_SOURCE | low for low in range(4)]
+    for m in group:
+        if m not in measured:
+            raise FitError(f"medium {m} is needed to form the other codes and was not measured")
+    out = {}
+    for m in range(16):
+        if m in measured:
+            out[m] = measured[m]
+            continue
+        base = m & ~3
+        if base not in measured:
+            raise FitError(f"medium {m} cannot be formed: its group's base {base} was not measured")
+        out[m] = measured[base] + measured[MEDIUM_SOURCE | (m & 3)] - measured[MEDIUM_SOURCE]
     return out
 
 
@@ -492,6 +538,8 @@ def measure(w, vdd, chosen):
     freq = {}
     for win in windows:
         freq[(win[0], win[1])] = window_frequency(w, vdd, win)
+    medium = formed_medium({m: freq[("medium", m)] for m in MEDIUM_ORDER})
+    freq.update({("medium", m): f for m, f in medium.items()})
 
     # tap thresholds in the precharge half of the reference, at the centre code
     win = [x for x in windows if x[0] == "track" and x[1] == TRACK_HELD][0]
@@ -690,7 +738,10 @@ def main(root, out, source):
              f"code_delay_s is {LOGIC_DELAY * 1e12:.0f} ps of the loop deck's logic bridges plus "
              f"the tracking gates' delay through bank_drv",
              f"tc_ppm_per_c from a second run at {temp_tc:g} C, coarse {COARSE_ORDER[0]}, "
-             f"medium {MEDIUM_HELD}, tracking {TRACK_HELD}"]
+             f"medium {MEDIUM_HELD}, tracking {TRACK_HELD}",
+             f"medium {' '.join(str(m) for m in range(16) if m not in MEDIUM_ORDER)} formed from "
+             f"their group's base and the low-bit steps of medium {MEDIUM_SOURCE} to "
+             f"{MEDIUM_SOURCE + 3}, the others measured"]
     text = fit_text(corner, source, chosen, m, tc, notes)
     read_fit(text)
     with open(out, "w") as f:

@@ -178,6 +178,30 @@ changes = fit.code_changes(windows)
 pins = sorted({pin for _, pin, _ in changes})
 check(pins == ["t0", "t1", "t2", "t3"], f"every tracking pin changes in the run: {pins}")
 
+# ---- medium codes formed from their group's base and group 8's low-bit steps
+# A bank whose steps depend on the group (bits 2 and 3) and on the low bits together, not on
+# each bit alone: the forming is exact for it, and a bit-by-bit sum would miss code 3 by 3 MHz.
+group_base = {0: 3.300e9, 4: 3.262e9, 8: 3.227e9, 12: 3.190e9}
+low_step = {0: 0.0, 1: -6.5e6, 2: -13.0e6, 3: -22.5e6}
+bank = {m: group_base[m & 12] + low_step[m & 3] for m in range(16)}
+given = {m: bank[m] for m in fit.MEDIUM_ORDER}
+formed = fit.formed_medium(given)
+check(sorted(formed) == list(range(16)) and all(abs(formed[m] - bank[m]) < 1e-3 for m in range(16)),
+      f"formed codes exact for a bank of group and low-bit steps: 3 at {formed[3] / 1e9:.6f} GHz")
+check(all(formed[m] == given[m] for m in given), "measured codes pass through unchanged")
+check(formed[13] < formed[12] and formed[1] < formed[0], "a formed code runs slower than its base")
+check(abs((formed[15] - formed[12]) - (bank[11] - bank[8])) < 1e-3,
+      "code 15 steps from 12 as 11 from 8, not twice that nor the other way")
+skewed = dict(given)
+for m in (5, 6, 7):
+    skewed[m] += 4e6
+formed = fit.formed_medium(skewed)
+check(abs(formed[3] - bank[3]) < 1e-3, "group 4's own steps do not move the formed codes")
+fails(lambda: fit.formed_medium({m: f for m, f in given.items() if m != 9}),
+      "a missing code of group 8 fails")
+fails(lambda: fit.formed_medium({m: f for m, f in given.items() if m != 12}),
+      "a missing group base fails")
+
 # ---- coarse choice, both orders
 f = [3.50e9, 3.42e9, 3.34e9, 3.27e9, 3.19e9, 3.12e9, 3.05e9, 2.98e9]
 check(fit.choose_coarse(dict(enumerate(f))) == 4, "nearest 3.2 GHz, falling frequencies")
@@ -271,17 +295,39 @@ with tempfile.TemporaryDirectory() as d:
     finally:
         os.chdir(here)
 
-# ---- schedule: every code once, the tracking sweep inside the medium sweep
+# ---- schedule: every measured code once, the tracking sweep inside the medium sweep
 windows = fit.schedule(chosen=3)
 codes = [(w[0], w[1]) for w in windows]
 check(sorted(c for b, c in codes if b == "coarse") == list(range(8))
-      and sorted(c for b, c in codes if b == "medium") == list(range(16))
+      and sorted(c for b, c in codes if b == "medium") == sorted(fit.MEDIUM_ORDER)
       and sorted(c for b, c in codes if b == "track") == sorted(fit.TRACK_CODES),
-      "every code of the fit file is measured once")
+      "every measured code once")
+check(all(m in fit.MEDIUM_ORDER for m in range(4, 13)) and 0 in fit.MEDIUM_ORDER,
+      "medium 4 to 12 and 0 measured")
+mediums = [w for w in windows if w[0] == "medium"]
+check(abs(mediums[0][4] - mediums[0][3] - fit.SETTLE_CHOSEN) < 1e-15
+      and all(abs(b[4] - b[3] - (fit.SETTLE_JUMP if abs(b[1] - a[1]) > 1 else fit.SETTLE_MEDIUM)) < 1e-15
+              for a, b in zip(mediums, mediums[1:]) if {a[1], b[1]} != {7, 8}),
+      "a medium jump of more than one code waits as a coarse jump")
+check(all(abs(b[4] - b[3] - fit.SETTLE_CARRY) < 1e-15 for a, b in zip(windows, windows[1:])
+          if b[0] == "medium" and a[2][1] ^ b[2][1] == 15),
+      "the window after the medium carry (all four bits) waits SETTLE_CARRY")
+check(fit.medium_settle(7, 8) == fit.SETTLE_CARRY and fit.medium_settle(8, 7) == fit.SETTLE_CARRY
+      and fit.medium_settle(6, 7) == fit.SETTLE_MEDIUM and fit.medium_settle(12, 4) == fit.SETTLE_JUMP
+      and fit.medium_settle(0, None) == fit.SETTLE_CHOSEN, "medium waits by the bits that move")
+tracks = [w for w in windows if w[0] == "track"]
+check(tracks[0][3] - (fit.coarse_end() + fit.CHOICE_PAUSE) > 22e-9,
+      "the tracking sweep starts over 22 ns after the step to the chosen coarse code")
+ref_edges = fit.REF_FIRST + 5e-9 * np.arange(20)
+check(not any(w[4] <= e <= w[5] for w in windows
+                if w[0] == "track" or (w[0] == "medium" and 4 <= w[1] <= 12) for e in ref_edges),
+      "no CKREF edge inside a tracking window or a medium window from 4 to 12")
 check(all(w[3] < w[4] < w[5] for w in windows) and all(a[5] <= b[3] + 1e-15 for a, b in zip(windows, windows[1:])),
       "windows in order, each measured after its change")
 first_track = [n for n, w in enumerate(windows) if w[0] == "track"][0]
 check(windows[first_track - 1][2] == (3, 8, 8), "the tracking sweep follows medium 8")
+after = [w for w in windows if w[0] == "medium" and w[1] == 7][0]
+check(windows[windows.index(after) - 1][2] == (3, 8, 8), "medium 7 is entered from 8")
 centre = [w for w in windows if w[0] == "track" and w[1] == 8][0]
 check(fit.precharge_time(centre[4], centre[5]) >= fit.THRESHOLD_PRECHARGE - 1e-15,
       "the threshold window holds enough of CKREF low")

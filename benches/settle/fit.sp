@@ -9,7 +9,6 @@
 * ---- models and cells
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/ring_active.sp
 .include @ROOT@/circuits/ring.sp
 .include @ROOT@/circuits/tdc.sp
 .options method=trap klu

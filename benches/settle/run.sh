@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
-NCYC=140          # settling (40 cycles at tt) with margin, then the 50 judged cycles
+NCYC=100          # settling (26 to 29 cycles at the corners) with margin, then the 50 judged cycles
 TMAX=500e-12
 
 root=$(pwd)
@@ -16,7 +16,7 @@ for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER; 
     fi
 done
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/ring.sp" \
-         "$root/circuits/ring_active.sp" "$root/circuits/tdc.sp" "$here/fit.sp" \
+         "$root/circuits/tdc.sp" "$here/fit.sp" \
          "$here/settle.sp" "$here/settle_core.sp" "$here/start.sp" "$here/osc_beh.sp" \
          "$here/fit.py" "$here/figures.py" \
          "$root/scripts/build_cosim.sh"; do

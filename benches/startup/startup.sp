@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 
 * ---- include -----------------------------------------------------------------
-.include ../../circuits/ring_active.sp
 .include ../../circuits/ring.sp
 .include ../../circuits/tdc.sp
 
@@ -16,7 +15,8 @@
 .param tsave = 15n
 .param tstop = 120n
 .param tkick = 40n
-.tran 10p {tstop} {tsave} 100p
+.param tmax  = 100p
+.tran 10p {tstop} {tsave} {tmax}
 
 * ---- sources -----------------------------------------------------------------
 * ring and bias on their own supply, for the bias current
@@ -111,10 +111,15 @@ XTDC smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 smp8 smp9 smp10 smp11 smp12 smp13 s
 * Each ramp runs at the default step tolerance until 5 ns before its end and then in 2 ns
 * chunks. Once tap 0 swings 0.5 V the tolerance is reset after every chunk for about 64 steps a
 * period (0.3 to 7): measure.py needs 50 in every period it reads and rejects the run otherwise.
-* A ramp stops once full amplitude is proven, no earlier than 15 ns after the kick: tap 0 swings
-* at least 1 V, within 2% of its swing 6 ns before and at a frequency within 0.3%. A ring that
-* never gets there runs on to tstop. An option set while a run is paused takes effect only in a
-* run started by `run` from .tran.
+* A ramp stops once full amplitude is proven, no earlier than 8 ns after the kick (20 ns ramp) or
+* 5 ns after the ramp (500 ns ramp): in two chunks in a row tap 0 swings at least 1 V, within 2%
+* of its swing in the chunk before and at a frequency within 0.3% of it. With one such chunk the
+* ss record ended less than 1 ns after the first point at which measure.py could read a start
+* time. A ring that never gets there runs on to tstop. An option set while a run is paused takes
+* effect only in a run started by `run` from .tran.
+* The 500 ns ramp takes steps of up to 500 ps before its chunks. With 100 ps steps the ring grew
+* from rounding error about 100 ns before the kick (tt), so the kick started nothing, and those
+* 100 ns took half the steps before the chunks; with 500 ps it starts at the kick (tt, ss).
 .control
 set num_threads=1
 set wr_singlescale
@@ -128,13 +133,14 @@ while ramp lt 2
   if ramp eq 0
     set table = ramp_20ns.txt
     let tquiet = 15n
-    let tproof = 55n
+    let tproof = 48n
   else
     set table = ramp_500ns.txt
     alterparam tramp = 500n
     alterparam tsave = 495n
     alterparam tstop = 600n
     alterparam tkick = 490n
+    alterparam tmax = 500p
     reset
     let tquiet = 495n
     let tproof = 505n
@@ -151,11 +157,8 @@ while ramp lt 2
   option trtol=$&tol
   let tend = tquiet
   let swing1 = 0
-  let swing2 = 0
-  let swing3 = 0
   let freq1 = 0
-  let freq2 = 0
-  let freq3 = 0
+  let steady1 = 0
   let proven = 0
   while proven eq 0
     let tnext = tend + 2n
@@ -197,14 +200,12 @@ while ramp lt 2
     end
 
     * full amplitude proven
-    if (tend ge tproof) and (swing ge 1) and (abs(swing - swing3) le 0.02 * swing) and (abs(freq - freq3) le 0.003 * freq)
+    let steady = (swing ge 1) and (abs(swing - swing1) le 0.02 * swing) and (abs(freq - freq1) le 0.003 * freq)
+    if (tend ge tproof) and steady and steady1
       let proven = 1
     end
-    let swing3 = swing2
-    let swing2 = swing1
+    let steady1 = steady
     let swing1 = swing
-    let freq3 = freq2
-    let freq2 = freq1
     let freq1 = freq
   end
 

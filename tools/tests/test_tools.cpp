@@ -794,6 +794,206 @@ void test_spur() {
     }
 }
 
+// ---------------------------------------------------------------- kr_spacing
+
+const std::size_t LANES = 16;
+
+// Sixteen lanes on one period: tap k rises at T0_LANES + i P + k P / 16 + rise_ps[k] and falls
+// duty[k] P after its unshifted rise, plus fall_ps[k]. Lane `drop` (if any) misses its rise in
+// cycle `drop_cycle`, and from cycle `dead_from` on it holds low.
+struct Lanes {
+    double period = T0;
+    double pitch = T0 / 16;
+    int cycles = 12;
+    std::vector<double> rise_ps = std::vector<double>(LANES, 0.0);
+    std::vector<double> fall_ps = std::vector<double>(LANES, 0.0);
+    std::vector<double> duty = std::vector<double>(LANES, 0.5);
+    std::size_t lanes = LANES;
+    int drop = -1, drop_cycle = -1;
+    int dead = -1, dead_from = 1000;
+};
+
+const double T0_LANES = 0.5e-9;
+
+std::string make_lanes(const std::string& name, const Lanes& c) {
+    std::vector<Pwl> sigs;
+    std::vector<std::string> names;
+    const double t_end = T0_LANES + (c.cycles + 1) * c.period;
+    for (std::size_t k = 0; k < c.lanes; ++k) {
+        std::vector<double> r, f;
+        for (int i = 0; i < c.cycles; ++i) {
+            if (static_cast<int>(k) == c.dead && i >= c.dead_from) break;
+            const double base = T0_LANES + i * c.period + static_cast<double>(k) * c.pitch;
+            if (static_cast<int>(k) == c.drop && i == c.drop_cycle) continue;
+            r.push_back(base + c.rise_ps[k] * PS);
+            f.push_back(base + c.duty[k] * c.period + c.fall_ps[k] * PS);
+        }
+        sigs.push_back(clock_pwl(r, f, t_end));
+        names.push_back("v(ph" + std::to_string(k) + ")");
+    }
+    write_table(data(name), names, sigs, t_end);
+    return data(name);
+}
+
+std::vector<std::string> lane_args(const std::string& file, const std::vector<std::string>& extra = {}) {
+    std::vector<std::string> a{file};
+    a.insert(a.end(), extra.begin(), extra.end());
+    return a;
+}
+
+void test_spacing() {
+    const double d = T0 / 16 / PS;  // 19.53 ps
+    {
+        const Run r = run("kr_spacing", lane_args(make_lanes("p_even.txt", Lanes{})));
+        near("spacing even", r, "spacing_err_ps", 0.0, 0.01);
+        near("spacing even", r, "period_ps", 312.5, 0.01);
+        near("spacing even", r, "cycles_rise", 11, 0);
+        near("spacing even", r, "cycles_fall", 11, 0);
+        near("spacing even", r, "duty_min_pct", 50.0, 0.01);
+        near("spacing even", r, "duty_max_pct", 50.0, 0.01);
+        check("spacing even rows", rows_of(r, "spacing").size() == 32 && rows_of(r, "duty").size() == 16 &&
+                                       std::fabs(cell(r, "spacing", 7, 5) - d) < 0.01,
+              show(r));
+    }
+    // The worst of two unequal errors, whichever tap carries it, and its sign.
+    for (const bool swapped : {false, true}) {
+        Lanes c;
+        c.rise_ps[4] = swapped ? -2.1 : 1.5;
+        c.rise_ps[11] = swapped ? 1.5 : -2.1;
+        const std::string tag = swapped ? "spacing -2.1 ps on tap 4, +1.5 on 11" : "spacing +1.5 ps on tap 4, -2.1 on 11";
+        const Run r = run("kr_spacing", lane_args(make_lanes(swapped ? "p_two_b.txt" : "p_two_a.txt", c)));
+        near(tag, r, "spacing_err_ps", 2.1, 0.01);
+        near(tag, r, "spacing_err_rise_ps", 2.1, 0.01);
+        near(tag, r, "spacing_err_fall_ps", 0.0, 0.01);
+        const double s3 = swapped ? -2.1 : 1.5, s10 = swapped ? 1.5 : -2.1;
+        check(tag + " rows", std::fabs(cell(r, "spacing", 3, 6) - s3) < 0.01 &&
+                                 std::fabs(cell(r, "spacing", 4, 6) + s3) < 0.01 &&
+                                 std::fabs(cell(r, "spacing", 10, 6) - s10) < 0.01 &&
+                                 std::fabs(cell(r, "spacing", 11, 6) + s10) < 0.01 &&
+                                 std::fabs(cell(r, "spacing", 10, 5) - (d + s10)) < 0.01,
+              show(r));
+    }
+    // Rising against falling, in both orders.
+    for (const bool swapped : {false, true}) {
+        Lanes c;
+        (swapped ? c.fall_ps : c.rise_ps)[6] = 1.0;
+        (swapped ? c.rise_ps : c.fall_ps)[9] = 2.4;
+        const std::string tag = swapped ? "spacing rise 2.4, fall 1.0" : "spacing rise 1.0, fall 2.4";
+        const Run r = run("kr_spacing", lane_args(make_lanes(swapped ? "p_edge_b.txt" : "p_edge_a.txt", c)));
+        near(tag, r, "spacing_err_ps", 2.4, 0.01);
+        near(tag, r, "spacing_err_rise_ps", swapped ? 2.4 : 1.0, 0.01);
+        near(tag, r, "spacing_err_fall_ps", swapped ? 1.0 : 2.4, 0.01);
+    }
+    {
+        Lanes c;
+        c.rise_ps[0] = 1.2;
+        const Run r = run("kr_spacing", lane_args(make_lanes("p_tap0.txt", c)));
+        near("spacing +1.2 ps on tap 0", r, "spacing_err_ps", 1.2, 0.01);
+        near("spacing +1.2 ps on tap 0", r, "period_ps", 312.5, 0.01);
+        check("spacing +1.2 ps on tap 0 rows", std::fabs(cell(r, "spacing", 15, 6) - 1.2) < 0.01 &&
+                                                   std::fabs(cell(r, "spacing", 0, 6) + 1.2) < 0.01,
+              show(r));
+    }
+    // A swapped pair of taps moves the figure by two pitches.
+    {
+        std::vector<std::string> a;
+        for (std::size_t k = 0; k < LANES; ++k) {
+            const std::size_t lane = k == 5 ? 6 : k == 6 ? 5 : k;
+            a.insert(a.end(), {"--sig", "ph" + std::to_string(lane)});
+        }
+        const Run r = run("kr_spacing", lane_args(data("p_even.txt"), a));
+        near("spacing taps 5 and 6 swapped", r, "spacing_err_ps", 2 * d, 0.01);
+        check("spacing taps 5 and 6 swapped rows", std::fabs(cell(r, "spacing", 4, 6) - d) < 0.01 &&
+                                                       std::fabs(cell(r, "spacing", 5, 6) + 2 * d) < 0.01 &&
+                                                       std::fabs(cell(r, "spacing", 6, 6) - d) < 0.01,
+              show(r));
+    }
+    // Period: half rate with its own even taps, and taps spread over half the period.
+    {
+        Lanes c;
+        c.period = 2 * T0;
+        c.pitch = 2 * T0 / 16;
+        const Run r = run("kr_spacing", lane_args(make_lanes("p_half_rate.txt", c)));
+        near("spacing half rate", r, "period_ps", 625.0, 0.01);
+        near("spacing half rate", r, "spacing_err_ps", 0.0, 0.01);
+        check("spacing half rate rows", std::fabs(cell(r, "spacing", 2, 5) - 2 * d) < 0.01, show(r));
+    }
+    {
+        Lanes c;
+        c.pitch = T0 / 32;
+        c.duty = std::vector<double>(LANES, 0.25);
+        const Run r = run("kr_spacing", lane_args(make_lanes("p_half_span.txt", c)));
+        near("spacing taps over half a period", r, "period_ps", 312.5, 0.01);
+        near("spacing taps over half a period", r, "spacing_err_ps", 15 * T0 / 32 / PS, 0.01);
+    }
+    // Duty cycles 40 and 57 % on two lanes.
+    {
+        Lanes c;
+        c.duty[3] = 0.40;
+        c.duty[12] = 0.57;
+        const Run r = run("kr_spacing", lane_args(make_lanes("p_duty.txt", c)));
+        near("spacing duty 40 and 57 %", r, "duty_min_pct", 40.0, 0.01);
+        near("spacing duty 40 and 57 %", r, "duty_max_pct", 57.0, 0.01);
+        near("spacing duty 40 and 57 %", r, "spacing_err_rise_ps", 0.0, 0.01);
+        check("spacing duty rows", std::fabs(cell(r, "duty", 3, 2) - 40.0) < 0.01 &&
+                                       std::fabs(cell(r, "duty", 12, 2) - 57.0) < 0.01,
+              show(r));
+    }
+    // A window of whole cycles: from the third rise of tap 0 to just after its eighth.
+    {
+        const Run r = run("kr_spacing", lane_args(data("p_two_a.txt"),
+                                                  {"--from", num(T0_LANES + 2 * T0 - 1e-12),
+                                                   "--to", num(T0_LANES + 7 * T0 + 1e-12)}));
+        near("spacing window", r, "cycles_rise", 5, 0);
+        near("spacing window", r, "spacing_err_ps", 2.1, 0.01);
+    }
+
+    // bad input
+    {
+        Lanes c;
+        c.lanes = 15;
+        fails("spacing missing lane", run("kr_spacing", lane_args(make_lanes("p_15_lanes.txt", c))),
+              "no column named 'ph15'");
+    }
+    fails("spacing missing record", run("kr_spacing", lane_args(data("no_such_file.txt"))), "cannot open");
+    {
+        std::ifstream in(data("p_even.txt"));
+        std::ofstream out(data("p_garbled.txt"));
+        std::string line;
+        for (int n = 1; std::getline(in, line); ++n) {
+            if (n == 40) {
+                const std::size_t e = line.find('e', line.find_first_not_of(' ', line.find(' ', 2)));
+                line[e - 2] = 'O';
+            }
+            out << line << "\n";
+        }
+    }
+    fails("spacing garbled line", run("kr_spacing", lane_args(data("p_garbled.txt"))), ":40: field 2");
+    fails("spacing 2 rises of tap 0 in the window",
+          run("kr_spacing", lane_args(data("p_even.txt"), {"--from", num(T0_LANES + 10 * T0 - 1e-12)})),
+          "need at least 3 rising edges of ph0");
+    {
+        Lanes c;
+        c.dead = 7;
+        c.dead_from = 5;
+        fails("spacing lane 7 stops", run("kr_spacing", lane_args(make_lanes("p_dead.txt", c))),
+              "lane ph7 has 0 rising edges");
+    }
+    {
+        Lanes c;
+        c.drop = 9;
+        c.drop_cycle = 6;
+        fails("spacing lane 9 misses a rise", run("kr_spacing", lane_args(make_lanes("p_drop.txt", c))),
+              "lane ph9 has 0 rising edges");
+    }
+    fails("spacing one --sig", run("kr_spacing", lane_args(data("p_even.txt"), {"--sig", "ph0"})), "16 times");
+    fails("spacing --to before --from", run("kr_spacing", lane_args(data("p_even.txt"), {"--from", "2e-9", "--to", "1e-9"})),
+          "--to");
+    fails("spacing --th abc", run("kr_spacing", lane_args(data("p_even.txt"), {"--th", "abc"})), "--th");
+    fails("spacing unknown option", run("kr_spacing", lane_args(data("p_even.txt"), {"--edge", "rise"})),
+          "unknown option");
+}
+
 // ---------------------------------------------------------------- bad input
 
 void test_bad_inputs() {
@@ -872,6 +1072,7 @@ int main(int argc, char** argv) {
         test_period_phase();
         test_tie();
         test_spur();
+        test_spacing();
         test_bad_inputs();
     } catch (const std::exception& e) {
         check("test harness", false, e.what());

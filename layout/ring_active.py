@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# ring_active.py   Layout of the ring's amplifiers, gate taps and banks
+# -----------------------------------------------------------------------------
+import math
+import sys
+
+import klayout.db as db
+
+# ---- layers (GDS layer, datatype) -------------------------------------------
+LAYER = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li":  (67, 20), "mcon":  (67, 44),
+    "m1":    (68, 20), "via":   (68, 44), "m2":    (69, 20), "via2":  (69, 44),
+    "m3":    (70, 20), "via3":  (70, 44), "m4":    (71, 20), "capm":  (89, 44),
+    "nsdm":  (93, 44), "psdm":  (94, 20), "lvtn":  (125, 44), "npc":  (95, 20),
+    "rpm":   (86, 20),
+}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+# ---- rules used for placement (um) ------------------------------------------
+SD          = 0.29    # source/drain strip: licon 0.17 and 0.06 to gate or diff edge
+ENDCAP      = 0.13
+BAR_GAP     = 0.15    # diffusion to the shared gate bar
+BAR_H       = 0.33
+GAP_GROUP   = 0.30    # diffusions that share one gate bar
+GAP_CONTACT = 0.65    # room for a gate contact and its riser left of a group
+NWELL_NDIFF = 0.34
+RISER_W     = 0.29
+TRACK_W     = 0.32
+TRACK_P     = 0.46
+M3_W        = 0.40
+Y_DIFF      = 0.50    # diffusion bottom above the rail centre
+ROW_TOP_GAP = 0.90    # last track (line b) centre to the next rail centre
+
+UNIT        = 3.30    # coarse MIM unit
+CAPM_SP     = 0.84
+CAPM_SP_X   = 1.60    # capm under different bottom plates
+PLATE_ENC   = 0.14
+INSET       = 0.45    # via3 cluster centre to the capm edges
+X_STRAP_A   = 2.5     # line straps, between the coarse nodes' verticals
+X_STRAP_B   = 24.0
+X_VSS       = 12.9    # supply straps of a section, clear of the line tracks
+X_VR        = 14.8
+X_RES       = 7.55    # first gate resistor: both landings clear of the supply straps
+VSS_BUS     = [(-4.4, 0.1)]
+VR_BUS      = [(0.5, 2.7), (-7.0, -4.8)]   # the upper one stays below the lowest line track
+
+
+def nm(value):
+    return int(round(value * 200.0)) * 5
+
+
+class Painter:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.implants = {name: db.Region() for name in ("nsdm", "psdm", "lvtn", "rpm", "npc")}
+
+    def box(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*LAYER[layer])
+        rect = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+        if layer in self.implants:
+            self.implants[layer].insert(rect)
+        else:
+            self.cell.shapes(index).insert(rect)
+
+    def finish(self):
+        # Implants closer than their spacing rule are merged to one shape.
+        for name, region in self.implants.items():
+            merged = region.merged().sized(nm(0.2)).sized(-nm(0.2))
+            self.cell.shapes(self.layout.layer(*LAYER[name])).insert(merged)
+
+
+# ---- contacts and vias ------------------------------------------------------
+def cuts(lo, hi, size, pitch, margin):
+    count = max(1, int((hi - lo - 2 * margin - size) / pitch + 1e-6) + 1)
+    start = (lo + hi) / 2 - ((count - 1) * pitch + size) / 2
+    return [start + k * pitch for k in range(count)]
+
+
+def via1(p, x, y):
+    p.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(p, x, y):
+    p.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def via3(p, x, y):
+    p.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def landing(p, x, y):
+    # The half coil's mid node lands here from met4.
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            via1(p, x + dx, y + dy)
+            via2(p, x + dx * 1.5, y + dy * 1.5)
+            via3(p, x + dx * 1.5, y + dy * 1.5)
+    for metal in ("m2", "m3", "m4"):
+        p.box(metal, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+
+
+# ---- row model --------------------------------------------------------------
+class Mos:
+    def __init__(self, kind, lvt, w, l, nf, g, d, s):
+        self.kind, self.lvt, self.w, self.l, self.nf = kind, lvt, w, l, nf
+        self.g, self.d, self.s = g, d, s
+
+    def width(self):
+        return self.nf * self.l + (self.nf + 1) * SD
+
+
+class Row:
+    """Devices on one rail, facing one channel of horizontal met2 tracks above."""
+
+    def __init__(self, p, y, tracks, wmax):
+        self.p, self.y = p, y
+        self.tracks = tracks
+        self.wmax = wmax
+        self.track0 = y + Y_DIFF + wmax + BAR_GAP + BAR_H + 0.45
+        self.risers = []
+        self.rail_gaps = []
+        self.x = 0.0
+
+    def height(self):
+        return self.track0 - self.y + TRACK_P * (len(self.tracks) - 1) + ROW_TOP_GAP
+
+    def track_y(self, net):
+        return self.track0 + TRACK_P * self.tracks.index(net)
+
+    # -- a transistor group sharing one gate bar, contact at the left --
+    def group(self, devices, supply):
+        p = self.p
+        self.x += GAP_CONTACT
+        left = self.x
+        y0 = self.y + Y_DIFF
+        wtop = max(d.w for d in devices)
+        bar_y = y0 + wtop + BAR_GAP
+        for number, dev in enumerate(devices):
+            if number:
+                self.x += GAP_GROUP
+            x0 = self.x
+            x1 = x0 + dev.width()
+            p.box("diff", x0, y0, x1, y0 + dev.w)
+            implant = "nsdm" if dev.kind == "n" else "psdm"
+            p.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + dev.w + 0.125)
+            if dev.lvt:
+                p.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + dev.w + 0.18)
+            for finger in range(dev.nf):
+                gx = x0 + SD + finger * (dev.l + SD)
+                p.box("poly", gx, y0 - ENDCAP, gx + dev.l, bar_y + 0.01)
+            for strip in range(dev.nf + 1):
+                sx = x0 + SD / 2 + strip * (dev.l + SD)
+                net = dev.s if strip % 2 == 0 else dev.d
+                self.strip(sx, y0, dev.w, net, supply)
+            self.x = x1
+        right = self.x
+        # gate bar and contact
+        cx = left - 0.335
+        p.box("poly", cx - 0.135, bar_y, right - SD + 0.0, bar_y + BAR_H)
+        lc = bar_y + BAR_H / 2
+        p.box("licon", cx - 0.085, lc - 0.085, cx + 0.085, lc + 0.085)
+        p.box("npc", cx - 0.185, lc - 0.185, cx + 0.185, lc + 0.185)
+        p.box("li", cx - 0.085, lc - 0.18, cx + 0.085, lc + 0.18)
+        p.box("mcon", cx - 0.085, lc - 0.085, cx + 0.085, lc + 0.085)
+        self.risers.append((cx, lc - 0.145, devices[0].g))
+
+    def strip(self, sx, y0, w, net, supply):
+        p = self.p
+        licons = cuts(y0, y0 + w, 0.17, 0.34, 0.06)
+        for ly in licons:
+            p.box("licon", sx - 0.085, ly, sx + 0.085, ly + 0.17)
+        li0 = min(y0, licons[0] - 0.08)
+        li1 = max(y0 + w, licons[-1] + 0.25)
+        p.box("li", sx - 0.085, li0, sx + 0.085, li1)
+        mcons = cuts(y0, y0 + w, 0.17, 0.36, 0.06)
+        for my in mcons:
+            p.box("mcon", sx - 0.085, my, sx + 0.085, my + 0.17)
+        if net == supply:
+            p.box("m1", sx - RISER_W / 2, self.y, sx + RISER_W / 2, mcons[-1] + 0.23)
+        else:
+            self.risers.append((sx, mcons[0] - 0.06, net))
+
+    # -- P devices in an n-well island with its own tap --
+    def island(self, groups):
+        p = self.p
+        x0 = self.x + NWELL_NDIFF
+        self.x = x0
+        top = 0.0
+        for devices in groups:
+            self.group(devices, "vr")
+            top = max(top, max(d.w for d in devices))
+        right = self.x
+        x1 = right + 0.55
+        p.box("nwell", x0, self.y - 0.38, x1, self.y + Y_DIFF + top + 0.18)
+        # The tap stays 0.3 inside the well so its implant clears the corners of nsdm outside.
+        p.box("tap", x0 + 0.3, self.y - 0.2, x1 - 0.3, self.y + 0.2)
+        p.box("nsdm", x0 + 0.175, self.y - 0.325, x1 - 0.175, self.y + 0.325)
+        for lx in cuts(x0 + 0.3, x1 - 0.3, 0.17, 0.34, 0.12):
+            p.box("licon", lx, self.y - 0.085, lx + 0.17, self.y + 0.085)
+        p.box("li", x0 + 0.3, self.y - 0.085, x1 - 0.3, self.y + 0.085)
+        for mx in cuts(x0 + 0.3, x1 - 0.3, 0.17, 0.36, 0.06):
+            p.box("mcon", mx, self.y - 0.085, mx + 0.17, self.y + 0.085)
+        p.box("m1", x0 + 0.18, self.y - 0.24, x1 - 0.05, self.y + 0.24)
+        self.risers.append((right + 0.35, self.y, "vr"))
+        self.rail_gaps.append((x0 - 0.13, x1 + 0.13))
+        self.x = x1 + NWELL_NDIFF - GAP_CONTACT + 0.55
+
+    # -- high-sheet poly resistor, input head at the rail, output head up --
+    def resistor(self, net_out, gap_before):
+        p = self.p
+        rx = self.x + gap_before
+        ry = self.y + 0.75
+        width = 5.73
+        body = 0.51      # Magic reads the body 0.16 short and needs 0.35
+        head = 2.2
+        top = ry + 2 * head + body
+        p.box("poly", rx, ry, rx + width, top)
+        p.box("polyres", rx, ry + head, rx + width, ry + head + body)
+        p.box("npc", rx - 0.1, ry - 0.1, rx + width + 0.1, top + 0.1)
+        p.box("rpm", rx - 0.2, ry - 0.2, rx + width + 0.2, top + 0.2)
+        p.box("psdm", rx - 0.2, ry - 0.2, rx + width + 0.2, top + 0.2)
+        pins = []
+        for h0 in (ry, ry + head + body):
+            for k in range(8):
+                sx = rx + 0.285 + k * 0.71
+                p.box("licon", sx, h0 + 0.08 + (0.04 if h0 > ry else 0.0),
+                      sx + 0.19, h0 + 2.08 + (0.04 if h0 > ry else 0.0))
+            l0 = h0 + (0.04 if h0 > ry else 0.0)
+            p.box("li", rx + 0.205, l0, rx + width - 0.205, l0 + 2.16)
+            for mx in cuts(rx + 0.205, rx + width - 0.205, 0.17, 0.36, 0.06):
+                for my in cuts(l0 + 0.3, l0 + 1.86, 0.17, 0.36, 0.0):
+                    p.box("mcon", mx, my, mx + 0.17, my + 0.17)
+            p.box("m1", rx + 0.2, l0 + 0.24, rx + width - 0.2, l0 + 1.92)
+            pins.append((rx + width / 2, l0 + 1.08))
+        self.risers.append((rx + width / 2, pins[1][1], net_out))
+        self.x = rx + width
+        landing(p, *pins[0])
+        return pins[0]
+
+    # -- channel: risers and vias, track extents collected by net --
+    def channel(self, segments):
+        p = self.p
+        for x, y_from, net in self.risers:
+            ty = self.track_y(net)
+            p.box("m1", x - RISER_W / 2, y_from, x + RISER_W / 2, ty + 0.16)
+            via1(p, x + 0.015, ty)
+            segments.setdefault((id(self), self.tracks.index(net), net), []).append(x)
+
+    def rail(self, x0, x1):
+        p = self.p
+        pieces = [(x0, x1)]
+        for g0, g1 in self.rail_gaps:
+            kept = []
+            for start, end in pieces:
+                if g1 <= start or g0 >= end:
+                    kept.append((start, end))
+                    continue
+                if g0 > start:
+                    kept.append((start, g0))
+                if g1 < end:
+                    kept.append((g1, end))
+            pieces = kept
+        for start, end in pieces:
+            if end - start < 1.0:
+                continue
+            p.box("tap", start, self.y - 0.2, end, self.y + 0.2)
+            p.box("psdm", start - 0.125, self.y - 0.325, end + 0.125, self.y + 0.325)
+            for lx in cuts(start, end, 0.17, 0.34, 0.12):
+                p.box("licon", lx, self.y - 0.085, lx + 0.17, self.y + 0.085)
+            p.box("li", start + 0.04, self.y - 0.085, end - 0.04, self.y + 0.085)
+            for mx in cuts(start, end, 0.17, 0.36, 0.1):
+                p.box("mcon", mx, self.y - 0.085, mx + 0.17, self.y + 0.085)
+            p.box("m1", start, self.y - 0.24, end, self.y + 0.24)
+            for vx in cuts(start, end, 0.15, 2.0, 0.2):
+                via1(p, vx + 0.075, self.y)
+
+
+# ---- banks ------------------------------------------------------------------
+def fingers(width, row):
+    return int(math.ceil(width / row.wmax - 1e-6))
+
+
+# Caps on a sit at the left of a row and caps on b at the right, so each line's
+# track stays short and the two lines never run side by side.
+def bank(row, bits):
+    parts = []
+    for prefix, bit in bits:
+        if prefix == "m":
+            cap_w, cap_l = float(1 << bit), 0.5
+        else:
+            cap_w, cap_l = 0.42 * (1 << bit), 0.55
+        switch_w = 0.42 * (1 << bit)
+        cap_n, switch_n = fingers(cap_w, row), fingers(switch_w, row)
+        x, y, ctrl = "x%s%d" % (prefix, bit), "y%s%d" % (prefix, bit), "%s%d" % (prefix, bit)
+        parts.append((cap_w / cap_n, cap_l, cap_n, switch_w / switch_n, switch_n, x, y, ctrl))
+    if not parts:
+        return
+    for cap_w, cap_l, cap_n, _, _, x, _, _ in parts:
+        row.group([Mos("n", True, cap_w, cap_l, cap_n, "a", x, x)], "vss")
+    for _, _, _, sw_w, sw_n, x, y, ctrl in parts:
+        row.group([Mos("n", False, sw_w, 0.15, sw_n, ctrl, x, y),
+                   Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss")], "vss")
+    row.island([[Mos("p", True, 0.42, 0.35, 1, ctrl, x, "vr"),
+                 Mos("p", True, 0.42, 0.35, 1, ctrl, y, "vr")]
+                for _, _, _, _, _, x, y, ctrl in parts])
+    for cap_w, cap_l, cap_n, _, _, _, y, _ in parts:
+        row.group([Mos("n", True, cap_w, cap_l, cap_n, "b", y, y)], "vss")
+
+
+# Bit 0 sits next to the b side, where its bottom-plate node meets the MIM row at the
+# shortest distance, so the smallest bit carries the least wire.
+def coarse(row):
+    row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "xc%d" % bit, "a")] for bit in range(3)])
+    for bit in (2, 1, 0):
+        x, y, ctrl = "xc%d" % bit, "yc%d" % bit, "c%d" % bit
+        row.group([Mos("n", False, 5.0, 0.15, 1 << bit, ctrl, x, y),
+                   Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss"),
+                   Mos("n", False, 0.42, 0.15, 1, ctrl, y, "vss")], "vss")
+    row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "yc%d" % bit, "b")] for bit in (2, 1, 0)])
+
+
+def amplifiers(row):
+    row.group([Mos("n", True, 10.0, 0.3, 1, "ga", "a", "vss")], "vss")
+    row.island([[Mos("p", True, 10.0, 0.35, 2, "ga", "a", "vr")]])
+    pins = [row.resistor("ga", X_RES - row.x), row.resistor("gb", 0.6)]
+    row.x += 0.8
+    row.island([[Mos("p", True, 10.0, 0.35, 2, "gb", "b", "vr")]])
+    row.group([Mos("n", True, 10.0, 0.3, 1, "gb", "b", "vss")], "vss")
+    return pins
+
+
+# ---- rows of a section ------------------------------------------------------
+ROWS = [
+    ("t",   1.68, ["a", "xt1", "xt2", "xt3", "t1", "t2", "t3", "vr", "yt1", "yt2", "yt3", "b"]),
+    ("m1",  2.0,  ["a", "xm1", "xm0", "xt0", "m1", "m0", "t0", "vr", "ym1", "ym0", "yt0", "b"]),
+    ("m3",  8.0,  ["a", "xm3", "xm2", "m3", "m2", "vr", "ym3", "ym2", "b"]),
+    ("amp", 10.0, ["a", "vr", "ga", "gb", "b"]),
+    ("c",   5.0,  ["a", "xc0", "xc1", "xc2", "c0", "c1", "c2", "vr", "yc0", "yc1", "yc2", "b"]),
+]
+GLOBAL = {"c0", "c1", "c2", "m0", "m1", "m2", "m3", "t0", "t1", "t2", "t3", "vr"}
+
+
+def row_contents(name, row, tracking):
+    if name == "t":
+        bank(row, [("t", bit) for bit in (1, 2, 3)] if tracking else [])
+    elif name == "m1":
+        bank(row, [("m", 1), ("m", 0)] + ([("t", 0)] if tracking else []))
+    elif name == "m3":
+        bank(row, [("m", 3), ("m", 2)])
+    elif name == "amp":
+        return amplifiers(row)
+    elif name == "c":
+        coarse(row)
+    return None
+
+
+# ---- MIM region -------------------------------------------------------------
+def mim(p, x, y, size):
+    p.box("capm", x, y, x + size, y + size)
+
+
+def top_contact(p, cx, cy):
+    # Top plates are reached by small via3 clusters near the middle of each group: Magic
+    # counts met4 over a capm as capacitance between the plates, 1.4 fF for a covered unit.
+    p.box("m4", cx - 0.39, cy - 0.39, cx + 0.39, cy + 0.39)
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            via3(p, cx + dx, cy + dy)
+
+
+def m4_link(p, x0, y0, x1, y1):
+    p.box("m4", min(x0, x1) - 0.15, min(y0, y1) - 0.15, max(x0, x1) + 0.15, max(y0, y1) + 0.15)
+
+
+def unit_group(p, gx, ym, cols, rows, low=False):
+    """Units of one bottom plate, contacts at the corners that face the group's middle."""
+    step = UNIT + CAPM_SP
+    xs = [gx + UNIT / 2] if cols == 1 else [gx + UNIT - INSET, gx + step + INSET]
+    ys = [ym + UNIT - INSET, ym + step + INSET][:rows]
+    if low:
+        ys = [ym + INSET]
+    for c in range(cols):
+        for r in range(rows):
+            mim(p, gx + c * step, ym + r * step, UNIT)
+            top_contact(p, xs[c], ys[r])
+    p.box("m4", xs[0] - 0.39, ys[0] - 0.39, xs[-1] + 0.39, ys[-1] + 0.39)
+    return (xs[0] + xs[-1]) / 2, ys[0] - 0.39
+
+
+def section(layout, tracking):
+    cell = layout.create_cell("ring_section_track" if tracking else "ring_section")
+    p = Painter(layout, cell)
+    y = 0.0
+    rows = {}
+    pins = {}
+    for name, wmax, tracks in ROWS:
+        row = Row(p, y, tracks, wmax)
+        result = row_contents(name, row, tracking)
+        if result:
+            pins["bm_up"], pins["am_up"] = result
+        rows[name] = row
+        y += row.height()
+
+    # MIM region: coarse units on a (three bottom plates), then the units on b
+    ym = y + 1.2
+    step = UNIT + CAPM_SP
+    gap = ym + UNIT + CAPM_SP / 2
+    x0 = 1.0
+    plates = {"xc2": (x0, 2, 2), "xc1": (x0 + 2 * step + CAPM_SP_X - CAPM_SP, 1, 2),
+              "xc0": (x0 + 3 * step + 2 * CAPM_SP_X - CAPM_SP, 1, 1)}
+    landings = {}
+    reach = 0.0
+    for net, (px, cols, tiers) in plates.items():
+        cx, _ = unit_group(p, px, ym, cols, tiers)
+        m4_link(p, cx, ym + UNIT - INSET, cx, gap)
+        reach = max(reach, cx)
+        wx = cols * step - CAPM_SP
+        wy = tiers * step - CAPM_SP
+        p.box("m3", px - PLATE_ENC, ym - PLATE_ENC, px + wx + PLATE_ENC, ym + wy + PLATE_ENC)
+        landings[net] = (px + wx / 2, ym - PLATE_ENC)
+    xa, xb = X_STRAP_A, X_STRAP_B
+    m4_link(p, xa, gap, reach, gap)
+    p.box("m4", xa - 0.3, ym - 1.9, xa + 0.3, gap)
+    via3(p, xa, ym - 1.6)
+    x4 = plates["xc0"][0] + UNIT + CAPM_SP_X
+    groups = {"yc0": (0, 1, 1), "yc1": (1, 1, 2), "yc2": (2, 2, 2)}
+    for net, (col, cols, tiers) in groups.items():
+        lx, bottom = unit_group(p, x4 + col * step, ym, cols, tiers, low=(tiers == 1))
+        p.box("m4", lx - 0.3, ym - 1.9, lx + 0.3, bottom + 0.1)
+        via3(p, lx, ym - 1.6)
+        landings[net] = (lx, ym - 1.4)
+    bx1 = x4 + 3 * step + UNIT
+    p.box("m3", x4 - PLATE_ENC, ym - PLATE_ENC, bx1 + PLATE_ENC, ym + step + UNIT + PLATE_ENC)
+    width = bx1 + PLATE_ENC + 1.0
+
+    # verticals: line straps through every row, coarse nodes into the top channel
+    segments = {}
+    for row in rows.values():
+        row.channel(segments)
+    straps = {"a": (xa, ym - 1.4), "b": (xb, ym)}
+    for net, (sx, stop) in straps.items():
+        bottom = None
+        for row in rows.values():
+            if (id(row), row.tracks.index(net), net) in segments:
+                ty = row.track_y(net)
+                bottom = ty if bottom is None else min(bottom, ty)
+                via2(p, sx, ty)
+                segments.setdefault((id(row), row.tracks.index(net), net), []).append(sx)
+        p.box("m3", sx - M3_W / 2, bottom - 0.2, sx + M3_W / 2, stop)
+
+    # supply straps: every rail and vr track of the section down to the met4 buses
+    supplies = (("vss", X_VSS, VSS_BUS, [row.y for row in rows.values()]),
+                ("vr", X_VR, VR_BUS, [row.track_y("vr") for row in rows.values()]))
+    for _, sx, buses, taps in supplies:
+        p.box("m3", sx - 0.5, min(bus[0] for bus in buses) + 0.1, sx + 0.5, max(taps) + 0.25)
+        for ty in taps:
+            via2(p, sx - 0.25, ty)
+            via2(p, sx + 0.25, ty)
+        for bus in buses:
+            for vy in cuts(bus[0] + 0.1, bus[1] - 0.1, 0.2, 0.4, 0.1):
+                via3(p, sx - 0.2, vy + 0.1)
+                via3(p, sx + 0.2, vy + 0.1)
+    crow = rows["c"]
+    for net, (lx, stop) in landings.items():
+        ty = crow.track_y(net)
+        p.box("m3", lx - M3_W / 2, ty - 0.2, lx + M3_W / 2, stop)
+        via2(p, lx, ty)
+        segments.setdefault((id(crow), crow.tracks.index(net), net), []).append(lx)
+
+    # local tracks
+    rowmap = {id(row): row for row in rows.values()}
+    by_track = {}
+    for (rid, index, net), xs in segments.items():
+        if net in GLOBAL:
+            continue
+        row = rowmap[rid]
+        ty = row.track0 + TRACK_P * index
+        start, end = min(xs) - 0.3, max(xs) + 0.3
+        p.box("m2", start, ty - TRACK_W / 2, end, ty + TRACK_W / 2)
+        by_track.setdefault((rid, index), []).append((start, end, net))
+    for spans in by_track.values():
+        spans.sort()
+        for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+            if start - end < 0.14:
+                raise SystemExit("track overlap: %s and %s" % (first, second))
+
+    for row in rows.values():
+        row.rail(0.2, width - 0.2)
+    p.finish()
+    info = {"width": width, "rows": rows, "pins": pins, "a": (xa, ym - 2.0), "b": (xb, ym - 2.0)}
+    return cell, info
+
+
+# ---- ring: eight sections and the global tracks -----------------------------
+def label(layout, cell, metal, text, x, y):
+    cell.shapes(layout.layer(*PIN[metal])).insert(db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+    cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ring_active")
+    plain, info = section(layout, False)
+    track, _ = section(layout, True)
+    pitch = info["width"] + 0.6
+    for k in range(8):
+        cell = track if k in (0, 4) else plain
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(nm(k * pitch), 0))))
+    p = Painter(layout, top)
+    right = 8 * pitch
+    rows = info["rows"]
+    for row in rows.values():
+        p.box("m2", -0.5, row.y - 0.16, right, row.y + 0.16)
+        for net in row.tracks:
+            if net in GLOBAL:
+                ty = row.track_y(net)
+                p.box("m2", -0.5, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
+                if net != "vr":
+                    label(layout, top, "m2", net, -0.3, ty)
+    for net, buses in (("vss", VSS_BUS), ("vr", VR_BUS)):
+        for bus in buses:
+            p.box("m4", -0.5, bus[0], right, bus[1])
+        label(layout, top, "m4", net, -0.3, (buses[0][0] + buses[0][1]) / 2)
+
+    for k in range(8):
+        ox = k * pitch
+        label(layout, top, "m3", "a%d" % k, ox + info["a"][0], info["a"][1])
+        label(layout, top, "m3", "b%d" % k, ox + info["b"][0], info["b"][1])
+        up = (k - 1) % 8
+        bm_up = "am7" if k == 0 else "bm%d" % up
+        am_up = "bm7" if k == 0 else "am%d" % up
+        label(layout, top, "m4", bm_up, ox + info["pins"]["bm_up"][0], info["pins"]["bm_up"][1])
+        label(layout, top, "m4", am_up, ox + info["pins"]["am_up"][0], info["pins"]["am_up"][1])
+    p.finish()
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: ring_active.py OUT.gds")
+    main(sys.argv[1])

@@ -111,8 +111,8 @@ reason. The project is not signed off.
 
 On a fresh machine with the EDA tools, the SKY130 kit (`PDK_ROOT`) and `signoff`:
 
-    make lock-tt     # the main job: settling run and ten transistor cycles of lock at tt
-    make test        # the project's own tests (measurement tools, logic, model, benches' measurements)
+    make lock-tt            # the main job: settling run and ten transistor cycles of lock at tt
+    make -j"$(nproc)" test  # the project's own tests (measurement tools, logic, model, benches' measurements)
 
 `make lock-tt` runs the settle and loop benches at tt through `signoff sim` and ends with `LOCK
 SHOWN` and exit 0 when signoff reports both lock_tt and settle_tt met, or `LOCK NOT SHOWN` and
@@ -120,8 +120,8 @@ exit 1. The loop bench runs its block fit beside the transistor deck, so the tar
 25 minutes on three cores. signoff's own lines above the verdict also show the loop bench's
 comparison with the model (model_agreement and model_moved_share).
 
-CI runs `bash .ci/run`: it installs the Debian packages it uses, runs `make test` and `make
-logic-timing` (which fails CI on a negative slack), then `signoff run` on each configuration in
+Both build the GDS of ring_active from its script first (`make layout`). CI runs `bash .ci/run`:
+it installs the Debian packages it uses, runs `make -j"$(nproc)" test` and `make logic-timing` (which fails CI on a negative slack), then `signoff run` on each configuration in
 `signoff/`, prints the pending list, each bench run's minutes and their sum, and the CPU minutes
 of every process it started.
 
@@ -191,6 +191,36 @@ the measured bank-driver delay); the TDC compares the phase with the sixteen mea
 thresholds at the measured sampling instant; the Verilated kusari_logic closes the loop. It is
 noiseless: its figures are deterministic, and no figure of it is random jitter. MODEL_SPEED
 
+## Layout of ring_active
+
+ring_active, the ring's amplifiers with their gate taps and the three banks, is the one drawn
+block. `layout/ring_active.py` draws it with klayout.db from hand-placed shapes, and `make
+layout` writes `build/layout/ring_active.gds` (never committed). The eight sections stand side
+by side at a 38.1 um pitch, each with five rows of devices under one row of MIM units. Caps on
+line a sit at the left of each row and caps on b at the right, so the two lines never share a
+channel. The coils stay outside the cell as pi models: a_k and b_k land on met3 straps, am_k
+and bm_k on met4 over each gate resistor's input. vr and vss reach every section on met3 straps
+and met4 buses under the rows.
+
+![ring_active](doc/ring_active_layout.png)
+
+The figures below come from `signoff run signoff/ring_active.toml --only drc,lvs,pex` on the
+drawn block (Magic extraction, capacitance only).
+
+| figure | value |
+|---|---|
+| area | 22,863 um2 (305.6 x 74.8 um) |
+| extracted devices | 574 (LVS: 520 after parallel devices merge, 45 ports) |
+| wiring capacitance, all nets | 2,472.5 fF |
+| wire on a, plain and tracking sections | 26.6 and 32.7 fF |
+| wire on b, plain and tracking sections | 37.3 and 47.2 fF |
+| wire on am_k and bm_k | 2.6 fF |
+
+The extracted ring first ran 6.7% slower than its schematic at the centre code and its tuning
+span shrank from 20.1% to 15.7% (dco bench at tt). The fixed MIM capacitor across the lines was
+removed and the coils' Ls raised from 0.8 to 1.16 nH a section, which centres the bands
+between the slow corner's top and the fast corner's bottom.
+
 ## Signal interface (kusari_analog)
 
 | signal | direction | domain | description |
@@ -209,14 +239,15 @@ noiseless: its figures are deterministic, and no figure of it is random jitter. 
 | folder | what |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, sizes explained beside each device |
-| `benches/` | ngspice decks (dco, tdc, saff, startup) and command benches (div, dco_tdc, settle, model and loop from one fit script, logic, reset); `crossings.toml` |
+| `layout/` | the klayout.db script that draws ring_active, and the generator of its PNG |
+| `benches/` | ngspice decks (dco, tdc, saff, startup, ring) and command benches (div, dco_tdc, settle, taps, model and loop from one fit script, logic, reset); `crossings.toml` |
 | `rtl/` | the logic in SystemVerilog, its d_cosim wrapper and its timing script (`rtl/timing/`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, with its tests |
-| `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT) with their tests |
+| `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT, tap spacing) with their tests |
 | `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that the model bench generated at each corner), planted faults (`tests/faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
+| `signoff/` | the sign-off configurations (`kusari.toml` for the IP, `ring_active.toml` for the drawn block), the locked limits (a copy) and the pending list |
 | `notes/` | design failures, crossings |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the layout plot |
 | `scripts/` | the d_cosim build script and small analysis scripts |
 
 ## Status
@@ -224,16 +255,16 @@ noiseless: its figures are deterministic, and no figure of it is random jitter. 
 | stage | state | comment |
 |---|---|---|
 | specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
-| schematic | second cut | every block of the analog top as hand-written transistors; every row above met at tt, ss and ff |
-| layout | not built | ring_active is not drawn |
-| extraction | not built | |
-| extracted simulation | not built | |
-| DRC | not run | no drawn block |
-| LVS | not run | no drawn block |
+| schematic | second cut | every block of the analog top as hand-written transistors |
+| layout | first cut | ring_active (amplifiers, gate taps and banks) drawn by `layout/ring_active.py`; the other blocks are schematics |
+| extraction | done | Magic, capacitance only, through signoff |
+| extracted simulation | done | every bench that holds the ring runs the extracted ring_active |
+| DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
+| LVS | match | netgen, 520 devices and 45 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
 | logic flow | not built | OpenROAD flow rows are pending |
-| faults | three of four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench); the layout fault is pending |
+| faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
 What does not work or is open: the deterministic jitter through medium hops misses at ss (lock
 lost where the medium step 6 to 7 is wider than the tracking bank) and at ff (26.2 ps); the

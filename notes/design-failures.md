@@ -435,3 +435,94 @@ block. Figures name the run that showed them.
 - **Bench too slow.** 16.5 minutes of wall time (run tt3). Fix: shorter search stages, three
   reference periods in the window after half a period, the settling tail extrapolated: 9.0 to
   11.5 CPU minutes a corner.
+
+## Layout of ring_active and the extracted ring
+
+- **Resistor length refused by Magic.** XRGA and XRGB at l = 0.5 um gave 16 errors of Magic's
+  P+ poly.1a (xhrpoly width < 0.35 um). Cause: Magic reads a precision resistor's body 0.08 um
+  short at each head. Fix: l = 0.51 um in the layout and the schematic (about 0.6 ohm more).
+- **nsdm.1 at the n-well islands.** 144 errors of nsdm spacing at the corners between an
+  island's n+ tap implant and the nsdm of the NMOS beside it, 0.275 um apart diagonally. Fix:
+  the island's tap starts 0.3 um inside the well.
+- **rpm.2 between the gate resistors** (0.2 um apart, rule 0.84). Fix: rpm, psdm and npc closer
+  than their spacing merged into one shape.
+- **met4.5a on the MIM top plates.** 0.8 um met4 links across the gaps between units made
+  notches beside large met4. Fix: top plates reached by small via3 clusters and short links.
+- **The first layout loaded the lines heavily:** 54 fF on a and 67 fF on b in a plain section,
+  11.5 fF of it a to b (Magic, capacitance only). Cause: a and b tracks side by side in every
+  channel, and full met4 over every MIM, which Magic counts as plate-to-plate capacitance beside
+  the device (1.4 fF a unit). Fix: caps on a at the left and on b at the right, a and b at
+  opposite ends of the channels, straps only to the rows that use them, via3 clusters near
+  each group's middle: 26.6 fF on a and 36.9 fF on b, against the 15 fF the schematic assumed.
+- **Supply fed from one end.** About 140 ohm of met2 from the spine to section 7. Fix: met3
+  straps in every section and met4 buses under the rows (about 3.9 ohm end to end).
+- **yc nets open after a contact move** (LVS). A single unit on b had its contact at the edge
+  away from its lead. Fix: contact at the edge facing the lead.
+- **The extracted ring ran 6.7% slow at the centre code and lost range.** dco bench at tt on the
+  first clean extraction, XCPAD still in: f_min 2.805 and f_max 3.244 GHz against 2.961 and
+  3.556 on the schematic, a span of 15.7% against 20.1%. Estimated from the schematic's
+  figures, ss and ff would then leave a window of 0.5% for Ls. Cause: 20 to 30 fF of fixed wire
+  more per line node than estimated, which also dilutes every bank. Fix: XCPAD removed (it was
+  146 fF of differential load a line) and Ls raised to re-centre. With XCPAD gone and Ls at
+  0.944 nH (dco bench, extracted, scratch): ss 3.011 to 3.886 GHz, ff 3.243 to 3.990, so Ls of
+  1.16 nH a section centres the bands between ss's top and ff's bottom.
+- **The dco bench read the medium overlap negative at ss on the extracted ring** (-0.227%; steps
+  m7 to m8 -8.1 MHz and m8 to m9 +27.9 MHz against about 10.5 MHz for the rest). Cause: the m8
+  window is read 0.8 ns after the change that switches all four medium bits, and the extracted
+  bank nodes settle more slowly. The same codes with 3 ns of settling (scratch deck, ss) read
+  steps of 11.5, 10.0, 9.8 and 11.4 MHz from m5 to m9, a tracking range of 17 to 21 MHz, so
+  the overlap is positive and the carry 7 to 8 is an ordinary step once settled. Fix: the
+  windows after a change of a four- or eight-unit medium bit or of tracking bit 3 (m0, m4, m8,
+  m12, t0, t15) settle 3 ns. The same settling explains the 5.89 and 8.37 MHz steps around m8
+  that set the medium overlap at tt on the schematic.
+- **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
+  took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
+  devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
+  m (592 devices) took 93 s; dropping the 455 capacitors under 0.1 fF saved nothing. Fix: each
+  medium bit's gate-capacitor units drawn as one device and fewer, wider fingers.
+  Extracted devices 870 before, 574 after (amplifiers one NMOS finger of 10 um and two PMOS
+  fingers of 10 um, coarse switches in 5 um fingers); the taller rows cost area (22,863 um2
+  against 18,542 with only the pad removed).
+- **The am ports shorted together in LVS after the amplifier row narrowed.** The gate resistors
+  moved left and one resistor's landing fell on the vr strap. Fix: the first resistor is placed
+  at a fixed x.
+- **b carries about 10.7 fF more wire than a (open).** The b-side MIM units' bottom plates form
+  one met3 plate on b, as the schematic's terminal order puts it. One plate a unit saved 0.4 fF
+  and broke capm.2b and capm.11; turning the b-side units over (b on the top plate) is a change
+  of the bank's off state, not tried.
+
+## Taps bench and kr_spacing
+
+- **The taps bench rejected its first good run.** Its log check matched "failed" in "Dynamic
+  gmin stepping failed", a warning before true gmin stepping succeeds. Fix: the log is searched
+  for specific errors only.
+- **A configuration with ring_active alone could not find the sections.** signoff stopped on the
+  schematic of ring_active with no .subckt ring_section_track. Fix: the cell's schematic is a
+  list of the three files.
+- **The ring bench voided its own run** by counting edges with `meas` until one failed, and
+  signoff voids a run on any failed measure. Fix: a fixed count of five periods, with the window
+  ends checked.
+- **Most of the spacing error is the tap buffers' own mismatch.** Schematic ring at ss, ten
+  samples: worst 2.136 ps at the lanes against 0.41 ps at the bare taps; with mismatch on the
+  tap buffers alone one sample read 1.37 ps, with mismatch everywhere else 0.23 ps (different
+  draws, so a split of sources, not of amounts).
+
+## CI time of the benches and the fit
+
+- **The 500 ns ramp was started by rounding error, not by the kick** (startup bench). With 100 ps
+  steps the ring grew to full swing about 90 ns before the kick at tt and ran at 13 steps a
+  period for half the run. Fix: steps of up to 500 ps before the chunks; the ring then starts at
+  the kick at tt and ss. At ff on the 20 ns ramp it still starts before the kick (open).
+- **One steady chunk ended the ss start-up record too early**, less than 1 ns after the first
+  point where a start time can be read. Fix: two steady chunks in a row.
+- **Tracking steps 6 to 20% larger at ss with the fit's tracking sweep 16 ns after the coarse
+  step.** vr still creeps then. Fix: medium 0 and 4 measured first, so the sweep starts 23 ns
+  after the step.
+- **Two wrong bits in the falling sampling fit** with a CKREF edge inside tracking windows. Fix:
+  the first edge placed so that none falls in a tracking window or a medium window from 4 to 12.
+- **The fit's medium 7 window read a carry of 22 tracking LSB at ss.** It was read 1.3 ns after
+  the change from 8, which moves all four bits (see the layout section: settled, the carry is an
+  ordinary step). Fix: that window waits 3 ns.
+- **Medium 4 entered from 0 (open).** Its step to 5 reads 5.6 tracking LSB at ss against 10.9
+  before, and medium 4 is the lock code at ss.
+

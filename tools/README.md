@@ -1,12 +1,13 @@
 # Kusari-Ring measurement tools
 
-Three command-line tools read the transient records that the benches write with ngspice and
+Four command-line tools read the transient records that the benches write with ngspice and
 measure the DCO's clocks: `kr_period` counts cycles per reference period and reads the phase
-against the reference, `kr_tie` gives the time-interval error and the duty cycle, and `kr_spur`
-gives the reference spur by a windowed DFT. They are C++17 with no dependencies and share one
+against the reference, `kr_tie` gives the time-interval error and the duty cycle, `kr_spur`
+gives the reference spur by a windowed DFT, and `kr_spacing` gives the spacing error of the
+sixteen taps. They are C++17 with no dependencies and share one
 reader (`src/kr_wave.cpp`).
 
-    make -C tools          # builds tools/build/kr_period, kr_tie and kr_spur
+    make -C tools          # builds tools/build/kr_period, kr_tie, kr_spur and kr_spacing
     make -C tools test     # builds and runs the tests; ends with "N passed, N failed"
 
 ## 1. Input
@@ -90,14 +91,47 @@ figures in this table.
 
 A -42 dBc sideband is a sinusoidal edge shift of 0.79 ps peak (1.6 ps peak to peak) at 3.2 GHz.
 
-## 5. Output and errors
+## 5. kr_spacing
+
+    kr_spacing FILE [--sig NAME x16] [--th V] [--hys V] [--from T] [--to T]
+
+The sixteen lanes are PH0 to PH15 unless `--sig` names all sixteen in tap order. Edges are found
+at `--th` (the taps bench gives VDD/2 of its corner). A cycle runs from one edge of tap 0 to its
+next edge of the same slope, and only cycles that lie wholly inside the window count, so the
+window always spans a whole number of periods. Spacing k runs from tap k to tap k + 1, and
+spacing 15 from tap 15 to tap 0 of the next cycle. Each spacing is averaged over the cycles, and
+its error is that mean less the mean period over 16. The sixteen errors therefore sum to zero.
+
+The figure is the worst absolute error of the mean spacings, taken for rising and for falling
+edges, and the worse of the two. This is the untrimmed static error that a lane selecting two
+neighbouring phases sees. Cycle-to-cycle jitter and the simulator's step noise average out of it
+and are not reported. Every lane must have exactly one edge of each slope in every cycle of the
+window. A lane with a missing edge, an extra edge or no edges at all stops the tool with an
+error rather than losing that cycle, because such a lane is broken and its spacing means
+nothing. Tap 0 needs at least 3 edges of each slope in the window.
+
+The duty cycle of each lane is computed as in `kr_tie`. One line
+`spacing EDGE k FROM TO mean_ps error_ps` is printed for each spacing and slope, and one line
+`duty LANE duty_pct` for each lane, followed by the figures in this table.
+
+| figure | meaning |
+|---|---|
+| `cycles_rise`, `cycles_fall` | whole cycles of tap 0 in the window |
+| `spacing_err_rise_ps`, `spacing_err_fall_ps` | worst absolute spacing error of each slope |
+| `spacing_err_ps` | the worse of the two |
+| `duty_min_pct`, `duty_max_pct` | lowest and highest lane duty cycle |
+| `period_ps` | mean period of tap 0's rising edges |
+
+Two taps swapped in the record read as an error of two ideal spacings (39.06 ps at 3.2 GHz).
+
+## 6. Output and errors
 
 Figures are printed as `name = number` with the unit in the name. No other line contains ` = `,
 and lines starting with `#` name the columns of the per-line output. On any error (a missing file
 or column, a garbled line, time going backwards, too few edges, a window outside the record, a
 bad option) a tool prints a message on stderr, prints no figures and exits with 2.
 
-## 6. Tests
+## 7. Tests
 
 `tests/test_tools.cpp` writes synthetic records with known answers into `tools/build/test-data/`
 and runs the tools on them. The small files in `tests/cases/tools/` are the bad inputs
@@ -110,3 +144,4 @@ at 185 and 665 ps). The cases are grouped as follows.
 | kr_period | 31, 32 and 33 cycles an interval in both orders, half and double rate, a lock transient skipped with `--from`, glitches with and without `--hys`, a 3/16 phase and its mirror, falling-edge selection, thresholds, phases 5 then 2 and 2 then 5 | every bad input, missing columns, too few edges, bad options |
 | kr_tie | a clean clock, 10 ps p-p phase modulation, a frequency offset with and without the fit, late and early edges in both orders, falling edges, half rate, duty cycles of 25, 50 and 70% | as kr_period |
 | kr_spur | -42 dBc phase modulation on a sine (both sidebands, period or frequency given, carrier 0.01% off), a clock with a 1.58 ps p-p edge shift, a 40 ps-edge clock sampled at 4.1 to 6.25 ps, -40 and -60 dBc sidebands in both orders, the worst over two signals in both orders, a 100 MHz sideband beside a stronger 200 MHz one | a missing and a garbled record, a record shorter than the window, a missing column, a flat signal, two or 3.5 periods, both or neither reference option, no carrier, a reference above the carrier, a record stepped at 40 ps |
+| kr_spacing | even taps, errors of 1.5 and -2.1 ps on taps 4 and 11 in both orders, rising against falling errors (1.0 and 2.4 ps) in both orders, an error on tap 0, taps 5 and 6 swapped, half rate, taps spread over half a period, duty cycles of 40 and 57%, a window of five cycles | a missing lane, a missing and a garbled record, 2 edges of tap 0 in the window, a lane that stops, a lane that misses one edge, 1 lane named, bad options |
