@@ -73,7 +73,8 @@ commit that carries it.
      - A 10 fF tap-buffer input has about 1 ps of delay mismatch at ss.
      - medium
      - First stage sized for delay sigma within 0.35 ps at ss.
-     - 60-sample mismatch run at ss (0.27 and 0.25 ps); taps bench not built (pending).
+     - 60-sample mismatch run at ss (0.27 and 0.25 ps); taps bench, ten samples at ss on the
+       extracted ring (row tap_spacing).
    * - R10
      - Benches re-measure the DCO many times; CI budgeted far too short.
      - medium

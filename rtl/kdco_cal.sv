@@ -46,7 +46,7 @@ module kdco_cal #(
     localparam int HI_BITS      = S_BITS - REL_BITS;
     localparam int ALU_LOW_BITS = 10;          // two-cycle add, first part
     localparam int Q_BITS       = 32;          // divider
-    localparam int D_BITS       = 15;          // divisor at most 4 x KDCO_NOMINAL
+    localparam int D_BITS       = 16;          // divisor at most 4 x KDCO_NOMINAL
     localparam int D_LOW        = 8;           // trial subtract, first cycle
     localparam int STEP_MAX     = 4095;        // Q4.8 ceiling
     localparam int L_BITS       = 17;          // sums of steps, Q9.8

@@ -50,14 +50,14 @@ SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medi
 SETTLE_MEDIUM = 1.3e-9
 SETTLE_CARRY = 3.0e-9       # a one-code medium step that toggles bit 3 (7 and 8)
 SETTLE_TRACK = 1.5e-9
-MEASURE_COARSE = 0.7e-9
+MEASURE_COARSE = 0.85e-9     # two periods of every tap at the lowest band, 2.35 GHz
 MEASURE_MEDIUM = 0.9e-9
 MEASURE_TRACK = 1.2e-9
 THRESHOLD_PRECHARGE = 1.5e-9   # the centre code's window holds this much of CKREF low
 CHOICE_PAUSE = 0.15e-9      # the run pauses at the coarse sweep's end to choose the code
 SAMPLES_FROM = 4e-9         # CKREF edges before this find the tap buffers' bias still settling
 
-REF_FIRST = 4.85e-9         # first reference edge: none in a tracking or loop-code medium window
+REF_FIRST = 5.75e-9         # first reference edge: none in a tracking or loop-code medium window
 REF_PERIOD = 10e-9
 CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the loop deck
 

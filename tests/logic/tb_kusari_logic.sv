@@ -8,7 +8,7 @@ module tb_kusari_logic;
     localparam real TQ_NS        = 3.0;        // saff outputs settle after the sampling edge
     localparam real F_LOCK_GHZ   = 3.2;
     localparam real COARSE_STEP  = 0.024;      // fraction of f a code
-    localparam real MEDIUM_STEP  = 0.002;
+    localparam real MEDIUM_STEP  = 0.003;
     localparam int  COLD_CYCLES  = 5000;       // 50 us at 100 MHz
     localparam int  MON_TOTAL    = 1 << 12;    // short histogram, the full one is 2^18
 
@@ -73,7 +73,7 @@ module tb_kusari_logic;
     // equal in tracking LSB. The band centre, the tracking step and the direction of rotation
     // are set by each case.
     real centre     = 1.0;                     // f at mid codes over F_LOCK_GHZ
-    real track_step = 0.0002;                  // 0.1024 TDC LSB a cycle per code
+    real track_step = 0.0003;                  // 0.1536 TDC LSB a cycle per code
     bit  backwards  = 1'b0;
     real phase_base = 0.3;                     // DCO cycles at time_base
     real time_base  = 0.0;
@@ -234,7 +234,7 @@ module tb_kusari_logic;
         // Band centre 1.3% fast and a tracking bank 25% stronger than nominal, so the gains
         // must come out 0.8 times their reset values.
         centre = 1.013;
-        track_step = 0.00025;
+        track_step = 0.000375;
         kdco_true = track_step * F_LOCK_GHZ * TCK_NS * TAPS;   // at the band codes
         reset_dut(1'b0);
         release_cycle = cycle;
@@ -392,7 +392,7 @@ module tb_kusari_logic;
             worst = 0;
             for (int k = 0; k < 5; k++) begin
                 centre = 0.955 + 0.025 * k;
-                track_step = 0.00012 + 0.000041 * k;
+                track_step = 0.00018 + 0.0000615 * k;
                 kdco_true = track_step * F_LOCK_GHZ * TCK_NS * TAPS;
                 reset_dut(1'b0);
                 release_cycle = cycle;
@@ -412,7 +412,7 @@ module tb_kusari_logic;
 
         // Presets at the lock codes of a band 0.5% slow, reset gains.
         centre = 0.995;
-        track_step = 0.0002;
+        track_step = 0.0003;
         preset_coarse = 3'd3;
         preset_medium = 4'd11;
         preset_track_word = {4'd7, 20'h80000};
@@ -427,7 +427,7 @@ module tb_kusari_logic;
               $sformatf("presets: ACQUIRE %0d cycles after release, codes kept", cycles));
         check(!band_busy && !cal_busy, "presets: no band search or calibration");
         read_reg(KP, r);
-        check(r === 18'd61341, $sformatf("presets: reset kp (%0d)", r));
+        check(r === 18'd40894, $sformatf("presets: reset kp (%0d)", r));
         read_reg(SPAN_UP, r);
         check(r === 18'd25600, $sformatf("presets: SPAN_UP reset 100.0 (%0d)", r));
         write_reg(STEP_UP + 6'd3, 18'd2305);
@@ -528,7 +528,7 @@ module tb_kusari_logic;
         for (int k = 0; k < 2; k++) begin
             int start_coarse, e_worst, left_lock, cycles_to_hop;
             real span;
-            track_step = 0.0002;
+            track_step = 0.0003;
             span = $ln(1.0 - COARSE_STEP) / $ln(1.0 - track_step);
             preset_coarse = (k == 0) ? 3'd3 : 3'd4;
             preset_medium = (k == 0) ? 4'd14 : 4'd1;

@@ -475,6 +475,15 @@ block. Figures name the run that showed them.
   windows after a change of a four- or eight-unit medium bit or of tracking bit 3 (m0, m4, m8,
   m12, t0, t15) settle 3 ns. The same settling explains the 5.89 and 8.37 MHz steps around m8
   that set the medium overlap at tt on the schematic.
+- **The model's cold start never locked on the extracted ring** (CI run of 5be4480, model bench at
+  tt: no lock within 200 us). Cause: without XCPAD every bank step is about 1.5 times larger
+  relative to f0, so the calibration read Kdco at about 0.21 TDC LSB a cycle per tracking LSB,
+  over twice the logic's nominal 0.1024, and stopped with cal_fail. Fix: the logic's nominal
+  Kdco is 0.1536 (bounds 0.077 to 0.307), with the reset kp and ki scaled by the same 1.5 so
+  that the calibrated gains are unchanged, and the divisor one bit wider.
+- **The fit failed at ss on the extracted ring** ("fewer than two edges of a tap" in a coarse
+  window). Cause: the 0.7 ns coarse window held one rising edge of a tap at the lowest bands.
+  Fix: 0.85 ns, two periods at 2.35 GHz.
 - **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
   took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
   devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
