@@ -46,7 +46,7 @@ module kdco_cal #(
     localparam int HI_BITS      = S_BITS - REL_BITS;
     localparam int ALU_LOW_BITS = 10;          // two-cycle add, first part
     localparam int Q_BITS       = 32;          // divider
-    localparam int D_BITS       = 16;          // divisor at most 4 x KDCO_NOMINAL
+    localparam int D_BITS       = 16;          // divisor at most 6 x KDCO_NOMINAL
     localparam int D_LOW        = 8;           // trial subtract, first cycle
     localparam int STEP_MAX     = 4095;        // Q4.8 ceiling
     localparam int L_BITS       = 17;          // sums of steps, Q9.8
@@ -54,7 +54,7 @@ module kdco_cal #(
     // Window sums are scaled to a 256-cycle window (HALF^2 = 2^14), so Kdco in Q2.16 is
     // (S(4) - S(12)) / 2 and a step in Q4.8 is its window difference x 2048 / (S(4) - S(12)).
     localparam logic signed [S_BITS-1:0] DIFF_MIN = S_BITS'(KDCO_NOMINAL);      // 0.5 x nominal
-    localparam logic signed [S_BITS-1:0] DIFF_MAX = S_BITS'(4 * KDCO_NOMINAL);  // 2 x nominal
+    localparam logic signed [S_BITS-1:0] DIFF_MAX = S_BITS'(6 * KDCO_NOMINAL);  // 3 x nominal
     localparam logic [Q_BITS-1:0] KP_NUM = Q_BITS'(2 * KP_RESET * KDCO_NOMINAL);
     localparam logic [Q_BITS-1:0] KI_NUM = Q_BITS'(2 * KI_RESET * KDCO_NOMINAL);
 

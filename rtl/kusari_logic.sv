@@ -2,9 +2,9 @@
 // kusari_logic.sv   PLL logic in the CKREF domain (top)
 // ----------------------------------------------------------------------------
 module kusari_logic #(
-    parameter int KDCO_NOMINAL     = 10066,    // 0.1536 TDC LSB a cycle per tracking LSB, Q2.16
-    parameter int KP_RESET         = 40894,    // 0.156, Q0.18
-    parameter int KI_RESET         = 125,      // Ki/Kp = 3.07e-3, Q0.18
+    parameter int KDCO_NOMINAL     = 6711,     // 0.1024 TDC LSB a cycle per tracking LSB, Q2.16
+    parameter int KP_RESET         = 61341,    // 0.234, Q0.18
+    parameter int KI_RESET         = 188,      // Ki/Kp = 3.07e-3, Q0.18
     parameter int BIAS_WAIT_CYCLES = 200,
     parameter int MON_TOTAL        = 1 << 18   // codes a monitor histogram
 ) (
@@ -233,7 +233,7 @@ module kusari_logic #(
         end
     end
 
-    loop_filter #(.KP_RESET(KP_RESET)) u_loop_filter (
+    loop_filter u_loop_filter (
         .clk           (clk),
         .rst_n         (rst_sync_n),
         .load          (lf_load),

@@ -334,8 +334,8 @@ module tb_kdco_cal;
         // out of range, backwards and a TDC that gives one code: a restart, no gains
         set_steps(0);
         offset = 0.3;
-        run_cal(2.2 * KDCO_NOMINAL, 3, 6, cycles, restarted);
-        check(cycles > 0 && restarted && !gains_written, "2.2 x nominal: restart, no gains");
+        run_cal(3.3 * KDCO_NOMINAL, 3, 6, cycles, restarted);
+        check(cycles > 0 && restarted && !gains_written, "3.3 x nominal: restart, no gains");
         run_cal(0.45 * KDCO_NOMINAL, 3, 6, cycles, restarted);
         check(cycles > 0 && restarted && !gains_written, "0.45 x nominal: restart, no gains");
         run_cal(-KDCO_NOMINAL, 3, 6, cycles, restarted);

@@ -73,7 +73,7 @@ module tb_kusari_logic;
     // equal in tracking LSB. The band centre, the tracking step and the direction of rotation
     // are set by each case.
     real centre     = 1.0;                     // f at mid codes over F_LOCK_GHZ
-    real track_step = 0.0003;                  // 0.1536 TDC LSB a cycle per code
+    real track_step = 0.0003;                  // 0.1536 TDC LSB a cycle per code, 1.5 x nominal
     bit  backwards  = 1'b0;
     real phase_base = 0.3;                     // DCO cycles at time_base
     real time_base  = 0.0;
@@ -427,7 +427,7 @@ module tb_kusari_logic;
               $sformatf("presets: ACQUIRE %0d cycles after release, codes kept", cycles));
         check(!band_busy && !cal_busy, "presets: no band search or calibration");
         read_reg(KP, r);
-        check(r === 18'd40894, $sformatf("presets: reset kp (%0d)", r));
+        check(r === 18'd61341, $sformatf("presets: reset kp (%0d)", r));
         read_reg(SPAN_UP, r);
         check(r === 18'd25600, $sformatf("presets: SPAN_UP reset 100.0 (%0d)", r));
         write_reg(STEP_UP + 6'd3, 18'd2305);

@@ -144,7 +144,7 @@ the medium code ends within two of a rail), DCO-gain calibration, acquisition an
 calibration steps the tracking word to 4 and 12 (two 128-cycle windows, each opened four cycles
 after its step) and scales kp and ki by Kdco,nominal / Kdco; it then measures the medium step at
 every code within five of the band code (128-cycle windows) and the spans to the neighbouring
-coarse bands. A Kdco below 0.5 or above 2 times nominal, a negative one (a ring turning
+coarse bands. A Kdco below 0.5 or above 3 times nominal, a negative one (a ring turning
 backwards), or no lock within 2,000 cycles of acquisition restarts the ring through bias_en, at
 most three times, and then sets cal_fail. With preset_start high at reset release the loop starts
 from the preset codes with the reset gains (the transistor benches).
@@ -171,9 +171,9 @@ holds the word at the address of the previous rising edge. Unused addresses and 
 | 0x00 | CONTROL | rw | bit 0 restart (write 1), bit 1 monitor_start (write 1, acted on in LOCK), bit 2 dither_en (reset 1), bit 3 hop_en (reset 1); a write sets bits 2 and 3 as written |
 | 0x01 | STATUS | ro | [3:0] state, bit 4 locked, bit 5 lock_lost, bit 6 cal_fail, bit 7 mon_done, [9:8] restarts used |
 | 0x02 | CODES | ro | [2:0] coarse, [6:3] medium, [10:7] tracking |
-| 0x03 | KDCO | ro | measured Kdco, TDC LSB a reference cycle per tracking LSB, Q2.16 (nominal 0.1536) |
-| 0x04 | KP | rw | proportional gain, tracking LSB per half-LSB of error, Q0.18, reset 40,894 (0.156) |
-| 0x05 | KI | rw | integral gain, same units, reset 125 |
+| 0x03 | KDCO | ro | measured Kdco, TDC LSB a reference cycle per tracking LSB, Q2.16 (nominal 0.1024) |
+| 0x04 | KP | rw | proportional gain, tracking LSB per half-LSB of error, Q0.18, reset 61,341 (0.234) |
+| 0x05 | KI | rw | integral gain, same units, reset 188 |
 | 0x06 | MON_OFFSET | rw | [3:0] signed medium-code offset of the monitor, reset +2 |
 | 0x07 | MON_COUNT | ro | top 18 bits of the monitor's 19-bit edge count |
 | 0x08 | SPAN_UP | rw | frequency distance from (coarse, medium 0) to (coarse + 1, medium 0), tracking LSB, Q9.8 |

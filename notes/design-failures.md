@@ -478,9 +478,13 @@ block. Figures name the run that showed them.
 - **The model's cold start never locked on the extracted ring** (CI run of 5be4480, model bench at
   tt: no lock within 200 us). Cause: without XCPAD every bank step is about 1.5 times larger
   relative to f0, so the calibration read Kdco at about 0.21 TDC LSB a cycle per tracking LSB,
-  over twice the logic's nominal 0.1024, and stopped with cal_fail. Fix: the logic's nominal
-  Kdco is 0.1536 (bounds 0.077 to 0.307), with the reset kp and ki scaled by the same 1.5 so
-  that the calibrated gains are unchanged, and the divisor one bit wider.
+  over twice the logic's nominal 0.1024, and stopped with cal_fail. A nominal of 0.1536 with the
+  reset kp and ki scaled alike moved the logic's worst setup slack at ss_100C_1v60 from +0.645
+  to -0.551 ns (make logic-timing; the decode-to-unwrap path, which these constants do not
+  touch, so the synthesis mapped it differently). Fix: the nominal and the reset gains stay,
+  the upper bound is 3 times nominal (the divisor one bit wider), and the logic's slack is
+  +0.060 ns there. The reset gains then give the transistor loop, started from them, about
+  twice the designed Kp on the extracted ring.
 - **The fit failed at ss on the extracted ring** ("fewer than two edges of a tap" in a coarse
   window). Cause: the 0.7 ns coarse window held one rising edge of a tap at the lowest bands.
   Fix: 0.85 ns, two periods at 2.35 GHz.
