@@ -117,6 +117,8 @@ set wr_vecnames
 save v(smp0) v(smp4) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let vd = @VDD@
 let f0 = 3.2e9
+* a stage's window holds its periods at the lowest band (2.69 GHz at ss, extracted ring)
+let flow = 2.5e9
 let tstep = 312.5e-12/50
 let tpoll = 5e-9
 let tlimit = 30e-9
@@ -209,7 +211,7 @@ while ok = 1
     let np = 8
   end
   let tbeg = tend
-  let tend = tbeg + twait + np/f0 + 0.6e-9
+  let tend = tbeg + twait + np/flow + 0.6e-9
   let rlast = np + 1
   delete all
   stop when time > $&tend

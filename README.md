@@ -23,80 +23,64 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 81258ab with an
-empty HOME (`signoff run signoff/kusari.toml`, 77 minutes on 8 cores). Transistor figures are
-from the schematic (hand-written transistors with estimated wire loads and junction areas) with
-the kit's models; nothing is extracted and no block is drawn. Model figures come from the C++ loop
-model fitted, in the same bench run, to the schematic transistors at that corner; they are
-noiseless, and none of them is random jitter. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71,
-ff = ff_n40C_1v89. The last column is each bench run's minutes in that run, on a loaded machine;
-the runs add up to 321 minutes, and every process that CI started to 384 CPU minutes. That run
-ended SIGNOFF FAIL on one item: with the tracking bits reversed (a planted fault) the model's cold
-start never locked and the model printed no lock time, so the fault's row had no value instead of
-a failing one. The model now prints the run's length (200 us) as a lower bound when a cold start
-does not lock; that change came after the run and was checked on the fault at tt alone.
+The figures below come from one `signoff run signoff/kusari.toml --only spec` on commit bc64247
+in the work tree (not a clean clone; signoff's faults stage was not run), and from `signoff run
+signoff/ring_active.toml` on the same commit, which ended SIGNOFF PASS. Every bench that holds
+the ring simulates the extracted ring_active (Magic, capacitance only) with the other blocks as
+hand-written schematics (junction areas, estimated wire loads) and the coils as pi models. Model
+figures come from the C++ loop model fitted, in the same bench run, to that extracted ring at the
+corner; they are noiseless, and none of them is random jitter. Corners: tt = tt_27C_1v80, ss =
+ss_125C_1v71, ff = ff_n40C_1v89. No clean-clone `.ci/run` finished on this ring, and the run
+ends SIGNOFF FAIL: loop_bw misses at tt and ff, model_agreement at every corner, and the
+settling bench's fit failed at ss (its windows were too short for the lower band; they were
+lengthened after the run). These are described under Status.
 
-| row | limit | tt | ss | ff | bench | minutes |
-|---|---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.961 | 2.811 | 3.110 | dco | 12.5 to 13.5 |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.556 | 3.412 | 3.689 | dco | |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.173 | 0.941 | 1.450 | dco | |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.165 | 0.151 | 0.183 | dco | |
-| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.384 | 0.168 | 0.563 | dco | |
-| off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco | |
-| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -71.3 | -75.9 | -78.2 | dco_tdc | 10.4 to 12.0 |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div | 5.9 to 6.2 |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the transistor ring | 8.6 to 9.1 |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.201 | 0.198 | 0.199 | tdc | |
-| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 24.1 | 29.2 | 16.2 | startup | 7.8 to 15.3 |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator and divider fitted to transistors, transistor TDC and ref_rx, logic in d_cosim | 14.6 to 15.8 |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck, logic in d_cosim, counted from the first corrected edge, block fit beside it | 25.7 to 28.2 |
-| power in the ten cycles (power) | <= 60 mW | 37.2 | | | loop | |
-| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 10.56 | 10.33 | 10.18 | loop, with the model from the same start | |
-| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 15.5 | 12.9 | 21.5 (missed) | loop | |
-| cold start, reset to lock (cold_start) | <= 50 us | 38.3 | 40.6 | 41.8 | model: block fit at the corner, then the model | 11.1 to 16.7 |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 0.784 | 1.044 | 0.855 | model | |
-| jitter-transfer peaking (peaking) | <= 1 dB | 0.08 | 0.19 | 0.12 | model | |
-| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 22.6 | 169.7 (lock lost) | 26.2 (missed) | model | |
-| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.006 | 0.006 | 0.002 | model, spacings fed within +-1.5 ps | |
-| logic bench, failed checks (logic_bench) | 0 | 0 | | | logic, closed around the model with every corner's fit | 1.2 |
-| logic bench, cases run (logic_cases) | >= 8 | 15 | | | logic | |
-| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus | |
-| all other rows | | pending | | | see `signoff/pending` | |
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.815 | 2.709 | 2.918 | dco, extracted |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.567 | 3.503 | 3.605 | dco, extracted |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.806 | 1.110 | 2.147 | dco, extracted |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.283 | 0.257 | 0.296 | dco, extracted |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.371 | 0.172 | 0.541 | dco, extracted |
+| off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco, extracted |
+| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -73.3 | -73.8 | -84.1 | dco_tdc, extracted |
+| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div, extracted ring as its source |
+| worst tap-spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 1.947 | | taps, extracted ring, schematic buffers |
+| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 21.3 | 25.4 | 13.6 | startup, extracted |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | no value (fit failed) | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
+| cold start, reset to lock (cold_start) | <= 50 us | 38.7 | 35.2 | 39.1 | model fitted to the extracted ring |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.487 (missed) | 0.701 | 1.309 (missed) | model |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.12 | 0.09 | 0.13 | model |
+| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 25.8 (missed) | 372.6 (lock lost) | 817.1 (lock lost) | model |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.007 | 0.003 | 0.005 | model |
+| logic bench, failed checks and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic, closed around the model with every corner's committed fit |
+| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus |
+| ring's lowest and highest frequency (ring_low, ring_high; ring_active.toml) | <= 3.12, >= 3.28 GHz | 2.802, 3.578 | 2.689, 3.509 | 2.906, 3.621 | ring, extracted, tap loads |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the extracted ring |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.208 | 0.212 | 0.251 | tdc, extracted |
+| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck with the extracted ring, logic in d_cosim |
+| power in the ten cycles (power) | <= 60 mW | 37.5 | | | loop |
+| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 41.0 (missed) | 67.3 (missed) | 30.8 (missed) | loop, with the model from the same start |
+| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 41.1 (missed) | 66.3 (missed) | 57.0 (missed) | loop |
+| all other rows | | pending | | | see `signoff/pending` |
 
-The logic's timing before placement (`make logic-timing` in the same CI run: yosys and OpenSTA,
-ideal wires, 5% derate, high-fanout nets buffered): worst setup slack +0.645 ns at
-sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, worst hold slack +0.648 and
-+0.195 ns.
+The taps bench's ten samples at ss read 1.351 to 1.947 ps at the lanes (0.46 to 0.52 ps at the
+bare taps), with the lane duty cycle between 49.5% and 51.6%, at 2.95 to 2.97 GHz (centre code).
+On the schematic ring the same bench read 1.326 to 2.136 ps.
 
-Model figures of the same run beyond the rows. The bandwidth at 2 LSB of modulation is 0.686,
-0.840 and 0.821 MHz, 12.5%, 19.5% and 4.0% off the 4-LSB one. The TIE without a hop is 4.0, 8.8
-and 4.5 ps peak to peak and between hops 13.5, 12.4 and 13.6 ps. A cold start at -40 C followed by
-a drift to 125 C held 145, 104 and 151 C of the 165 (the logic bench lists the three drift cases
-as misses). The model takes 9.0 us a reference cycle at tt, and the transistor deck about 81 s
-(1,331 s of analysis for 16.5 reference cycles): the model is about nine million times faster.
+Transistor figures of the same run beyond the rows (dco bench, extracted ring): the centre code
+(coarse 4, medium 8, tracking 8) runs at 3.063 GHz at tt, 2.963 at ss and 3.150 at ff; the coarse
+step is 2.94%, the medium step 0.321% and the tracking step 0.0427% at tt; supply pushing there
+is -114 MHz/V at tt, -93 at ss and -123 at ff; ring and bias take 8.4 mW at tt. The model's
+bandwidth at 2 LSB of modulation is 1.96, 0.79 and 1.19 MHz, and a drift from -40 to 125 C is held
+over 84, 28 and 38 C of the 165.
 
-Transistor figures of the same run beyond the rows. DCO at the centre code (coarse 4, medium 8,
-tracking 8): 3.182 GHz at tt, 3.035 at ss, 3.325 at ff; supply pushing there -77 MHz/V at tt,
--61 at ss, -94 at ff (dco bench). Worst lane duty cycle 49.2% at tt, 50.7% at ss, 48.8% at ff;
-spur on PH0 (div32's tap) -73.9, -76.1 and -78.9 dBc (dco_tdc bench). The settling runs settle
-within 27 (tt), 26 (ss) and 29 (ff) cycles. In the loop bench's ten judged cycles the phase
-moved towards lock by 3.45 LSB at tt, 3.33 at ss and 2.51 at ff from start errors of +5.5, +4.5
-and -4.5 LSB (positive is the DCO ahead), with 32 PH0 edges in every reference interval.
+`make logic-timing` on the same logic (yosys and OpenSTA, ideal wires, 5% derate): worst setup
+slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, worst hold slack
++0.648 and +0.195 ns.
 
-Figures of earlier runs on the same ring (the CI run of commit 1da6ee4 and single `signoff sim`
-runs): at tt the coarse step is
-2.26%, the medium step 0.222% and the tracking step 0.0286% (0.91 MHz), and ring and bias take
-8.4 mW (dco bench); every code reads 0.06% to 0.23% higher at a 3 ps step than at 6 ps; the spur
-floor with the TDC never clocked is -89.7 dBc at tt (dco_tdc bench with the reference held off
-the TDC); saff resolves a 20 mV input in 0.34 ns at tt and 0.46 ns at ss (saff bench, which CI
-does not run, since no row reads it). Random jitter and phase noise are not estimated yet; no
-figure here is random jitter.
-
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and the
-passives against the transistors) are run by `make crossings`, outside CI; their figures and
-failures are in `notes/crossings.md`. Every specification row that those benches print holds
-there; the header margin and the bank excursion miss at ss with low resistors and capacitors.
+The crossings of the specification's ranges were run on the schematic ring only (`make
+crossings`, outside CI; `notes/crossings.md`); they were not rerun on the extracted ring.
 
 ## Sign-off
 
@@ -189,7 +173,8 @@ DCO phase integrates f(codes) from the tables that the fit at the corner measure
 transistors (eight coarse codes, the medium and tracking banks, each code change arriving after
 the measured bank-driver delay); the TDC compares the phase with the sixteen measured tap
 thresholds at the measured sampling instant; the Verilated kusari_logic closes the loop. It is
-noiseless: its figures are deterministic, and no figure of it is random jitter. MODEL_SPEED
+noiseless: its figures are deterministic, and no figure of it is random jitter. It takes about 9 us of CPU a reference cycle (model bench at tt, schematic ring), against about
+81 s a cycle for the transistor deck.
 
 ## Layout of ring_active
 
@@ -266,15 +251,17 @@ between the slow corner's top and the fast corner's bottom.
 | logic flow | not built | OpenROAD flow rows are pending |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
-What does not work or is open: the deterministic jitter through medium hops misses at ss (lock
-lost where the medium step 6 to 7 is wider than the tracking bank) and at ff (26.2 ps); the
-tracking bank is neither binary nor additive, so the model moves 21.5% less than the transistors
-at ff; the medium carry 7 to 8 is 1.5 to 2.5 ordinary steps and shortens two ring periods; a
-drift from -40 to 125 C is held over 104 to 151 C only; the two modulation amplitudes of the
-bandwidth measurement differ by up to 19.5%; the tap buffer's delay sigma at ss is 0.60 and 0.64
-ps against the 0.35 ps that the tap-spacing budget assumes; supply pushing is -61 to -94 MHz/V;
-an off coarse bank node is driven below ground for some ns after its bit turns off; the ring's
-frequency creeps for tens of ns after a code change; the worst lane duty cycle is 46.2% at ss,
--40 C; at ss transistors with low resistors and capacitors (a crossing) the header leaves
-saturation (margin -0.037 V); CI takes longer than its 45 minutes. Each is in
-`notes/design-failures.md` and on the pending list.
+What does not work or is open: on the extracted ring the model no longer agrees with the
+transistors (model_agreement 30.8 to 67.3% against 20, not yet traced), and the loop bandwidth
+after calibration misses at tt (1.487 MHz) and ff (1.309 MHz), because the tracking bank is not binary (bits 2 and 3 weigh
+6.3 and 12.3 times bit 0 at tt) and lock sits near the word 7 to 8, where the step is about 2.8
+times bit 0 while calibration reads the mean over words 4 to 12; the settling bench's fit failed
+at ss in that run (its stage windows were sized for 3.2 GHz and now span the lowest band, not
+rerun through signoff run); the deterministic jitter through medium hops misses at every corner;
+the model moves less than the transistors at ff on the schematic ring; the medium carry 7 to 8
+shortens two ring periods (schematic, not rerun); a drift from -40 to 125 C is held over only 28
+to 84 C; supply pushing is -93 to -123 MHz/V; the ring's frequency creeps after code changes;
+the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors with low
+resistors and capacitors the header leaves saturation (schematic); CI takes longer than its 45
+minutes. Each is in `notes/design-failures.md` and, where it is not a row once met, on the
+pending list.

@@ -488,6 +488,22 @@ block. Figures name the run that showed them.
 - **The fit failed at ss on the extracted ring** ("fewer than two edges of a tap" in a coarse
   window). Cause: the 0.7 ns coarse window held one rising edge of a tap at the lowest bands.
   Fix: 0.85 ns, two periods at 2.35 GHz.
+- **The settling bench's fit failed at ss on the extracted ring** ("no 16 periods of smp4" in
+  stage 0, signoff run of bc64247). Cause: its stage windows were 16 periods at 3.2 GHz, and the
+  centre code runs at 2.96 GHz there. Fix: the windows hold 16 periods at 2.5 GHz; stage 0 then
+  read 2.960 GHz at ss (signoff sim, the rest of that run not recorded here).
+- **loop_bw missed at tt (1.487 MHz) and ff (1.309 MHz) on the extracted ring (open).** The model
+  fitted to the extracted ring sees tracking bits 2 and 3 at 6.3 and 12.3 times bit 0 (tt), and
+  lock sits near word 8, where the step from 7 is about 2.8 times bit 0, while calibration reads
+  the mean slope over words 4 to 12; the loop gain near lock is then above the calibrated one.
+  The bits' pull-ups and pull-down are all the width of bit 0's, so the node parasitics do not
+  scale with the bit. Proposed, not tried: pull devices scaled with the bit, then the medium
+  overlap checked again, since the tracking range shrinks.
+- **model_agreement missed at every corner on the extracted ring (open):** 41.0, 67.3 and 30.8%
+  against 20, with model_moved_share 41 to 66%; on the schematic ring 10.2 to 10.6%. Not traced.
+  Two suspects: the separable tracking table against the non-binary bits, and the transistor
+  loop starting from the reset gains at about twice the designed Kp (the extracted ring's
+  tracking step is about twice the nominal Kdco).
 - **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
   took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
   devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
