@@ -47,7 +47,7 @@ lengthened after the run). These are described under Status.
 | divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div, extracted ring as its source |
 | worst tap-spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 1.947 | | taps, extracted ring, schematic buffers |
 | start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 21.3 | 25.4 | 13.6 | startup, extracted |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | no value (fit failed) | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | no value (fit failed); 0.5 after the fix (`signoff sim` of fea74ec) | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
 | cold start, reset to lock (cold_start) | <= 50 us | 38.7 | 35.2 | 39.1 | model fitted to the extracted ring |
 | loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.487 (missed) | 0.701 | 1.309 (missed) | model |
 | jitter-transfer peaking (peaking) | <= 1 dB | 0.12 | 0.09 | 0.13 | model |

@@ -491,7 +491,8 @@ block. Figures name the run that showed them.
 - **The settling bench's fit failed at ss on the extracted ring** ("no 16 periods of smp4" in
   stage 0, signoff run of bc64247). Cause: its stage windows were 16 periods at 3.2 GHz, and the
   centre code runs at 2.96 GHz there. Fix: the windows hold 16 periods at 2.5 GHz; stage 0 then
-  read 2.960 GHz at ss (signoff sim, the rest of that run not recorded here).
+  read 2.960 GHz at ss, and the run settled in 19 cycles with a final error of 0.5 LSB (signoff sim
+  of fea74ec at ss).
 - **loop_bw missed at tt (1.487 MHz) and ff (1.309 MHz) on the extracted ring (open).** The model
   fitted to the extracted ring sees tracking bits 2 and 3 at 6.3 and 12.3 times bit 0 (tt), and
   lock sits near word 8, where the step from 7 is about 2.8 times bit 0, while calibration reads
