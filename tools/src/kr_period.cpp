@@ -146,20 +146,5 @@ std::string run(const Options& o) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    for (int i = 1; i < argc; ++i) {
-        const std::string a = argv[i];
-        if (a == "-h" || a == "--help") {
-            std::cout << kUsage;
-            return 0;
-        }
-    }
-    try {
-        const Options o = parse(argc, argv);
-        const std::string out = run(o);  // all checks pass before anything is printed
-        std::cout << out << std::flush;
-        return std::cout ? 0 : 2;
-    } catch (const std::exception& e) {
-        std::cerr << "kr_period: error: " << e.what() << "\n" << kUsage;
-        return 2;
-    }
+    return kr::tool_main(argc, argv, "kr_period", kUsage, parse, run);
 }

@@ -5,6 +5,8 @@
 #define KR_WAVE_HPP
 
 #include <cstddef>
+#include <exception>
+#include <iostream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -80,6 +82,29 @@ double min_of(const std::vector<double>& x);
 double parse_double(const std::string& opt, const std::string& text);
 long parse_long(const std::string& opt, const std::string& text);
 Slope parse_slope(const std::string& opt, const std::string& text);
+
+// ---- command line ------------------------------------------------------------
+// Every check passes before anything is printed; an error prints the usage and gives exit 2.
+template <class Options>
+int tool_main(int argc, char** argv, const char* name, const char* usage,
+              Options (*parse)(int, char**), std::string (*run)(const Options&)) {
+    for (int i = 1; i < argc; ++i) {
+        const std::string a = argv[i];
+        if (a == "-h" || a == "--help") {
+            std::cout << usage;
+            return 0;
+        }
+    }
+    try {
+        const Options o = parse(argc, argv);
+        const std::string out = run(o);
+        std::cout << out << std::flush;
+        return std::cout ? 0 : 2;
+    } catch (const std::exception& e) {
+        std::cerr << name << ": error: " << e.what() << "\n" << usage;
+        return 2;
+    }
+}
 
 }  // namespace kr
 
