@@ -2,6 +2,7 @@
 # kusari_top.py   Analog top and its drive for bench decks
 # ----------------------------------------------------------------------------
 import os
+import subprocess
 
 TAPS = 16
 CODE_PINS = "c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3".split()
@@ -82,3 +83,31 @@ def start(vdd, vr=None):
             "* turn the ring forward. A kick at one line node would be shared by every node at DC.",
             f".ic v(xdut.a0)={vdd / 2 - 0.1:.3f} v(xdut.b0)={vdd / 2 + 0.1:.3f}"
             + (f" v(xdut.vr)={vr:.4f}" if vr else "")]
+
+
+def tool_output(root, name, args, fail):
+    """stdout of a measurement tool in tools/build; fail(message) on a missing tool or an error."""
+    exe = os.path.join(root, "tools", "build", name)
+    if not os.access(exe, os.X_OK):
+        fail(f"{exe} is missing: run make -C tools")
+    result = subprocess.run([exe] + args, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"{name} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def tool_figures(text, names, fail):
+    """The "name = number" lines of a tool's output; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                fail(f"garbled figure line: {line}")
+    missing = [n for n in names if n not in found]
+    if missing:
+        fail(f"no {', '.join(missing)} in the tool's output")
+    return found
+

@@ -8,6 +8,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kusari_top  # noqa: E402
+
 # ---------------------------------------------------------------- constants
 
 N_DIV            = 32          # reference period in DCO periods
@@ -399,28 +402,11 @@ def markers(text):
 
 
 def tool(root, name, args):
-    exe = os.path.join(root, "tools", "build", name)
-    if not os.access(exe, os.X_OK):
-        fail(f"{exe} is missing: run make build")
-    result = subprocess.run([exe] + args, capture_output=True, text=True)
-    if result.returncode != 0:
-        fail(f"{name} failed: {result.stderr.strip()}")
-    return result.stdout
+    return kusari_top.tool_output(root, name, args, fail)
 
 
 def figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                found[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                fail(f"garbled figure line: {line}")
-    missing = [n for n in names if n not in found]
-    if missing:
-        fail(f"no {', '.join(missing)} in the tool's output")
-    return found
+    return kusari_top.tool_figures(text, names, fail)
 
 
 def rows(text, kind):

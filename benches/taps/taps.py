@@ -179,28 +179,11 @@ def marker(text, name, count):
 
 
 def tool(root, args):
-    exe = os.path.join(root, "tools", "build", "kr_spacing")
-    if not os.access(exe, os.X_OK):
-        fail(f"{exe} is missing: run make -C tools")
-    result = subprocess.run([exe] + args, capture_output=True, text=True)
-    if result.returncode != 0:
-        fail(f"kr_spacing failed: {result.stderr.strip()}")
-    return result.stdout
+    return kusari_top.tool_output(root, "kr_spacing", args, fail)
 
 
 def figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            try:
-                found[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                fail(f"garbled figure line: {line}")
-    missing = [n for n in names if n not in found]
-    if missing:
-        fail(f"no {', '.join(missing)} in the tool's output")
-    return found
+    return kusari_top.tool_figures(text, names, fail)
 
 
 # ---------------------------------------------------------------- main
