@@ -79,29 +79,51 @@ XMUM3x xm3  m3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=
 XMUM3y ym3  m3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- tracking bank -------------------------------------------------------------
-XMKT0a xt0  a     xt0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ gate cap unit, about 0.8 fF a line; low Vt
+XMKT0a xt0  a     xt0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ gate cap unit, about 0.8 fF a line; low Vt; bit n is 2^n units, all in one width bin of the model
 XMKT0b yt0  b     yt0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMST0 xt0   t0    yt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ switch width follows the bit
 XMDT0x xt0  t0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ y follows through the switch
 XMUT0x xt0  t0    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off at vr, as XMUM0x
 XMUT0y yt0  t0    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKT1a xt1  a     xt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.55 ad=0.244 as=0.244 pd=2.26  ps=2.26
-XMKT1b yt1  b     yt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.55 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XMKT1a0 xt1  a     xt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2 units
+XMKT1a1 xt1  a     xt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT1b0 yt1  b     yt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT1b1 yt1  b     yt1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMST1 xt1   t1    yt1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMDT1x xt1  t1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUT1x xt1  t1    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMUT1y yt1  t1    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKT2a xt2  a     xt2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.55 ad=0.487 as=0.487 pd=3.94  ps=3.94
-XMKT2b yt2  b     yt2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.55 ad=0.487 as=0.487 pd=3.94  ps=3.94
+XMKT2a0 xt2  a     xt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 4 units
+XMKT2a1 xt2  a     xt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2a2 xt2  a     xt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2a3 xt2  a     xt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2b0 yt2  b     yt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2b1 yt2  b     yt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2b2 yt2  b     yt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT2b3 yt2  b     yt2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMST2 xt2   t2    yt2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94
 XMDT2x xt2  t2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUT2x xt2  t2    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMUT2y yt2  t2    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMKT3a xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.55 ad=0.974 as=0.974 pd=7.3   ps=7.3
-XMKT3b yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.55 ad=0.974 as=0.974 pd=7.3   ps=7.3
+XMKT3a0 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 8 units
+XMKT3a1 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a2 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a3 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a4 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a5 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a6 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3a7 xt3  a     xt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b0 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b1 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b2 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b3 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b4 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b5 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b6 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKT3b7 yt3  b     yt3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMST3 xt3   t3    yt3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3   ps=7.3
 XMDT3x xt3  t3    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMUT3x xt3  t3    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -291,10 +291,14 @@ def bank(row, bits):
     for prefix, bit in bits:
         if prefix == "m":
             cap_w, cap_l = float(1 << bit), 0.5
+            cap_n = fingers(cap_w, row)
         else:
+            # tracking: 2^n fingers of the 0.42 um unit, so every finger sits in one width
+            # bin of the model and the bits weigh 1, 2, 4 and 8
             cap_w, cap_l = 0.42 * (1 << bit), 0.55
+            cap_n = 1 << bit
         switch_w = 0.42 * (1 << bit)
-        cap_n, switch_n = fingers(cap_w, row), fingers(switch_w, row)
+        switch_n = fingers(switch_w, row)
         x, y, ctrl = "x%s%d" % (prefix, bit), "y%s%d" % (prefix, bit), "%s%d" % (prefix, bit)
         parts.append((cap_w / cap_n, cap_l, cap_n, switch_w / switch_n, switch_n, x, y, ctrl))
     if not parts:
@@ -335,7 +339,8 @@ def amplifiers(row):
 
 # ---- rows of a section ------------------------------------------------------
 ROWS = [
-    ("t",   1.68, ["a", "xt1", "xt2", "xt3", "t1", "t2", "t3", "vr", "yt1", "yt2", "yt3", "b"]),
+    ("t3",  1.68, ["a", "xt3", "t3", "vr", "yt3", "b"]),
+    ("t",   1.68, ["a", "xt1", "xt2", "t1", "t2", "vr", "yt1", "yt2", "b"]),
     ("m1",  2.0,  ["a", "xm1", "xm0", "xt0", "m1", "m0", "t0", "vr", "ym1", "ym0", "yt0", "b"]),
     ("m3",  8.0,  ["a", "xm3", "xm2", "m3", "m2", "vr", "ym3", "ym2", "b"]),
     ("amp", 10.0, ["a", "vr", "ga", "gb", "b"]),
@@ -345,8 +350,10 @@ GLOBAL = {"c0", "c1", "c2", "m0", "m1", "m2", "m3", "t0", "t1", "t2", "t3", "vr"
 
 
 def row_contents(name, row, tracking):
-    if name == "t":
-        bank(row, [("t", bit) for bit in (1, 2, 3)] if tracking else [])
+    if name == "t3":
+        bank(row, [("t", 3)] if tracking else [])
+    elif name == "t":
+        bank(row, [("t", bit) for bit in (1, 2)] if tracking else [])
     elif name == "m1":
         bank(row, [("m", 1), ("m", 0)] + ([("t", 0)] if tracking else []))
     elif name == "m3":

@@ -49,15 +49,20 @@ SETTLE_JUMP = 2.6e-9        # four coarse steps within the sweep, or a medium ju
 SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medium 0
 SETTLE_MEDIUM = 1.3e-9
 SETTLE_CARRY = 3.0e-9       # a one-code medium step that toggles bit 3 (7 and 8)
-SETTLE_TRACK = 1.5e-9
+# A tracking step overshoots and settles over about 5 ns (extracted ring at tt, every code held
+# 9 ns: 8 to 11 read 12% beyond its settled step 1.5 ns after the change, 11 to 10 about 50%),
+# so a tracking window is read 3 to 5 ns after its change, near the mean over the reference
+# period for which the loop holds a code.
+SETTLE_TRACK = 3.0e-9
+TRACK_PAUSE = 2.0e-9         # before the tracking sweep: its windows fall between CKREF edges
 MEASURE_COARSE = 0.85e-9     # two periods of every tap at the lowest band, 2.35 GHz
 MEASURE_MEDIUM = 0.9e-9
-MEASURE_TRACK = 1.2e-9
+MEASURE_TRACK = 2.0e-9
 THRESHOLD_PRECHARGE = 1.5e-9   # the centre code's window holds this much of CKREF low
 CHOICE_PAUSE = 0.15e-9      # the run pauses at the coarse sweep's end to choose the code
 SAMPLES_FROM = 4e-9         # CKREF edges before this find the tap buffers' bias still settling
 
-REF_FIRST = 5.75e-9         # first reference edge: none in a tracking or loop-code medium window
+REF_FIRST = 0.75e-9         # first reference edge: none in a tracking or loop-code medium window
 REF_PERIOD = 10e-9
 CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the loop deck
 
@@ -128,6 +133,7 @@ def schedule(chosen=None):
     for m in MEDIUM_ORDER[:held + 1]:
         t = medium(m, last)
         last = m
+    t += TRACK_PAUSE
     for k in TRACK_ORDER:
         begin, end = t + SETTLE_TRACK, t + SETTLE_TRACK + MEASURE_TRACK
         while k == TRACK_ORDER[-1] and precharge_time(begin, end) < THRESHOLD_PRECHARGE:

@@ -493,18 +493,33 @@ block. Figures name the run that showed them.
   centre code runs at 2.96 GHz there. Fix: the windows hold 16 periods at 2.5 GHz; stage 0 then
   read 2.960 GHz at ss, and the run settled in 19 cycles with a final error of 0.5 LSB (signoff sim
   of fea74ec at ss).
-- **loop_bw missed at tt (1.487 MHz) and ff (1.309 MHz) on the extracted ring (open).** The model
-  fitted to the extracted ring sees tracking bits 2 and 3 at 6.3 and 12.3 times bit 0 (tt), and
-  lock sits near word 8, where the step from 7 is about 2.8 times bit 0, while calibration reads
-  the mean slope over words 4 to 12; the loop gain near lock is then above the calibrated one.
-  The bits' pull-ups and pull-down are all the width of bit 0's, so the node parasitics do not
-  scale with the bit. Proposed, not tried: pull devices scaled with the bit, then the medium
-  overlap checked again, since the tracking range shrinks.
-- **model_agreement missed at every corner on the extracted ring (open):** 41.0, 67.3 and 30.8%
-  against 20, with model_moved_share 41 to 66%; on the schematic ring 10.2 to 10.6%. Not traced.
-  Two suspects: the separable tracking table against the non-binary bits, and the transistor
-  loop starting from the reset gains at about twice the designed Kp (the extracted ring's
-  tracking step is about twice the nominal Kdco).
+- **loop_bw missed at tt (1.487 MHz) and ff (1.309 MHz) on the extracted ring.** The model
+  fitted to the extracted ring saw tracking bits 2 and 3 at 6.3 and 12.3 times bit 0 (tt), and
+  lock sits near word 8, where the step from 7 was about 2.8 times bit 0, while calibration reads
+  the mean slope over words 4 to 12; the loop gain near lock was then above the calibrated one.
+  Cause: the bits' gate capacitors were one device each, 0.42, 0.84, 1.68 and 3.36 um wide, and
+  the kit's models are binned by width, so each bit sat in its own bin with its own threshold and
+  capacitance per um (the schematic read 1, 1.96, 4.72 and 10.4 LSB). Fix: bit n is 2^n fingers
+  of the 0.42 um unit (schematic: 2^n devices), bit 3 in a row of its own. A scratch deck on the
+  extracted ring at tt, each code held 9 ns, then read settled steps of 1.35 MHz (8 to 9), 1.37
+  (0 to 1), 1.28 a unit (0 to 4) and 4.4 MHz (8 to 11). With the fit below, `signoff sim` of the
+  model bench gave loop_bw 1.017, 1.058 and 1.062 MHz at tt, ss and ff.
+- **The fit read the tracking steps too early.** A tracking step overshoots and settles over about
+  5 ns (the scratch deck above: 8 to 11 read 12% beyond its settled step 1.5 ns after the change,
+  11 to 10 about 50%), and the fit read its windows 1.5 to 2.7 ns after each change, in an order
+  whose entering steps differ, so the fitted bits differed from the loop's steps. Fix: windows
+  read 3 to 5 ns after the change, near the mean over the reference period for which the loop
+  holds a code; a 2 ns pause and the reference's first edge at 0.75 ns keep every CKREF edge out
+  of the tracking and loop-code medium windows. The fit's deck runs 87 ns against 72.
+- **model_agreement missed at every corner on the extracted ring:** 41.0, 67.3 and 30.8% against
+  20, with model_moved_share 41 to 66% (signoff run --only spec of bc64247). Causes: the loop
+  bench there ran the model from a kr_model binary built before the last logic change (the work
+  tree's build was stale; the transistor deck builds its logic afresh), so with the same TDC
+  codes the model's logic set tracking code 10 where the transistors' set 11; and the fit's
+  tracking table (previous two entries). Fix: `make build` before signoff in the work tree (CI
+  builds from a clean clone), the binary bank and the later fit windows. `signoff sim` of the loop bench
+  then gave model_agreement 5.70, 5.65 and 3.93% and model_moved_share 10.7, 1.0 and 5.5% at tt,
+  ss and ff, with 0 bad cycles at each.
 - **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
   took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
   devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
