@@ -214,8 +214,8 @@ commit that carries it.
    * - F17
      - The tracking bank is neither binary nor additive (bit weights 1, 1.96, 4.72 and 10.4 LSB at tt).
      - medium
-     - Open. The separable fit moves 15% less than the transistors at tracking code 11.
-     - loop bench moved_share_pct; notes/design-failures.md.
+     - Each bit built from 2^n fingers of one 0.42 um unit, so every finger sits in one width bin of the kit's models; the fit reads tracking windows 3 to 5 ns after each change. Settled steps 1.28 to 1.5 MHz a unit at tt (scratch deck, extracted ring); loop_bw 1.02 to 1.06 MHz, model_agreement 3.9 to 5.7% (signoff run --only spec of 7b7b27a).
+     - loop bench model_err_pct and moved_share_pct; model bench bw_mhz; notes/design-failures.md.
    * - P1
      - Latency enlarges the bang-bang limit cycle (4.0 ps p-p at four cycles).
      - medium

@@ -23,61 +23,60 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusari.toml --only spec` on commit bc64247
+The figures below come from one `signoff run signoff/kusari.toml --only spec` on commit 7b7b27a
 in the work tree (not a clean clone; signoff's faults stage was not run), and from `signoff run
-signoff/ring_active.toml` on the same commit, which ended SIGNOFF PASS. Every bench that holds
-the ring simulates the extracted ring_active (Magic, capacitance only) with the other blocks as
-hand-written schematics (junction areas, estimated wire loads) and the coils as pi models. Model
-figures come from the C++ loop model fitted, in the same bench run, to that extracted ring at the
-corner; they are noiseless, and none of them is random jitter. Corners: tt = tt_27C_1v80, ss =
-ss_125C_1v71, ff = ff_n40C_1v89. No clean-clone `.ci/run` finished on this ring, and the run
-ends SIGNOFF FAIL: loop_bw misses at tt and ff, model_agreement at every corner, and the
-settling bench's fit failed at ss (its windows were too short for the lower band; they were
-lengthened after the run). These are described under Status.
+signoff/ring_active.toml` on the same drawn block, which ended SIGNOFF PASS. Every bench that
+holds the ring simulates the extracted ring_active (Magic, capacitance only) with the other
+blocks as hand-written schematics (junction areas, estimated wire loads) and the coils as pi
+models. Model figures come from the C++ loop model fitted, in the same bench run, to that
+extracted ring at the corner; they are noiseless, and none of them is random jitter. Corners: tt
+= tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The spec check ended OPEN: 26 of its 32
+items passed, and the six that failed (det_jitter, random_jitter and the four flow rows) stand
+on the pending list.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.815 | 2.709 | 2.918 | dco, extracted |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.567 | 3.503 | 3.605 | dco, extracted |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.806 | 1.110 | 2.147 | dco, extracted |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.283 | 0.257 | 0.296 | dco, extracted |
-| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.371 | 0.172 | 0.541 | dco, extracted |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.812 | 2.705 | 2.916 | dco, extracted |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.562 | 3.498 | 3.600 | dco, extracted |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.874 | 1.203 | 2.115 | dco, extracted |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.251 | 0.226 | 0.275 | dco, extracted |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.370 | 0.173 | 0.542 | dco, extracted |
 | off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco, extracted |
-| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -73.3 | -73.8 | -84.1 | dco_tdc, extracted |
+| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -73.6 | -73.9 | -76.2 | dco_tdc, extracted |
 | divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div, extracted ring as its source |
-| worst tap-spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 1.947 | | taps, extracted ring, schematic buffers |
+| worst tap-spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.371 | | taps, extracted ring, schematic buffers |
 | start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 21.3 | 25.4 | 13.6 | startup, extracted |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | no value (fit failed); 0.5 after the fix (`signoff sim` of fea74ec) | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
-| cold start, reset to lock (cold_start) | <= 50 us | 38.7 | 35.2 | 39.1 | model fitted to the extracted ring |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.487 (missed) | 0.701 | 1.309 (missed) | model |
-| jitter-transfer peaking (peaking) | <= 1 dB | 0.12 | 0.09 | 0.13 | model |
-| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 25.8 (missed) | 372.6 (lock lost) | 817.1 (lock lost) | model |
-| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.007 | 0.003 | 0.005 | model |
+| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
+| cold start, reset to lock (cold_start) | <= 50 us | 36.9 | 36.0 | 31.0 | model fitted to the extracted ring |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.017 | 1.058 | 1.062 | model |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.04 | 0.09 | 0.10 | model |
+| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 134.0 (missed) | 26.6 (missed) | 1423.2 (lock lost) | model |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.009 | 0.006 | 0.020 | model |
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic, closed around the model with every corner's committed fit |
 | reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus |
-| ring's lowest and highest frequency (ring_low, ring_high; ring_active.toml) | <= 3.12, >= 3.28 GHz | 2.802, 3.578 | 2.689, 3.509 | 2.906, 3.621 | ring, extracted, tap loads |
+| ring's lowest and highest frequency (ring_low, ring_high; ring_active.toml) | <= 3.12, >= 3.28 GHz | 2.799, 3.572 | 2.687, 3.504 | 2.904, 3.615 | ring, extracted, tap loads |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the extracted ring |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.208 | 0.212 | 0.251 | tdc, extracted |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.163 | 0.206 | 0.220 | tdc, extracted |
 | ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck with the extracted ring, logic in d_cosim |
 | power in the ten cycles (power) | <= 60 mW | 37.5 | | | loop |
-| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 41.0 (missed) | 67.3 (missed) | 30.8 (missed) | loop, with the model from the same start |
-| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 41.1 (missed) | 66.3 (missed) | 57.0 (missed) | loop |
+| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 5.70 | 5.65 | 3.93 | loop, with the model from the same start |
+| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 10.74 | 1.04 | 5.47 | loop |
 | all other rows | | pending | | | see `signoff/pending` |
 
-The taps bench's ten samples at ss read 1.351 to 1.947 ps at the lanes (0.46 to 0.52 ps at the
-bare taps), with the lane duty cycle between 49.5% and 51.6%, at 2.95 to 2.97 GHz (centre code).
-On the schematic ring the same bench read 1.326 to 2.136 ps.
+The taps bench's ten samples at ss read 1.115 to 2.371 ps at the lanes (0.467 to 0.601 ps at
+the bare taps), with the lane duty cycle between 49.67% and 51.57%, at 2.948 to 2.969 GHz
+(centre code).
 
 Transistor figures of the same run beyond the rows (dco bench, extracted ring): the centre code
-(coarse 4, medium 8, tracking 8) runs at 3.063 GHz at tt, 2.963 at ss and 3.150 at ff; the coarse
-step is 2.94%, the medium step 0.321% and the tracking step 0.0427% at tt; supply pushing there
-is -114 MHz/V at tt, -93 at ss and -123 at ff; ring and bias take 8.4 mW at tt. The model's
-bandwidth at 2 LSB of modulation is 1.96, 0.79 and 1.19 MHz, and a drift from -40 to 125 C is held
-over 84, 28 and 38 C of the 165.
+(coarse 4, medium 8, tracking 8) runs at 3.060 GHz at tt, 2.960 at ss and 3.146 at ff; the coarse
+step is 2.93%, the medium step 0.320% and the tracking step 0.0404% at tt; supply pushing there
+is -114 MHz/V at tt, -93 at ss and -128 at ff; ring and bias take 8.4 mW at tt. The model's
+bandwidth at 2 LSB of modulation is 0.74, 1.17 and 0.99 MHz, and a drift from -40 to 125 C is
+held over 66, 24 and 37 C of the 165.
 
-`make logic-timing` on the same logic (yosys and OpenSTA, ideal wires, 5% derate): worst setup
-slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, worst hold slack
-+0.648 and +0.195 ns.
+`make logic-timing` on the logic of commit bc64247, unchanged since (yosys and OpenSTA, ideal
+wires, 5% derate): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
+at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
 The crossings of the specification's ranges were run on the schematic ring only (`make
 crossings`, outside CI; `notes/crossings.md`); they were not rerun on the extracted ring.
@@ -181,7 +180,8 @@ noiseless: its figures are deterministic, and no figure of it is random jitter. 
 ring_active, the ring's amplifiers with their gate taps and the three banks, is the one drawn
 block. `layout/ring_active.py` draws it with klayout.db from hand-placed shapes, and `make
 layout` writes `build/layout/ring_active.gds` (never committed). The eight sections stand side
-by side at a 38.1 um pitch, each with five rows of devices under one row of MIM units. Caps on
+by side at a 38.1 um pitch, each with six rows of devices under one row of MIM units; the
+tracking bank's bit n is 2^n fingers of one 0.42 um unit, with bit 3 in a row of its own. Caps on
 line a sit at the left of each row and caps on b at the right, so the two lines never share a
 channel. The coils stay outside the cell as pi models: a_k and b_k land on met3 straps, am_k
 and bm_k on met4 over each gate resistor's input. vr and vss reach every section on met3 straps
@@ -189,16 +189,16 @@ and met4 buses under the rows.
 
 ![ring_active](doc/ring_active_layout.png)
 
-The figures below come from `signoff run signoff/ring_active.toml --only drc,lvs,pex` on the
-drawn block (Magic extraction, capacitance only).
+The figures below come from `signoff run signoff/ring_active.toml` on the drawn block of commit
+7b7b27a (work tree; Magic extraction, capacitance only), which ended SIGNOFF PASS.
 
 | figure | value |
 |---|---|
-| area | 22,863 um2 (305.6 x 74.8 um) |
-| extracted devices | 574 (LVS: 520 after parallel devices merge, 45 ports) |
-| wiring capacitance, all nets | 2,472.5 fF |
-| wire on a, plain and tracking sections | 26.6 and 32.7 fF |
-| wire on b, plain and tracking sections | 37.3 and 47.2 fF |
+| area | 24,370 um2 (305.6 x 79.7 um) |
+| extracted devices | 614 (LVS: 501 after parallel devices merge, 45 ports) |
+| wiring capacitance, all nets | 2,517.1 fF |
+| wire on a, plain and tracking sections | 26.6 and 36.2 fF |
+| wire on b, plain and tracking sections | 37.3 and 51.9 fF |
 | wire on am_k and bm_k | 2.6 fF |
 
 The extracted ring first ran 6.7% slower than its schematic at the centre code and its tuning
@@ -245,23 +245,20 @@ between the slow corner's top and the fast corner's bottom.
 | extraction | done | Magic, capacitance only, through signoff |
 | extracted simulation | done | every bench that holds the ring runs the extracted ring_active |
 | DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
-| LVS | match | netgen, 520 devices and 45 ports |
+| LVS | match | netgen, 501 devices and 45 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
 | logic flow | not built | OpenROAD flow rows are pending |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
-What does not work or is open: on the extracted ring the model no longer agrees with the
-transistors (model_agreement 30.8 to 67.3% against 20, not yet traced), and the loop bandwidth
-after calibration misses at tt (1.487 MHz) and ff (1.309 MHz), because the tracking bank is not binary (bits 2 and 3 weigh
-6.3 and 12.3 times bit 0 at tt) and lock sits near the word 7 to 8, where the step is about 2.8
-times bit 0 while calibration reads the mean over words 4 to 12; the settling bench's fit failed
-at ss in that run (its stage windows were sized for 3.2 GHz and now span the lowest band, not
-rerun through signoff run); the deterministic jitter through medium hops misses at every corner;
-the model moves less than the transistors at ff on the schematic ring; the medium carry 7 to 8
-shortens two ring periods (schematic, not rerun); a drift from -40 to 125 C is held over only 28
-to 84 C; supply pushing is -93 to -123 MHz/V; the ring's frequency creeps after code changes;
-the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors with low
-resistors and capacitors the header leaves saturation (schematic); CI takes longer than its 45
-minutes. Each is in `notes/design-failures.md` and, where it is not a row once met, on the
-pending list.
+What does not work or is open: the deterministic jitter through medium hops misses at every
+corner (134.0 ps at tt, 26.6 at ss, lock lost at ff), most of it at the medium hops (11.0 ps
+between hops at tt); the suspected cause, not tried, is the medium bank's bits, still one device
+each in its own width bin of the kit's models, as the tracking bank's were before it was built
+from unit fingers; the model's bandwidth at 2 LSB of modulation differs from the
+4-LSB one by 27% at tt; a tracking step overshoots and settles over about 5 ns; the medium carry
+7 to 8 shortens two ring periods (schematic, not rerun); a drift from -40 to 125 C is held over
+only 24 to 66 C; supply pushing is -93 to -128 MHz/V; the worst lane duty cycle is 46.2% at ss,
+-40 C (schematic); at ss transistors with low resistors and capacitors the header leaves
+saturation (schematic); CI takes longer than its 45 minutes. Each is in
+`notes/design-failures.md` and, where it is not a row once met, on the pending list.

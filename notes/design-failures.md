@@ -520,6 +520,12 @@ block. Figures name the run that showed them.
   builds from a clean clone), the binary bank and the later fit windows. `signoff sim` of the loop bench
   then gave model_agreement 5.70, 5.65 and 3.93% and model_moved_share 10.7, 1.0 and 5.5% at tt,
   ss and ff, with 0 bad cycles at each.
+- **det_jitter rose at tt with the binary tracking bank (open):** 134.0 ps over 2,000 cycles with
+  12 medium hops, against 25.8 ps before, and lock lost at ff (1423.2 ps); between hops the TIE
+  stays within 11.0 ps at tt (signoff run --only spec of 7b7b27a). Not traced. Suspected: the
+  medium bank's bits are one device each of 1, 2, 4 and 8 um in four width bins of the kit's
+  models, so the medium steps differ from each other and from the fit's medium table, and a hop
+  lands off by several tracking LSB.
 - **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
   took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
   devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
