@@ -32,7 +32,9 @@ models. Model figures come from the C++ loop model fitted, in the same bench run
 extracted ring at the corner; they are noiseless, and none of them is random jitter. Corners: tt
 = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The spec check ended OPEN: 26 of its 32
 items passed, and the six that failed (det_jitter, random_jitter and the four flow rows) stand
-on the pending list.
+on the pending list. A clean-clone `.ci/run` of commit 9629a04 (the same design, benches and
+tests) passed in 87 minutes on 8 cores: kusari ended SIGNOFF OPEN (spec 26 of 32, the same
+figures to the last digit, and its three faults caught) and ring_active SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -232,7 +234,7 @@ between the slow corner's top and the fast corner's bottom.
 | `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that the model bench generated at each corner), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`kusari.toml` for the IP, `ring_active.toml` for the drawn block), the locked limits (a copy) and the pending list |
 | `notes/` | design failures, crossings |
-| `doc/` | the design review table and the layout plot |
+| `doc/` | the datasheet (`doc/datasheet.md`), its plots with their generator (`doc/plots.py`), the design review table and the layout plot |
 | `scripts/` | the d_cosim build script and small analysis scripts |
 
 ## Status
@@ -260,5 +262,6 @@ from unit fingers; the model's bandwidth at 2 LSB of modulation differs from the
 7 to 8 shortens two ring periods (schematic, not rerun); a drift from -40 to 125 C is held over
 only 24 to 66 C; supply pushing is -93 to -128 MHz/V; the worst lane duty cycle is 46.2% at ss,
 -40 C (schematic); at ss transistors with low resistors and capacitors the header leaves
-saturation (schematic); CI takes longer than its 45 minutes. Each is in
+saturation (schematic); CI takes longer than its 45 minutes (87 on 8 cores for the clean-clone run
+of 9629a04). Each is in
 `notes/design-failures.md` and, where it is not a row once met, on the pending list.

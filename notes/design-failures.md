@@ -525,7 +525,9 @@ block. Figures name the run that showed them.
   stays within 11.0 ps at tt (signoff run --only spec of 7b7b27a). Not traced. Suspected: the
   medium bank's bits are one device each of 1, 2, 4 and 8 um in four width bins of the kit's
   models, so the medium steps differ from each other and from the fit's medium table, and a hop
-  lands off by several tracking LSB.
+  lands off by several tracking LSB. The ss fit's medium table rises by 13.6 MHz from medium 11
+  to 12, where bit 2 replaces bits 0 and 1 (4.6 MHz at tt, against 18.2 and 10.5 MHz for the
+  steps on either side); both codes are measured there, not formed.
 - **The extracted ring simulates 1.75 times slower.** An 8 ns transient of the dco deck at ss
   took 128 s of CPU with the extracted block against 73 s with the schematic (870 extracted
   devices and 1,671 capacitors; ngspice, scratch). Merging the parallel devices into one with
@@ -576,4 +578,10 @@ block. Figures name the run that showed them.
   ordinary step). Fix: that window waits 3 ns.
 - **Medium 4 entered from 0 (open).** Its step to 5 reads 5.6 tracking LSB at ss against 10.9
   before, and medium 4 is the lock code at ss.
-
+- **CI rose from 73 to 87 minutes on 8 cores (open).** The clean-clone run of 9629a04 took 464 CPU
+  minutes of child processes against 390, with the spec check at 58 minutes and the faults at 24.
+  Causes: the extracted block with the tracking bank's unit fingers (614 devices and 1,608
+  capacitors against 574 and about 1,400) slows every ring bench by about 10%, and the fit's
+  longer tracking windows (87 ns against 72) add about 2 minutes to each model and loop run.
+  Running the two configurations and the logic timing side by side saved less than that. Not
+  yet fixed.
