@@ -31,6 +31,21 @@ def vr_start(corner, temp, vdd):
     return None
 
 
+
+def deck_command(python, script):
+    """Interpreter and script linked into the run folder under lower-case names.
+
+    ngspice lowercases the text inside a deck's backticks, so an absolute path holding a
+    capital letter would name no file.
+    """
+    names = []
+    for name, target in (("kr_python", python), ("kr_script.py", script)):
+        if os.path.lexists(name):
+            os.remove(name)
+        os.symlink(os.path.abspath(target), name)
+        names.append("./" + name)
+    return names
+
 def code_bits(code):
     """Pin levels (0 or 1) of a (coarse, medium, tracking) code."""
     out = {}

@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+HERE = os.path.dirname(os.path.realpath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import fit as block_fit  # noqa: E402
@@ -696,7 +696,8 @@ def run(root, model, vdd, fit_proc):
 
     me = os.path.abspath(__file__)
     vr = vr_start(env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP")), vdd)
-    text = run_ngspice(deck_text(root, so, vdd, sys.executable, me, vr, code), "loop")
+    python, me = top.deck_command(sys.executable, me)
+    text = run_ngspice(deck_text(root, so, vdd, python, me, vr, code), "loop")
     with open("place.json") as f:
         p = json.load(f)
     t_ref = p["t_ref"]

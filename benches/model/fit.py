@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.realpath(__file__)), ".."))
 import kusari_top as top  # noqa: E402
 
 # ============================================================================
@@ -729,8 +729,9 @@ def main(root, out, source):
     vr = top.vr_start(corner, temp, vdd)
     me = os.path.abspath(__file__)
     temp_tc = tc_temperature(temp)
-    run_deck("fit", deck_text(root, vdd, vr, sys.executable, me))
-    run_deck("fit_tc", deck_text(root, vdd, vr, sys.executable, me, temp=temp_tc))
+    python, me = top.deck_command(sys.executable, me)
+    run_deck("fit", deck_text(root, vdd, vr, python, me))
+    run_deck("fit_tc", deck_text(root, vdd, vr, python, me, temp=temp_tc))
     try:
         chosen = int(open("chosen.txt").read())
     except (OSError, ValueError):

@@ -332,5 +332,26 @@ centre = [w for w in windows if w[0] == "track" and w[1] == 8][0]
 check(fit.precharge_time(centre[4], centre[5]) >= fit.THRESHOLD_PRECHARGE - 1e-15,
       "the threshold window holds enough of CKREF low")
 
+
+# deck call from a folder whose name holds capitals
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import kusari_top  # noqa: E402
+import subprocess  # noqa: E402
+
+here = os.getcwd()
+with tempfile.TemporaryDirectory(prefix="Run_Folder_") as scratch:
+    os.chdir(scratch)
+    try:
+        python, script = kusari_top.deck_command(sys.executable, os.path.realpath(fit.__file__))
+        with open("call.sp", "w") as deck:
+            deck.write("* call.sp\nV1 n 0 1\nR1 n 0 1k\n.control\n"
+                       f"set choice = ( `{python} {script} --choose missing.txt --vdd 1.8` )\n"
+                       "echo choice=$choice[1] $choice[2]\n.endc\n.end\n")
+        run = subprocess.run(["ngspice", "-b", "call.sp"], capture_output=True, text=True, timeout=60)
+        check("choice=-1 0" in run.stdout,
+              "the deck's backtick call runs the fit from a folder whose name holds capitals")
+    finally:
+        os.chdir(here)
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
