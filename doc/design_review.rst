@@ -11,11 +11,13 @@ Kusari-Ring design review
 The plan and each landed loop were read by reviewers who had no part in them, working concrete
 cases through headroom, range, stability, start-up, the logic's sequences and the CPU time of the
 longest run. Each finding below is a failing case that was shown, by hand arithmetic, a small
-loop iteration or a short probe run. R1 to R15 are the findings on the plan, S1 to S4 the cases
-of its second reading, F1 to F17 the findings on the first transistor loop and the logic and P1 to P5 those on
-the pipelined logic. Severity is high where the case breaks a binding row or the sign-off, medium
-where it breaks a budget, and low otherwise. The table gives the state of the work tree at the
-commit that carries it.
+loop iteration or a short probe run. R1 to R15 are the findings on the plan and S1 to S4 the
+cases of its second reading. F1 to F17 are those on the first transistor loop and the logic, P1
+to P5 those on the pipelined logic, and G1 to G12 those on the corners, the logic and model, and
+the layout. V1 to V5 are those on the plan for the banks, the medium ramps and the
+deterministic-jitter run. Severity is high where the case breaks a binding row or the sign-off,
+medium where it breaks a budget, and low otherwise. The table gives the state of the work tree
+at the commit that carries it.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +243,88 @@ commit that carries it.
      - medium
      - The ten judged cycles start at the edge where the first correction reaches the DCO (ten plus the latency placed); the model is judged on the phase moved as a share of the transistors' move.
      - loop bench: model_err_pct (model_agreement) and moved_share_pct (project row model_moved_share).
+   * - G1
+     - Medium steps exceed the span between the hop rails (2 to 3 step 15.4 tracking LSB at tt against 13), so the loop hops back and forth (det_jitter 134 ps at tt, lock lost at ff).
+     - high
+     - Open: both MOS banks of one unit cell, medium step 10 tracking LSB by construction.
+     - Not yet shown (pending: det_jitter).
+   * - G2
+     - Calibration stops its sweep about three codes from the band code and fills the other steps with the mean.
+     - high
+     - Open: each step learned at its first medium ramp, cold start measures the two neighbours.
+     - Not yet shown (pending: det_jitter).
+   * - G3
+     - In the noiseless loop a hop landing 0.2 tracking LSB off costs a whole TDC bin (24 to 26 ps TIE).
+     - high
+     - Open: unit tracking cells, steps learned at the words a ramp uses.
+     - Not yet shown (pending: det_jitter).
+   * - G4
+     - The tracking step is 0.040% against 0.02%, so first-order dither alone gives 1.17 ps rms.
+     - high
+     - Open: tracking LSB of two unit cells in each of sections 0 and 4.
+     - Not yet shown (project rows dco_track_step and dco_medium_ratio not built).
+   * - G5
+     - The det_jitter run ramps the frequency 10^4 times faster than any drift and counts back-and-forth hops.
+     - medium
+     - Open: one steady window and one window for each medium ramp in each direction.
+     - Not yet shown (pending: det_jitter).
+   * - G6
+     - The logic bench runs on fits of the schematic ring before extraction.
+     - medium
+     - Open: fits regenerated from the extracted ring with a digest of the files they describe.
+     - Not yet shown.
+   * - G7
+     - An off MOS bank bit recharges its nodes from vr, so a code change takes about 5 ns to settle.
+     - high
+     - Open: off state from VDD.
+     - Not yet shown (pending: dco_settling).
+   * - G8
+     - The reference spur passes only on an ideal supply (10 mV of 100 MHz ripple gives -43.6 dBc at PH0).
+     - high
+     - Open: decoupling inside the IP and a package model in the dco_tdc bench.
+     - Not yet shown.
+   * - G9
+     - The straight-row floorplan makes the crossover half-coils 259 and 274 um long against 8 to 52 um.
+     - medium
+     - Open: sections around the ring or folded.
+     - Not yet shown.
+   * - G10
+     - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
+     - high
+     - Open: loop rows first (done, signoff/kusari.limits.toml), faults on short benches, fits trimmed.
+     - CI's printed totals (pending: ci_time).
+   * - G11
+     - Lesser faults in tap_buf, bias_beta's comments, the pushing measure, CKREF's wire and the buffers with the ring stopped.
+     - low
+     - Open.
+     - Not yet shown.
+   * - G12
+     - The model and loop decks name their script by the checkout's absolute path inside ngspice's backticks, which ngspice lowercases, so both fail in a folder whose path holds a capital letter.
+     - high
+     - The decks call the interpreter and the script through links in the run folder with lower-case names (benches/kusari_top.py, deck_command).
+     - benches/model/test_fit.py runs the backtick call through ngspice from a folder named Run_Folder_*; the old form returned an empty value there (scratch run).
+   * - V1
+     - One tracking finger a section gives a medium-to-tracking ratio of 8 or 12, never 10, and the coarse overlap fails cold.
+     - high
+     - Open: two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section, coarse step sized at ss, -40 C, 1.71 V.
+     - Not yet shown (project row dco_medium_ratio not built).
+   * - V2
+     - Calibrating every reachable step cannot fit the 50 us cold start, and far steps drift past the unwrap's reach.
+     - high
+     - Open: medium moves as ramps, each step learned at its first use.
+     - Not yet shown.
+   * - V3
+     - The det_jitter hop windows preset 0.1 LSB short of the rail held no hop.
+     - medium
+     - Open: preset 0.0125 LSB short, a window with no ramp start or two fails the run.
+     - Not yet shown.
+   * - V4
+     - A coarse move cannot land after the temperature has moved, because the MOS and MIM banks part by about 0.15% a degree.
+     - medium
+     - Open: each bank fitted at two temperatures and interpolated apart; a coarse move re-measures its span.
+     - Not yet shown (pending: drift_held).
+   * - V5
+     - An off coarse node can take its level from neither rail.
+     - high
+     - The coarse pull-ups take their level from the line itself (circuits/ring_section.sp). Open: dco_bank_excursion judges below ground too.
+     - dco bench dco_bank_excursion (above the supply only).
