@@ -585,3 +585,13 @@ block. Figures name the run that showed them.
   longer tracking windows (87 ns against 72) add about 2 minutes to each model and loop run.
   Running the two configurations and the logic timing side by side saved less than that. Not
   yet fixed.
+
+## Benches in any folder
+
+- **The model and loop benches failed in a folder whose path holds a capital letter.** Their
+  decks called Python by the checkout's absolute path inside ngspice's backticks, and ngspice
+  lowercases that text, so the call named no file and the fit ended in 'RHS "" invalid'. Fix:
+  the interpreter and the script are linked into the run folder under lower-case names and
+  called by those. benches/model/test_fit.py runs the call through ngspice from a folder named
+  Run_Folder_*. The model bench at tt gave the same figures after the change (cold start 36.94
+  us, det_jitter 134.0 ps).
