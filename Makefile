@@ -16,7 +16,7 @@ corner_ff := ff_n40C_1v89
 
 .PHONY: build test lock-tt signoff crossings clean tools cosim model logic-timing
 
-build: tools cosim model layout
+build: tools cosim model layout netlist
 
 tools:
 	$(MAKE) -C tools
@@ -38,6 +38,17 @@ build/layout/ring_active.gds: layout/ring_active.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ring_active.py $@
 
+# The simulated netlist: Magic's extraction, matched to the schematic by signoff extract, with
+# the parallel devices of each bank bit merged as LVS merges them and every wiring capacitor kept.
+RING_SCHEMATIC := circuits/ring_active.sp circuits/ring_section.sp circuits/ring_section_track.sp circuits/bank_cell.sp
+.PHONY: netlist
+netlist: build/netlist/ring_active.spice
+
+build/netlist/ring_active.spice: build/layout/ring_active.gds $(RING_SCHEMATIC) layout/magic.toml layout/merge_parallel.py
+	mkdir -p build/netlist
+	signoff extract layout/magic.toml ring_active --to build/magic
+	python3 layout/merge_parallel.py build/magic/ring_active.spice $@
+
 # The logic's suites (the longest, parallel within under make -j) run beside the others. Every
 # suite runs even after a failure, its log is printed in order at the end, and the target fails
 # if any suite failed or left no status.
@@ -56,8 +67,9 @@ test: build
 	run dco_tdc /usr/bin/python3 benches/dco_tdc/test_dco_tdc.py; \
 	run startup /usr/bin/python3 benches/startup/test_measure.py; \
 	run taps /usr/bin/python3 benches/taps/test_taps.py; \
+	run merge /usr/bin/python3 layout/test_merge_parallel.py; \
 	wait; \
-	suites="tools rtl model fit loop settle dco_tdc startup taps"; failed=""; \
+	suites="tools rtl model fit loop settle dco_tdc startup taps merge"; failed=""; \
 	for s in $$suites; do echo "== $$s"; cat build/test/$$s.log; done; \
 	echo "== results"; \
 	for s in $$suites; do \

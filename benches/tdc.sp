@@ -62,7 +62,7 @@ IKICK b0 a0 pulse(0 0.5m 0.1n 20p 20p 60p 1)
 
 * ---- ring --------------------------------------------------------------------
 XBIAS en vdd 0 vr bias_beta
-XRING a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring
+XRING a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr vdd 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring
 
 * ---- device under test: tap buffers, TDC, divider, receiver -----------------
 Xb0 a0 lane0 smp0 vdd 0 tap_buf

@@ -11,14 +11,14 @@ Cw_co0 co0 vss 100f   $ estimate: wire round the ring
 Cw_co1 co1 vss 100f   $ estimate: wire round the ring
 Cw_co2 co2 vss 100f   $ estimate: wire round the ring
 
-* ---- medium, eight sections' switch gates (75 fF)
+* ---- medium, eight sections' cell gates (about 64 fF a bit-0 LSB of 40 cells, 510 fF at bit 3)
 * Medium edges are slowed to about 1 ns by the kit resistor, as the tracking edges are, so a hop
 * moves its charge gradually and the ring never sees a fast medium edge.
-xm0 mi0 vss vss vdd vdd mb0 sky130_fd_sc_hd__buf_4   $ twice the tracking load, so twice the tracking buffer
+xm0 mi0 vss vss vdd vdd mb0 sky130_fd_sc_hd__buf_4   $ ten times the tracking load a bit
 xm1 mi1 vss vss vdd vdd mb1 sky130_fd_sc_hd__buf_4
 xm2 mi2 vss vss vdd vdd mb2 sky130_fd_sc_hd__buf_4
 xm3 mi3 vss vss vdd vdd mb3 sky130_fd_sc_hd__buf_4
-XRM0 mb0 mo0 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35   $ about 2.3 kohm into 175 fF: 0.8 to 1.4 ns at tt
+XRM0 mb0 mo0 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35   $ about 2.3 kohm: time constant 0.4 ns at bit 0, 1.4 ns at bit 3 (estimated loads)
 XRM1 mb1 mo1 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
 XRM2 mb2 mo2 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
 XRM3 mb3 mo3 vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35

@@ -7,7 +7,7 @@
 * ---- reference, bias, ring, bank drivers
 Xrx REF_IN CKREF VDD VSS ref_rx
 Xbias en VDD VSS vr bias_beta
-Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr VSS gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
+Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr VDD VSS gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
 Xdrv c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 VDD VSS bank_drv
 
 * ---- tap buffers, tap k = a_k (k < 8), b_(k-8) (k >= 8)

@@ -2,12 +2,12 @@
 * ring.sp   Rotary ring: active block and half-section coils
 * ------------------------------------------------------------------------------
 .subckt ring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
-+ vr vss c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3
++ vr vdd vss c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3
 
 * ---- active block --------------------------------------------------------------
 XACT a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
 + am0 am1 am2 am3 am4 am5 am6 am7 bm0 bm1 bm2 bm3 bm4 bm5 bm6 bm7
-+ vr vss c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring_active
++ vr vdd vss c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring_active
 
 * ---- line a --------------------------------------------------------------------
 XLA0p a0  am0 coil_pi

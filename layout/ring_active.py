@@ -2,7 +2,6 @@
 # -----------------------------------------------------------------------------
 # ring_active.py   Layout of the ring's amplifiers, gate taps and banks
 # -----------------------------------------------------------------------------
-import math
 import sys
 
 import klayout.db as db
@@ -34,18 +33,17 @@ M3_W        = 0.40
 Y_DIFF      = 0.50    # diffusion bottom above the rail centre
 ROW_TOP_GAP = 0.90    # last track (line b) centre to the next rail centre
 
-UNIT        = 3.30    # coarse MIM unit
+UNIT        = 2.50    # coarse MIM unit
 CAPM_SP     = 0.84
 CAPM_SP_X   = 1.60    # capm under different bottom plates
 PLATE_ENC   = 0.14
 INSET       = 0.45    # via3 cluster centre to the capm edges
 X_STRAP_A   = 2.5     # line straps, between the coarse nodes' verticals
 X_STRAP_B   = 24.0
-X_VSS       = 12.9    # supply straps of a section, clear of the line tracks
-X_VR        = 14.8
+X_VSS       = 12.2    # supply straps of a section, clear of the line tracks and landings
+X_VR        = 13.55
+X_VDD       = 16.8
 X_RES       = 7.55    # first gate resistor: both landings clear of the supply straps
-VSS_BUS     = [(-4.4, 0.1)]
-VR_BUS      = [(0.5, 2.7), (-7.0, -4.8)]   # the upper one stays below the lowest line track
 
 
 def nm(value):
@@ -80,16 +78,35 @@ def cuts(lo, hi, size, pitch, margin):
     return [start + k * pitch for k in range(count)]
 
 
+def cut(p, layer, x, y, half):
+    # centred on the grid, so the cut keeps its size
+    x, y = nm(x) / 1000.0, nm(y) / 1000.0
+    p.box(layer, x - half, y - half, x + half, y + half)
+
+
 def via1(p, x, y):
-    p.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    cut(p, "via", x, y, 0.075)
 
 
 def via2(p, x, y):
-    p.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cut(p, "via2", x, y, 0.1)
 
 
 def via3(p, x, y):
-    p.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cut(p, "via3", x, y, 0.1)
+
+
+def tap_rail(p, y, start, end, implant):
+    p.box("tap", start, y - 0.2, end, y + 0.2)
+    p.box(implant, start - 0.125, y - 0.325, end + 0.125, y + 0.325)
+    for lx in cuts(start, end, 0.17, 0.34, 0.12):
+        p.box("licon", lx, y - 0.085, lx + 0.17, y + 0.085)
+    p.box("li", start + 0.04, y - 0.085, end - 0.04, y + 0.085)
+    for mx in cuts(start, end, 0.17, 0.36, 0.1):
+        p.box("mcon", mx, y - 0.085, mx + 0.17, y + 0.085)
+    p.box("m1", start, y - 0.24, end, y + 0.24)
+    for vx in cuts(start, end, 0.15, 2.0, 0.2):
+        via1(p, vx + 0.075, y)
 
 
 def landing(p, x, y):
@@ -265,63 +282,18 @@ class Row:
                     kept.append((g1, end))
             pieces = kept
         for start, end in pieces:
-            if end - start < 1.0:
-                continue
-            p.box("tap", start, self.y - 0.2, end, self.y + 0.2)
-            p.box("psdm", start - 0.125, self.y - 0.325, end + 0.125, self.y + 0.325)
-            for lx in cuts(start, end, 0.17, 0.34, 0.12):
-                p.box("licon", lx, self.y - 0.085, lx + 0.17, self.y + 0.085)
-            p.box("li", start + 0.04, self.y - 0.085, end - 0.04, self.y + 0.085)
-            for mx in cuts(start, end, 0.17, 0.36, 0.1):
-                p.box("mcon", mx, self.y - 0.085, mx + 0.17, self.y + 0.085)
-            p.box("m1", start, self.y - 0.24, end, self.y + 0.24)
-            for vx in cuts(start, end, 0.15, 2.0, 0.2):
-                via1(p, vx + 0.075, self.y)
+            if end - start >= 1.0:
+                tap_rail(self.p, self.y, start, end, "psdm")
 
 
-# ---- banks ------------------------------------------------------------------
-def fingers(width, row):
-    return int(math.ceil(width / row.wmax - 1e-6))
-
-
-# Caps on a sit at the left of a row and caps on b at the right, so each line's
-# track stays short and the two lines never run side by side.
-def bank(row, bits):
-    parts = []
-    for prefix, bit in bits:
-        if prefix == "m":
-            cap_w, cap_l = float(1 << bit), 0.5
-            cap_n = fingers(cap_w, row)
-        else:
-            # tracking: 2^n fingers of the 0.42 um unit, so every finger sits in one width
-            # bin of the model and the bits weigh 1, 2, 4 and 8
-            cap_w, cap_l = 0.42 * (1 << bit), 0.55
-            cap_n = 1 << bit
-        switch_w = 0.42 * (1 << bit)
-        switch_n = fingers(switch_w, row)
-        x, y, ctrl = "x%s%d" % (prefix, bit), "y%s%d" % (prefix, bit), "%s%d" % (prefix, bit)
-        parts.append((cap_w / cap_n, cap_l, cap_n, switch_w / switch_n, switch_n, x, y, ctrl))
-    if not parts:
-        return
-    for cap_w, cap_l, cap_n, _, _, x, _, _ in parts:
-        row.group([Mos("n", True, cap_w, cap_l, cap_n, "a", x, x)], "vss")
-    for _, _, _, sw_w, sw_n, x, y, ctrl in parts:
-        row.group([Mos("n", False, sw_w, 0.15, sw_n, ctrl, x, y),
-                   Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss")], "vss")
-    row.island([[Mos("p", True, 0.42, 0.35, 1, ctrl, x, "vr"),
-                 Mos("p", True, 0.42, 0.35, 1, ctrl, y, "vr")]
-                for _, _, _, _, _, x, y, ctrl in parts])
-    for cap_w, cap_l, cap_n, _, _, _, y, _ in parts:
-        row.group([Mos("n", True, cap_w, cap_l, cap_n, "b", y, y)], "vss")
-
-
+# ---- coarse bank and amplifiers ---------------------------------------------
 # Bit 0 sits next to the b side, where its bottom-plate node meets the MIM row at the
 # shortest distance, so the smallest bit carries the least wire.
 def coarse(row):
     row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "xc%d" % bit, "a")] for bit in range(3)])
     for bit in (2, 1, 0):
         x, y, ctrl = "xc%d" % bit, "yc%d" % bit, "c%d" % bit
-        row.group([Mos("n", False, 5.0, 0.15, 1 << bit, ctrl, x, y),
+        row.group([Mos("n", False, 3.5, 0.15, 1 << bit, ctrl, x, y),
                    Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss"),
                    Mos("n", False, 0.42, 0.15, 1, ctrl, y, "vss")], "vss")
     row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "yc%d" % bit, "b")] for bit in (2, 1, 0)])
@@ -339,30 +311,232 @@ def amplifiers(row):
 
 # ---- rows of a section ------------------------------------------------------
 ROWS = [
-    ("t3",  1.68, ["a", "xt3", "t3", "vr", "yt3", "b"]),
-    ("t",   1.68, ["a", "xt1", "xt2", "t1", "t2", "vr", "yt1", "yt2", "b"]),
-    ("m1",  2.0,  ["a", "xm1", "xm0", "xt0", "m1", "m0", "t0", "vr", "ym1", "ym0", "yt0", "b"]),
-    ("m3",  8.0,  ["a", "xm3", "xm2", "m3", "m2", "vr", "ym3", "ym2", "b"]),
     ("amp", 10.0, ["a", "vr", "ga", "gb", "b"]),
-    ("c",   5.0,  ["a", "xc0", "xc1", "xc2", "c0", "c1", "c2", "vr", "yc0", "yc1", "yc2", "b"]),
+    ("c",   3.5,  ["a", "xc0", "xc1", "xc2", "c0", "c1", "c2", "vr", "yc0", "yc1", "yc2", "b"]),
 ]
-GLOBAL = {"c0", "c1", "c2", "m0", "m1", "m2", "m3", "t0", "t1", "t2", "t3", "vr"}
+GLOBAL = {"c0", "c1", "c2", "vr"}
 
 
-def row_contents(name, row, tracking):
-    if name == "t3":
-        bank(row, [("t", 3)] if tracking else [])
-    elif name == "t":
-        bank(row, [("t", bit) for bit in (1, 2)] if tracking else [])
-    elif name == "m1":
-        bank(row, [("m", 1), ("m", 0)] + ([("t", 0)] if tracking else []))
-    elif name == "m3":
-        bank(row, [("m", 3), ("m", 2)])
-    elif name == "amp":
-        return amplifiers(row)
-    elif name == "c":
-        coarse(row)
-    return None
+# ---- bank cell --------------------------------------------------------------
+# A cell is one column: the NMOS strips from the vss rail up (vss, g, x, a, x, b, x) and the
+# pull-up's (x, g, vdd) above them. Lines a and b and each bit's gate cross the columns of a
+# row as poly lines. Lines a and b are contacted together in a wide gap every fourth column,
+# and each bit's gate in a gap of its own.
+BANK_FINGER_L = 0.20    # l of XFA and XFB in circuits/bank_cell.sp
+COL_W         = 0.42
+GAP_WIDE      = 0.55    # poly licon 0.19 from the diffusion on either side
+GAP_NARROW    = 0.27
+GAP_GATE      = 0.64    # Magic keeps a poly licon 0.235 from P+ diffusion (licon.9, psdm.5a)
+X_BANK        = 0.6
+STRIP_LVT     = 0.42    # Magic wants the low-Vt gate 0.415 from the switch's gate (lvtn.3b)
+STRIP_MID     = 0.50    # parts the poly lines a and b (Magic: 1.12 fF on a row of 40, 1.79 at 0.29)
+M1_LINE       = 0.23
+AMP_GAP       = 1.0     # bank's top rail to the amplifier row's rail
+
+
+def stack(y, parts):
+    spans = {}
+    for name, height in parts:
+        spans.setdefault(name, []).append((y, y + height))
+        y += height
+    return spans, y
+
+
+NMOS, N_TOP = stack(Y_DIFF, [("vss", SD), ("gn", 0.15), ("x", STRIP_LVT), ("a", BANK_FINGER_L),
+                             ("x", STRIP_MID), ("b", BANK_FINGER_L), ("x", SD)])
+P_BOT = N_TOP + NWELL_NDIFF + 0.18
+PMOS, P_TOP = stack(P_BOT, [("x", SD), ("gp", 0.15), ("vdd", SD)])
+BANK_H = P_TOP + Y_DIFF
+LINE_Y = {name: sum(spans[0]) / 2 for name, spans in list(NMOS.items()) + list(PMOS.items())
+          if name in ("gn", "a", "b", "gp")}
+Y_B = LINE_Y["b"] + 0.30      # line b's met2 track, clear of line a's met1
+Y_X = Y_B + 0.385             # x joins its bit's columns in met1
+
+
+def slots():
+    lower = [0.54 + k * TRACK_P for k in range(4)]
+    upper = [Y_X + 0.415 + k * TRACK_P for k in range(4)]
+    return ([y for y in lower if y <= LINE_Y["a"] - 0.415] +
+            [y for y in upper if y <= BANK_H - 0.54])
+
+
+G_SLOTS = slots()   # gate tracks on met2, clear of the rails, the line tracks and x
+
+# Rows from the bottom, each with its direction from the vss rail to the vdd rail and its bits.
+# The tracking row is drawn in sections 0 and 4 only.
+BANK_ROWS = [
+    ("tracking", -1, [("t3", 16), ("t2", 8), ("t1", 4), ("t0", 2)]),
+    ("medium",   +1, [("m3", 40)]),
+    ("medium",   -1, [("m2", 20), ("m1", 10), ("m0", 5)]),
+]
+
+
+def bank_rail(index, sign):
+    """(vss rail, vdd rail) of a bank row."""
+    low, high = index * BANK_H, (index + 1) * BANK_H
+    return (low, high) if sign > 0 else (high, low)
+
+
+Y_AMP = len(BANK_ROWS) * BANK_H + AMP_GAP
+
+# met4 buses over the bank's rails, clear of the line tracks
+VSS_BUS = [(BANK_H - LINE_Y["a"] + 0.415, BANK_H + LINE_Y["a"] - 0.415),
+           (3 * BANK_H - LINE_Y["a"] + 0.415, Y_AMP + 0.2)]
+VR_BUS  = [(BANK_H - Y_B - 4.83, BANK_H - Y_B - 0.43)]
+VDD_BUS = [(2 * BANK_H - 0.5, 2 * BANK_H + 0.5)]
+
+
+def bank_cell(p, x, rail, sign):
+    def box(layer, x0, y0, x1, y1):
+        p.box(layer, x + x0, rail + sign * y0, x + x1, rail + sign * y1)
+
+    cx = COL_W / 2
+    box("diff", 0, Y_DIFF, COL_W, N_TOP)
+    box("nsdm", -0.125, Y_DIFF - 0.125, COL_W + 0.125, N_TOP + 0.125)
+    box("lvtn", -0.18, NMOS["a"][0][0] - 0.18, COL_W + 0.18, NMOS["b"][0][1] + 0.18)
+    box("diff", 0, P_BOT, COL_W, P_TOP)
+    box("psdm", -0.125, P_BOT - 0.125, COL_W + 0.125, P_TOP + 0.125)
+    centres = {}
+    for spans in (NMOS, PMOS):
+        for net in ("vss", "x", "vdd"):
+            for y0, y1 in spans.get(net, []):
+                yc = (y0 + y1) / 2
+                cut(p, "licon", x + cx, rail + sign * yc, 0.085)
+                centres.setdefault(net, []).append(yc)
+    box("li", cx - 0.165, -0.085, cx + 0.165, centres["vss"][0] + 0.085)
+    box("li", cx - 0.165, centres["x"][0] - 0.085, cx + 0.165, centres["x"][-1] + 0.085)
+    box("li", cx - 0.165, centres["vdd"][0] - 0.085, cx + 0.165, BANK_H + 0.085)
+    cut(p, "mcon", x + cx, rail + sign * Y_X, 0.085)
+
+
+def poly_contact(p, x, y, line0, line1):
+    p.box("poly", x - 0.165, min(y - 0.135, line0), x + 0.165, max(y + 0.135, line1))
+    cut(p, "licon", x, y, 0.085)
+    p.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def columns(bits):
+    """Column positions, contact gap centres and each bit's gate gap of a row."""
+    count = sum(n for _, n in bits)
+    if len(bits) > len(G_SLOTS):
+        raise SystemExit("bank row: %d bits and %d gate tracks" % (len(bits), len(G_SLOTS)))
+    gate_gap, bounds = {}, set()
+    start = 0
+    for net, n in bits:
+        k = start + n // 2 - 1
+        gate_gap[net] = k - 1 if k % 4 == 3 and k > start else k
+        start += n
+        bounds.add(start - 1)
+    lines = {k for k in range(count - 1) if k % 4 == 3 or k in bounds} - set(gate_gap.values())
+
+    def gap(k):
+        if k in gate_gap.values():
+            return GAP_GATE
+        return GAP_WIDE if k in lines else GAP_NARROW
+
+    xs = [X_BANK]
+    for k in range(count - 1):
+        xs.append(xs[-1] + COL_W + gap(k))
+    centre = {k: xs[k] + COL_W + gap(k) / 2 for k in lines | set(gate_gap.values())}
+    centre[-1] = X_BANK - GAP_WIDE / 2
+    centre[count - 1] = xs[-1] + COL_W + GAP_WIDE / 2
+    return xs, centre, gate_gap
+
+
+def bank_width():
+    return max(columns(bits)[1][sum(n for _, n in bits) - 1] for _, _, bits in BANK_ROWS) + 0.6
+
+
+def bank_row(p, rail, sign, bits):
+    """Cells, poly lines and tracks of one row; returns its gate tracks and line taps."""
+    def at(y):
+        return rail + sign * y
+
+    def line(name):
+        y0, y1 = NMOS[name][0] if name in NMOS else PMOS[name][0]
+        return min(at(y0), at(y1)), max(at(y0), at(y1))
+
+    xs, centre, gate_gap = columns(bits)
+    count = len(xs)
+    for x in xs:
+        bank_cell(p, x, rail, sign)
+
+    # gate lines, gate contacts and x
+    tracks = []
+    start = 0
+    for (net, n), slot in zip(bits, G_SLOTS):
+        first, last = xs[start], xs[start + n - 1] + COL_W
+        gx = centre[gate_gap[net]]
+        for name in ("gn", "gp"):
+            y0, y1 = line(name)
+            p.box("poly", first - ENDCAP, y0, max(last + ENDCAP, gx + 0.165), y1)
+            poly_contact(p, gx, at(LINE_Y[name]), y0, y1)
+        ys = sorted(at(y) for y in (LINE_Y["gn"], LINE_Y["gp"], slot))
+        p.box("li", gx - 0.085, ys[0] - 0.165, gx + 0.085, ys[-1] + 0.165)
+        cut(p, "mcon", gx, at(slot), 0.085)
+        p.box("m1", gx - 0.145, at(slot) - 0.16, gx + 0.145, at(slot) + 0.16)
+        via1(p, gx, at(slot))
+        p.box("m1", first + COL_W / 2 - 0.145, at(Y_X) - M1_LINE / 2,
+              xs[start + n - 1] + COL_W / 2 + 0.145, at(Y_X) + M1_LINE / 2)
+        tracks.append((net, at(slot)))
+        start += n
+
+    # Line a runs on met1 and line b on met2, so the two tracks never face each other on one
+    # layer.
+    ends = (centre[-1] - 0.165, centre[count - 1] + 0.165)
+    for k, gx in sorted(centre.items()):
+        if k in gate_gap.values():
+            continue
+        for name in "ab":
+            y0, y1 = line(name)
+            y = at(LINE_Y[name])
+            poly_contact(p, gx, y, y0, y1)
+            p.box("li", gx - 0.085, y - 0.165, gx + 0.085, y + 0.165)
+            cut(p, "mcon", gx, y, 0.085)
+            if name == "a":
+                p.box("m1", gx - 0.145, y - M1_LINE / 2, gx + 0.145, y + M1_LINE / 2)
+            else:
+                p.box("m1", gx - 0.16, min(y - 0.115, at(Y_B) - 0.13),
+                      gx + 0.16, max(y + 0.115, at(Y_B) + 0.13))
+                via1(p, gx, at(Y_B))
+    taps = {}
+    for name, sx in (("a", X_STRAP_A), ("b", X_STRAP_B)):
+        y0, y1 = line(name)
+        p.box("poly", ends[0], y0, ends[1], y1)
+        y = at(LINE_Y[name] if name == "a" else Y_B)
+        start, stop = min(ends[0], sx - 0.185), max(ends[1], sx + 0.185)
+        if name == "a":
+            p.box("m1", start, y - M1_LINE / 2, stop, y + M1_LINE / 2)
+            p.box("m1", sx - 0.16, y - 0.13, sx + 0.16, y + 0.13)
+            via1(p, sx, y)
+            p.box("m2", sx - 0.185, y - 0.145, sx + 0.185, y + 0.145)
+        else:
+            p.box("m2", start, y - 0.13, stop, y + 0.13)
+            p.box("m2", sx - 0.185, y - 0.145, sx + 0.185, y + 0.145)
+        via2(p, sx, y)
+        taps[name] = y
+    return tracks, taps
+
+
+def bank(p, tracking, width):
+    """Rows of the bank; returns the gate tracks, the line taps and the rails by net."""
+    tracks, taps, rails = [], {"a": [], "b": []}, {"vss": set(), "vdd": set()}
+    for index, (kind, sign, bits) in enumerate(BANK_ROWS):
+        if kind == "tracking" and not tracking:
+            continue
+        vss, vdd = bank_rail(index, sign)
+        row_tracks, row_taps = bank_row(p, vss, sign, bits)
+        tracks += row_tracks
+        for net, y in row_taps.items():
+            taps[net].append(y)
+        rails["vss"].add(vss)
+        rails["vdd"].add(vdd)
+        well = sorted((vss + sign * (N_TOP + NWELL_NDIFF), vdd + sign * 0.38))
+        p.box("nwell", -0.3, well[0], width + 0.3, well[1])
+    for net, implant in (("vss", "psdm"), ("vdd", "nsdm")):
+        for y in rails[net]:
+            tap_rail(p, y, 0.2, width - 0.2, implant)
+    return tracks, taps, {net: sorted(ys) for net, ys in rails.items()}
 
 
 # ---- MIM region -------------------------------------------------------------
@@ -401,16 +575,13 @@ def unit_group(p, gx, ym, cols, rows, low=False):
 def section(layout, tracking):
     cell = layout.create_cell("ring_section_track" if tracking else "ring_section")
     p = Painter(layout, cell)
-    y = 0.0
+    y = Y_AMP
     rows = {}
-    pins = {}
     for name, wmax, tracks in ROWS:
-        row = Row(p, y, tracks, wmax)
-        result = row_contents(name, row, tracking)
-        if result:
-            pins["bm_up"], pins["am_up"] = result
-        rows[name] = row
-        y += row.height()
+        rows[name] = Row(p, y, tracks, wmax)
+        y += rows[name].height()
+    pins = dict(zip(("bm_up", "am_up"), amplifiers(rows["amp"])))
+    coarse(rows["c"])
 
     # MIM region: coarse units on a (three bottom plates), then the units on b
     ym = y + 1.2
@@ -442,28 +613,31 @@ def section(layout, tracking):
         landings[net] = (lx, ym - 1.4)
     bx1 = x4 + 3 * step + UNIT
     p.box("m3", x4 - PLATE_ENC, ym - PLATE_ENC, bx1 + PLATE_ENC, ym + step + UNIT + PLATE_ENC)
-    width = bx1 + PLATE_ENC + 1.0
+    width = max(bx1 + PLATE_ENC + 1.0, bank_width())
+    gates, line_taps, rails = bank(p, tracking, width)
 
-    # verticals: line straps through every row, coarse nodes into the top channel
+    # verticals: line straps from the bank through every row, coarse nodes into the top channel
     segments = {}
     for row in rows.values():
         row.channel(segments)
     straps = {"a": (xa, ym - 1.4), "b": (xb, ym)}
     for net, (sx, stop) in straps.items():
-        bottom = None
+        bottom = min(line_taps[net])
         for row in rows.values():
             if (id(row), row.tracks.index(net), net) in segments:
                 ty = row.track_y(net)
-                bottom = ty if bottom is None else min(bottom, ty)
                 via2(p, sx, ty)
                 segments.setdefault((id(row), row.tracks.index(net), net), []).append(sx)
         p.box("m3", sx - M3_W / 2, bottom - 0.2, sx + M3_W / 2, stop)
 
-    # supply straps: every rail and vr track of the section down to the met4 buses
-    supplies = (("vss", X_VSS, VSS_BUS, [row.y for row in rows.values()]),
-                ("vr", X_VR, VR_BUS, [row.track_y("vr") for row in rows.values()]))
+    # supply straps: every rail and vr track of the section to the met4 buses
+    supplies = (("vss", X_VSS, VSS_BUS, rails["vss"] + [row.y for row in rows.values()]),
+                ("vr", X_VR, VR_BUS, [row.track_y("vr") for row in rows.values()]),
+                ("vdd", X_VDD, VDD_BUS, rails["vdd"]))
     for _, sx, buses, taps in supplies:
-        p.box("m3", sx - 0.5, min(bus[0] for bus in buses) + 0.1, sx + 0.5, max(taps) + 0.25)
+        low = min([bus[0] + 0.1 for bus in buses] + [ty - 0.25 for ty in taps])
+        high = max([bus[1] - 0.1 for bus in buses] + [ty + 0.25 for ty in taps])
+        p.box("m3", sx - 0.5, low, sx + 0.5, high)
         for ty in taps:
             via2(p, sx - 0.25, ty)
             via2(p, sx + 0.25, ty)
@@ -498,7 +672,8 @@ def section(layout, tracking):
     for row in rows.values():
         row.rail(0.2, width - 0.2)
     p.finish()
-    info = {"width": width, "rows": rows, "pins": pins, "a": (xa, ym - 2.0), "b": (xb, ym - 2.0)}
+    info = {"width": width, "rows": rows, "pins": pins, "a": (xa, ym - 2.0), "b": (xb, ym - 2.0),
+            "gates": gates, "rails": rails}
     return cell, info
 
 
@@ -513,7 +688,7 @@ def main(path):
     layout.dbu = 0.001
     top = layout.create_cell("ring_active")
     plain, info = section(layout, False)
-    track, _ = section(layout, True)
+    track, track_info = section(layout, True)
     pitch = info["width"] + 0.6
     for k in range(8):
         cell = track if k in (0, 4) else plain
@@ -529,7 +704,13 @@ def main(path):
                 p.box("m2", -0.5, ty - TRACK_W / 2, right, ty + TRACK_W / 2)
                 if net != "vr":
                     label(layout, top, "m2", net, -0.3, ty)
-    for net, buses in (("vss", VSS_BUS), ("vr", VR_BUS)):
+    for ys in track_info["rails"].values():
+        for y in ys:
+            p.box("m2", -0.5, y - 0.16, right, y + 0.16)
+    for net, ty in track_info["gates"]:
+        p.box("m2", -0.5, ty - 0.13, right, ty + 0.13)
+        label(layout, top, "m2", net, -0.3, ty)
+    for net, buses in (("vss", VSS_BUS), ("vr", VR_BUS), ("vdd", VDD_BUS)):
         for bus in buses:
             p.box("m4", -0.5, bus[0], right, bus[1])
         label(layout, top, "m4", net, -0.3, (buses[0][0] + buses[0][1]) / 2)

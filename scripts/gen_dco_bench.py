@@ -5,13 +5,14 @@
 """Write benches/dco.sp from the code schedule below.
 
 Usage, from the project root: python3 scripts/gen_dco_bench.py [name=value ...]
-with name one of start_ns, settle_ns, long_settle_ns, measure_ns, supply_settle_ns, max_step_ps,
-out.
+with name one of start_ns, settle_ns, measure_ns, track_settle_ns, track_measure_ns, settled_ns,
+supply_settle_ns,
+max_step_ps, out.
 """
 import sys
 
-options = dict(start_ns=16.0, settle_ns=0.8, long_settle_ns=3.0, measure_ns=1.5, supply_settle_ns=6.0,
-               max_step_ps=6.0, out='benches/dco.sp')
+options = dict(start_ns=16.0, settle_ns=1.0, measure_ns=1.5, track_settle_ns=2.0, track_measure_ns=3.0, settled_ns=8.0,
+               supply_settle_ns=6.0, max_step_ps=6.0, out='benches/dco.sp')
 for argument in sys.argv[1:]:
     name, value = argument.split('=')
     if name not in options:
@@ -19,45 +20,65 @@ for argument in sys.argv[1:]:
     options[name] = value if name == 'out' else float(value)
 
 # ---- code schedule -----------------------------------------------------------
+# A coarse or medium window is read from 1 ns after its change and a tracking window from 2 ns,
+# because a tracking step still moved by about 11% of itself between 1 and 6 ns after the change
+# (scratch run, tt), more than the 5% that its steps are judged by. The tracking sweep runs at
+# medium 15, where the medium sweep ends: entered from medium 8 by a jump of seven medium steps,
+# vr's slow tail moved the steps read in the next 20 ns by up to 40% (scratch run, tt). Tracking
+# code 8 is entered from 7, a change of all four bits, and held on for a second window read from
+# settled_ns after the change, so the step read at 1 ns is printed as a share of the settled one.
 CENTRE = (4, 8, 8)
 SUPPLY_STEP_V = 0.05
 coarse_c, medium_c, track_c = CENTRE
+MEASURE, TRACK, EARLY, SETTLED, SUPPLY = 'measure', 'track', 'early', 'settled', 'supply'
 
-schedule = [(CENTRE, 0.0)]
-schedule += [((coarse_c, medium, track_c), 0.0) for medium in range(16)]
-schedule += [((coarse_c, medium_c, 0), 0.0), ((coarse_c, medium_c, 15), 0.0)]
+schedule = [(CENTRE, 0.0, MEASURE)]
+medium_windows, track_windows = [], []
+for medium in range(16):
+    medium_windows.append(len(schedule))
+    schedule.append(((coarse_c, medium, track_c), 0.0, MEASURE))
+for track in range(16):
+    track_windows.append(len(schedule))
+    schedule.append(((coarse_c, 15, track), 0.0, EARLY if track == track_c else TRACK))
+    if track == track_c:
+        settled_window = len(schedule)
+        schedule.append(((coarse_c, 15, track), 0.0, SETTLED))
+early_window = track_windows[track_c]
+track_windows[track_c] = settled_window
+coarse_windows = {}
 for coarse in (5, 6, 7, 3, 2, 1, 0):
     mediums = (0, 15) if coarse in (5, 7, 2, 0) else (15, 0)
-    schedule += [((coarse, medium, track_c), 0.0) for medium in mediums]
-schedule += [(CENTRE, 0.0), (CENTRE, SUPPLY_STEP_V)]
-
-index = {}
-for number, (code, supply) in enumerate(schedule[1:-2], 1):
-    index[code] = number
-supply_before, supply_after = len(schedule) - 2, len(schedule) - 1
-
-# A medium bit of four or eight units, or a tracking word that toggles bit 3, takes over 2 ns to
-# settle: 0.8 ns after medium 7 to 8 the extracted ring read 0.6% high at ss. These windows set
-# the medium overlap, so they wait longer.
-long_settle = {index[(coarse_c, medium, track_c)] for medium in (0, 4, 8, 12)}
-long_settle |= {index[(coarse_c, medium_c, 0)], index[(coarse_c, medium_c, 15)]}
+    for medium in mediums:
+        coarse_windows[coarse, medium] = len(schedule)
+        schedule.append(((coarse, medium, track_c), 0.0, MEASURE))
+for medium in (0, 15):
+    coarse_windows[coarse_c, medium] = medium_windows[medium]
+supply_before = len(schedule)
+schedule.append((CENTRE, 0.0, SUPPLY))
+supply_after = len(schedule)
+schedule.append((CENTRE, SUPPLY_STEP_V, SUPPLY))
 
 # ---- window times (ns) -------------------------------------------------------
-begin, end = [], []
+begin, end, measure_begin = [], [], []
 time = 0.0
-for number, (code, supply) in enumerate(schedule):
+for number, (code, supply, kind) in enumerate(schedule):
     if number == 0:
-        hold = options['start_ns']
-    elif number >= len(schedule) - 2:
-        hold = options['supply_settle_ns'] + options['measure_ns']
-    elif number in long_settle:
-        hold = options['long_settle_ns'] + options['measure_ns']
+        settle, measure = options['start_ns'] - options['measure_ns'], options['measure_ns']
+    elif kind == SUPPLY:
+        settle, measure = options['supply_settle_ns'], options['measure_ns']
+    elif kind == TRACK:
+        settle, measure = options['track_settle_ns'], options['track_measure_ns']
+    elif kind == EARLY:
+        settle, measure = options['settle_ns'], options['track_measure_ns']
+    elif kind == SETTLED:
+        settle = options['settled_ns'] - options['settle_ns'] - options['track_measure_ns']
+        measure = options['track_measure_ns']
     else:
-        hold = options['settle_ns'] + options['measure_ns']
+        settle, measure = options['settle_ns'], options['measure_ns']
     begin.append(time)
-    time += hold
+    measure_begin.append(time + settle)
+    time += settle + measure
     end.append(time)
-measure_begin = [stop - options['measure_ns'] for stop in end]
 stop_time = end[-1] + 0.05
 EDGE_NS = 0.05
 
@@ -83,9 +104,10 @@ def supply(entry):
 
 
 taps = [f'a{k}' for k in range(8)] + [f'b{k}' for k in range(8)]
-bank_nodes = [f'xring.xact.xs{s}_{side}{bank}{b}' for s in range(8) for bank, width in (('c', 3), ('m', 4))
-              for b in range(width) for side in 'xy']
-bank_nodes += [f'xring.xact.xs{s}_{side}t{b}' for s in (0, 4) for b in range(4) for side in 'xy']
+coarse_nodes = [f'xring.xact.xs{s}_{side}c{b}' for s in range(8) for b in range(3) for side in 'xy']
+mos_nodes = [f'xring.xact.xs{s}_xm{b}' for s in range(8) for b in range(4)]
+mos_nodes += [f'xring.xact.xs{s}_xt{b}' for s in (0, 4) for b in range(4)]
+bank_nodes = coarse_nodes + mos_nodes
 header = '@m.xbias.xmph.msky130_fd_pr__pfet_01v8'
 count = len(schedule)
 nominal = [number for number, entry in enumerate(schedule) if entry[1] == 0.0]
@@ -98,9 +120,9 @@ w('* dco.sp   DCO tuning, off-bank levels, header margin, pushing')
 w('* ------------------------------------------------------------------------------')
 w('* Generated by scripts/gen_dco_bench.py; edit the generator and run it again.')
 w('*')
-w('* Step error: this deck with the maximum step halved to 3 ps (max_step_ps=3, tt_27C_1v80)')
-w('* read every frequency higher, by 0.07% at f_min, 0.11% at the centre code and 0.23% at')
-w('* f_max; the coarse and medium overlaps rose by 0.06 and 0.03 points (1.23% and 0.197%).')
+w('* Step error, read on the deck before the unit-cell banks: the maximum step halved to 3 ps')
+w('* (max_step_ps=3, tt_27C_1v80) read every frequency higher, by 0.07% at f_min, 0.11% at the')
+w('* centre code and 0.23% at f_max; the coarse and medium overlaps rose by 0.06 and 0.03 points.')
 w('* Device bypass (bypass=1) moved no frequency by more than 0.02% and neither overlap by more')
 w('* than 0.006 points against the same deck without it (tt_27C_1v80).')
 w('')
@@ -127,12 +149,12 @@ for kind, letter, width in ((0, 'c', 3), (1, 'm', 4), (2, 't', 4)):
 w('')
 w('* ---- start-up kick across tap 0 ----------------------------------------------')
 w('* The first window is long because vr settles for over 10 ns after the kick. The')
-w('* tracking pair follows the medium sweep, so no start-up drift enters its range.')
+w('* tracking sweep follows the medium sweep, so less start-up drift enters its range.')
 w('IKICK b0 a0 pulse(0 0.5m 0.1n 20p 20p 60p 1)')
 w('')
 w('* ---- device under test -------------------------------------------------------')
 w('XBIAS en vddr 0 vr bias_beta')
-w(f'XRING {" ".join(taps)} vr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring')
+w(f'XRING {" ".join(taps)} vr vddr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring')
 w('')
 w('* ---- loads ---------------------------------------------------------------------')
 for k, tap in enumerate(taps):
@@ -146,24 +168,29 @@ w('')
 w('* ---- control -------------------------------------------------------------------')
 w('.control')
 w('set num_threads=1')
-w('save v(a0) v(b0) v(a1) v(b1) v(vddr) v(vr) i(VDDR)')
+w('save ' + ' '.join(f'v({tap})' for tap in taps) + ' v(vddr) v(vr) i(VDDR)')
 w(f'save {header}[vdsat]')
 for first in range(0, len(bank_nodes), 8):
     w('save ' + ' '.join(f'v({node})' for node in bank_nodes[first:first + 8]))
 w(f'tran 5p {stop_time:.3f}n 0 {options["max_step_ps"]:g}p')
 w('')
-w('* zero crossings of taps 0 and 1')
+w('* zero crossings of the eight line pairs, rising and falling')
+w('* A window\'s frequency is the mean over these sixteen edge sets, which averages out the')
+w('* interpolation error of single crossings that a 0.02% tracking step cannot tolerate.')
 w('let time_all = time')
 w('let points = length(time_all)')
 w('let ta = time_all[0,points-2]')
 w('let tb = time_all[1,points-2+1]')
 w('let dt = tb - ta')
-for tap, (p, n) in (('0', ('a0', 'b0')), ('1', ('a1', 'b1'))):
-    w(f'let diff = v({p}) - v({n})')
+for pair in range(8):
+    w(f'let diff = v(a{pair}) - v(b{pair})')
     w('let da = diff[0,points-2]')
     w('let db = diff[1,points-2+1]')
-    w(f'let rise{tap} = (da lt 0) and (db ge 0)')
-    w(f'let cross{tap} = ta - da*dt/((db-da)*rise{tap} + (1-rise{tap}))')
+    w(f'let edge{pair} = (da lt 0) and (db ge 0)')
+    w(f'let cross{pair} = ta - da*dt/((db-da)*edge{pair} + (1-edge{pair}))')
+    w(f'let edge{pair + 8} = (da gt 0) and (db le 0)')
+    w(f'let cross{pair + 8} = ta - da*dt/((db-da)*edge{pair + 8} + (1-edge{pair + 8}))')
+w('let rise1 = edge1')
 w('')
 w('* header margin, Vds - Vdsat of XMPH')
 w(f'let vdsat = {header}[vdsat]')
@@ -181,18 +208,24 @@ w('let margin = vector(windows)*0')
 w('let bad = 0')
 w('let i = 0')
 w('while i < windows')
-w('  let inside = rise0 and (cross0 gt begin_ns[i]*1e-9) and (cross0 lt end_ns[i]*1e-9)')
-w('  let crossings = floor(mean(inside)*length(inside) + 0.5)')
-w('  let first = vecmin(cross0*inside + (1-inside))')
-w('  let last = vecmax(cross0*inside)')
-w('  let freq[i] = (crossings-1)/(last-first+1e-15)/1e9')
-w('  let bad = bad + (crossings lt 2.5) + (freq[i] gt 4.5) + (freq[i] lt 2.2)')
+w('  let pooled = 0')
+for edge_set in range(16):
+    w(f'  let inside = edge{edge_set} and (cross{edge_set} gt begin_ns[i]*1e-9) and (cross{edge_set} lt end_ns[i]*1e-9)')
+    w('  let crossings = floor(mean(inside)*length(inside) + 0.5)')
+    w(f'  let first = vecmin(cross{edge_set}*inside + (1-inside))')
+    w(f'  let last = vecmax(cross{edge_set}*inside)')
+    w('  let pooled = pooled + (crossings-1)/(last-first+1e-15)/1e9/16')
+    w('  let bad = bad + (crossings lt 2.5)')
+    if edge_set == 0:
+        w('  let first0 = first')
+w('  let freq[i] = pooled')
+w('  let bad = bad + (freq[i] gt 4.5) + (freq[i] lt 2.2)')
 w('  let span = (ta gt begin_ns[i]*1e-9) and (tb lt end_ns[i]*1e-9)')
 w('  let margin[i] = mean(headroom_a*dt*span)/mean(dt*span)')
 w('  let steady = steady + span')
 w('  if i < 0.5')
-w('    let later = rise1 and (cross1 gt first)')
-w('    let direction = (vecmin(cross1*later + (1-later)) - first)*freq[0]*1e9')
+w('    let later = rise1 and (cross1 gt first0)')
+w('    let direction = (vecmin(cross1*later + (1-later)) - first0)*freq[0]*1e9')
 w('    let bad = bad + (direction gt 0.25) + (direction lt 0.02)')
 w('    let current = i(VDDR)')
 w('    let charge = mean((current[0,points-2] + current[1,points-2+1])/2*dt*span)')
@@ -202,49 +235,57 @@ w('  let i = i + 1')
 w('end')
 w('let margin_min = vecmin(margin*nominal + 10*(1-nominal) + 10*(vector(windows) lt 0.5))')
 w('')
-w('* off bank nodes against the supply and the junctions')
-w('let over_supply = -10')
+w('* bank nodes against the supply and ground, and their junctions')
+w('* A coarse pull-up sits in an n-well at vr; the MOS banks\' pull-ups sit in one at the supply.')
+w('let outside = -10')
 w('let forward = -10')
-w('let well = v(vr)[0,points-2]')
 w('let supply = v(vddr)[0,points-2]')
 w('let transient = -10')
-w('foreach node ' + ' '.join(bank_nodes))
-w('  let level = v($node)[0,points-2]')
-w('  let high = vecmax((level - supply)*steady - 10*(1-steady))')
-w('  let peak = vecmax(level - supply)')
-w('  let transient = transient + (peak - transient)*(peak gt transient)')
-w('  if high > over_supply')
-w('    let over_supply = high')
-w('    set over_node = $node')
-w('  end')
-w('  let above_well = vecmax((level - well)*steady - 10*(1-steady))')
-w('  let below_ground = vecmax(-level*steady - 10*(1-steady))')
-w('  let node_forward = above_well + (below_ground - above_well)*(below_ground gt above_well)')
-w('  if node_forward > forward')
-w('    let forward = node_forward')
-w('    set forward_node = $node')
-w('  end')
-w('end')
-w('let bank_excursion = (over_supply + abs(over_supply))/2')
+for nodes, well in ((coarse_nodes, 'v(vr)[0,points-2]'), (mos_nodes, 'supply')):
+    w(f'let well = {well}')
+    w('foreach node ' + ' '.join(nodes))
+    w('  let level = v($node)[0,points-2]')
+    w('  let high = vecmax((level - supply)*steady - 10*(1-steady))')
+    w('  let below_ground = vecmax(-level*steady - 10*(1-steady))')
+    w('  let node_outside = high + (below_ground - high)*(below_ground gt high)')
+    w('  let peak = vecmax(level - supply)')
+    w('  let transient = transient + (peak - transient)*(peak gt transient)')
+    w('  if node_outside > outside')
+    w('    let outside = node_outside')
+    w('    set outside_node = $node')
+    w('  end')
+    w('  let above_well = vecmax((level - well)*steady - 10*(1-steady))')
+    w('  let node_forward = above_well + (below_ground - above_well)*(below_ground gt above_well)')
+    w('  if node_forward > forward')
+    w('    let forward = node_forward')
+    w('    set forward_node = $node')
+    w('  end')
+    w('end')
+w('let bank_excursion = (outside + abs(outside))/2')
 w('let bank_forward = (forward + abs(forward))/2')
 w('')
 w('* figures')
 
 
-def f(code):
-    return f'freq[{index[code]}]'
+def f(number):
+    return f'freq[{number}]'
 
 
-figures = [('f_min_ghz', 'vecmin(freq)'), ('f_max_ghz', 'vecmax(freq)'),
-           ('f_center_ghz', f(CENTRE))]
+centre = f(medium_windows[medium_c])
+figures = [('f_min_ghz', 'vecmin(freq)'), ('f_max_ghz', 'vecmax(freq)'), ('f_center_ghz', centre)]
 figures += [('coarse_overlap_pct', 'vecmin(coarse_overlap)'), ('medium_overlap_pct', 'vecmin(medium_overlap)')]
-figures += [('coarse_step_pct', f'({f((0, 0, track_c))} - {f((7, 0, track_c))})/7/{f(CENTRE)}*100'),
-            ('medium_step_pct', f'({f((coarse_c, 0, track_c))} - {f((coarse_c, 15, track_c))})/15/{f(CENTRE)}*100'),
-            ('tracking_step_pct', f'track_range/15/{f(CENTRE)}*100'),
+figures += [('coarse_step_pct', f'({f(coarse_windows[0, 0])} - {f(coarse_windows[7, 0])})/7/{centre}*100'),
+            ('medium_step_pct', f'medium_range/15/{centre}*100'),
+            ('tracking_step_pct', f'track_range/15/{centre}*100'),
+            ('medium_ratio', 'medium_range/track_range'),
+            ('track_dnl_pct', 'vecmax(abs(track_steps/(track_range/15) - 1))*100'),
+            ('medium_dnl_pct', 'vecmax(abs(medium_steps/(medium_range/15) - 1))*100'),
+            ('track_settle_share', f'({f(track_windows[track_c - 1])} - {f(early_window)})'
+                                   f'/({f(track_windows[track_c - 1])} - {f(settled_window)})'),
             ('kdco_mhz_per_lsb', 'track_range/15*1e3'),
             ('ring_power_mw', 'ring_power'),
             ('pushing_mhz_per_v', f'(freq[{supply_after}] - freq[{supply_before}])/{SUPPLY_STEP_V}*1e3')]
-figures += [(f'f_c{coarse}_m{medium}_ghz', f((coarse, medium, track_c))) for coarse in range(8) for medium in (0, 15)]
+figures += [(f'f_c{coarse}_m{medium}_ghz', f(coarse_windows[coarse, medium])) for coarse in range(8) for medium in (0, 15)]
 
 w('if bad > 0')
 w('  echo dco: a window with too few crossings or outside 2.2 to 4.5 GHz or the ring backwards')
@@ -252,13 +293,17 @@ w('  echo dco: failed windows and direction: $&bad and tap 1 at $&direction of a
 w('else')
 w('  let coarse_overlap = vector(7)')
 for coarse in range(7):
-    w(f'  let coarse_overlap[{coarse}] = ({f((coarse + 1, 0, track_c))} - {f((coarse, 15, track_c))})'
-      f'/{f((coarse, 15, track_c))}*100')
-w(f'  let track_range = {f((coarse_c, medium_c, 0))} - {f((coarse_c, medium_c, 15))}')
+    w(f'  let coarse_overlap[{coarse}] = ({f(coarse_windows[coarse + 1, 0])} - {f(coarse_windows[coarse, 15])})'
+      f'/{f(coarse_windows[coarse, 15])}*100')
+w(f'  let track_range = {f(track_windows[0])} - {f(track_windows[15])}')
+w(f'  let medium_range = {f(medium_windows[0])} - {f(medium_windows[15])}')
+w('  let track_steps = vector(15)')
+w('  let medium_steps = vector(15)')
 w('  let medium_overlap = vector(15)')
-for medium in range(15):
-    w(f'  let medium_overlap[{medium}] = (track_range - ({f((coarse_c, medium, track_c))}'
-      f' - {f((coarse_c, medium + 1, track_c))}))/{f((coarse_c, medium, track_c))}*100')
+for code in range(15):
+    w(f'  let track_steps[{code}] = {f(track_windows[code])} - {f(track_windows[code + 1])}')
+    w(f'  let medium_steps[{code}] = {f(medium_windows[code])} - {f(medium_windows[code + 1])}')
+    w(f'  let medium_overlap[{code}] = (track_range - medium_steps[{code}])/{f(medium_windows[code])}*100')
 for name, expression in figures:
     w(f'  let figure = {expression}')
     w(f'  echo "{name} = $&figure"')
@@ -267,7 +312,7 @@ w('echo "header_margin_v = $&margin_min"')
 w('echo "bank_excursion_v = $&bank_excursion"')
 w('echo "bank_forward_v = $&bank_forward"')
 w('echo "bank_transient_v = $&transient"')
-w('echo dco: highest bank node $over_node and largest forward bias on $forward_node')
+w('echo dco: bank node farthest outside the rails $outside_node and largest forward bias on $forward_node')
 w('')
 w('* every window: coarse, medium, tracking, supply offset, frequency')
 w('let i = 0')
@@ -278,7 +323,7 @@ w('  echo "dco window $&i: $&figure GHz, header margin $&headroom_i V"')
 w('  let i = i + 1')
 w('end')
 w('echo dco: window codes, in order:' + ''.join(
-    f' {c[0]}{c[1]:02d}{c[2]:02d}{"+" if s > 0 else "-" if s < 0 else ""}' for c, s in schedule))
+    f' {c[0]}{c[1]:02d}{c[2]:02d}{"+" if s > 0 else "-" if s < 0 else ""}' for c, s, _ in schedule))
 w('.endc')
 w('.end')
 open(options['out'], 'w').write('\n'.join(lines) + '\n')

@@ -44,7 +44,7 @@ Rt3 vt3 t3 10k
 
 * ---- the ring, its bias and its bank drivers
 Xbias en vdd 0 vr bias_beta
-Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
+Xring a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr vdd 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring
 Xdrv c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 vdd 0 bank_drv
 * one small differential kick across tap 0 (30 fC) starts the ring; it launches both
 * directions alike and the offset gates make the ring turn forward

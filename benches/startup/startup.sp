@@ -52,7 +52,7 @@ RCK   ck_s   ck   50
 * after a 20 ns ramp).
 IKICK b0 a0 pulse(0 0.1m {tkick} 20p 20p 40p 1)
 XBIAS en vddr 0 vr bias_beta
-XRING a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring
+XRING a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vr vddr 0 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 ring
 XDRV  ci0 ci1 ci2 mi0 mi1 mi2 mi3 ti0 ti1 ti2 ti3 c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 vddl 0 bank_drv
 
 * ---- loads -------------------------------------------------------------------

@@ -104,7 +104,7 @@ def deck_text(root, vdd, corner, temp, t_stop):
         "",
         "* ---- bias, ring and bank drivers",
         "Xbias en VDD 0 vr bias_beta",
-        "Xring " + " ".join(TAP_NODES) + " vr 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring",
+        "Xring " + " ".join(TAP_NODES) + " vr VDD 0 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3 ring",
         "Xdrv dc0 dc1 dc2 dm0 dm1 dm2 dm3 dt0 dt1 dt2 dt3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt3"
         " VDD 0 bank_drv",
         "",
