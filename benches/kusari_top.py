@@ -15,13 +15,18 @@ STEPS_PER_DCO_CYCLE = 50
 T_DCO_NOMINAL = 1 / 3.2e9
 STEP = T_DCO_NOMINAL / STEPS_PER_DCO_CYCLE
 
-# Ring supply vr of the running ring, set as its initial condition at the three corners. From
-# the operating point vr falls 150 to 380 mV as the ring starts, which kicks the beta-multiplier
-# core through the header's gate capacitance, and the core then drags the DCO period by up to
-# 0.08% over 10 ns. A stale value or another corner only makes the warm-up wait longer.
-VR_RUNNING = {("tt_27C_1v80", 27.0, 1.80): 1.307,
-              ("ss_125C_1v71", 125.0, 1.71): 1.403,
-              ("ff_n40C_1v89", -40.0, 1.89): 1.233}
+# Ring supply vr of the running ring, set as its initial condition at the three corners and at
+# the model fit's second temperatures. From the operating point vr falls 150 to 380 mV as the
+# ring starts, which kicks the beta-multiplier core through the header's gate capacitance, and
+# the core then drags the DCO period by up to 0.08% over 10 ns. A stale value or another corner
+# only makes the warm-up wait longer. Read at coarse 4, medium 8, tracking 8 over 20 to 24 ns
+# with the extracted ring.
+VR_RUNNING = {("tt_27C_1v80", 27.0, 1.80): 1.313,
+              ("tt_27C_1v80", 77.0, 1.80): 1.364,
+              ("ss_125C_1v71", 125.0, 1.71): 1.401,
+              ("ss_125C_1v71", 75.0, 1.71): 1.365,
+              ("ff_n40C_1v89", -40.0, 1.89): 1.247,
+              ("ff_n40C_1v89", 10.0, 1.89): 1.326}
 
 
 def vr_start(corner, temp, vdd):

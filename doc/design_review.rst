@@ -246,8 +246,8 @@ at the commit that carries it.
    * - G1
      - Medium steps exceed the span between the hop rails (2 to 3 step 15.4 tracking LSB at tt against 13), so the loop hops back and forth (det_jitter 134 ps at tt, lock lost at ff).
      - high
-     - Open: both MOS banks of one unit cell, medium step 10 tracking LSB by construction.
-     - Not yet shown (pending: det_jitter).
+     - Both MOS banks of one unit cell (circuits/bank_cell.sp), five cells a medium LSB in every section, so the medium step is 10 tracking LSB by construction.
+     - dco bench, extracted: medium step 0.199% (tt), 0.206% (ss), 0.197% (ff) with every step within 4.9%, 3.9% and 5.5% of the mean, medium-to-tracking ratio 10.1 to 10.5 (dco_medium_dnl, dco_medium_ratio). The medium ramps are not built.
    * - G2
      - Calibration stops its sweep about three codes from the band code and fills the other steps with the mean.
      - high
@@ -261,8 +261,8 @@ at the commit that carries it.
    * - G4
      - The tracking step is 0.040% against 0.02%, so first-order dither alone gives 1.17 ps rms.
      - high
-     - Open: tracking LSB of two unit cells in each of sections 0 and 4.
-     - Not yet shown (project rows dco_track_step and dco_medium_ratio not built).
+     - Tracking LSB of two unit cells in each of sections 0 and 4.
+     - dco bench, extracted: 0.0197% at tt, 0.0205% at ss, 0.0188% at ff (dco_track_step, at most 0.025%). Its 5% step uniformity is not yet resolved by the bench (pending: dco_track_dnl).
    * - G5
      - The det_jitter run ramps the frequency 10^4 times faster than any drift and counts back-and-forth hops.
      - medium
@@ -276,8 +276,8 @@ at the commit that carries it.
    * - G7
      - An off MOS bank bit recharges its nodes from vr, so a code change takes about 5 ns to settle.
      - high
-     - Open: off state from VDD.
-     - Not yet shown (pending: dco_settling).
+     - Off state from VDD through each cell's own pull-up (circuits/bank_cell.sp).
+     - Partly: a tracking step read 1 ns after the change is 0.71 (tt), 0.87 (ss) and 0.87 (ff) of the settled one (dco bench, track_settle_share), against 5%, and the bench does not yet resolve it (pending: dco_settling).
    * - G8
      - The reference spur passes only on an ideal supply (10 mV of 100 MHz ripple gives -43.6 dBc at PH0).
      - high
@@ -291,7 +291,7 @@ at the commit that carries it.
    * - G10
      - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
      - high
-     - Open: loop rows first (done, signoff/kusari.limits.toml), faults on short benches, fits trimmed.
+     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (2,968 devices as 424); the fit's waits shortened.
      - CI's printed totals (pending: ci_time).
    * - G11
      - Lesser faults in tap_buf, bias_beta's comments, the pushing measure, CKREF's wire and the buffers with the ring stopped.
@@ -306,8 +306,8 @@ at the commit that carries it.
    * - V1
      - One tracking finger a section gives a medium-to-tracking ratio of 8 or 12, never 10, and the coarse overlap fails cold.
      - high
-     - Open: two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section, coarse step sized at ss, -40 C, 1.71 V.
-     - Not yet shown (project row dco_medium_ratio not built).
+     - Two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section. Open: the coarse step is 1.4 to 2.0% and its bit 0 light (pending: coarse_step).
+     - dco bench, extracted: ratio 10.13 (tt), 10.05 (ss), 10.49 (ff) (dco_medium_ratio, 9 to 11).
    * - V2
      - Calibrating every reachable step cannot fit the 50 us cold start, and far steps drift past the unwrap's reach.
      - high
@@ -326,5 +326,5 @@ at the commit that carries it.
    * - V5
      - An off coarse node can take its level from neither rail.
      - high
-     - The coarse pull-ups take their level from the line itself (circuits/ring_section.sp). Open: dco_bank_excursion judges below ground too.
-     - dco bench dco_bank_excursion (above the supply only).
+     - The coarse pull-ups take their level from the line itself (circuits/ring_section.sp); dco_bank_excursion judges below ground too. Open: a coarse node falls 0.19 to 0.32 V below ground.
+     - dco bench dco_bank_excursion (pending).

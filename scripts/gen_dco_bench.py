@@ -5,13 +5,13 @@
 """Write benches/dco.sp from the code schedule below.
 
 Usage, from the project root: python3 scripts/gen_dco_bench.py [name=value ...]
-with name one of start_ns, settle_ns, measure_ns, track_settle_ns, track_measure_ns, settled_ns,
+with name one of start_ns, settle_ns, coarse_settle_ns, measure_ns, track_settle_ns, track_measure_ns, settled_ns,
 supply_settle_ns,
 max_step_ps, out.
 """
 import sys
 
-options = dict(start_ns=16.0, settle_ns=1.0, measure_ns=1.5, track_settle_ns=2.0, track_measure_ns=3.0, settled_ns=8.0,
+options = dict(start_ns=16.0, settle_ns=1.0, coarse_settle_ns=3.0, measure_ns=1.5, track_settle_ns=2.0, track_measure_ns=3.0, settled_ns=8.0,
                supply_settle_ns=6.0, max_step_ps=6.0, out='benches/dco.sp')
 for argument in sys.argv[1:]:
     name, value = argument.split('=')
@@ -20,8 +20,11 @@ for argument in sys.argv[1:]:
     options[name] = value if name == 'out' else float(value)
 
 # ---- code schedule -----------------------------------------------------------
-# A coarse or medium window is read from 1 ns after its change and a tracking window from 2 ns,
-# because a tracking step still moved by about 11% of itself between 1 and 6 ns after the change
+# A window is read from 1 ns after a medium change, 3 ns after a coarse change and 2 ns after a
+# tracking change. A coarse bit that turns off leaves its nodes at ground, and the line pulls
+# them below it until their pull-ups have lifted them: with every window read 1 ns after its
+# change, a coarse node read 0.46 V below ground (extracted ring, tt).
+# A tracking step still moved by about 11% of itself between 1 and 6 ns after the change
 # (scratch run, tt), more than the 5% that its steps are judged by. The tracking sweep runs at
 # medium 15, where the medium sweep ends: entered from medium 8 by a jump of seven medium steps,
 # vr's slow tail moved the steps read in the next 20 ns by up to 40% (scratch run, tt). Tracking
@@ -30,7 +33,7 @@ for argument in sys.argv[1:]:
 CENTRE = (4, 8, 8)
 SUPPLY_STEP_V = 0.05
 coarse_c, medium_c, track_c = CENTRE
-MEASURE, TRACK, EARLY, SETTLED, SUPPLY = 'measure', 'track', 'early', 'settled', 'supply'
+MEASURE, COARSE, TRACK, EARLY, SETTLED, SUPPLY = 'measure', 'coarse', 'track', 'early', 'settled', 'supply'
 
 schedule = [(CENTRE, 0.0, MEASURE)]
 medium_windows, track_windows = [], []
@@ -50,7 +53,7 @@ for coarse in (5, 6, 7, 3, 2, 1, 0):
     mediums = (0, 15) if coarse in (5, 7, 2, 0) else (15, 0)
     for medium in mediums:
         coarse_windows[coarse, medium] = len(schedule)
-        schedule.append(((coarse, medium, track_c), 0.0, MEASURE))
+        schedule.append(((coarse, medium, track_c), 0.0, COARSE if medium == mediums[0] else MEASURE))
 for medium in (0, 15):
     coarse_windows[coarse_c, medium] = medium_windows[medium]
 supply_before = len(schedule)
@@ -66,6 +69,8 @@ for number, (code, supply, kind) in enumerate(schedule):
         settle, measure = options['start_ns'] - options['measure_ns'], options['measure_ns']
     elif kind == SUPPLY:
         settle, measure = options['supply_settle_ns'], options['measure_ns']
+    elif kind == COARSE:
+        settle, measure = options['coarse_settle_ns'], options['measure_ns']
     elif kind == TRACK:
         settle, measure = options['track_settle_ns'], options['track_measure_ns']
     elif kind == EARLY:

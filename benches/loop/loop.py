@@ -561,7 +561,9 @@ def supply_current(text):
 def start_fit(root):
     """The block fit as a parallel process in fit/. Its run pauses after the coarse sweep and
     writes the coarse code nearest 3.2 GHz to fit/chosen.txt, and the loop deck can start from
-    there while the fit goes on."""
+    there while the fit goes on. The model here runs ten cycles at the corner's temperature
+    from medium 8, so the fit's loop scope leaves out the second temperature and the medium
+    windows after the tracking sweep."""
     os.makedirs("fit", exist_ok=True)
     for stale in ("chosen.txt", "model.fit"):
         if os.path.exists(os.path.join("fit", stale)):
@@ -569,8 +571,8 @@ def start_fit(root):
     env_fit = dict(os.environ, SIGNOFF_DIR=os.path.abspath("fit"))
     log = open(os.path.join("fit", "fit.out"), "w")
     return subprocess.Popen([sys.executable, block_fit.__file__, "--root", root, "--out",
-                             "model.fit"], env=env_fit, stdout=log, stderr=subprocess.STDOUT,
-                            start_new_session=True)
+                             "model.fit", "--scope", block_fit.LOOP], env=env_fit, stdout=log,
+                            stderr=subprocess.STDOUT, start_new_session=True)
 
 
 def stop_fit(proc):
@@ -603,7 +605,7 @@ def fit_table(proc):
         raise BenchError(f"the fit failed: {fit_output()[-500:]}")
     try:
         with open(os.path.join("fit", "model.fit")) as f:
-            return block_fit.read_fit(f.read())
+            return block_fit.read_fit(f.read(), temperatures=1)
     except (block_fit.FitError, OSError) as exc:
         raise BenchError(f"fit file: {exc}") from None
 
@@ -642,7 +644,7 @@ def loop_fit_file(delay, count):
         f.write("\n".join(out) + "\n")
     try:
         with open(path) as f:
-            block_fit.read_fit(f.read())
+            block_fit.read_fit(f.read(), temperatures=1)
     except block_fit.FitError as exc:
         raise BenchError(f"{path}: {exc}") from None
     return path

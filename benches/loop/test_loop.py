@@ -131,8 +131,12 @@ check(loop.first_correction([8, 8, 9, 8, 9, 8, 9, 6, 6], 8) == 7, "first correct
 fails(lambda: loop.first_correction([8, 9, 8, 9], 8), "a tracking code that never moves fails")
 
 # ---- the fit file with this run's sampling delay
-fit_text = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests",
-                             "cases", "model", "fit_tt_27C_1v80.txt")).read()
+freq = {("coarse", c): 3.5e9 * (1 - 0.022 * c) for c in range(8)}
+freq.update({("medium", m): 3.2e9 * (1 - 0.002 * (m - 8)) for m in range(16)})
+freq.update({("track", k): 3.2e9 * (1 - 0.0002 * (k - 8)) for k in loop.block_fit.TRACK_CODES})
+measured = {"thresholds": [(k / 16, (k + 8) % 16 / 16) for k in range(16)], "sample_delay": 41e-12,
+            "code_delay": 1.1e-9}
+fit_text = loop.block_fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, freq)], measured)
 with tempfile.TemporaryDirectory() as d:
     here = os.getcwd()
     os.chdir(d)
@@ -141,9 +145,10 @@ with tempfile.TemporaryDirectory() as d:
         with open(os.path.join("fit", "model.fit"), "w") as f:
             f.write(fit_text)
         path = loop.loop_fit_file(37.5e-12, 21)
-        table = loop.block_fit.read_fit(open(path).read())
+        table = loop.block_fit.read_fit(open(path).read(), temperatures=1)
         check(abs(table["sample_delay_s"] - 37.5e-12) < 1e-16 and table["tap"] ==
-              loop.block_fit.read_fit(fit_text)["tap"], "the loop's fit file differs in its delay alone")
+              loop.block_fit.read_fit(fit_text, temperatures=1)["tap"],
+              "the loop's fit file differs in its delay alone")
         with open(os.path.join("fit", "model.fit"), "w") as f:
             f.write(fit_text.replace("sample_delay_s", "sample_delay"))
         fails(lambda: loop.loop_fit_file(37.5e-12, 21), "a fit file without a sampling delay fails")
@@ -229,6 +234,11 @@ fails(lambda: loop.choose_start(0.0, 8.0, target=8), "a lock point on the CKREF 
 check(loop.vr_start("tt_27C_1v80", 27.0, 1.8) == loop.VR_RUNNING[("tt_27C_1v80", 27.0, 1.80)],
       "the typical corner starts from its running vr")
 check(loop.vr_start("ss_125C_1v71", -40.0, 1.71) is None, "a crossing starts from the operating point")
+for corner, temp, vdd in (("tt_27C_1v80", 27.0, 1.8), ("ss_125C_1v71", 125.0, 1.71),
+                          ("ff_n40C_1v89", -40.0, 1.89)):
+    second = loop.block_fit.second_temperature(temp)
+    check(loop.vr_start(corner, temp, vdd) is not None and loop.vr_start(corner, second, vdd) is not None,
+          f"{corner}: the fit's runs at {temp:g} and {second:g} C start from a running vr")
 
 
 # ---- placement on a synthetic warm-up record

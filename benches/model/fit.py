@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -25,44 +26,45 @@ MEDIUM_HELD = 8
 TRACK_HELD = 8
 
 COARSE_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
-TRACK_ORDER = (4, 2, 1, 0, 15, 8)
+TRACK_ORDER = (4, 2, 1, 0, 15, 8)     # the last, at TRACK_HELD, gives the tap thresholds
 
 # Medium codes measured, in order, with the tracking sweep entered after MEDIUM_HELD: 4 to 12
-# hold the lock codes at the three corners (4, 6 and 9) with their hops, the carry from 7 to 8
-# and the group 8 to 11 whose low-bit steps form the codes left out, and 0 is the lowest
-# group's base. Codes 0 and 4 come first, so the tracking sweep starts 23 ns after the coarse
-# step to the chosen code: vr still creeps then, and 16 ns after it the tracking steps read 6
-# to 20% larger at ss. Medium 7 is entered from 8, a change of all four bits, whose nodes take
-# over 2 ns to settle: read 1.3 ns after it, the step from 6 to 7 came out 22 tracking LSB at ss
-# where the dco bench reads an ordinary step once settled, so that window waits SETTLE_CARRY.
+# hold the lock codes at the three corners with their hops, the carry from 7 to 8 and the group
+# 8 to 11 whose low-bit steps form the codes left out, and 0 is the lowest group's base. Codes
+# 0 and 4 come first, so the tracking sweep starts over 22 ns after the coarse step to the
+# chosen code: vr still creeps then, and 16 ns after it the tracking steps read 6 to 20% larger
+# at ss.
 MEDIUM_ORDER = (0, 4, 12, 11, 10, 9, 8, 7, 6, 5)
 MEDIUM_SOURCE = 8
 
 # Times in s. A window opens at its code change; the period is measured over its last part.
-# A code change reaches the ring through bank_drv's slow edges (the medium gate crosses 90% of
-# its swing 1.1 ns after its source at tt), and the period then creeps by about 2% of a coarse
-# step over the next 2 ns as vr settles (scratch run at tt with one step of each bank), so every
-# wait covers the gate's edge and the creep that matters to that bank.
-START_HOLD = 6.0e-9         # start from the running vr, first coarse window
-SETTLE_COARSE = 1.6e-9
-SETTLE_JUMP = 2.6e-9        # four coarse steps within the sweep, or a medium jump
-SETTLE_CHOSEN = 6.0e-9      # from the sweep's last code to the chosen one, medium 0
-SETTLE_MEDIUM = 1.3e-9
-SETTLE_CARRY = 3.0e-9       # a one-code medium step that toggles bit 3 (7 and 8)
-# A tracking step overshoots and settles over about 5 ns (extracted ring at tt, every code held
-# 9 ns: 8 to 11 read 12% beyond its settled step 1.5 ns after the change, 11 to 10 about 50%),
-# so a tracking window is read 3 to 5 ns after its change, near the mean over the reference
-# period for which the loop holds a code.
+# A code change reaches the ring through bank_drv's edges of about 1 ns, and the period then
+# creeps as vr settles by an amount that grows with the capacitance switched. Each wait below
+# was read on the extracted ring at tt with every code held 8 ns and CKREF quiet, and the
+# percentages are the error of a window against the settled frequency, as a share of its step.
+START_HOLD = 4.5e-9            # ring start: a 300 ppm ripple lasts past 8 ns, 230 ppm at 4.5 ns
+SETTLE_COARSE_OFF = 1.5e-9     # coarse bits only turning off: 7 to 3 within 2%
+SETTLE_COARSE = 2.0e-9         # one MIM unit turning on: 4 to 5 and 6 to 7 within 2.2%
+SETTLE_COARSE_ON = 3.0e-9      # two or more units on: 5 to 6 read 19% short 1.6 ns after
+SETTLE_CHOSEN = 4.0e-9         # sweep's last code to the chosen one, medium 8 to 0: 0.2%
+SETTLE_MEDIUM = 1.25e-9        # one medium unit switched (9 to 8): within 2.6%
+SETTLE_MEDIUM_BITS = 2.5e-9    # up to four units switched (10 to 9, 0 to 4): within 2.4%
+SETTLE_CARRY = 3.5e-9          # more than four (4 to 12, 12 to 11, 8 to 7): 0.2 to 0.6 MHz left
+# The loop holds a tracking code for one reference period, so a tracking window stands for the
+# mean frequency over that period after the change: read 3 to 5 ns after it, every step of the
+# sweep came within 4% of its step of the mean over 0.8 to 8 ns. The windows keep clear of
+# CKREF's edges, which puts each in a half period of its own, so an earlier read saves no time
+# and reads the multi-bit steps short (8 to 4 by 6% from 1.5 ns), which the separable model
+# multiplies at the carry from 7 to 8.
 SETTLE_TRACK = 3.0e-9
-TRACK_PAUSE = 2.0e-9         # before the tracking sweep: its windows fall between CKREF edges
-MEASURE_COARSE = 0.85e-9     # two periods of every tap at the lowest band, 2.35 GHz
+MEASURE_COARSE = 0.85e-9       # two periods of every tap at the lowest band, 2.35 GHz
 MEASURE_MEDIUM = 0.9e-9
 MEASURE_TRACK = 2.0e-9
 THRESHOLD_PRECHARGE = 1.5e-9   # the centre code's window holds this much of CKREF low
-CHOICE_PAUSE = 0.15e-9      # the run pauses at the coarse sweep's end to choose the code
-SAMPLES_FROM = 4e-9         # CKREF edges before this find the tap buffers' bias still settling
+CHOICE_PAUSE = 0.15e-9         # the run pauses at the coarse sweep's end to choose the code
+SAMPLES_FROM = 4e-9            # CKREF edges before this find the tap buffers' bias still settling
 
-REF_FIRST = 0.75e-9         # first reference edge: none in a tracking or loop-code medium window
+REF_FIRST = 0.75e-9
 REF_PERIOD = 10e-9
 CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the loop deck
 
@@ -70,10 +72,14 @@ CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the l
 # dac_bridge (50 ps ramp): the pin's half swing comes 35 ps after CKREF's.
 LOGIC_DELAY = 10e-12 + CODE_EDGE / 2
 
-# The second, short run for the temperature coefficient: the first window only, at this offset
-# from the corner's temperature, within the specified -40 to 125 C.
-TC_OFFSET = 20.0
+# The second run measures every table again about 50 C from the corner's temperature, towards
+# the far end of the specified -40 to 125 C, so the model can move each bank with temperature.
+SECOND_OFFSET = 50.0
 TEMP_RANGE = (-40.0, 125.0)
+
+# Scopes: the model bench's fit (both temperatures, every window) and the loop bench's, whose
+# model only runs ten cycles at the corner's temperature from the centre medium code.
+MODEL, LOOP = "model", "loop"
 
 EXCLUDE_BEFORE = 50e-12     # tap crossings this close before a CKREF edge are no precharge
 EXCLUDE_AFTER = 400e-12     # nor those this close after its falling edge
@@ -98,22 +104,34 @@ def precharge_time(t0, t1):
     return total
 
 
-def schedule(chosen=None):
+def clear_of_reference(begin, length):
+    """The earliest start from begin of a window of this length that holds no CKREF edge nor
+    the flops' kick after one. A kick moves the ring's edges by about 0.1 ps, 50 ppm over a
+    tracking window, so the tracking windows and the loop codes' medium windows are placed so."""
+    k = max(0, math.floor((begin - EXCLUDE_AFTER - REF_FIRST) / (REF_PERIOD / 2)))
+    while True:
+        edge = REF_FIRST + k * REF_PERIOD / 2
+        k += 1
+        if edge <= begin - EXCLUDE_AFTER:
+            continue
+        if edge >= begin + length + EXCLUDE_BEFORE:
+            return begin
+        begin = edge + EXCLUDE_AFTER
+
+
+def schedule(chosen=None, scope=MODEL):
     """Windows as (bank, code index, code, t_change, t_measure_from, t_end). Before the coarse
     code nearest 3.2 GHz is chosen (chosen None) only the coarse sweep is listed.
 
-    The period creeps on after a code change by about 2% of the step over the next 2 to 4 ns,
-    so the tracking sweep, whose steps are the smallest, is entered from medium 8 in the middle
-    of the medium sweep and each of its codes follows a step of the same order as its own. Its
-    last window, at the centre code, also gives the tap thresholds."""
+    The tracking sweep, whose steps are the smallest, is entered from medium 8 in the middle of
+    the medium sweep, well after the coarse step. Its last window, at the centre code, also
+    gives the tap thresholds, so it holds THRESHOLD_PRECHARGE of CKREF low. The loop's scope
+    ends with the tracking sweep, and the medium codes after it are formed."""
     out = []
     t = 0.0
-    last = COARSE_ORDER[0]
+    last = None
     for c in COARSE_ORDER:
-        if c == COARSE_ORDER[0]:
-            settle = START_HOLD - MEASURE_COARSE
-        else:
-            settle = SETTLE_JUMP if abs(c - last) > 1 else SETTLE_COARSE
+        settle = START_HOLD - MEASURE_COARSE if last is None else coarse_settle(c, last)
         begin = t + settle
         out.append(("coarse", c, (c, MEDIUM_HELD, TRACK_HELD), t, begin, begin + MEASURE_COARSE))
         t = begin + MEASURE_COARSE
@@ -123,36 +141,61 @@ def schedule(chosen=None):
     t += CHOICE_PAUSE
 
     def medium(m, last):
-        settle = medium_settle(m, last)
-        out.append(("medium", m, (chosen, m, TRACK_HELD), t, t + settle,
-                    t + settle + MEASURE_MEDIUM))
-        return t + settle + MEASURE_MEDIUM
+        begin = t + medium_settle(m, last)
+        if 4 <= m <= 12:
+            begin = clear_of_reference(begin, MEASURE_MEDIUM)
+        out.append(("medium", m, (chosen, m, TRACK_HELD), t, begin, begin + MEASURE_MEDIUM))
+        return begin + MEASURE_MEDIUM
 
-    held = MEDIUM_ORDER.index(MEDIUM_HELD)
+    order = medium_order(scope)
+    held = order.index(MEDIUM_HELD)
     last = None
-    for m in MEDIUM_ORDER[:held + 1]:
+    for m in order[:held + 1]:
         t = medium(m, last)
         last = m
-    t += TRACK_PAUSE
     for k in TRACK_ORDER:
-        begin, end = t + SETTLE_TRACK, t + SETTLE_TRACK + MEASURE_TRACK
-        while k == TRACK_ORDER[-1] and precharge_time(begin, end) < THRESHOLD_PRECHARGE:
-            end += 0.1e-9
-        out.append(("track", k, (chosen, MEDIUM_HELD, k), t, begin, end))
-        t = end
-    for m in MEDIUM_ORDER[held + 1:]:
+        begin = clear_of_reference(t + SETTLE_TRACK, MEASURE_TRACK)
+        while k == TRACK_HELD and precharge_time(begin, begin + MEASURE_TRACK) < THRESHOLD_PRECHARGE:
+            begin = clear_of_reference(begin + 0.1e-9, MEASURE_TRACK)
+        out.append(("track", k, (chosen, MEDIUM_HELD, k), t, begin, begin + MEASURE_TRACK))
+        t = begin + MEASURE_TRACK
+    last = MEDIUM_HELD
+    for m in order[held + 1:]:
         t = medium(m, last)
         last = m
     return out
 
 
+def medium_order(scope):
+    if scope not in (MODEL, LOOP):
+        raise FitError(f"unknown scope {scope}")
+    return MEDIUM_ORDER if scope == MODEL else MEDIUM_ORDER[:MEDIUM_ORDER.index(MEDIUM_HELD) + 1]
+
+
+def units(before, after):
+    """Bank units switched on and off by a code change: bit b counts 2^b."""
+    return after & ~before, before & ~after
+
+
+def coarse_settle(c, last):
+    """The wait of a coarse window entered from last, by the MIM units turning on: the coarse
+    bank settles more slowly after a unit turns on than after one turns off."""
+    on, _ = units(last, c)
+    if on == 0:
+        return SETTLE_COARSE_OFF
+    return SETTLE_COARSE if on == 1 else SETTLE_COARSE_ON
+
+
 def medium_settle(m, last):
-    """The wait of a medium window entered from last (None: from the coarse sweep)."""
+    """The wait of a medium window entered from last (None: from the coarse sweep). The creep
+    grows with the units switched either way."""
     if last is None:
         return SETTLE_CHOSEN
-    if abs(m - last) > 1:
-        return SETTLE_JUMP
-    return SETTLE_CARRY if (m ^ last) & 8 else SETTLE_MEDIUM
+    on, off = units(last, m)
+    switched = on + off
+    if switched == 1:
+        return SETTLE_MEDIUM
+    return SETTLE_MEDIUM_BITS if switched <= 4 else SETTLE_CARRY
 
 
 def formed_medium(measured):
@@ -178,6 +221,25 @@ def formed_medium(measured):
 
 def coarse_end():
     return schedule()[-1][5]
+
+
+def second_temperature(temp):
+    """SECOND_OFFSET from temp towards the farther end of TEMP_RANGE."""
+    low, high = TEMP_RANGE
+    if not low <= temp <= high:
+        raise FitError(f"{temp:g} C lies outside the specified {low:g} to {high:g} C")
+    return temp + SECOND_OFFSET if high - temp >= temp - low else temp - SECOND_OFFSET
+
+
+def ring_source(netlist):
+    """'extracted' when the first ring_active in a bench's netlist is flat, as Magic's is, and
+    'schematic' when it holds the ring_section cells; ngspice keeps a subcircuit's first
+    definition."""
+    body = re.search(r"(?ims)^\.subckt\s+ring_active\b(.*?)^\.ends\b", netlist)
+    if not body:
+        raise FitError("the bench's netlist holds no ring_active")
+    sections = re.search(r"(?im)^x\S*\s.*\sring_section(_track)?\s*$", body[1])
+    return "schematic" if sections else "extracted"
 
 
 # ============================================================================
@@ -354,15 +416,17 @@ def code_changes(windows):
     return out
 
 
-def full_schedule_pins(vdd):
+def full_schedule_pins(vdd, scope):
     """Every pin's PWL over the whole run, with the coarse code after the sweep left at the
     sweep's last: a series source per coarse pin steps it to the chosen code."""
-    windows = schedule(chosen=COARSE_ORDER[-1])
+    windows = schedule(chosen=COARSE_ORDER[-1], scope=scope)
     return {pin: pwl_levels(windows, pin, vdd) for pin in top.CODE_PINS}
 
 
-def saved_vectors():
+def saved_vectors(second=False):
     out = [f"v(PH{k})" for k in range(TAPS)] + ["v(CKREF)", "v(xdut.vr)"]
+    if second:
+        return out
     out += [f"v(xdut.smp{k})" for k in range(TAPS)]
     out += [f"v(xdut.xtdc.xs{k}.vref)" for k in range(TAPS)]
     out += [f"v(q{k})" for k in range(TAPS)]
@@ -377,25 +441,32 @@ def header_at(temp):
     lines = [line for line in every if not line.lower().startswith(".temp")]
     if len(lines) == len(every):
         raise FitError("the corner's header sets no temperature")
-    path = os.path.abspath("header_tc.spice")
+    path = os.path.abspath("header_second.spice")
     with open(path, "w") as f:
         f.writelines(lines)
         f.write(f".temp {temp:g}\n")
     return path
 
 
-def deck_text(root, vdd, vr, python, me, temp=None):
-    """The fit deck, or with temp the short run of the first window at another temperature."""
-    pins = full_schedule_pins(vdd)
-    stop_all = schedule(chosen=COARSE_ORDER[-1])[-1][5] + 0.05e-9
-    tc_stop = schedule()[0][5] + 0.05e-9
-    saved = " ".join(saved_vectors())
-    name = "fit_tc" if temp is not None else "fit"
+def deck_text(root, vdd, vr, python, me, scope=MODEL, second=None):
+    """The fit deck at the corner's temperature, which pauses after the coarse sweep to choose
+    the coarse code, or with second = (temperature, chosen code) the same schedule again at
+    that temperature from the chosen code, for its frequencies alone."""
+    name = "fit_second" if second else "fit"
+    if second:
+        temp, chosen = second
+        windows = schedule(chosen=chosen, scope=scope)
+        pins = {pin: pwl_levels(windows, pin, vdd) for pin in top.CODE_PINS}
+    else:
+        windows = schedule(chosen=COARSE_ORDER[-1], scope=scope)
+        pins = full_schedule_pins(vdd, scope)
+    stop_all = windows[-1][5] + 0.05e-9
+    saved = " ".join(saved_vectors(second is not None))
     lines = [
         "* ----------------------------------------------------------------------------",
         f"* {name}.sp   Blocks of the loop at stepped codes (written by fit.py)",
         "* ----------------------------------------------------------------------------",
-        *top.includes(root, header_at(temp) if temp is not None else None),
+        *top.includes(root, header_at(second[0]) if second else None),
         "",
         "* ---- options",
         ".options method=trap klu",
@@ -412,10 +483,11 @@ def deck_text(root, vdd, vr, python, me, temp=None):
         *top.dut(),
         "",
         "* ---- code sources, 50 ps edges",
-        "* A coarse pin's second source steps it to the chosen code after the sweep.",
     ]
+    if not second:
+        lines.append("* A coarse pin's second source steps it to the chosen code after the sweep.")
     for pin in top.CODE_PINS:
-        if pin.startswith("c"):
+        if pin.startswith("c") and not second:
             lines.append(f"Vs_{pin} sw_{pin} 0 pwl({pins[pin]})")
             lines.append(f"Va_{pin} s_{pin} sw_{pin} pulse(0 0 1 {CODE_EDGE:.1e} {CODE_EDGE:.1e} 1 2)")
         else:
@@ -433,8 +505,8 @@ def deck_text(root, vdd, vr, python, me, temp=None):
         "set wr_vecnames",
         f"save {saved}",
     ]
-    if temp is not None:
-        lines += [f"tran {top.STEP:.4e} {tc_stop:.6e} 0 {top.STEP:.4e}",
+    if second:
+        lines += [f"tran {top.STEP:.4e} {stop_all:.6e} 0 {top.STEP:.4e}",
                   f"wrdata {name}_wave.txt {saved}"]
     else:
         t_choose = coarse_end() + CHOICE_PAUSE / 3
@@ -535,17 +607,25 @@ def bank_delay(w, vdd, changes):
     return float(np.mean(delays)), len(delays)
 
 
-def measure(w, vdd, chosen):
-    windows = schedule(chosen)
-    rises, falls = ckref_edges(w, vdd)
+def table_frequencies(w, vdd, chosen, scope=MODEL):
+    """Every window's frequency, by (bank, code), with the medium codes left out formed."""
+    windows = schedule(chosen, scope)
     t = column(w, "time")
     if t[-1] < windows[-1][5] * (1 - 1e-6):
         raise FitError(f"the run ended at {t[-1]:.4e} s, before {windows[-1][5]:.4e} s")
     freq = {}
     for win in windows:
         freq[(win[0], win[1])] = window_frequency(w, vdd, win)
-    medium = formed_medium({m: freq[("medium", m)] for m in MEDIUM_ORDER})
+    medium = formed_medium({m: freq[("medium", m)] for m in medium_order(scope)})
     freq.update({("medium", m): f for m, f in medium.items()})
+    return freq
+
+
+def measure(w, vdd, chosen, scope=MODEL):
+    windows = schedule(chosen, scope)
+    rises, falls = ckref_edges(w, vdd)
+    t = column(w, "time")
+    freq = table_frequencies(w, vdd, chosen, scope)
 
     # tap thresholds in the precharge half of the reference, at the centre code
     win = [x for x in windows if x[0] == "track" and x[1] == TRACK_HELD][0]
@@ -579,45 +659,42 @@ def measure(w, vdd, chosen):
             "code_delay": LOGIC_DELAY + code_delay, "code_count": code_count}
 
 
-def temperature_coefficient(w_main, w_tc, vdd, temp, temp_tc):
-    """ppm/C at the first window's code, the two runs started alike."""
-    first = schedule()[0]
-    values = []
-    for w in (w_main, w_tc):
-        values.append(window_frequency(w, vdd, first))
-    return (values[1] / values[0] - 1) / (temp_tc - temp) * 1e6, values
-
-
 # ============================================================================
 # Fit file
 # ============================================================================
 
-def fit_text(corner, source, chosen, m, tc, notes=()):
-    freq = m["freq"]
+def fit_text(corner, source, chosen, tables, m, notes=()):
+    """tables: (temperature, frequencies by (bank, code)) pairs, the corner's first."""
+    def row(key, code):
+        return " ".join(f"{freq[(key, code)]:.6f}" for _, freq in tables)
+
     rows = [f"# generated by benches/model/fit.py from bench model at {corner}, {source}",
             *(f"# {line}" for line in notes),
             f"corner        {corner}",
             f"source        {source} fit run of bench model at {corner}",
+            "temp_c        " + " ".join(f"{temp:g}" for temp, _ in tables),
             f"coarse_at     {MEDIUM_HELD} {TRACK_HELD}"]
-    rows += [f"coarse        {c}  {freq[('coarse', c)]:.6f}" for c in range(8)]
+    rows += [f"coarse        {c}  {row('coarse', c)}" for c in range(8)]
     rows.append(f"medium_at     {chosen} {TRACK_HELD}")
-    rows += [f"medium        {k:<2} {freq[('medium', k)]:.6f}" for k in range(16)]
+    rows += [f"medium        {k:<2} {row('medium', k)}" for k in range(16)]
     rows.append(f"track_at      {chosen} {MEDIUM_HELD}")
-    rows += [f"track         {k:<2} {freq[('track', k)]:.6f}" for k in TRACK_CODES]
+    rows += [f"track         {k:<2} {row('track', k)}" for k in TRACK_CODES]
     rows += [f"tap           {k:<2} {r:.6f} {f:.6f}" for k, (r, f) in enumerate(m["thresholds"])]
     rows += [f"code_delay_s  {m['code_delay']:.4e}",
-             f"sample_delay_s {m['sample_delay']:.4e}",
-             f"tc_ppm_per_c  {tc:.3f}"]
+             f"sample_delay_s {m['sample_delay']:.4e}"]
     return "\n".join(rows) + "\n"
 
 
-FIT_KEYS = {"corner": 1, "source": 1, "coarse_at": 1, "coarse": 8, "medium_at": 1, "medium": 16,
-            "track_at": 1, "track": 6, "tap": 16, "code_delay_s": 1, "sample_delay_s": 1,
-            "tc_ppm_per_c": 1}
+FIT_KEYS = {"corner": 1, "source": 1, "temp_c": 1, "coarse_at": 1, "coarse": 8, "medium_at": 1,
+            "medium": 16, "track_at": 1, "track": 6, "tap": 16, "code_delay_s": 1,
+            "sample_delay_s": 1}
+TABLE_KEYS = ("coarse", "medium", "track")
 
 
-def read_fit(text):
-    """Reads a fit file into a dictionary; any departure from the format is an error."""
+def read_fit(text, temperatures=2):
+    """Reads a fit file into a dictionary; any departure from the format is an error. Tables at
+    one temperature are taken only with temperatures=1 (the loop bench's fit). "tables" holds
+    each temperature's, and "coarse", "medium" and "track" are the corner's."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("#"):
         raise FitError("the first line must be a comment naming the generator")
@@ -647,7 +724,9 @@ def read_fit(text):
         out = {}
         for n, fields in seen[key]:
             if len(fields) != width + 1:
-                raise FitError(f"line {n}: {key} needs {width + 1} fields")
+                raise FitError(f"line {n}: {key} needs a code and {width} values, one for each "
+                               f"temperature of temp_c" if key in TABLE_KEYS else
+                               f"line {n}: {key} needs {width + 1} fields")
             index = number(n, fields[0], int)
             if index in out:
                 raise FitError(f"line {n}: {key} {index} given twice")
@@ -664,14 +743,24 @@ def read_fit(text):
         if len(fields) != 2:
             raise FitError(f"line {n}: {key} needs two codes")
         fit[key] = [number(n, x, int) for x in fields]
-    for key, indices in (("coarse", range(8)), ("medium", range(16)), ("track", TRACK_CODES)):
-        fit[key] = {k: v[0] for k, v in table(key, set(indices), 1).items()}
-        if any(f <= 0 for f in fit[key].values()):
-            raise FitError(f"a {key} frequency is not positive")
+    n, fields = seen["temp_c"][0]
+    if len(fields) != temperatures:
+        raise FitError(f"line {n}: temp_c names {len(fields)} temperatures, not {temperatures}")
+    fit["temp_c"] = [number(n, x) for x in fields]
+    if len(fields) == 2 and abs(fit["temp_c"][1] - fit["temp_c"][0]) < 1:
+        raise FitError(f"line {n}: the two temperatures lie less than 1 C apart")
+    fit["tables"] = [{} for _ in fields]
+    for key, indices in zip(TABLE_KEYS, (range(8), range(16), TRACK_CODES)):
+        for k, values in table(key, set(indices), len(fields)).items():
+            if any(f <= 0 for f in values):
+                raise FitError(f"{key} {k}: a frequency is not positive")
+            for tables, f in zip(fit["tables"], values):
+                tables.setdefault(key, {})[k] = f
+        fit[key] = fit["tables"][0][key]
     fit["tap"] = table("tap", set(range(TAPS)), 2)
     if any(not 0 <= x < 1 for pair in fit["tap"].values() for x in pair):
         raise FitError("a tap threshold lies outside [0, 1)")
-    for key in ("code_delay_s", "sample_delay_s", "tc_ppm_per_c"):
+    for key in ("code_delay_s", "sample_delay_s"):
         n, fields = seen[key][0]
         if len(fields) != 1:
             raise FitError(f"line {n}: {key} needs one value")
@@ -679,15 +768,33 @@ def read_fit(text):
     return fit
 
 
-def model_frequency(fit, c, m, t):
-    """The model's separable DCO frequency at a code."""
+def model_frequency(fit, c, m, t, table=0):
+    """The model's separable DCO frequency at a code, from one temperature's tables (the
+    corner's by default)."""
+    tables = fit["tables"][table]
     medium_c, track_c = fit["coarse_at"]
 
     def g(code):
-        return 1 + sum(fit["track"][2 ** b] / fit["track"][0] - 1
+        return 1 + sum(tables["track"][2 ** b] / tables["track"][0] - 1
                        for b in range(4) if (code >> b) & 1)
 
-    return fit["coarse"][c] * fit["medium"][m] / fit["medium"][medium_c] * g(t) / g(track_c)
+    return (tables["coarse"][c] * tables["medium"][m] / tables["medium"][medium_c]
+            * g(t) / g(track_c))
+
+
+def key_figures(fit, table=0):
+    """Mean coarse, medium and tracking steps (% of the held code's frequency, the tracking
+    step also in MHz) and the logic's Kdco (TDC LSB a reference cycle per tracking LSB, from
+    tracking 4 and 12 as its calibration reads it), from one temperature's tables."""
+    tables = fit["tables"][table]
+    coarse, medium, track = tables["coarse"], tables["medium"], tables["track"]
+    chosen = fit["medium_at"][0]
+    up, down = (model_frequency(fit, chosen, MEDIUM_HELD, t, table) for t in (4, 12))
+    return {"coarse_step_pct": (coarse[0] - coarse[7]) / 7 / coarse[chosen] * 100,
+            "medium_step_pct": (medium[0] - medium[15]) / 15 / medium[MEDIUM_HELD] * 100,
+            "track_step_pct": (track[0] - track[15]) / 15 / track[TRACK_HELD] * 100,
+            "track_step_mhz": (track[0] - track[15]) / 15 / 1e6,
+            "kdco_lsb": 16 * REF_PERIOD * (up - down) / 8}
 
 
 # ============================================================================
@@ -717,61 +824,75 @@ def run_deck(name, text):
             raise FitError(f"ngspice reported '{bad}' in {name}; see {where}")
 
 
-def tc_temperature(temp):
-    up = temp + TC_OFFSET
-    return up if up <= TEMP_RANGE[1] else temp - TC_OFFSET
+def run_source():
+    """The ring that this run's netlist holds, from the file signoff names in SIGNOFF_NETLIST."""
+    try:
+        with open(env("SIGNOFF_NETLIST")) as f:
+            return ring_source(f.read())
+    except OSError as exc:
+        raise FitError(f"the bench's netlist cannot be read: {exc}") from None
 
 
-def main(root, out, source):
+def main(root, out, scope):
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
     corner = env("SIGNOFF_CORNER")
-    vr = top.vr_start(corner, temp, vdd)
+    source = run_source()
     me = os.path.abspath(__file__)
-    temp_tc = tc_temperature(temp)
     python, me = top.deck_command(sys.executable, me)
-    run_deck("fit", deck_text(root, vdd, vr, python, me))
-    run_deck("fit_tc", deck_text(root, vdd, vr, python, me, temp=temp_tc))
+    run_deck("fit", deck_text(root, vdd, top.vr_start(corner, temp, vdd), python, me, scope))
     try:
         chosen = int(open("chosen.txt").read())
     except (OSError, ValueError):
         raise FitError("the deck left no coarse choice") from None
-    w = read_wave("fit_wave.txt")
-    m = measure(w, vdd, chosen)
-    tc, tc_freq = temperature_coefficient(w, read_wave("fit_tc_wave.txt"), vdd, temp, temp_tc)
+    m = measure(read_wave("fit_wave.txt"), vdd, chosen, scope)
+    tables = [(temp, m["freq"])]
+    if scope == MODEL:
+        second = second_temperature(temp)
+        run_deck("fit_second", deck_text(root, vdd, top.vr_start(corner, second, vdd), python, me,
+                                         scope, (second, chosen)))
+        tables.append((second, table_frequencies(read_wave("fit_second_wave.txt"), vdd, chosen)))
+
+    formed = [k for k in range(16) if k not in medium_order(scope)]
     notes = [f"RISE is saff K's input crossing its vref; FALL is moved by the falling inputs' "
              f"later sampling ({(m['fall_fit'][0] - m['rise_fit'][0]) * 1e12:+.2f} ps), both "
              f"fitted to the flops at {m['samples']} CKREF edges",
              f"code_delay_s is {LOGIC_DELAY * 1e12:.0f} ps of the loop deck's logic bridges plus "
              f"the tracking gates' delay through bank_drv",
-             f"tc_ppm_per_c from a second run at {temp_tc:g} C, coarse {COARSE_ORDER[0]}, "
-             f"medium {MEDIUM_HELD}, tracking {TRACK_HELD}",
-             f"medium {' '.join(str(m) for m in range(16) if m not in MEDIUM_ORDER)} formed from "
-             f"their group's base and the low-bit steps of medium {MEDIUM_SOURCE} to "
-             f"{MEDIUM_SOURCE + 3}, the others measured"]
-    text = fit_text(corner, source, chosen, m, tc, notes)
-    read_fit(text)
+             f"medium {' '.join(str(k) for k in formed)} formed from their group's base and the "
+             f"low-bit steps of medium {MEDIUM_SOURCE} to {MEDIUM_SOURCE + 3}, the others measured"]
+    if scope == MODEL:
+        notes.append(f"the tables at {tables[1][0]:g} C come from a second run of the same "
+                     f"schedule from coarse {chosen}; thresholds and delays are the corner's")
+    else:
+        notes.append("the loop bench's fit, at the corner's temperature alone")
+    text = fit_text(corner, source, chosen, tables, m, notes)
+    fit = read_fit(text, len(tables))
     with open(out, "w") as f:
         f.write(text)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     f = m["freq"]
-    print(f"fit: coarse {chosen} nearest 3.2 GHz ({f[('coarse', chosen)] / 1e9:.5f} GHz); "
-          f"tracking 0 to 15 {(f[('track', 15)] / f[('track', 0)] - 1) * 1e6:+.1f} ppm; "
-          f"sampling delay {m['rise_fit'][0] * 1e12:.2f} ps for rising and "
+    print(f"fit: {source} ring; coarse {chosen} nearest 3.2 GHz ({f[('coarse', chosen)] / 1e9:.5f} "
+          f"GHz); sampling delay {m['rise_fit'][0] * 1e12:.2f} ps for rising and "
           f"{m['fall_fit'][0] * 1e12:.2f} ps for falling inputs over {m['samples']} CKREF edges "
           f"({m['rise_fit'][1]} and {m['fall_fit'][1]} wrong bits, spans "
           f"{m['rise_fit'][2] * 1e12:.2f} and {m['fall_fit'][2] * 1e12:.2f} ps); "
-          f"code delay {m['code_delay'] * 1e12:.1f} ps over {m['code_count']} tracking changes; "
-          f"{tc:+.2f} ppm/C from {temp:g} and {temp_tc:g} C")
-    print(f"fit: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min (both runs)")
+          f"code delay {m['code_delay'] * 1e12:.1f} ps over {m['code_count']} tracking changes")
+    for n, (celsius, _) in enumerate(tables):
+        k = key_figures(fit, n)
+        print(f"fit: at {celsius:g} C: coarse step {k['coarse_step_pct']:.3f}%, medium step "
+              f"{k['medium_step_pct']:.4f}%, tracking step {k['track_step_pct']:.5f}% "
+              f"({k['track_step_mhz']:.4f} MHz), Kdco {k['kdco_lsb']:.4f} LSB")
+    temps = " and ".join(f"{celsius:g}" for celsius, _ in tables)
+    print(f"fit: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min, runs at {temps} C")
 
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser()
     ap.add_argument("--root")
     ap.add_argument("--out", default="model.fit")
-    ap.add_argument("--source", default="schematic")
+    ap.add_argument("--scope", choices=(MODEL, LOOP), default=MODEL)
     ap.add_argument("--choose")
     ap.add_argument("--vdd", type=float)
     a = ap.parse_args()
@@ -780,7 +901,7 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         os.chdir(env("SIGNOFF_DIR"))
-        main(a.root, a.out, a.source)
+        main(a.root, a.out, a.scope)
     except FitError as exc:
         print(f"fit: {exc}", file=sys.stderr)
         sys.exit(1)

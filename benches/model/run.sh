@@ -25,5 +25,6 @@ fi
 
 /usr/bin/python3 "$root/benches/model/fit.py" --root "$root" --out "$SIGNOFF_DIR/model.fit"
 
-echo "model: the figures below come from the loop model fitted to schematic transistors at $SIGNOFF_CORNER"
+ring=$(awk '$1 == "source" { print $2; exit }' "$SIGNOFF_DIR/model.fit")
+echo "model: the figures below come from the loop model fitted to the $ring ring's transistors at $SIGNOFF_CORNER"
 "$model" --fit "$SIGNOFF_DIR/model.fit" figures

@@ -6,6 +6,7 @@
 #include "Vkusari_logic.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -164,15 +165,20 @@ void backward_ring(const Fit& fit, uint64_t seed, int target, Checks& checks) {
 
 // Coarse code 3 runs 1.52% fast and code 4 0.93% slow at mid medium and tracking codes, both
 // three div_clk counts off in 256 cycles; code 3 would need the medium code past its top.
+// Every table's band keeps its own drift against the corner's.
 void coarse_neighbour(const Fit& fit, uint64_t seed, int target, Checks& checks) {
     Fit bands = fit;
     const double lock = kDivide / 10e-9;
     const Dco dco(fit);
-    const double at_mid = dco.frequency(3, 8, 8) / fit.coarse[3];
-    bands.coarse[3] = lock * 1.0152 / at_mid;
-    bands.coarse[4] = lock * (1 - 0.0093) / at_mid;
-    for (int c = 2; c >= 0; --c) bands.coarse[c] = bands.coarse[c + 1] * 1.022;
-    for (int c = 5; c < kCoarseCodes; ++c) bands.coarse[c] = bands.coarse[c - 1] / 1.022;
+    std::array<double, kCoarseCodes>& corner = bands.tables.front().coarse;
+    const double at_mid = dco.frequency(3, 8, 8) / corner[3];
+    corner[3] = lock * 1.0152 / at_mid;
+    corner[4] = lock * (1 - 0.0093) / at_mid;
+    for (int c = 2; c >= 0; --c) corner[c] = corner[c + 1] * 1.022;
+    for (int c = 5; c < kCoarseCodes; ++c) corner[c] = corner[c - 1] / 1.022;
+    for (size_t k = 1; k < bands.tables.size(); ++k)
+        for (int c = 0; c < kCoarseCodes; ++c)
+            bands.tables[k].coarse[c] = corner[c] * fit.tables[k].coarse[c] / fit.tables.front().coarse[c];
 
     LoopConfig config;
     config.seed = seed;
@@ -291,7 +297,8 @@ void reset_in_lock(const Fit& fit, uint64_t seed, int target, Checks& checks) {
 
 // div_clk rising edges placed on the CKREF edge, 20 ps early, on it and 20 ps late
 void div_on_edge(const Fit& fit, uint64_t seed, int target, Checks& checks) {
-    const Presets presets = presets_for(Dco(fit), kDivide / 10e-9, 0, 8, target);
+    const Dco dco(fit);
+    const Presets presets = presets_for(dco, kDivide / 10e-9, dco.corner_c(), 8, target);
     double placed = 0;
     {
         LoopConfig config;

@@ -22,16 +22,17 @@ constexpr long   kTieWindow       = 2000;
 constexpr double kTempLow         = -40;
 constexpr double kTempHigh        = 125;
 
-// Temperature ramps move the DCO by 5e-8 of its frequency a reference cycle, whatever the
-// coefficient. With the reset integral gain that leaves a steady phase lag near 0.2 LSB, so
-// the loop follows the ramp as a slow drift.
+// Temperature ramps move the DCO by 5e-8 of its frequency a reference cycle at the codes it
+// holds when the ramp starts, whatever the drift. With the reset integral gain that leaves a
+// steady phase lag near 0.2 LSB, so the loop follows the ramp as a slow drift.
 constexpr double kRampPerCycle    = 5e-8;
 constexpr int    kTieHops         = 4;         // the TIE run ends after these and a window
 
-double ramp_c_per_cycle(const Fit& fit) {
-    if (std::fabs(fit.tc_ppm_per_c) < 1e-3)
-        throw std::runtime_error("tc_ppm_per_c is too small to drive a drift");
-    return kRampPerCycle / (std::fabs(fit.tc_ppm_per_c) * 1e-6);
+double ramp_c_per_cycle(const Dco& dco, const Codes& codes) {
+    const double drift = dco.drift_per_c(codes.coarse, codes.medium, codes.track);
+    if (std::fabs(drift) < 1e-9)
+        throw std::runtime_error("the fit's drift is too small to drive a ramp");
+    return kRampPerCycle / std::fabs(drift);
 }
 
 // Modulation periods in reference cycles, 100 kHz to 20 MHz
@@ -89,7 +90,7 @@ Start start_loop(Loop& loop, const Presets& presets, bool preset_start, long max
     return start;
 }
 
-Presets presets_for(const Dco& dco, double frequency, double drift, int medium_wanted, int target) {
+Presets presets_for(const Dco& dco, double frequency, double celsius, int medium_wanted, int target) {
     Presets best;
     int best_distance = 1 << 30;
     for (int c = 0; c < kCoarseCodes; ++c) {
@@ -97,8 +98,8 @@ Presets presets_for(const Dco& dco, double frequency, double drift, int medium_w
             const int distance = std::abs(m - medium_wanted);
             if (distance >= best_distance) continue;
             for (int t = 1; t < 14; ++t) {
-                const double f0 = dco.frequency(c, m, t) * (1 + drift);
-                const double f1 = dco.frequency(c, m, t + 1) * (1 + drift);
+                const double f0 = dco.frequency(c, m, t, celsius);
+                const double f1 = dco.frequency(c, m, t + 1, celsius);
                 const double share = (f0 - frequency) / (f0 - f1);
                 if (share >= 0 && share < 1) {
                     best = {c, m, std::lround((t + share) * kTrackWordOne), target};
@@ -149,17 +150,16 @@ DriftRun drift_full_range(const Fit& fit, uint64_t seed, int target) {
     LoopConfig config;
     config.seed = seed;
     config.ring_running = true;
-    const double corner_c = fit.corner_temp_c();
-    const double drift = fit.tc_ppm_per_c * 1e-6 * (kTempLow - corner_c);
 
     // A falling frequency with heating drives the medium code down, so the worst start is low.
     // The reference is set to that code's frequency at -40 C with the word at mid-scale, and
     // the loop starts cold there, so the band search and the calibration (medium steps, coarse
     // spans) run as in the product before the drift.
-    const int worst = fit.tc_ppm_per_c < 0 ? 2 : kMediumCodes - 3;
     const Dco dco(fit);
-    const Presets presets = presets_for(dco, kDivide / config.ref_period_s, drift, worst, target);
-    const double f_worst = dco.frequency(presets.coarse, presets.medium, kTrackCodes / 2) * (1 + drift);
+    const int worst = dco.drift_per_c(fit.track_at_coarse, fit.track_at_medium, kTrackCodes / 2) < 0
+                          ? 2 : kMediumCodes - 3;
+    const Presets presets = presets_for(dco, kDivide / config.ref_period_s, kTempLow, worst, target);
+    const double f_worst = dco.frequency(presets.coarse, presets.medium, kTrackCodes / 2, kTempLow);
     config.ref_period_s = kDivide / f_worst;
     Loop loop(fit, config);
     loop.set_temperature(kTempLow);
@@ -170,7 +170,7 @@ DriftRun drift_full_range(const Fit& fit, uint64_t seed, int target) {
     if (!start.locked) return run;
 
     int medium = loop.ring_codes().medium;
-    const double rate = ramp_c_per_cycle(fit);
+    const double rate = ramp_c_per_cycle(dco, loop.ring_codes());
     const long cycles = static_cast<long>((kTempHigh - kTempLow) / rate);
     for (long n = 0; n <= cycles; ++n) {
         const double celsius = kTempLow + rate * n;
@@ -203,10 +203,10 @@ struct TieRun {
 // Ramps the temperature from the corner's towards the far end of the range and takes the
 // worst peak-to-peak TIE over consecutive 2,000-cycle windows, until four medium hops have
 // passed or the range ends.
-TieRun tie_through_hops(Loop& loop, const Fit& fit) {
+TieRun tie_through_hops(Loop& loop) {
     TieRun run;
-    const double corner_c = fit.corner_temp_c();
-    const double rate = ramp_c_per_cycle(fit);
+    const double corner_c = loop.dco().corner_c();
+    const double rate = ramp_c_per_cycle(loop.dco(), loop.ring_codes());
     const double end_c = (kTempHigh - corner_c >= corner_c - kTempLow) ? kTempHigh : kTempLow;
     const double step_c = end_c > corner_c ? rate : -rate;
     const long cycles = static_cast<long>(std::fabs(end_c - corner_c) / rate);
@@ -346,7 +346,7 @@ int run_figures(const Fit& fit, const FigureOptions& options) {
         }
         print_figure("tie_pp_ps_steady", window_spreads(least, most, kTieWindow)[0] * 1e12);
 
-        const TieRun run = tie_through_hops(loop, fit);
+        const TieRun run = tie_through_hops(loop);
         print_figure("tie_pp_ps", run.worst_pp_s * 1e12);
         print_figure("tie_pp_ps_between_hops", run.worst_quiet_pp_s * 1e12);
         print_figure("tie_hops", run.hops);

@@ -32,9 +32,9 @@ constexpr int    kMonitorEdges = 1 << 18;
 // or max_cycles; preset_start selects the preset path.
 Start start_loop(Loop& loop, const Presets& presets, bool preset_start, long max_cycles);
 
-// Codes and word that put the DCO nearest `frequency` with the medium code as near
-// `medium_wanted` as the bands allow (word kept within 1..14).
-Presets presets_for(const Dco& dco, double frequency, double drift, int medium_wanted, int target);
+// Codes and word that put the DCO nearest `frequency` at a temperature with the medium code as
+// near `medium_wanted` as the bands allow (word kept within 1..14).
+Presets presets_for(const Dco& dco, double frequency, double celsius, int medium_wanted, int target);
 
 // Reference phase modulation at each period (reference cycles) in turn, 600 cycles of settling
 // and then whole periods; |H| of the DCO's time error over the reference's
@@ -44,7 +44,7 @@ struct Sweep {
 };
 Sweep modulation_sweep(Loop& loop, double amplitude_s, const std::vector<int>& periods);
 
-// Preset start at -40 C from the medium code nearest 2 (a falling frequency with heating) or 13
+// Cold start at -40 C from the medium code nearest 2 (a falling frequency with heating) or 13
 // that reaches the lock frequency, then a ramp to 125 C until lock is lost
 struct DriftRun {
     bool started = false;

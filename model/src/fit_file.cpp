@@ -8,7 +8,6 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
-#include <regex>
 #include <sstream>
 
 namespace kr {
@@ -64,24 +63,28 @@ int track_index(int code) {
     return -1;
 }
 
+// A table line: its code, then one frequency for each temperature of temp_c
+std::vector<double> parse_frequencies(const Cursor& at, const std::vector<std::string>& fields,
+                                      size_t temperatures) {
+    if (temperatures == 0) at.fail("'" + fields[0] + "' comes before temp_c");
+    if (fields.size() != 2 + temperatures)
+        at.fail("'" + fields[0] + " " + (fields.size() > 1 ? fields[1] : "") + "' needs " +
+                std::to_string(temperatures) + " frequencies, one for each temperature of temp_c, found " +
+                std::to_string(fields.size() < 2 ? 0 : fields.size() - 2));
+    std::vector<double> out;
+    for (size_t i = 2; i < fields.size(); ++i) out.push_back(parse_frequency(at, fields[i]));
+    return out;
+}
+
 }  // namespace
 
-double Fit::track_at(int code) const {
+double Tables::track_at(int code) const {
     const int i = track_index(code);
     if (i < 0) throw FitError("no track line for code " + std::to_string(code));
     return track[i];
 }
 
-double Fit::corner_temp_c() const {
-    static const std::regex pattern("_(n?)([0-9]+)C_");
-    std::smatch match;
-    if (!std::regex_search(corner, match, pattern))
-        throw FitError("corner name '" + corner + "' holds no temperature (as in _27C_)");
-    const double magnitude = std::stod(match[2].str());
-    return match[1].str() == "n" ? -magnitude : magnitude;
-}
-
-Fit read_fit(const std::string& path) {
+Fit read_fit(const std::string& path, Temperatures temperatures) {
     std::ifstream in(path);
     if (!in) throw FitError(path + ": cannot open");
 
@@ -118,6 +121,18 @@ Fit read_fit(const std::string& path) {
             if (fields.size() < 2) at.fail("'source' needs at least one word");
             for (size_t i = 1; i < fields.size(); ++i)
                 fit.source += (i > 1 ? " " : "") + fields[i];
+        } else if (key == "temp_c") {
+            if (!fit.tables.empty()) at.fail("'temp_c' given twice");
+            if (fields.size() < 2 || fields.size() > 3) at.fail("'temp_c' takes one or two temperatures");
+            if (fields.size() == 2 && temperatures == Temperatures::two)
+                at.fail("'temp_c' names one temperature; a drift needs tables at two");
+            for (size_t i = 1; i < fields.size(); ++i) {
+                Tables tables;
+                tables.temp_c = parse_number(at, fields[i]);
+                fit.tables.push_back(tables);
+            }
+            if (fit.tables.size() == 2 && std::fabs(fit.tables[1].temp_c - fit.tables[0].temp_c) < 1)
+                at.fail("the two temperatures of 'temp_c' lie less than 1 C apart");
         } else if (key == "coarse_at") {
             expect_fields(at, fields, 3);
             fit.coarse_at_medium = parse_code(at, fields[1], kMediumCodes);
@@ -133,22 +148,22 @@ Fit read_fit(const std::string& path) {
 
         // ---- tables ----
         } else if (key == "coarse") {
-            expect_fields(at, fields, 3);
+            const auto f = parse_frequencies(at, fields, fit.tables.size());
             const int c = parse_code(at, fields[1], kCoarseCodes);
             if (coarse_seen[c]++) at.fail("coarse " + fields[1] + " given twice");
-            fit.coarse[c] = parse_frequency(at, fields[2]);
+            for (size_t k = 0; k < f.size(); ++k) fit.tables[k].coarse[c] = f[k];
         } else if (key == "medium") {
-            expect_fields(at, fields, 3);
+            const auto f = parse_frequencies(at, fields, fit.tables.size());
             const int m = parse_code(at, fields[1], kMediumCodes);
             if (medium_seen[m]++) at.fail("medium " + fields[1] + " given twice");
-            fit.medium[m] = parse_frequency(at, fields[2]);
+            for (size_t k = 0; k < f.size(); ++k) fit.tables[k].medium[m] = f[k];
         } else if (key == "track") {
-            expect_fields(at, fields, 3);
+            const auto f = parse_frequencies(at, fields, fit.tables.size());
             const int t = parse_code(at, fields[1], kTrackCodes);
             const int i = track_index(t);
             if (i < 0) at.fail("track code " + fields[1] + " is not one of 0 1 2 4 8 15");
             if (track_seen[i]++) at.fail("track " + fields[1] + " given twice");
-            fit.track[i] = parse_frequency(at, fields[2]);
+            for (size_t k = 0; k < f.size(); ++k) fit.tables[k].track[i] = f[k];
         } else if (key == "tap") {
             expect_fields(at, fields, 4);
             const int k = parse_code(at, fields[1], kTaps);
@@ -157,15 +172,12 @@ Fit read_fit(const std::string& path) {
             fit.fall[k] = parse_threshold(at, fields[3]);
             if (fit.rise[k] == fit.fall[k]) at.fail("tap " + fields[1] + " never reads 1");
 
-        // ---- delays and temperature ----
+        // ---- delays ----
         } else if (key == "code_delay_s" || key == "sample_delay_s") {
             expect_fields(at, fields, 2);
             const double value = parse_number(at, fields[1]);
             if (value < 0) at.fail(key + " must not be negative");
             (key == "code_delay_s" ? fit.code_delay_s : fit.sample_delay_s) = value;
-        } else if (key == "tc_ppm_per_c") {
-            expect_fields(at, fields, 2);
-            fit.tc_ppm_per_c = parse_number(at, fields[1]);
         } else {
             at.fail("unknown key '" + key + "'");
         }
@@ -185,9 +197,9 @@ Fit read_fit(const std::string& path) {
         at.fail("the first line must be a comment naming the generator");
     }
     const std::map<std::string, int> required = {
-        {"corner", 1},      {"source", 1},         {"coarse_at", 1},    {"coarse", kCoarseCodes},
-        {"medium_at", 1},   {"medium", kMediumCodes}, {"track_at", 1},  {"track", 6},
-        {"tap", kTaps},     {"code_delay_s", 1},   {"sample_delay_s", 1}, {"tc_ppm_per_c", 1}};
+        {"corner", 1},      {"source", 1},            {"temp_c", 1},       {"coarse_at", 1},
+        {"coarse", kCoarseCodes}, {"medium_at", 1},   {"medium", kMediumCodes}, {"track_at", 1},
+        {"track", 6},       {"tap", kTaps},           {"code_delay_s", 1}, {"sample_delay_s", 1}};
     for (const auto& [key, count] : required) {
         const auto found = seen.find(key);
         const int have = found == seen.end() ? 0 : found->second;
@@ -198,16 +210,18 @@ Fit read_fit(const std::string& path) {
     }
 
     // ---- additivity of the tracking bits ----
-    double g15 = 1;
-    for (int b = 0; b < kTrackBits; ++b) g15 += fit.track_at(1 << b) / fit.track_at(0) - 1;
-    const double measured = fit.track_at(15) / fit.track_at(0);
-    const double span = std::fabs(measured - 1);
-    if (std::fabs(g15 - measured) > 0.1 * span) {
-        std::ostringstream message;
-        message << path << ": warning: tracking bits sum to " << (g15 - 1) * 1e6
-                << " ppm at code 15, measured " << (measured - 1) * 1e6
-                << " ppm (more than 10% of the span apart)";
-        fit.warnings.push_back(message.str());
+    for (const Tables& tables : fit.tables) {
+        double g15 = 1;
+        for (int b = 0; b < kTrackBits; ++b) g15 += tables.track_at(1 << b) / tables.track_at(0) - 1;
+        const double measured = tables.track_at(15) / tables.track_at(0);
+        const double span = std::fabs(measured - 1);
+        if (std::fabs(g15 - measured) > 0.1 * span) {
+            std::ostringstream message;
+            message << path << ": warning: at " << tables.temp_c << " C the tracking bits sum to "
+                    << (g15 - 1) * 1e6 << " ppm at code 15, measured " << (measured - 1) * 1e6
+                    << " ppm (more than 10% of the span apart)";
+            fit.warnings.push_back(message.str());
+        }
     }
     return fit;
 }

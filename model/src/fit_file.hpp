@@ -23,6 +23,16 @@ struct FitError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// The three banks' frequencies measured at one temperature
+struct Tables {
+    double temp_c = 0;
+    std::array<double, kCoarseCodes> coarse{};
+    std::array<double, kMediumCodes> medium{};
+    std::array<double, 6> track{};             // in the order of kTrackPoints
+
+    double track_at(int code) const;           // measured track line by code
+};
+
 struct Fit {
     std::string corner;
     std::string source;
@@ -32,21 +42,18 @@ struct Fit {
     int medium_at_track  = 0;
     int track_at_coarse  = 0;
     int track_at_medium  = 0;
-    std::array<double, kCoarseCodes> coarse{};
-    std::array<double, kMediumCodes> medium{};
-    std::array<double, 6> track{};             // in the order of kTrackPoints
+    std::vector<Tables> tables;                // the corner's temperature first
     std::array<double, kTaps> rise{};
     std::array<double, kTaps> fall{};
     double code_delay_s   = 0;
     double sample_delay_s = 0;
-    double tc_ppm_per_c   = 0;
     std::vector<std::string> warnings;         // printed by the caller, never dropped
-
-    double track_at(int code) const;           // measured track line by code
-    double corner_temp_c() const;              // from the corner name, e.g. ff_n40C_1v89
 };
 
+// A drift needs tables at two temperatures; the step mode, which never drifts, takes one.
+enum class Temperatures { two, one_or_two };
+
 // Throws FitError naming the file and line.
-Fit read_fit(const std::string& path);
+Fit read_fit(const std::string& path, Temperatures temperatures = Temperatures::two);
 
 }  // namespace kr

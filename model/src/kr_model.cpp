@@ -107,7 +107,8 @@ int run(const std::vector<std::string>& words) {
     if (rest.empty()) throw UsageError("missing mode");
     const std::string mode = rest[0];
 
-    const kr::Fit fit = kr::read_fit(fit_path);
+    // The step mode never drifts, so the loop bench's fit at the corner's temperature serves it.
+    const kr::Fit fit = kr::read_fit(fit_path, mode == "step" ? kr::Temperatures::one_or_two : kr::Temperatures::two);
     for (const auto& warning : fit.warnings) std::fprintf(stderr, "kr_model: %s\n", warning.c_str());
 
     if (mode == "figures") {

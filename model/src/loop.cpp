@@ -21,18 +21,12 @@ constexpr double kSyncWindow = 5e-12;          // div_clk this close to CKREF: o
 const double kPi = 3.14159265358979323846;
 
 Fit scaled_tracking(Fit fit, double scale) {
-    const double base = fit.track_at(0);
-    for (size_t i = 1; i < kTrackPoints.size(); ++i)
-        fit.track[i] = base * (1 + scale * (fit.track[i] / base - 1));
-    return fit;
-}
-
-double corner_temperature(const Fit& fit) {
-    try {
-        return fit.corner_temp_c();
-    } catch (const FitError&) {
-        return std::numeric_limits<double>::quiet_NaN();
+    for (Tables& tables : fit.tables) {
+        const double base = tables.track_at(0);
+        for (size_t i = 1; i < kTrackPoints.size(); ++i)
+            tables.track[i] = base * (1 + scale * (tables.track[i] / base - 1));
     }
+    return fit;
 }
 
 }  // namespace
@@ -69,7 +63,7 @@ Loop::Loop(const Fit& fit, const LoopConfig& config)
     edge_ = config.first_edge - 1;
     now_ = reference_.edge_time(config.first_edge) - reference_.period_s / 2;
     top_ = std::make_unique<Vkusari_logic>(context_.get(), "kusari_logic");
-    corner_c_ = corner_temperature(fit);
+    temperature_c_ = dco_.corner_c();
 
     if (2 * dco_.fit().sample_delay_s >= reference_.period_s)
         throw std::runtime_error("sample_delay_s reaches the falling CKREF edge");
@@ -114,9 +108,7 @@ void Loop::set_reset(bool asserted) {
 }
 
 void Loop::set_temperature(double celsius) {
-    if (std::isnan(corner_c_))
-        throw std::runtime_error("corner '" + dco_.fit().corner + "' names no temperature to drift from");
-    corner_offset_c_ = celsius - corner_c_;
+    temperature_c_ = celsius;
     update_frequency();
 }
 
@@ -165,8 +157,7 @@ void Loop::eval() {
 }
 
 void Loop::update_frequency() {
-    const double drift = dco_.fit().tc_ppm_per_c * 1e-6 * corner_offset_c_;
-    frequency_ = running_ ? dco_.frequency(ring_.coarse, ring_.medium, ring_.track) * (1 + drift) : 0;
+    frequency_ = running_ ? dco_.frequency(ring_.coarse, ring_.medium, ring_.track, temperature_c_) : 0;
 }
 
 void Loop::apply_codes(const Codes& codes) {

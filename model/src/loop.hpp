@@ -98,7 +98,7 @@ public:
 
     // Inputs set between steps take effect at once, just after the last rising edge.
     void set_reset(bool asserted);
-    void set_temperature(double celsius);
+    void set_temperature(double celsius);      // each bank's table moves with it
 
     // Moves the DCO phase (and the divider with it), as when a run is placed at a given phase
     void shift_phase(double periods);
@@ -182,8 +182,7 @@ private:
     bool   running_ = false;
     bool   backward_ = false;
     int    starts_ = 0;
-    double corner_c_ = 0;                      // NaN when the corner's name holds none
-    double corner_offset_c_ = 0;               // temperature less the corner's
+    double temperature_c_ = 0;                 // the corner's until set_temperature
     double frequency_ = 0;
     double error_min_ = 0, error_max_ = 0;
     Codes  ring_;                              // codes at the ring

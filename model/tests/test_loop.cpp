@@ -32,16 +32,20 @@ const double kKdcoIdeal = 16 * 32 * 0.0002 / (1 - 0.0016);
 
 std::string build_dir;
 
-// A copy of a fit file with its tracking weights multiplied by scale
+// A copy of a fit file with its tracking weights multiplied by scale at both temperatures
 std::string scaled_fit(const std::string& ideal, double scale, const std::string& name) {
     kr::Fit fit = kr::read_fit(ideal);
     auto lines = check::read_lines(ideal);
     for (auto& line : lines) {
         if (line.rfind("track ", 0) != 0) continue;
         const int code = std::stoi(line.substr(5));
-        const double f = fit.track_at(0) * (1 + scale * (fit.track_at(code) / fit.track_at(0) - 1));
-        char text[96];
-        std::snprintf(text, sizeof text, "track         %d %.3f", code, f);
+        std::string text = "track         " + std::to_string(code);
+        for (const kr::Tables& tables : fit.tables) {
+            const double base = tables.track_at(0);
+            char frequency[48];
+            std::snprintf(frequency, sizeof frequency, " %.3f", base * (1 + scale * (tables.track_at(code) / base - 1)));
+            text += frequency;
+        }
         line = text;
     }
     const std::string path = build_dir + "/" + name + ".txt";
@@ -119,6 +123,36 @@ void open_loop(const std::string& ideal) {
     const kr::Fit fit = kr::read_fit(ideal);
     const double slope = open_loop_slope(fit, 9, true);
     near(slope, 16 * 32 * (ideal_frequency(3, 8, 9) / 3.2e9 - 1), 0.002, "open-loop drift at tracking 9 (LSB a cycle)");
+}
+
+// The ideal file's coarse line at 3 falls 0.5% from 27 to 77 C, so at 52 C and 127 C the
+// phase advances 3.2 GHz (1 - 0.0025) and (1 - 0.01) times the reference period a cycle at the
+// centre code.
+void temperature(const std::string& ideal) {
+    const kr::Fit fit = kr::read_fit(ideal);
+    for (const double celsius : {52.0, 127.0, 27.0}) {
+        kr::LoopConfig config;
+        config.ring_running = true;
+        kr::Loop loop(fit, config);
+        preset_start(loop, 3, 8, 8L << 20, 0, 0);
+        loop.set_temperature(celsius);
+        // cycles that hold the centre code throughout (the logic moves it now and then)
+        double moved = 0;
+        int held = 0;
+        for (int n = 0; n < 20; ++n) {
+            const kr::Codes before = loop.ring_codes();
+            const double phase = loop.edge_phase();
+            loop.step();
+            const kr::Codes after = loop.ring_codes();
+            if (before.track == 8 && after.track == 8 && before.medium == 8 && after.medium == 8) {
+                moved += loop.edge_phase() - phase;
+                ++held;
+            }
+        }
+        const std::string label = std::to_string(static_cast<int>(celsius)) + " C";
+        expect(held >= 10, "at least ten cycles at the centre code at " + label);
+        near(moved / held, 3.2e9 * (1 - 0.0001 * (celsius - 27)) * kRef, 1e-6, "phase a cycle at " + label);
+    }
 }
 
 // ---- Kdco from the drift at two tracking codes -------------------------------
@@ -292,6 +326,7 @@ int main(int argc, char** argv) {
     build_dir = program.substr(0, program.find_last_of('/'));
     try {
         open_loop(ideal);
+        temperature(ideal);
         kdco_errors(ideal);
         closed_loop(ideal);
         step_mode(program, ideal);

@@ -23,65 +23,54 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-The figures below come from one `signoff run signoff/kusari.toml --only spec` on commit 7b7b27a
-in the work tree (not a clean clone; signoff's faults stage was not run), and from `signoff run
-signoff/ring_active.toml` on the same drawn block, which ended SIGNOFF PASS. Every bench that
-holds the ring simulates the extracted ring_active (Magic, capacitance only) with the other
-blocks as hand-written schematics (junction areas, estimated wire loads) and the coils as pi
-models. Model figures come from the C++ loop model fitted, in the same bench run, to that
-extracted ring at the corner; they are noiseless, and none of them is random jitter. Corners: tt
-= tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The spec check ended OPEN: 26 of its 32
-items passed, and the six that failed (det_jitter, random_jitter and the four flow rows) stand
-on the pending list. A clean-clone `.ci/run` of commit 9629a04 (the same design, benches and
-tests) passed in 87 minutes on 8 cores: kusari ended SIGNOFF OPEN (spec 26 of 32, the same
-figures to the last digit, and its three faults caught) and ring_active SIGNOFF PASS.
+The ring's medium and tracking banks were rebuilt of one unit cell and the ring was redrawn. The
+figures below come from runs of this design in the work tree, each named in its row: the dco
+bench through `signoff sim` at the three corners on the extracted ring_active (Magic,
+capacitance only, parallel devices merged) with the other blocks as hand-written schematics, and
+the model bench at the three corners (`scripts/gen_fits.sh`), whose figures come from the C++
+loop model fitted in the same run to that extracted ring; they are noiseless, and none of them
+is random jitter. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The other
+rows were last judged on the earlier design (binary banks, commit 7b7b27a) and are not repeated
+here; `signoff run signoff/kusari.toml` on this design was not run to its end in the work tree.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.812 | 2.705 | 2.916 | dco, extracted |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.562 | 3.498 | 3.600 | dco, extracted |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 1.874 | 1.203 | 2.115 | dco, extracted |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.251 | 0.226 | 0.275 | dco, extracted |
-| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.370 | 0.173 | 0.542 | dco, extracted |
-| off bank node above the supply (dco_bank_excursion, project row) | <= 0 V | 0 | 0 | 0 | dco, extracted |
-| reference spur, worst of 16 lanes (ref_spur) | <= -42 dBc | -73.6 | -73.9 | -76.2 | dco_tdc, extracted |
-| divide-by-32 up to (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div, extracted ring as its source |
-| worst tap-spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.371 | | taps, extracted ring, schematic buffers |
-| start-up, worse of 20 and 500 ns ramps (startup) | <= 1000 ns | 21.3 | 25.4 | 13.6 | startup, extracted |
-| settling, largest error in the last 50 cycles (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle: behavioural oscillator fitted to the extracted ring |
-| cold start, reset to lock (cold_start) | <= 50 us | 36.9 | 36.0 | 31.0 | model fitted to the extracted ring |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.017 | 1.058 | 1.062 | model |
-| jitter-transfer peaking (peaking) | <= 1 dB | 0.04 | 0.09 | 0.10 | model |
-| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | <= 25 ps | 134.0 (missed) | 26.6 (missed) | 1423.2 (lock lost) | model |
-| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.009 | 0.006 | 0.020 | model |
-| logic bench, failed checks and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic, closed around the model with every corner's committed fit |
-| reset: unknown outputs (reset_unknowns) | 0 | 0 | | | reset, Icarus |
-| ring's lowest and highest frequency (ring_low, ring_high; ring_active.toml) | <= 3.12, >= 3.28 GHz | 2.799, 3.572 | 2.687, 3.504 | 2.904, 3.615 | ring, extracted, tap loads |
-| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc, on the extracted ring |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.163 | 0.206 | 0.220 | tdc, extracted |
-| ten transistor cycles, bad cycles (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop: whole transistor deck with the extracted ring, logic in d_cosim |
-| power in the ten cycles (power) | <= 60 mW | 37.5 | | | loop |
-| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | <= 20 % | 5.70 | 5.65 | 3.93 | loop, with the model from the same start |
-| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | <= 20 % | 10.74 | 1.04 | 5.47 | loop |
-| all other rows | | pending | | | see `signoff/pending` |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 3.013 | 2.912 | 3.096 | dco, extracted |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.472 | 3.425 | 3.497 | dco, extracted |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 0.949 | 0.832 | 1.182 | dco, extracted |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.087 | 0.093 | 0.075 | dco, extracted |
+| tracking step (dco_track_step, project row) | <= 0.025 % | 0.0197 | 0.0205 | 0.0188 | dco, extracted |
+| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.13 | 10.05 | 10.49 | dco, extracted |
+| largest tracking step error (dco_track_dnl, project row) | <= 5 % | 31.3 (missed) | 14.5 (missed) | 11.9 (missed) | dco, extracted |
+| largest medium step error (dco_medium_dnl, project row) | <= 20 % | 4.94 | 3.93 | 5.53 | dco, extracted |
+| bank node outside the rails (dco_bank_excursion, project row) | <= 0 V | 0.284 (missed) | 0.321 (missed) | 0.188 (missed) | dco, extracted |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.344 | 0.148 | 0.513 | dco, extracted |
+| cold start, reset to lock (cold_start) | <= 50 us | 39.8 | 38.7 | 37.0 | model bench (scripts/gen_fits.sh), model fitted to the extracted ring |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 0.950 | 1.006 | 0.948 | model bench |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.06 | 0.08 | 0.09 | model bench |
+| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.96 | 7.84 | 9.40 | model bench |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.005 | 0.005 | 0.009 | model bench |
+| all other rows | | pending or not rerun | | | see `signoff/pending` |
 
-The taps bench's ten samples at ss read 1.115 to 2.371 ps at the lanes (0.467 to 0.601 ps at
-the bare taps), with the lane duty cycle between 49.67% and 51.57%, at 2.948 to 2.969 GHz
-(centre code).
-
-Transistor figures of the same run beyond the rows (dco bench, extracted ring): the centre code
-(coarse 4, medium 8, tracking 8) runs at 3.060 GHz at tt, 2.960 at ss and 3.146 at ff; the coarse
-step is 2.93%, the medium step 0.320% and the tracking step 0.0404% at tt; supply pushing there
-is -114 MHz/V at tt, -93 at ss and -128 at ff; ring and bias take 8.4 mW at tt. The model's
-bandwidth at 2 LSB of modulation is 0.74, 1.17 and 0.99 MHz, and a drift from -40 to 125 C is
-held over 66, 24 and 37 C of the 165.
+Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
+tracking 8) runs at 3.176 GHz at tt, 3.093 at ss and 3.241 at ff; the coarse step is 1.68%,
+1.98% and 1.38%, under the 2.0 to 2.4% range; the medium step is 0.199%, 0.206% and 0.197%;
+Kdco is 0.62, 0.63 and 0.61 MHz a tracking LSB; supply pushing is -101, -82 and -109 MHz/V;
+ring and bias take 8.3 to 8.6 mW. A tracking step read from 1 ns after its change is 0.71 (tt),
+0.87 (ss) and 0.87 (ff) of the step read from 6 ns, and the bench does not yet resolve that
+share or the tracking step errors to 5% (`signoff/pending`). The dco bench took 14 to 15
+minutes a corner on one core and the model bench 19 to 20. In the model runs a drift from -40 to
+125 C is held over 60, 99 and 71 C of the 165, with lock lost, and the bandwidth at 2 LSB of
+modulation differs from the 4-LSB one by 0.7, 6.7 and 12.5%.
 
 `make logic-timing` on the logic of commit bc64247, unchanged since (yosys and OpenSTA, ideal
 wires, 5% derate): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
 at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
 The crossings of the specification's ranges were run on the schematic ring only (`make
-crossings`, outside CI; `notes/crossings.md`); they were not rerun on the extracted ring.
+crossings`, outside CI; `notes/crossings.md`), except the dco bench at ss, -40 C, 1.71 V on the
+extracted ring with the unit-cell banks before Ls was raised by 2.5%: its coarse overlap was
+-0.22% at coarse 3 to 4 (`signoff/pending`, coarse_step).
 
 ## Sign-off
 
@@ -182,31 +171,34 @@ noiseless: its figures are deterministic, and no figure of it is random jitter. 
 ring_active, the ring's amplifiers with their gate taps and the three banks, is the one drawn
 block. `layout/ring_active.py` draws it with klayout.db from hand-placed shapes, and `make
 layout` writes `build/layout/ring_active.gds` (never committed). The eight sections stand side
-by side at a 38.1 um pitch, each with six rows of devices under one row of MIM units; the
-tracking bank's bit n is 2^n fingers of one 0.42 um unit, with bit 3 in a row of its own. Caps on
-line a sit at the left of each row and caps on b at the right, so the two lines never share a
-channel. The coils stay outside the cell as pi models: a_k and b_k land on met3 straps, am_k
-and bm_k on met4 over each gate resistor's input. vr and vss reach every section on met3 straps
-and met4 buses under the rows.
+by side at a 32.3 um pitch. The medium and tracking banks are columns of one unit cell
+(`circuits/bank_cell.sp`: a finger on each line, a switch and a pull-up from VDD) in three
+mirrored rows: tracking (sections 0 and 4), medium bit 3, and medium bits 2 to 0. The cells of
+one bit in one section share their node x. Line a runs on met1 and line b on met2 through the
+cells. The coils stay outside the cell as pi models: a_k and b_k land on met3 straps, am_k and
+bm_k on met4 over each gate resistor's input. vr, vdd and vss reach every section on met3 straps
+and met4 buses.
 
 ![ring_active](doc/ring_active_layout.png)
 
-The figures below come from `signoff run signoff/ring_active.toml` on the drawn block of commit
-7b7b27a (work tree; Magic extraction, capacitance only), which ended SIGNOFF PASS.
+`make netlist` writes the netlist that every bench simulates: `signoff extract` runs Magic's
+extraction (capacitance only) and matches it to the schematic, and `layout/merge_parallel.py`
+writes each group of parallel devices as one device with m, as LVS merges them, keeping every
+wiring capacitor. Both configurations name it as the extracted ring_active. The figures below
+come from `signoff run signoff/ring_active.toml --only drawn` on the layout of this design (work
+tree), which passed DRC, LVS and extraction.
 
 | figure | value |
 |---|---|
-| area | 24,370 um2 (305.6 x 79.7 um) |
-| extracted devices | 614 (LVS: 501 after parallel devices merge, 45 ports) |
-| wiring capacitance, all nets | 2,517.1 fF |
-| wire on a, plain and tracking sections | 26.6 and 36.2 fF |
-| wire on b, plain and tracking sections | 37.3 and 51.9 fF |
-| wire on am_k and bm_k | 2.6 fF |
+| area | 12,718 um2 (258.9 x 49.1 um) |
+| extracted devices | 2,968, simulated as 424 (LVS: 2,920 devices, 46 ports) |
+| wiring capacitance, all nets | 2,055 fF |
+| wire on a, plain and tracking sections | 35.9 and 44.4 fF |
+| wire on b, plain and tracking sections | 42.0 and 51.1 fF |
+| a to b in one section | 2.4 fF (plain), 3.4 fF (tracking) |
 
-The extracted ring first ran 6.7% slower than its schematic at the centre code and its tuning
-span shrank from 20.1% to 15.7% (dco bench at tt). The fixed MIM capacitor across the lines was
-removed and the coils' Ls raised from 0.8 to 1.16 nH a section, which centres the bands
-between the slow corner's top and the fast corner's bottom.
+The coils' Ls is 1.19 nH a section, 2.5% above the 1.16 nH that centred the ring before the
+unit-cell banks, so the lowest band reaches 3.12 GHz at ff.
 
 ## Signal interface (kusari_analog)
 
@@ -226,16 +218,16 @@ between the slow corner's top and the fast corner's bottom.
 | folder | what |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, sizes explained beside each device |
-| `layout/` | the klayout.db script that draws ring_active, and the generator of its PNG |
+| `layout/` | the klayout.db script that draws ring_active, the parallel-device merge of its extraction with its tests, and the generator of its PNG |
 | `benches/` | ngspice decks (dco, tdc, saff, startup, ring) and command benches (div, dco_tdc, settle, taps, model and loop from one fit script, logic, reset); `crossings.toml` |
 | `rtl/` | the logic in SystemVerilog, its d_cosim wrapper and its timing script (`rtl/timing/`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, with its tests |
 | `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT, tap spacing) with their tests |
-| `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that the model bench generated at each corner), planted faults (`tests/faults/`) |
+| `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that `scripts/gen_fits.sh` generated from the model bench at each corner), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`kusari.toml` for the IP, `ring_active.toml` for the drawn block), the locked limits (a copy) and the pending list |
 | `notes/` | design failures, crossings |
 | `doc/` | the datasheet (`doc/datasheet.md`), its plots with their generator (`doc/plots.py`), the design review table and the layout plot |
-| `scripts/` | the d_cosim build script and small analysis scripts |
+| `scripts/` | the d_cosim build script, the generators of the dco bench and of the logic bench's fit files, and small analysis scripts |
 
 ## Status
 
@@ -243,11 +235,11 @@ between the slow corner's top and the fast corner's bottom.
 |---|---|---|
 | specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
 | schematic | second cut | every block of the analog top as hand-written transistors |
-| layout | first cut | ring_active (amplifiers, gate taps and banks) drawn by `layout/ring_active.py`; the other blocks are schematics |
-| extraction | done | Magic, capacitance only, through signoff |
+| layout | second cut | ring_active (amplifiers, gate taps and unit-cell banks) drawn by `layout/ring_active.py`; the other blocks are schematics |
+| extraction | done | Magic, capacitance only, through `signoff extract`, with parallel devices merged (`make netlist`) |
 | extracted simulation | done | every bench that holds the ring runs the extracted ring_active |
 | DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
-| LVS | match | netgen, 501 devices and 45 ports |
+| LVS | match | netgen, 2,920 devices and 46 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
 | logic flow | not built | OpenROAD flow rows are pending |

@@ -595,3 +595,33 @@ block. Figures name the run that showed them.
   called by those. benches/model/test_fit.py runs the call through ngspice from a folder named
   Run_Folder_*. The model bench at tt gave the same figures after the change (cold start 36.94
   us, det_jitter 134.0 ps).
+
+## Banks of one unit cell
+
+- **Unit cells, one extracted device each, made every ring bench about four times slower.** The
+  660 cells of four devices are 2,640 transistor instances against about 500 in the whole block
+  before; a 34 ns scratch deck of the schematic ring had not finished after 19 minutes against
+  5.2 minutes for the old banks (tt). Fix: the cells of one bit in one section share their node
+  x, so their devices are parallel, and layout/merge_parallel.py writes Magic's extraction with
+  each group of parallel devices as one device with m, as LVS merges them, and every wiring
+  capacitor kept (2,968 devices as 424). The same scratch deck with the bits merged took 3.6
+  minutes. The dco bench on the merged extracted ring took 12.8 minutes at tt, as before.
+- **The coarse step grew to 3.75% (scratch, schematic, tt).** The unit-cell medium bank holds
+  less capacitance than the old fingers of 1 to 8 um (a medium step of 0.21% against 0.37%), so
+  every coarse unit weighs more. Fix: MIM unit from 3.3 to 2.5 um and switch from 5 to 3.5 um a
+  unit, which read 2.27% in the schematic scratch.
+- **On the extracted ring the coarse step is 1.69% at tt and its bits are unequal (open).** The
+  steps from coarse 0 to 7 at medium 0 read 58, 69, 49, 73, 44, 50 and 37 MHz (dco bench,
+  extracted, tt): bit 0 weighs about 20% less a unit than bits 1 and 2. At ss, -40 C, 1.71 V the
+  step from coarse 3 to 4 outruns the medium span, and the coarse overlap falls to -0.22%. Cause:
+  each coarse bit has the same two pull-downs, two pull-ups and node wiring whatever its width,
+  and against the smaller MIM unit they weigh most on bit 0. Not yet built: a coarse unit with
+  its own switch, pull-downs and pull-ups, repeated for each bit as in the MOS banks.
+- **A jump of seven medium steps before the tracking sweep moved its steps by up to 40%.** vr's
+  slow tail after the jump from medium 15 to 8 made the steps read in the next 20 ns grow from
+  0.40 to 0.87 MHz (scratch, tt). Fix: the tracking sweep runs at medium 15, where the medium
+  sweep ends, and its frequency is the mean over the sixteen edge sets of the eight line pairs.
+- **A coarse node below ground.** With every window read 1 ns after its change, a coarse node
+  read 0.46 V below ground (dco bench, extracted, tt): an off coarse node is left at ground and
+  its pull-up from the line lifts it over some ns. The bench now reads a coarse window 3 ns after
+  its change. A wider coarse pull-up is not tried.
