@@ -245,15 +245,13 @@ unit-cell banks, so the lowest band reaches 3.12 GHz at ff.
 | logic flow | not built | OpenROAD flow rows are pending |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
-What does not work or is open: the deterministic jitter through medium hops misses at every
-corner (134.0 ps at tt, 26.6 at ss, lock lost at ff), most of it at the medium hops (11.0 ps
-between hops at tt); the suspected cause, not tried, is the medium bank's bits, still one device
-each in its own width bin of the kit's models, as the tracking bank's were before it was built
-from unit fingers; the model's bandwidth at 2 LSB of modulation differs from the
-4-LSB one by 27% at tt; a tracking step overshoots and settles over about 5 ns; the medium carry
-7 to 8 shortens two ring periods (schematic, not rerun); a drift from -40 to 125 C is held over
-only 24 to 66 C; supply pushing is -93 to -128 MHz/V; the worst lane duty cycle is 46.2% at ss,
--40 C (schematic); at ss transistors with low resistors and capacitors the header leaves
-saturation (schematic); CI takes longer than its 45 minutes (87 on 8 cores for the clean-clone run
-of 9629a04). Each is in
+What does not work or is open: the tracking steps' 5% uniformity and the settling of a step
+within 1 ns are not yet resolved by the dco bench (16 to 31% and 0.71 to 0.87 of the settled
+step read); an off coarse node falls 0.19 to 0.32 V below ground; the coarse step is 1.4 to 2.0%
+against 2.0 to 2.4%, with bit 0 light; the medium ramps and the steps learned in lock are not
+built, and a drift from -40 to 125 C is held over only 60 to 99 C; the bandwidth at 2 LSB of
+modulation differs from the 4-LSB one by 12.5% at ff; the medium carry 7 to 8 was not rerun;
+the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors with low
+resistors and capacitors the header leaves saturation (schematic); CI takes longer than its 45
+minutes. Each is in
 `notes/design-failures.md` and, where it is not a row once met, on the pending list.

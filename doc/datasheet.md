@@ -156,7 +156,10 @@ with the slow transistors and low with the fast ones.
 
 ## 6 Characteristics
 
-The figures come from one `signoff run signoff/kusari.toml --only spec` on commit 7b7b27a in the
+The figures in this section are of the design before its medium and tracking banks were
+rebuilt of one unit cell (binary banks, Ls 1.16 nH). The dco and model rows of the unit-cell
+banks, from the runs named there, are in the README's results; the other rows have not been
+rerun on them. The figures come from one `signoff run signoff/kusari.toml --only spec` on commit 7b7b27a in the
 work tree (not a clean clone, and the faults stage was not run). It ended SIGNOFF OPEN with 26
 of its 32 items passed, and the six that failed stand on the pending list. The ring rows come
 from `signoff run signoff/ring_active.toml` on the same drawn block, which ended SIGNOFF PASS.
