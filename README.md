@@ -186,7 +186,10 @@ extraction (capacitance only) and matches it to the schematic, and `layout/merge
 writes each group of parallel devices as one device with m, as LVS merges them, keeping every
 wiring capacitor. Both configurations name it as the extracted ring_active. The figures below
 come from `signoff run signoff/ring_active.toml --only drawn` on the layout of this design (work
-tree), which passed DRC, LVS and extraction.
+tree), which passed DRC, LVS and extraction. In the clean-clone CI run of commit 93214dd,
+`signoff run signoff/ring_active.toml` ended SIGNOFF PASS, with the ring's lowest frequency
+3.088 GHz at ff (ring_low, at most 3.12) and its highest 3.425 GHz at ss (ring_high, at least
+3.28), and its fault caught.
 
 | figure | value |
 |---|---|
