@@ -65,11 +65,12 @@ test: build
 	run loop /usr/bin/python3 benches/loop/test_loop.py; \
 	run settle /usr/bin/python3 benches/settle/test_settle.py; \
 	run dco_tdc /usr/bin/python3 benches/dco_tdc/test_dco_tdc.py; \
+	run dco_track /usr/bin/python3 benches/test_dco_track.py; \
 	run startup /usr/bin/python3 benches/startup/test_measure.py; \
 	run taps /usr/bin/python3 benches/taps/test_taps.py; \
 	run merge /usr/bin/python3 layout/test_merge_parallel.py; \
 	wait; \
-	suites="tools rtl model fit loop settle dco_tdc startup taps merge"; failed=""; \
+	suites="tools rtl model fit loop settle dco_tdc dco_track startup taps merge"; failed=""; \
 	for s in $$suites; do echo "== $$s"; cat build/test/$$s.log; done; \
 	echo "== results"; \
 	for s in $$suites; do \

@@ -14,40 +14,14 @@ XMNB  b     gb    vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3  ad=2.9 as=2.9 
 XMPB  b     gb    vr  vr  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as XMPA
 
 * ---- coarse bank ---------------------------------------------------------------
-* An off bit's x and y follow the line through the MIM almost fully. Their pull-ups
-* take their DC level from the line itself, not from vr, to keep them inside the
-* line's own swing, below the n-well and the supply.
-XCA0_0 a    xc0   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5                                            $ unit: 2.5 um gives a coarse step of 2.27% (schematic, tt)
-XCB0_0 yc0  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XMSC0 xc0   c0    yc0 vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015 as=1.015 pd=7.58  ps=7.58  $ 3.5 um a unit: about 140 ohm, bank Q near 28
-XMDC0x xc0  c0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds DC only
-XMDC0y yc0  c0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMUC0x xc0  c0    a   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off-state level from the line; low Vt, strong at its peaks
-XMUC0y yc0  c0    b   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-XCA1_0 a    xc1   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA1_1 a    xc1   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB1_0 yc1  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB1_1 yc1  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XMSC1 xc1   c1    yc1 vss sky130_fd_pr__nfet_01v8 w=7    l=0.15 ad=2.03  as=2.03  pd=14.58 ps=14.58 $ two units
-XMDC1x xc1  c1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMDC1y yc1  c1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMUC1x xc1  c1    a   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUC1y yc1  c1    b   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-XCA2_0 a    xc2   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA2_1 a    xc2   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA2_2 a    xc2   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA2_3 a    xc2   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2_0 yc2  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2_1 yc2  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2_2 yc2  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2_3 yc2  b     sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XMSC2 xc2   c2    yc2 vss sky130_fd_pr__nfet_01v8 w=14   l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58 $ four units
-XMDC2x xc2  c2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMDC2y yc2  c2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMUC2x xc2  c2    a   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMUC2y yc2  c2    b   vr  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Bit n is 2^n coarse cells; the cells of one bit share x and y.
+XC0_0 a b c0 xc0 yc0 vss coarse_cell
+XC1_0 a b c1 xc1 yc1 vss coarse_cell
+XC1_1 a b c1 xc1 yc1 vss coarse_cell
+XC2_0 a b c2 xc2 yc2 vss coarse_cell
+XC2_1 a b c2 xc2 yc2 vss coarse_cell
+XC2_2 a b c2 xc2 yc2 vss coarse_cell
+XC2_3 a b c2 xc2 yc2 vss coarse_cell
 
 * ---- medium bank ---------------------------------------------------------------
 * Bit n is 2^n groups of five unit cells (bank_cell.sp), so every step is made of the same

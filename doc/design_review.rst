@@ -291,7 +291,7 @@ at the commit that carries it.
    * - G10
      - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
      - high
-     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (2,968 devices as 424); the fit's waits follow the units a change switches, and its second temperature doubles the model bench's fit CPU time (about 19 minutes a corner against 10.8).
+     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (2,968 devices as 424); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other).
      - CI's printed totals (pending: ci_time).
    * - G11
      - Lesser faults in tap_buf, bias_beta's comments, the pushing measure, CKREF's wire and the buffers with the ring stopped.

@@ -13,7 +13,7 @@ LAYER = {
     "m1":    (68, 20), "via":   (68, 44), "m2":    (69, 20), "via2":  (69, 44),
     "m3":    (70, 20), "via3":  (70, 44), "m4":    (71, 20), "capm":  (89, 44),
     "nsdm":  (93, 44), "psdm":  (94, 20), "lvtn":  (125, 44), "npc":  (95, 20),
-    "rpm":   (86, 20),
+    "rpm":   (86, 20), "urpm": (79, 20),
 }
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
@@ -33,7 +33,8 @@ M3_W        = 0.40
 Y_DIFF      = 0.50    # diffusion bottom above the rail centre
 ROW_TOP_GAP = 0.90    # last track (line b) centre to the next rail centre
 
-UNIT        = 2.50    # coarse MIM unit
+UNIT        = 2.50    # coarse MIM unit, across the row
+UNIT_H      = 3.40    # and along the section
 CAPM_SP     = 0.84
 CAPM_SP_X   = 1.60    # capm under different bottom plates
 PLATE_ENC   = 0.14
@@ -44,6 +45,8 @@ X_VSS       = 12.2    # supply straps of a section, clear of the line tracks and
 X_VR        = 13.55
 X_VDD       = 16.8
 X_RES       = 7.55    # first gate resistor: both landings clear of the supply straps
+OFF_PITCH   = 0.90    # off-level resistors: 0.35 poly and 0.55 apart
+OFF_BODY    = 8.0     # l of XRA and XRB in circuits/ring_section.sp
 
 
 def nm(value):
@@ -54,7 +57,7 @@ class Painter:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.implants = {name: db.Region() for name in ("nsdm", "psdm", "lvtn", "rpm", "npc")}
+        self.implants = {name: db.Region() for name in ("nsdm", "psdm", "lvtn", "rpm", "urpm", "npc")}
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*LAYER[layer])
@@ -287,16 +290,66 @@ class Row:
 
 
 # ---- coarse bank and amplifiers ---------------------------------------------
-# Bit 0 sits next to the b side, where its bottom-plate node meets the MIM row at the
-# shortest distance, so the smallest bit carries the least wire.
+# Every coarse cell is one group: its switch and its two pull-downs under one gate bar.
 def coarse(row):
-    row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "xc%d" % bit, "a")] for bit in range(3)])
     for bit in (2, 1, 0):
         x, y, ctrl = "xc%d" % bit, "yc%d" % bit, "c%d" % bit
-        row.group([Mos("n", False, 3.5, 0.15, 1 << bit, ctrl, x, y),
-                   Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss"),
-                   Mos("n", False, 0.42, 0.15, 1, ctrl, y, "vss")], "vss")
-    row.island([[Mos("p", True, 0.42, 0.35, 1, "c%d" % bit, "yc%d" % bit, "b")] for bit in (2, 1, 0)])
+        for _ in range(1 << bit):
+            row.group([Mos("n", False, 3.5, 0.15, 1, ctrl, x, y),
+                       Mos("n", False, 0.42, 0.15, 1, ctrl, x, "vss"),
+                       Mos("n", False, 0.42, 0.15, 1, ctrl, y, "vss")], "vss")
+
+
+# ---- off-level resistors ------------------------------------------------------
+def off_resistor(p, rx, ry):
+    """One xhigh poly resistor of 0.35 um, upright; returns its lower and upper pins."""
+    width, head = 0.35, 2.2
+    top = ry + 2 * head + OFF_BODY
+    p.box("poly", rx, ry, rx + width, top)
+    p.box("polyres", rx, ry + head, rx + width, ry + head + OFF_BODY)
+    pins = []
+    for h0 in (ry, ry + head + OFF_BODY):
+        shift = 0.04 if h0 > ry else 0.0
+        p.box("licon", rx + 0.08, h0 + 0.08 + shift, rx + 0.27, h0 + 2.08 + shift)
+        l0 = h0 + shift
+        p.box("li", rx, l0, rx + width, l0 + 2.16)
+        for my in cuts(l0 + 0.3, l0 + 1.86, 0.17, 0.36, 0.0):
+            p.box("mcon", rx + 0.09, my, rx + 0.26, my + 0.17)
+        p.box("m1", rx, l0 + 0.24, rx + width, l0 + 1.92)
+        pins.append((rx + width / 2, l0 + 1.08))
+    return pins
+
+
+def off_level(p, ry, landings, straps):
+    """A resistor from its line to each coarse cell's x and y, those of one bit around the
+    bit's landing."""
+    left, right, top = None, None, ry
+    buses = {"a": [straps["a"]], "b": [straps["b"]]}
+    for net, line in (("xc2", "a"), ("xc1", "a"), ("xc0", "a"),
+                      ("yc0", "b"), ("yc1", "b"), ("yc2", "b")):
+        count = 1 << int(net[-1])
+        lx = landings[net][0]
+        xs = [lx + (k - (count - 1) / 2) * OFF_PITCH for k in range(count)]
+        if count == 1:
+            # beside the landing, so via1 and via2 do not stack
+            xs = [lx - OFF_PITCH / 2]
+        low_y = None
+        for cx in xs:
+            (_, low_y), (_, high_y) = off_resistor(p, cx - 0.175, ry)
+            via1(p, cx, low_y)
+            via1(p, cx, high_y)
+            buses[line].append(cx)
+        p.box("m2", min(xs + [lx]) - 0.25, low_y - 0.2, max(xs + [lx]) + 0.25, low_y + 0.2)
+        via2(p, lx, low_y)
+        left = xs[0] if left is None else min(left, xs[0])
+        right = max(right or xs[-1], xs[-1])
+        top = high_y
+    for line, xs in buses.items():
+        p.box("m2", min(xs) - 0.25, top - 0.2, max(xs) + 0.25, top + 0.2)
+        via2(p, xs[0], top)
+    end = ry + 4.4 + OFF_BODY
+    for layer, grow in (("npc", 0.1), ("urpm", 0.2), ("psdm", 0.2)):
+        p.box(layer, left - 0.175 - grow, ry - grow, right + 0.175 + grow, end + grow)
 
 
 def amplifiers(row):
@@ -540,8 +593,8 @@ def bank(p, tracking, width):
 
 
 # ---- MIM region -------------------------------------------------------------
-def mim(p, x, y, size):
-    p.box("capm", x, y, x + size, y + size)
+def mim(p, x, y):
+    p.box("capm", x, y, x + UNIT, y + UNIT_H)
 
 
 def top_contact(p, cx, cy):
@@ -560,13 +613,14 @@ def m4_link(p, x0, y0, x1, y1):
 def unit_group(p, gx, ym, cols, rows, low=False):
     """Units of one bottom plate, contacts at the corners that face the group's middle."""
     step = UNIT + CAPM_SP
+    step_y = UNIT_H + CAPM_SP
     xs = [gx + UNIT / 2] if cols == 1 else [gx + UNIT - INSET, gx + step + INSET]
-    ys = [ym + UNIT - INSET, ym + step + INSET][:rows]
+    ys = [ym + UNIT_H - INSET, ym + step_y + INSET][:rows]
     if low:
         ys = [ym + INSET]
     for c in range(cols):
         for r in range(rows):
-            mim(p, gx + c * step, ym + r * step, UNIT)
+            mim(p, gx + c * step, ym + r * step_y)
             top_contact(p, xs[c], ys[r])
     p.box("m4", xs[0] - 0.39, ys[0] - 0.39, xs[-1] + 0.39, ys[-1] + 0.39)
     return (xs[0] + xs[-1]) / 2, ys[0] - 0.39
@@ -583,10 +637,13 @@ def section(layout, tracking):
     pins = dict(zip(("bm_up", "am_up"), amplifiers(rows["amp"])))
     coarse(rows["c"])
 
-    # MIM region: coarse units on a (three bottom plates), then the units on b
-    ym = y + 1.2
+    # MIM region above the off-level resistors: coarse units on a (three bottom plates), then
+    # the units on b
+    ry = y + 0.3
+    ym = ry + 4.4 + OFF_BODY + 1.2
     step = UNIT + CAPM_SP
-    gap = ym + UNIT + CAPM_SP / 2
+    step_y = UNIT_H + CAPM_SP
+    gap = ym + UNIT_H + CAPM_SP / 2
     x0 = 1.0
     plates = {"xc2": (x0, 2, 2), "xc1": (x0 + 2 * step + CAPM_SP_X - CAPM_SP, 1, 2),
               "xc0": (x0 + 3 * step + 2 * CAPM_SP_X - CAPM_SP, 1, 1)}
@@ -594,10 +651,10 @@ def section(layout, tracking):
     reach = 0.0
     for net, (px, cols, tiers) in plates.items():
         cx, _ = unit_group(p, px, ym, cols, tiers)
-        m4_link(p, cx, ym + UNIT - INSET, cx, gap)
+        m4_link(p, cx, ym + UNIT_H - INSET, cx, gap)
         reach = max(reach, cx)
         wx = cols * step - CAPM_SP
-        wy = tiers * step - CAPM_SP
+        wy = tiers * step_y - CAPM_SP
         p.box("m3", px - PLATE_ENC, ym - PLATE_ENC, px + wx + PLATE_ENC, ym + wy + PLATE_ENC)
         landings[net] = (px + wx / 2, ym - PLATE_ENC)
     xa, xb = X_STRAP_A, X_STRAP_B
@@ -612,7 +669,8 @@ def section(layout, tracking):
         via3(p, lx, ym - 1.6)
         landings[net] = (lx, ym - 1.4)
     bx1 = x4 + 3 * step + UNIT
-    p.box("m3", x4 - PLATE_ENC, ym - PLATE_ENC, bx1 + PLATE_ENC, ym + step + UNIT + PLATE_ENC)
+    p.box("m3", x4 - PLATE_ENC, ym - PLATE_ENC, bx1 + PLATE_ENC, ym + step_y + UNIT_H + PLATE_ENC)
+    off_level(p, ry, landings, {"a": xa, "b": xb})
     width = max(bx1 + PLATE_ENC + 1.0, bank_width())
     gates, line_taps, rails = bank(p, tracking, width)
 

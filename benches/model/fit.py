@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -72,14 +73,24 @@ CODE_EDGE = 50e-12          # code source edges, as the logic's bridges in the l
 # dac_bridge (50 ps ramp): the pin's half swing comes 35 ps after CKREF's.
 LOGIC_DELAY = 10e-12 + CODE_EDGE / 2
 
-# The second run measures every table again about 50 C from the corner's temperature, towards
-# the far end of the specified -40 to 125 C, so the model can move each bank with temperature.
+# The second run repeats the coarse sweep about 50 C from the corner's temperature, towards the
+# far end of the specified -40 to 125 C, then measures the medium and tracking codes below at
+# the chosen coarse code. Medium 0, 4 and 12 come at the first run's times and from the same
+# codes, 8 follows 12, and tracking 0 follows medium 8. Each bank's other codes are formed from
+# their ratio to the corner's table (second_table). At tt on the extracted ring, against the
+# earlier second run of the full schedule, medium 8 read 0.11 MHz lower, tracking 0 0.09 MHz
+# lower and tracking 15 0.04 MHz higher, every formed code came within 0.16 MHz, and the model's
+# figures held (model bench at tt: drift held 60.5 against 60.4 C, TIE 7.68 against 7.96 ps).
 SECOND_OFFSET = 50.0
 TEMP_RANGE = (-40.0, 125.0)
+SECOND_MEDIUM = (0, 4, 12, 8)
+SECOND_TRACK = (0, 15)
 
-# Scopes: the model bench's fit (both temperatures, every window) and the loop bench's, whose
-# model only runs ten cycles at the corner's temperature from the centre medium code.
-MODEL, LOOP = "model", "loop"
+# Scopes: the model bench's fit (every window), the loop bench's, whose model only runs ten
+# cycles at the corner's temperature from the centre medium code, and the model bench's second
+# run at another temperature.
+MODEL, LOOP, SECOND = "model", "loop", "second"
+CHOSEN = "chosen.txt"
 
 EXCLUDE_BEFORE = 50e-12     # tap crossings this close before a CKREF edge are no precharge
 EXCLUDE_AFTER = 400e-12     # nor those this close after its falling edge
@@ -126,7 +137,8 @@ def schedule(chosen=None, scope=MODEL):
     The tracking sweep, whose steps are the smallest, is entered from medium 8 in the middle of
     the medium sweep, well after the coarse step. Its last window, at the centre code, also
     gives the tap thresholds, so it holds THRESHOLD_PRECHARGE of CKREF low. The loop's scope
-    ends with the tracking sweep, and the medium codes after it are formed."""
+    ends with the tracking sweep, and the medium codes after it are formed. The second run's
+    scope measures SECOND_MEDIUM, then SECOND_TRACK from medium 8."""
     out = []
     t = 0.0
     last = None
@@ -153,7 +165,7 @@ def schedule(chosen=None, scope=MODEL):
     for m in order[:held + 1]:
         t = medium(m, last)
         last = m
-    for k in TRACK_ORDER:
+    for k in SECOND_TRACK if scope == SECOND else TRACK_ORDER:
         begin = clear_of_reference(t + SETTLE_TRACK, MEASURE_TRACK)
         while k == TRACK_HELD and precharge_time(begin, begin + MEASURE_TRACK) < THRESHOLD_PRECHARGE:
             begin = clear_of_reference(begin + 0.1e-9, MEASURE_TRACK)
@@ -167,8 +179,10 @@ def schedule(chosen=None, scope=MODEL):
 
 
 def medium_order(scope):
-    if scope not in (MODEL, LOOP):
+    if scope not in (MODEL, LOOP, SECOND):
         raise FitError(f"unknown scope {scope}")
+    if scope == SECOND:
+        return SECOND_MEDIUM
     return MEDIUM_ORDER if scope == MODEL else MEDIUM_ORDER[:MEDIUM_ORDER.index(MEDIUM_HELD) + 1]
 
 
@@ -450,12 +464,12 @@ def header_at(temp):
 
 def deck_text(root, vdd, vr, python, me, scope=MODEL, second=None):
     """The fit deck at the corner's temperature, which pauses after the coarse sweep to choose
-    the coarse code, or with second = (temperature, chosen code) the same schedule again at
+    the coarse code, or with second = (temperature, chosen code) the second run's schedule at
     that temperature from the chosen code, for its frequencies alone."""
     name = "fit_second" if second else "fit"
     if second:
         temp, chosen = second
-        windows = schedule(chosen=chosen, scope=scope)
+        windows = schedule(chosen=chosen, scope=SECOND)
         pins = {pin: pwl_levels(windows, pin, vdd) for pin in top.CODE_PINS}
     else:
         windows = schedule(chosen=COARSE_ORDER[-1], scope=scope)
@@ -566,8 +580,10 @@ def choose_command(path, vdd):
         print(f"fit: coarse choice: {exc}", file=sys.stderr)
         print("-1 0 0 0")
         return
-    with open("chosen.txt", "w") as out:
+    # written whole and then renamed, as the second run starts once the name appears
+    with open(CHOSEN + ".part", "w") as out:
         out.write(f"{chosen}\n")
+    os.replace(CHOSEN + ".part", CHOSEN)
     last = COARSE_ORDER[-1]
     steps = [vdd * (((chosen >> bit) & 1) - ((last >> bit) & 1)) for bit in range(3)]
     print(f"{chosen} " + " ".join(f"{s:g}" for s in steps))
@@ -608,7 +624,8 @@ def bank_delay(w, vdd, changes):
 
 
 def table_frequencies(w, vdd, chosen, scope=MODEL):
-    """Every window's frequency, by (bank, code), with the medium codes left out formed."""
+    """Every window's frequency, by (bank, code), with the medium codes left out formed (in the
+    second run's scope, the measured codes alone)."""
     windows = schedule(chosen, scope)
     t = column(w, "time")
     if t[-1] < windows[-1][5] * (1 - 1e-6):
@@ -616,6 +633,8 @@ def table_frequencies(w, vdd, chosen, scope=MODEL):
     freq = {}
     for win in windows:
         freq[(win[0], win[1])] = window_frequency(w, vdd, win)
+    if scope == SECOND:
+        return freq
     medium = formed_medium({m: freq[("medium", m)] for m in medium_order(scope)})
     freq.update({("medium", m): f for m, f in medium.items()})
     return freq
@@ -664,9 +683,13 @@ def measure(w, vdd, chosen, scope=MODEL):
 # ============================================================================
 
 def fit_text(corner, source, chosen, tables, m, notes=()):
-    """tables: (temperature, frequencies by (bank, code)) pairs, the corner's first."""
+    """tables: (temperature, frequencies by (bank, code)) pairs, the corner's first and
+    complete. A code missing from a later table is written as NOT_MEASURED."""
     def row(key, code):
-        return " ".join(f"{freq[(key, code)]:.6f}" for _, freq in tables)
+        if (key, code) not in tables[0][1]:
+            raise FitError(f"{key} {code} is missing from the corner's table")
+        return " ".join(f"{freq[(key, code)]:.6f}" if (key, code) in freq else NOT_MEASURED
+                        for _, freq in tables)
 
     rows = [f"# generated by benches/model/fit.py from bench model at {corner}, {source}",
             *(f"# {line}" for line in notes),
@@ -689,12 +712,35 @@ FIT_KEYS = {"corner": 1, "source": 1, "temp_c": 1, "coarse_at": 1, "coarse": 8, 
             "medium": 16, "track_at": 1, "track": 6, "tap": 16, "code_delay_s": 1,
             "sample_delay_s": 1}
 TABLE_KEYS = ("coarse", "medium", "track")
+NOT_MEASURED = "-"
+
+
+def second_table(corner, measured):
+    """A bank's table at the second temperature from the codes measured there (a dictionary by
+    code) and the corner's full table. The ratio of the two tables is taken linear in the
+    corner's frequency between the measured codes on either side of a code, and beyond the
+    outermost ones along their segment; measured codes pass through."""
+    points = sorted((corner[k], measured[k] / corner[k]) for k in measured)
+    if len(points) < 2:
+        raise FitError(f"{len(points)} code measured at the second temperature, at least two needed")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise FitError("two codes measured at the second temperature share a corner frequency")
+    out = {}
+    for k, f in corner.items():
+        if k in measured:
+            out[k] = measured[k]
+            continue
+        i = min(max(sum(x < f for x, _ in points) - 1, 0), len(points) - 2)
+        (f0, r0), (f1, r1) = points[i], points[i + 1]
+        out[k] = f * (r0 + (r1 - r0) * (f - f0) / (f1 - f0))
+    return out
 
 
 def read_fit(text, temperatures=2):
     """Reads a fit file into a dictionary; any departure from the format is an error. Tables at
     one temperature are taken only with temperatures=1 (the loop bench's fit). "tables" holds
-    each temperature's, and "coarse", "medium" and "track" are the corner's."""
+    each temperature's, the second's formed by second_table where a code reads NOT_MEASURED,
+    and "coarse", "medium" and "track" are the corner's."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("#"):
         raise FitError("the first line must be a comment naming the generator")
@@ -732,7 +778,9 @@ def read_fit(text, temperatures=2):
                 raise FitError(f"line {n}: {key} {index} given twice")
             if index not in indices:
                 raise FitError(f"line {n}: {key} index {index} not allowed")
-            out[index] = [number(n, x) for x in fields[1:]]
+            if fields[1] == NOT_MEASURED or key not in TABLE_KEYS and NOT_MEASURED in fields:
+                raise FitError(f"line {n}: only a later temperature's value may be '{NOT_MEASURED}'")
+            out[index] = [None if x == NOT_MEASURED else number(n, x) for x in fields[1:]]
         return out
 
     fit = {"corner": " ".join(seen["corner"][0][1]), "source": " ".join(seen["source"][0][1])}
@@ -752,10 +800,16 @@ def read_fit(text, temperatures=2):
     fit["tables"] = [{} for _ in fields]
     for key, indices in zip(TABLE_KEYS, (range(8), range(16), TRACK_CODES)):
         for k, values in table(key, set(indices), len(fields)).items():
-            if any(f <= 0 for f in values):
+            if any(f is not None and f <= 0 for f in values):
                 raise FitError(f"{key} {k}: a frequency is not positive")
             for tables, f in zip(fit["tables"], values):
-                tables.setdefault(key, {})[k] = f
+                if f is not None:
+                    tables.setdefault(key, {})[k] = f
+        for tables in fit["tables"][1:]:
+            try:
+                tables[key] = second_table(fit["tables"][0][key], tables.get(key, {}))
+            except FitError as exc:
+                raise FitError(f"{key}: {exc}") from None
         fit[key] = fit["tables"][0][key]
     fit["tap"] = table("tap", set(range(TAPS)), 2)
     if any(not 0 <= x < 1 for pair in fit["tap"].values() for x in pair):
@@ -808,12 +862,15 @@ def env(name):
     return value
 
 
-def run_deck(name, text):
+def start_deck(name, text):
     with open(name + ".sp", "w") as f:
         f.write(text)
     with open(name + ".log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", name + ".sp"], stdout=log,
-                            stderr=subprocess.STDOUT).returncode
+        return subprocess.Popen(["ngspice", "-b", name + ".sp"], stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_deck(name, process):
+    rc = process.wait()
     out = open(name + ".log").read()
     where = os.path.abspath(name + ".log")
     if rc != 0:
@@ -822,6 +879,20 @@ def run_deck(name, text):
                 "Error on line", "Error: "):
         if bad in out:
             raise FitError(f"ngspice reported '{bad}' in {name}; see {where}")
+
+
+def wait_for_choice(name, process):
+    """The coarse code that the first run writes to chosen.txt at its pause. The run goes on
+    meanwhile; its ending first is an error."""
+    while not os.path.exists(CHOSEN):
+        if process.poll() is not None:
+            finish_deck(name, process)
+            raise FitError("the deck left no coarse choice")
+        time.sleep(1)
+    try:
+        return int(open(CHOSEN).read())
+    except (OSError, ValueError):
+        raise FitError("the deck's coarse choice is garbled") from None
 
 
 def run_source():
@@ -838,20 +909,35 @@ def main(root, out, scope):
     temp = float(env("SIGNOFF_TEMP"))
     corner = env("SIGNOFF_CORNER")
     source = run_source()
+    began = time.monotonic()
     me = os.path.abspath(__file__)
     python, me = top.deck_command(sys.executable, me)
-    run_deck("fit", deck_text(root, vdd, top.vr_start(corner, temp, vdd), python, me, scope))
+    temp_second = second_temperature(temp) if scope == MODEL else None
+    if os.path.exists(CHOSEN):
+        os.remove(CHOSEN)
+
+    # The second run starts once the first has chosen its coarse code, and the two then run
+    # side by side.
+    first = start_deck("fit", deck_text(root, vdd, top.vr_start(corner, temp, vdd), python, me, scope))
+    second = None
     try:
-        chosen = int(open("chosen.txt").read())
-    except (OSError, ValueError):
-        raise FitError("the deck left no coarse choice") from None
+        chosen = wait_for_choice("fit", first)
+        if scope == MODEL:
+            second = start_deck("fit_second", deck_text(root, vdd, top.vr_start(corner, temp_second, vdd),
+                                                        python, me, scope, (temp_second, chosen)))
+        finish_deck("fit", first)
+        if second:
+            finish_deck("fit_second", second)
+    finally:
+        for process in (first, second):
+            if process and process.poll() is None:
+                process.kill()
+                process.wait()
     m = measure(read_wave("fit_wave.txt"), vdd, chosen, scope)
     tables = [(temp, m["freq"])]
     if scope == MODEL:
-        second = second_temperature(temp)
-        run_deck("fit_second", deck_text(root, vdd, top.vr_start(corner, second, vdd), python, me,
-                                         scope, (second, chosen)))
-        tables.append((second, table_frequencies(read_wave("fit_second_wave.txt"), vdd, chosen)))
+        tables.append((temp_second, table_frequencies(read_wave("fit_second_wave.txt"), vdd, chosen,
+                                                      SECOND)))
 
     formed = [k for k in range(16) if k not in medium_order(scope)]
     notes = [f"RISE is saff K's input crossing its vref; FALL is moved by the falling inputs' "
@@ -862,8 +948,13 @@ def main(root, out, scope):
              f"medium {' '.join(str(k) for k in formed)} formed from their group's base and the "
              f"low-bit steps of medium {MEDIUM_SOURCE} to {MEDIUM_SOURCE + 3}, the others measured"]
     if scope == MODEL:
-        notes.append(f"the tables at {tables[1][0]:g} C come from a second run of the same "
-                     f"schedule from coarse {chosen}; thresholds and delays are the corner's")
+        notes.append(f"the tables at {tables[1][0]:g} C come from a second run of the coarse sweep, "
+                     f"then medium {' '.join(map(str, SECOND_MEDIUM))} and tracking "
+                     f"{' '.join(map(str, SECOND_TRACK))} at coarse {chosen}; thresholds and delays "
+                     f"are the corner's")
+        notes.append(f"'{NOT_MEASURED}' marks a code not measured at {tables[1][0]:g} C, whose "
+                     f"frequency there follows its bank's ratio of the two tables, linear in the "
+                     f"corner's frequency between the measured codes")
     else:
         notes.append("the loop bench's fit, at the corner's temperature alone")
     text = fit_text(corner, source, chosen, tables, m, notes)
@@ -885,7 +976,8 @@ def main(root, out, scope):
               f"{k['medium_step_pct']:.4f}%, tracking step {k['track_step_pct']:.5f}% "
               f"({k['track_step_mhz']:.4f} MHz), Kdco {k['kdco_lsb']:.4f} LSB")
     temps = " and ".join(f"{celsius:g}" for celsius, _ in tables)
-    print(f"fit: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min, runs at {temps} C")
+    print(f"fit: CPU time {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min, wall "
+          f"{(time.monotonic() - began) / 60:.1f} min, runs at {temps} C")
 
 
 if __name__ == "__main__":

@@ -309,6 +309,54 @@ check(fit.read_fit(one, temperatures=1)["tables"][0]["medium"][3] == parsed["med
       "tables at one temperature read where one is asked for")
 fails(lambda: fit.read_fit(text, temperatures=1), "tables at two temperatures fail where one is asked for")
 
+# ---- second temperature's tables from the codes measured there
+# ratios 0.99 at 3.30 GHz and 0.98 at 3.15 GHz: a third of the way at 3.25 GHz
+corner = {0: 3.30e9, 1: 3.25e9, 2: 3.20e9, 3: 3.15e9}
+formed = fit.second_table(corner, {0: 3.30e9 * 0.99, 3: 3.15e9 * 0.98})
+check(abs(formed[1] - 3.25e9 * (0.99 - 0.01 / 3)) < 1e-3 and abs(formed[1] - 3206.666667e6) < 1,
+      f"code 1 at ratio 0.98667: {formed[1] / 1e6:.4f} MHz")
+check(formed[0] == 3.30e9 * 0.99 and formed[3] == 3.15e9 * 0.98, "measured codes pass through")
+formed = fit.second_table(corner, {1: 3.25e9 * 0.99, 2: 3.20e9 * 0.98})
+check(abs(formed[0] - 3.30e9) < 1e-3 and abs(formed[3] - 3.15e9 * 0.97) < 1e-3,
+      "beyond the measured codes along their segment: ratios 1.00 and 0.97")
+formed = fit.second_table(corner, {3: 3.15e9 * 0.98, 0: 3.30e9 * 0.99, 2: 3.20e9 * 0.985})
+check(abs(formed[1] - 3.25e9 * 0.9875) < 1e-3, "between the two measured codes on either side, in any order")
+fails(lambda: fit.second_table(corner, {2: 3.2e9}), "one measured code fails")
+fails(lambda: fit.second_table({0: 3.2e9, 1: 3.2e9, 2: 3.1e9}, {0: 3.1e9, 1: 3.1e9}),
+      "two measured codes at one corner frequency fail")
+
+# The fit file leaves the codes out with '-' and reads them formed. The ratios of the tables
+# above are nearly linear in the corner frequency, so the formed codes come within 1.5% of a
+# medium step (4.8 MHz) and 0.4% of a tracking step (0.48 MHz) of the full second table.
+partial = {key: f for key, f in hot.items()
+           if key[0] == "coarse" or (key[0] == "medium" and key[1] in fit.SECOND_MEDIUM)
+           or (key[0] == "track" and key[1] in fit.SECOND_TRACK)}
+text_partial = fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, measured["freq"]), (77.0, partial)], measured)
+check("medium        5  3219200000.000000 -\n" in text_partial
+      and "track         15 3195520000.000000 3196640000.000000\n" in text_partial,
+      "codes left out at 77 C written as '-'")
+second = fit.read_fit(text_partial)["tables"][1]
+check(all(abs(second["medium"][m] - hot[("medium", m)]) < 70e3 for m in range(16))
+      and all(abs(second["track"][k] - hot[("track", k)]) < 2e3 for k in fit.TRACK_CODES),
+      "formed medium and tracking codes within 70 and 2 kHz of the full second table")
+check(abs(second["medium"][14] - 3.2e9 * (1 - 0.0015 * 6)) > 10e3,
+      "medium 14 formed, not copied from the full table")
+fails(lambda: fit.read_fit(text_partial.replace("medium        0  3251200000.000000",
+                                                "medium        0  -")), "a corner frequency left out fails")
+fails(lambda: fit.read_fit(text_partial.replace(
+          "medium        0  3251200000.000000 3238400000.000000",
+          "medium        0  3251200000.000000 -").replace(
+          "medium        4  3225600000.000000 3219200000.000000",
+          "medium        4  3225600000.000000 -").replace(
+          "medium        12 3174400000.000000 3180800000.000000",
+          "medium        12 3174400000.000000 -")),
+      "a bank measured at one code at 77 C fails")
+fails(lambda: fit.read_fit(text_partial.replace("tap           3  0.207500", "tap           3  -")),
+      "a threshold left out fails")
+fails(lambda: fit.read_fit(text_partial.replace(" -\n", " --\n", 1)), "a garbled mark fails")
+fails(lambda: fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, partial), (77.0, partial)], measured),
+      "a corner table with codes missing is not written")
+
 # ---- second temperature, 50 C towards the far end of -40 to 125 C
 check(fit.second_temperature(27.0) == 77.0 and fit.second_temperature(125.0) == 75.0
       and fit.second_temperature(-40.0) == 10.0, "27 to 77, 125 to 75, -40 to 10 C")
@@ -347,9 +395,10 @@ with tempfile.TemporaryDirectory() as d:
         after_sweep = [w for w in windows if w[0] != "coarse"][0]
         c1_pwl = [line for line in deck.splitlines() if line.startswith("Vs_c1 ")][0]
         levels = [float(x) for x in c1_pwl.split("pwl(")[1].rstrip(")").split()[1::2]]
-        check(levels[-1] == 1.8 and abs(windows[-1][5] + 0.05e-9 - float(
+        second_end = fit.schedule(chosen=2, scope=fit.SECOND)[-1][5]
+        check(levels[-1] == 1.8 and second_end < windows[-1][5] and abs(second_end + 0.05e-9 - float(
               [line for line in deck.splitlines() if line.startswith("tran")][0].split()[2])) < 1e-15,
-              "the second run holds the chosen coarse code 2 (c1 high) to the same end")
+              "the second run holds the chosen coarse code 2 (c1 high) to its own, earlier end")
         check(after_sweep[2][0] == 2, "the windows after the sweep are at the chosen code")
         main = fit.deck_text("/root", 1.8, 1.3, "python3", "fit.py").splitlines()
         pause = main.index("delete all")
@@ -379,6 +428,18 @@ check(sorted(set(range(16)) - set(fit.medium_order(fit.LOOP))) == [1, 2, 3, 5, 6
 formed = fit.formed_medium({m: bank[m] for m in fit.medium_order(fit.LOOP)})
 check(all(abs(formed[m] - bank[m]) < 1e-3 for m in range(16)), "the loop's medium table formed exactly")
 fails(lambda: fit.schedule(chosen=3, scope="other"), "an unknown scope fails")
+
+# ---- the second run's schedule: the coarse sweep and medium 0, 4 and 12 as in the first run
+model_windows = fit.schedule(chosen=3)
+second_windows = fit.schedule(chosen=3, scope=fit.SECOND)
+check([w for w in second_windows if w[0] == "coarse"] == [w for w in model_windows if w[0] == "coarse"],
+      "the coarse sweep as in the first run")
+same = [w for w in second_windows if w[0] == "medium" and w[1] in (0, 4, 12)]
+check(len(same) == 3 and all(w in model_windows for w in same), "medium 0, 4 and 12 at the first run's times")
+check([(w[0], w[1]) for w in second_windows if w[0] != "coarse"]
+      == [("medium", m) for m in fit.SECOND_MEDIUM] + [("track", k) for k in fit.SECOND_TRACK],
+      "then medium 8 and tracking 0 and 15")
+check(second_windows[-1][5] < 0.6 * model_windows[-1][5], "the second run under 60% of the first's length")
 
 # ---- schedule: every measured code once, the tracking sweep inside the medium sweep
 windows = fit.schedule(chosen=3)

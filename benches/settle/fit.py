@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+import os
 import sys
 
 import numpy as np
@@ -21,6 +22,16 @@ WIN_HALF = 0.25e-9    # half width of the sampling windows in which the taps run
 RAMP_SHARE = 0.01     # share of the gap over which the parked taps' count ramps up or down
 TAPS = 16
 SINE_MARGIN = 0.1   # share by which an smp edge may be slower than a sine's
+CENTRE = (4, 8)     # coarse and medium codes of the search's first stage
+
+# Coarse and medium codes of the fit's first stage at each corner: the codes this bench's fit
+# chose there in a run that searched from the centre code (settle bench, extracted ring with the
+# coarse cells: tt 3.2013 GHz, ss 3.2010 GHz, ff 3.1975 GHz at tracking 8). Where a corner is
+# missing, or its codes miss 3.2 GHz by over 0.5%, the search runs from the centre code in the
+# same run; where they put the preset word outside 1 to 14, fit.sp runs again with the search.
+START_CODES = {("tt_27C_1v80", 27.0, 1.80): (3, 0),
+               ("ss_125C_1v71", 125.0, 1.71): (1, 11),
+               ("ff_n40C_1v89", -40.0, 1.89): (4, 1)}
 
 
 class FitError(Exception):
@@ -163,6 +174,22 @@ def tdc_offset(t, cols, vdd, t0):
     return float(np.mean(offs)), len(offs)
 
 
+def start(corner, temp, vdd, search=False):
+    """Running vr, first codes and first stage of fit.sp: (vr or None, coarse, medium, stage);
+    with search, the centre code and S0."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+    from kusari_top import vr_start
+    vr = vr_start(corner, temp, vdd)
+    for (name, t, v), codes in START_CODES.items():
+        if not search and name == corner and abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6:
+            return vr, codes[0], codes[1], 5
+    return vr, CENTRE[0], CENTRE[1], 0
+
+
+class Stale(Exception):
+    """The first codes missed: fit.sp must run again with the search from the centre code."""
+
+
 class Again(Exception):
     """The start run must run again with the phase moved."""
 
@@ -211,11 +238,17 @@ def target(out, vdd):
 
 
 def main():
+    if len(sys.argv) in (5, 6) and sys.argv[1] == "start" and sys.argv[5:] in ([], ["search"]):
+        vr, coarse, medium, stage = start(sys.argv[2], float(sys.argv[3]), float(sys.argv[4]),
+                                          len(sys.argv) == 6)
+        print("%s %d %d %d" % ("%.4f" % vr if vr else "none", coarse, medium, stage))
+        return
     if len(sys.argv) == 4 and sys.argv[1] == "target":
         target(sys.argv[2], float(sys.argv[3]))
         return
     if len(sys.argv) != 4:
-        raise FitError("usage: fit.py DIR VDD NCYC, or fit.py target DIR VDD")
+        raise FitError("usage: fit.py DIR VDD NCYC, fit.py target DIR VDD, or fit.py start "
+                       "CORNER TEMP VDD [search]")
     out, vdd, ncyc = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
     stages = []
     done = False
@@ -276,6 +309,9 @@ def main():
 
     # preset tracking word that puts the oscillator on 32 x f_ref
     word = TCEN + (fc - F0) / kdco
+    if not 1.0 <= word < 14.0 and t8["stage"] == 5:
+        raise Stale("the first codes put the preset tracking word at %.3f (coarse %d medium %d, "
+                    "f at code 8: %.6g Hz); the search runs" % (word, t8["c"], t8["m"], fc))
     if not 1.0 <= word < 14.0:
         raise FitError("preset tracking word %.3f lies outside 1..14 at coarse %d medium %d "
                        "(f at code 8: %.6g Hz)" % (word, t8["c"], t8["m"], fc))
@@ -347,6 +383,9 @@ if __name__ == "__main__":
         main()
     except Again:
         sys.exit(3)
+    except Stale as exc:
+        print("fit: %s" % exc)
+        sys.exit(4)
     except (FitError, OSError, ValueError, IndexError, KeyError) as exc:
         print("fit: error: %s" % exc, file=sys.stderr)
         sys.exit(1)

@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * fit.sp   Ring on transistors for the behavioural oscillator's fit
 * ----------------------------------------------------------------------------
-* Stages: S0 the centre code; S1 to S4 (only when S0 is over 0.1% from 3.2 GHz) the coarse and
-* medium codes nearest 3.2 GHz; T0, T15 and T8 again the tracking points, the last for the
-* ring's drift. Tap 4 is timed because tap 0's smp also clocks div32, whose state moves its
-* edges by about 1 ps from cycle to cycle.
+* Stages: S5, T0, T15 and T8 again at the codes the fit chose before at this corner; where the
+* corner has none, or they are over 0.5% from 3.2 GHz, S0 the centre code; S1 to S4 (only when
+* S0 is over 0.1% from 3.2 GHz) the coarse and medium codes nearest 3.2 GHz, S4 up to three
+* times; then T0, T15 and T8 again, the tracking points, the last for the ring's drift. Tap 4
+* is timed because tap 0's smp also clocks div32, whose state moves its edges by about 1 ps
+* from cycle to cycle.
 
 * ---- models and cells
 .include @HEADER@
@@ -14,6 +16,7 @@
 .options method=trap klu
 
 * ---- supply, and the bias enable through the bench's 1 kohm, both up from the operating point
+* with the ring's supply vr at its running value where the corner has one
 Vdd vdd 0 {vdd}
 Ven ven 0 {vdd}
 Ren ven en 1k
@@ -49,6 +52,7 @@ Xdrv c0 c1 c2 m0 m1 m2 m3 t0 t1 t2 t3 gc0 gc1 gc2 gm0 gm1 gm2 gm3 gt0 gt1 gt2 gt
 * one small differential kick across tap 0 (30 fC) starts the ring; it launches both
 * directions alike and the offset gates make the ring turn forward
 Ikick b0 a0 pulse(0 0.5m 0.1n 20p 20p 40p 1)
+@VR_IC@
 
 * ---- tap buffers, each with its lane load (tap k = a_k, k < 8; b_(k-8), k >= 8)
 Xb0 a0 ph0 smp0 vdd 0 tap_buf
@@ -117,101 +121,113 @@ set wr_vecnames
 save v(smp0) v(smp4) v(divclk) v(ckref) v(refin) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let vd = @VDD@
 let f0 = 3.2e9
-* a stage's window holds its periods at the lowest band (2.69 GHz at ss, extracted ring)
+* A stage that moves the coarse or medium code holds its periods at the lowest band (2.69 GHz
+* at ss, extracted ring); a tracking stage at 95% of the last stage's frequency. Sized from the
+* last stage, the centre code's window after the first codes at ss (coarse 2 to 4, two coarse
+* steps of 2.4%) held too few periods.
 let flow = 2.5e9
 let tstep = 312.5e-12/50
-let tpoll = 5e-9
+let tpoll = 1e-9
 let tlimit = 30e-9
-let tsettle = 5e-9
-* codes of the first stage: the ring's centre code
-let c = 4
-let m = 8
+* Started from the running vr, the ring at tt read 3194.3 MHz 5 to 8 ns after the kick, and
+* 3196.1 MHz 12 to 15 and 29 to 32 ns after it (this bench's fit at tt, extracted ring), so the
+* first stage waits 10 ns.
+let tsettle = 10e-9
+let c = @COARSE@
+let m = @MEDIUM@
 let t = 8
+let stage = @STAGE@
+let fprev = flow
+let ncorr = 0
 let ok = 1
-let stage = 0
-* ---- start-up: run in steps of tpoll until smp0 swings rail to rail, then tsettle more
-alter vc2 dc = $&vd
-alter vm3 dc = $&vd
-alter vt3 dc = $&vd
-let tend = tpoll
-stop when time > $&tend
-* tstop lies beyond every stage: each stage pauses at its stop, and the last stays paused
-tran $&tstep 1u 0 $&tstep
-let started = 0
-while started = 0
-  delete all
-  let tfrom = tend - 1e-9
-  let vmax = 0
-  let vmin = 0
-  meas tran vmax max v(smp0) from=$&tfrom to=$&tend
-  meas tran vmin min v(smp0) from=$&tfrom to=$&tend
-  if vmax - vmin > 0.8*vd
-    let started = 1
-    let tend = tend + tsettle
-  else
-    if tend > tlimit
-      echo FITERROR the ring did not start within $&tlimit s of the kick
-      let ok = 0
-      break
-    end
-    let tend = tend + tpoll
-  end
-  stop when time > $&tend
-  resume
-end
-if ok = 1
-  echo FITSTART $&tend
-end
-* stages: 0 S0, 1 S1, 2 S2, 3 S3, 4 S4, 6 T0, 7 T15, 8 T8 again (drift), 9 done;
-* T8 is the last of S0, S3, S4
+
+* ---- stages
+* 0 S0, 1 S1, 2 S2, 3 S3, 4 S4, 5 S5, 6 T0, 7 T15, 8 T8 again (drift), 9 done; T8 is the last
+* of S5, S0, S3, S4 before T0
+let first = 1
 while ok = 1
   if stage > 8
     break
   end
-  * ---- bank code bits to the sources (stage 0 keeps the start-up codes)
-  let b = c - 2*floor(c/2)
-  let vb = b*vd
-  alter vc0 dc = $&vb
-  let b = floor(c/2) - 2*floor(c/4)
-  let vb = b*vd
-  alter vc1 dc = $&vb
-  let b = floor(c/4) - 2*floor(c/8)
-  let vb = b*vd
-  alter vc2 dc = $&vb
-  let b = m - 2*floor(m/2)
-  let vb = b*vd
-  alter vm0 dc = $&vb
-  let b = floor(m/2) - 2*floor(m/4)
-  let vb = b*vd
-  alter vm1 dc = $&vb
-  let b = floor(m/4) - 2*floor(m/8)
-  let vb = b*vd
-  alter vm2 dc = $&vb
-  let b = floor(m/8) - 2*floor(m/16)
-  let vb = b*vd
-  alter vm3 dc = $&vb
-  let b = t - 2*floor(t/2)
-  let vb = b*vd
-  alter vt0 dc = $&vb
-  let b = floor(t/2) - 2*floor(t/4)
-  let vb = b*vd
-  alter vt1 dc = $&vb
-  let b = floor(t/4) - 2*floor(t/8)
-  let vb = b*vd
-  alter vt2 dc = $&vb
-  let b = floor(t/8) - 2*floor(t/16)
-  let vb = b*vd
-  alter vt3 dc = $&vb
-  * ---- run the stage: wait twait after the code change, then count np periods (8 in the
-  * search stages S1, S2, 16 where a tracking point may be taken)
-  let twait = 2.5e-9
-  let np = 16
-  if stage = 1 | stage = 2
-    let twait = 2e-9
-    let np = 8
+
+  * ---- bank code bits to the sources
+  let i = 0
+  foreach s vc0 vc1 vc2
+    let vb = vd*(floor(c/2^i) - 2*floor(c/2^(i+1)))
+    alter $s dc = $&vb
+    let i = i + 1
   end
+  let i = 0
+  foreach s vm0 vm1 vm2 vm3
+    let vb = vd*(floor(m/2^i) - 2*floor(m/2^(i+1)))
+    alter $s dc = $&vb
+    let i = i + 1
+  end
+  let i = 0
+  foreach s vt0 vt1 vt2 vt3
+    let vb = vd*(floor(t/2^i) - 2*floor(t/2^(i+1)))
+    alter $s dc = $&vb
+    let i = i + 1
+  end
+
+  * ---- start-up: run in steps of tpoll until smp0 swings rail to rail, then tsettle more
+  if first = 1
+    let tend = tpoll
+    stop when time > $&tend
+    * tstop lies beyond every stage: each stage pauses at its stop, and the last stays paused
+    tran $&tstep 1u 0 $&tstep
+    let started = 0
+    while started = 0
+      delete all
+      let tfrom = tend - tpoll
+      let vmax = 0
+      let vmin = 0
+      meas tran vmax max v(smp0) from=$&tfrom to=$&tend
+      meas tran vmin min v(smp0) from=$&tfrom to=$&tend
+      if vmax - vmin > 0.8*vd
+        let started = 1
+        let tend = tend + tsettle
+      else
+        if tend > tlimit
+          echo FITERROR the ring did not start within $&tlimit s of the kick
+          let ok = 0
+          break
+        end
+        let tend = tend + tpoll
+      end
+      stop when time > $&tend
+      resume
+    end
+    if ok = 0
+      break
+    end
+    echo FITSTART $&tend
+  end
+
+  * ---- run the stage: wait twait after the code change, then count np periods
+  * Waits from the stage windows of this bench's fit at tt run with 9.5 ns stages (extracted
+  * ring), each read again over 10 periods from twait on: the search stages S1 and S2 read
+  * within 0.1 and 1.2 MHz of their whole windows after 1.5 ns, the medium jump into S3 within
+  * 0.7 MHz after 3 ns, and S4, T0, T15 and T8 within 0.1 MHz after 2 ns. Fewer than 10 periods
+  * can leave fit.py too few edges beside a CKREF edge.
+  let twait = 2e-9
+  let np = 10
+  if first = 1
+    let twait = 0
+  end
+  if stage = 1 | stage = 2
+    let twait = 1.5e-9
+  end
+  if stage = 3 | (stage = 0 & first = 0)
+    let twait = 3e-9
+  end
+  let fwin = flow
+  if stage > 5 & first = 0
+    let fwin = 0.95*fprev
+  end
+  let first = 0
   let tbeg = tend
-  let tend = tbeg + twait + np/flow + 0.6e-9
+  let tend = tbeg + twait + np/fwin + 0.2e-9
   let rlast = np + 1
   delete all
   stop when time > $&tend
@@ -228,8 +244,21 @@ while ok = 1
     break
   end
   let f = np/(tb - ta)
+  let fprev = f
   echo FITSTAGE $&stage $&c $&m $&t $&tms $&tend $&f
+
   * ---- next stage's codes
+  if stage = 5
+    if abs(f/f0 - 1) < 5e-3
+      let stage = 6
+      let t = 0
+    else
+      let stage = 0
+      let c = 4
+      let m = 8
+    end
+    continue
+  end
   if stage = 0
     let f_s0 = f
     if abs(f/f0 - 1) < 1e-3
@@ -281,11 +310,24 @@ while ok = 1
     let stage = 3
     continue
   end
-  if stage = 3
-    * one medium correction when the codes missed 3.2 GHz by over 0.6 of a medium step
+  if stage = 3 | stage = 4
+    * up to three medium corrections while the codes miss 3.2 GHz by over 0.6 of a medium step; past
+    * either end of the medium bank the coarse code moves by one, and the medium code by the
+    * estimated medium steps of a coarse step (at ss the first pick, coarse 2 and medium 3, read
+    * 3.165 GHz, and medium 0 only 3.189 GHz)
     let nm = (1/(f0*f0) - 1/(f*f))/dm
-    if abs(nm) > 0.6
-      let m = m + nint(nm)
+    if abs(nm) > 0.6 & ncorr < 3
+      let ncorr = ncorr + 1
+      let mt = m + nm
+      let m = nint(mt)
+      if mt < -0.5 & c > 0
+        let c = c - 1
+        let m = nint(mt + dc/dm)
+      end
+      if mt > 15.5 & c < 7
+        let c = c + 1
+        let m = nint(mt - dc/dm)
+      end
       if m < 0
         let m = 0
       end
@@ -297,11 +339,6 @@ while ok = 1
       let stage = 6
       let t = 0
     end
-    continue
-  end
-  if stage = 4
-    let stage = 6
-    let t = 0
     continue
   end
   if stage = 6

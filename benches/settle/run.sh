@@ -9,7 +9,7 @@ TMAX=500e-12
 
 root=$(pwd)
 here=$root/benches/settle
-for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER; do
+for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP; do
     if [ -z "${!v:-}" ]; then
         echo "settle: $v is not set" >&2
         exit 2
@@ -18,7 +18,7 @@ done
 for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/ring.sp" \
          "$root/circuits/tdc.sp" "$here/fit.sp" \
          "$here/settle.sp" "$here/settle_core.sp" "$here/start.sp" "$here/osc_beh.sp" \
-         "$here/fit.py" "$here/figures.py" \
+         "$here/fit.py" "$here/figures.py" "$root/benches/kusari_top.py" \
          "$root/scripts/build_cosim.sh"; do
     if [ ! -s "$f" ]; then
         echo "settle: missing $f" >&2
@@ -30,10 +30,20 @@ mkdir -p "$dir"
 cd "$dir"
 printf 'set num_threads=1\n' > .spiceinit
 
+# ---- the ring's running vr and the fit's first codes at this corner
+start=$(/usr/bin/python3 "$here/fit.py" start "$SIGNOFF_CORNER" "$SIGNOFF_TEMP" "$SIGNOFF_VDD")
+read -r vr_run coarse medium stage <<< "$start"
+if [ "$vr_run" = none ]; then
+    vr_ic="* no running vr at this corner: vr starts from the operating point"
+else
+    vr_ic=".ic v(vr)=$vr_run"
+fi
+
 deck() {
     sed -e "s#@HEADER@#$SIGNOFF_HEADER#g" -e "s#@NETLIST@#$SIGNOFF_NETLIST#g" \
         -e "s#@ROOT@#$root#g" -e "s#@DIR@#$dir#g" -e "s#@VDD@#$SIGNOFF_VDD#g" \
-        -e "s#@TSTOP@#${tstop:-0}#g" -e "s#@TMAX@#$TMAX#g" "$1" > "$2"
+        -e "s#@TSTOP@#${tstop:-0}#g" -e "s#@TMAX@#$TMAX#g" -e "s#@VR_IC@#$vr_ic#g" \
+        -e "s#@COARSE@#$coarse#g" -e "s#@MEDIUM@#$medium#g" -e "s#@STAGE@#$stage#g" "$1" > "$2"
 }
 
 spice() {
@@ -50,10 +60,26 @@ spice() {
 
 t_all=$(date +%s)
 # ---- fit on transistors
+# Codes from the table that put the preset word out of range (exit 4) run the fit again with the
+# search from the centre code.
 deck "$here/fit.sp" fit.sp
 spice fit.sp fit.log
-/usr/bin/python3 "$here/fit.py" "$dir" "$SIGNOFF_VDD" "$NCYC" > fit.txt
+rc=0
+/usr/bin/python3 "$here/fit.py" "$dir" "$SIGNOFF_VDD" "$NCYC" > fit.txt || rc=$?
 cat fit.txt
+if [ $rc = 4 ]; then
+    start=$(/usr/bin/python3 "$here/fit.py" start "$SIGNOFF_CORNER" "$SIGNOFF_TEMP" \
+            "$SIGNOFF_VDD" search)
+    read -r vr_run coarse medium stage <<< "$start"
+    deck "$here/fit.sp" fit.sp
+    spice fit.sp fit.log
+    rc=0
+    /usr/bin/python3 "$here/fit.py" "$dir" "$SIGNOFF_VDD" "$NCYC" > fit.txt || rc=$?
+    cat fit.txt
+fi
+if [ $rc != 0 ]; then
+    exit 1
+fi
 t_fit=$(date +%s)
 
 # ---- first code and target

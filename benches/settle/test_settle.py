@@ -124,6 +124,22 @@ def test_settle_figures_too_short_fails():
     raise AssertionError("41 valid cycles gave figures")
 
 
+def test_start_codes_and_vr():
+    vr, coarse, medium, stage = fit.start("tt_27C_1v80", 27.0, 1.80)
+    assert (coarse, medium, stage) == (3, 0, 5) and abs(vr - 1.313) < 1e-6, (vr, coarse, medium)
+    assert fit.start("tt_27C_1v80", 27.0, 1.80, search=True)[1:] == (4, 8, 0)
+    assert fit.start("tt_27C_1v80", 77.0, 1.80)[1:] == (4, 8, 0)
+    assert fit.start("xx_0C_1v00", 0.0, 1.0) == (None, 4, 8, 0)
+    script = os.path.join(HERE, "fit.py")
+    r = subprocess.run([sys.executable, script, "start", "tt_27C_1v80", "27", "1.8"],
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.split() == ["1.3130", "3", "0", "5"], r.stdout
+    for args in (["27C", "1.8"], ["27", "1.8", "centre"], ["27"]):
+        r = subprocess.run([sys.executable, script, "start", "tt_27C_1v80"] + args,
+                           capture_output=True, text=True)
+        assert r.returncode != 0 and not r.stdout, (args, r.stdout)
+
+
 def test_garbled_and_missing_input_fail():
     with tempfile.TemporaryDirectory() as d:
         script = os.path.join(HERE, "figures.py")

@@ -42,7 +42,7 @@ struct Fit {
     int medium_at_track  = 0;
     int track_at_coarse  = 0;
     int track_at_medium  = 0;
-    std::vector<Tables> tables;                // the corner's temperature first
+    std::vector<Tables> tables;                // the corner's temperature first, every code filled
     std::array<double, kTaps> rise{};
     std::array<double, kTaps> fall{};
     double code_delay_s   = 0;
@@ -53,7 +53,9 @@ struct Fit {
 // A drift needs tables at two temperatures; the step mode, which never drifts, takes one.
 enum class Temperatures { two, one_or_two };
 
-// Throws FitError naming the file and line.
+// Throws FitError naming the file and line. A table line's second-temperature frequency may
+// read "-" (not measured there). Each bank's second table is then formed from its measured
+// codes, with the ratio of the two tables linear in the corner's frequency between them.
 Fit read_fit(const std::string& path, Temperatures temperatures = Temperatures::two);
 
 }  // namespace kr

@@ -230,6 +230,14 @@ block. Figures name the run that showed them.
   count 16: the div bench then prints f_max_ghz = 0 at tt and div_margin fails (copy of the
   tree, one `signoff sim` at tt).
 
+- **The medium carry's bits move at unequal times (open).** Into the estimated gate loads (64 fF
+  a bit-0 LSB to 510 fF at bit 3, plus 100 fF of wire), a carry from 7 to 8 takes bits 0, 1 and
+  2 through mid-rail at 1.45, 1.57 and 1.81 ns and bit 3 at 2.72 ns, so the weighted code dips to
+  4.7 on its way from 7 to 8 (scratch deck of bank_drv alone, tt). Resistors of 1.6, 1.1 and
+  0.7 um length on bits 0 to 2 in place of 0.35 um brought the dip to 6.9 and the overshoot of
+  the carry back from 8 to 7 from 8.75 to 8.12 (same scratch); not taken into bank_drv yet,
+  because every medium wait of the fit and the benches would have to be read again.
+
 ## Logic
 
 - **A port named `medium`** would not compile: it is a Verilog keyword (a charge strength).
@@ -348,6 +356,27 @@ block. Figures name the run that showed them.
 - **Cycles before the first valid code counted as settled** (e resets to +1 half-LSB). Fix: the
   first valid cycle is the first e other than +1.
 - **wrdata columns misread** (a time and value pair per vector). Fix: `set wr_singlescale`.
+
+- **The settle bench's transistor fit took 9.7 CPU minutes at tt** (418 s of it ngspice's
+  analysis of 78.6 ns). Cause: the ring started from the operating point, polled every 5 ns for
+  its swing, and searched the coarse and medium codes from the centre code. Fix: the ring starts
+  from the running vr, the fit starts at the codes that an earlier search chose at that corner
+  (a table in fit.py) and falls back to the search when they stand over 0.5% from 3.2 GHz or
+  put the preset word outside 1 to 14, and every stage holds 10 periods after waits of 1.5 to
+  3 ns. Settle bench at tt: 6.5 CPU minutes, 32.7 ns simulated, final_err_lsb 0.50 as before.
+- **The first stage read 0.13% low** (settle, tt, codes 3 and 15). Cause: read 5 to 9 ns after
+  the kick, the ring still follows the bias (3194.3 MHz 5 to 8 ns after it, 3196.2 MHz 22 to
+  25 ns after). The same early reading put the preset word at 0.81. Fix: 10 ns of settling after
+  the swing is seen.
+- **An in-deck check of the preset word rejected good codes** (settle, tt). Cause: `meas`
+  counted its periods across a CKREF edge, whose load step moves the smp edges by about 1 ps,
+  and read T0 1.7 MHz low. Fix: fit.py decides (exit 4) and run.sh runs the fit again with the
+  search.
+- **Eight periods beside a CKREF edge left fewer than nine crossings** once the 450 ps round the
+  edge were cut. Fix: 10 periods in every stage.
+- **The shorter fit reads the TDC offset from one reference edge and the divider delay from two
+  div32 edges** (settle, tt, against six and six before). The start code, the target and the
+  divider delay agreed with the longer fit to 0.01 ps; noted, not mended.
 
 ## Loop bench
 
@@ -625,3 +654,67 @@ block. Figures name the run that showed them.
   read 0.46 V below ground (dco bench, extracted, tt): an off coarse node is left at ground and
   its pull-up from the line lifts it over some ns. The bench now reads a coarse window 3 ns after
   its change. A wider coarse pull-up is not tried.
+- **Tracking steps not resolved by the dco bench (31% DNL at tt).** Read as they were, the steps
+  spread by 28 to 39% wherever the window sat in an 8-ns hold (scratch deck of the tracking sweep,
+  tt, extracted). Cause: vr moves by 1 to 3 mV after each tracking change and keeps moving for
+  longer than 8 ns, and the ring follows it at -0.22 MHz/mV (tt), so 0.15 mV of vr is 5% of a
+  0.63 MHz step. The time step and the crossing estimator were not the limit: the solver runs
+  at its 6 ps maximum everywhere, and a least-squares frequency agreed with the first-to-last
+  reading to about 5 kHz. Fix: the post script benches/dco_track.py splits each tracking
+  window into 1-ns slices, fits df/dvr inside the windows and refers every code to the windows'
+  mean vr, and reads crossings by a cubic through four samples (a straight line between 6 ps
+  samples left 4.2% on equal steps, the cubic 2.0%). Equal bit-0 steps then read within 1.7%
+  (tt) and 2.7% (ss), and the DNL 1.73% (tt) and 1.82% (ss). Rerun at a 3 ps step, every step
+  agreed within 1.25%. The as-read figures stay printed beside them.
+- **A least-squares slice frequency against a time-mean vr read equal steps 0.9% apart** (the
+  post's synthetic test). Cause: a least-squares period weights a slice's middle periods more
+  than the mean vr does. Fix: each edge set is read from its first to its last crossing in the
+  slice, with vr averaged over the same span.
+- **Linear referring fails on large vr moves.** With the start-up windows included (vr moving
+  14 mV) the referred DNL read 9.1% (scratch, tt). The bench's sweep sees 2.9 mV (tt) and 1.6 mV
+  (ss), where the misfit is 2 kHz; the post prints track_vr_span_mv and track_vr_misfit_khz.
+- **The tracking step read 1 ns after a change is vr's dip, not the bank's settling.** At a
+  common vr the step 7 to 8 read 1 ns and 8 ns after the change agrees within 0.05% (tt) and
+  0.15% (ss); as read, the 1-ns slices sit 0.25 MHz above the settled frequency while vr sits
+  1.13 mV below its settled level (tt). Open: the ring's own step as read at 1 ns is 0.72 (tt)
+  and 0.87 (ss) of the settled one, and the loop sees that.
+
+- **Coarse units with their own devices.** Each coarse bit is now 2^n coarse cells, each with its
+  MIM pair, switch, two pull-downs and two resistors from its own line, so the units read equal
+  within 3% from code 0 (74.1, 71.7 and 72.7 MHz a unit for bits 0, 1 and 2, dco bench,
+  extracted, tt; within 1% with 2.5 by 3.0 um MIM). The PMOS pull-ups from the lines are gone,
+  and a settled off node sits inside the line's swing (0.32 V at its lowest against a line of
+  0.10 to 1.11 V, scratch copy of the dco deck at tt).
+- **An off coarse node still falls below ground after a turn-off (open).** Read 3 ns after a
+  coarse bit turns off, a bit-2 node reads 0.273 V below ground with 98 kohm and 0.178 (tt),
+  0.199 (ss) and 0.119 V (ff) with 46 kohm (dco bench, extracted). Cause: with the bit on the node
+  sits at ground, so it starts about 0.6 V below its off level and rises with R times about
+  22 fF. Scaling from the two runs, about 15 kohm would be needed, drawing 4.6 mA with every coarse
+  bit on and loading the line about as much as the coil. Not tried: a device that conducts only
+  in the first ns after a turn-off, or an on-state level near the line's mean.
+- **The coarse step spreads by 1.41 between ss and ff (open).** With 2.5 by 3.0 um MIM it read
+  1.83, 2.13 and 1.51% (tt, ss, ff), with 2.5 by 3.4 um 2.10, 2.44 and 1.74% (dco bench,
+  extracted), the same ss to ff ratio as the bank with shared devices (1.98 to 1.38%). So no unit
+  size puts all three corners inside 2.0 to 2.4%, and removing the shared pull-ups did not change
+  the spread. Cause not found.
+- **The resistor row adds 14 um to every section.** ring_active grew from 12,718 to 16,471 um2
+  (section 32.30 by 63.53 um, pitch unchanged); resistors under the MIM were not tried.
+
+## Model fit at two temperatures
+- **The model bench's fit took 19.4 CPU and wall minutes at tt.** Cause: the second
+  temperature's run repeated the whole schedule (90.5 ns) after the first run. Fix: the second
+  run starts once the first has chosen its coarse code and runs beside it, and measures the
+  coarse sweep, medium 0, 4, 12 and 8 and tracking 0 and 15 (50.5 ns); the other codes are
+  formed from their ratio to the corner's table, linear in frequency between measured codes.
+  Model bench at tt: 10.2 wall and 15.2 CPU minutes; every figure as before within 0.1 C of
+  drift held, TIE 7.68 against 7.96 ps.
+- **A coarse table cut down at the second temperature moved drift held from 60.4 to 52.5 to
+  58.8 C** (edited copies of the baseline fit file, tt). Cause: the drift figure rests on the
+  coarse moves. Fix: the second run keeps the full coarse sweep.
+- **Formed medium 5 to 7 sit 1.2 to 1.9 MHz off the measured ones** (tt), and medium 6 is where
+  the drift run starts, so the first run still measures them.
+- **The first coarse window reads during the start-up creep (open).** Coarse 4 reads 3.4 MHz
+  high at 27 C and 5.5 MHz high at 77 C against the settled windows later in the run (model
+  bench, tt), so the drift at the lock code reads -241 ppm/C against about -255. Both runs
+  repeat the same sweep, so the error mostly cancels; with the settled ratio drift held would
+  read 56.9 against 60.4 C.
