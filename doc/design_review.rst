@@ -247,7 +247,7 @@ at the commit that carries it.
      - Medium steps exceed the span between the hop rails (2 to 3 step 15.4 tracking LSB at tt against 13), so the loop hops back and forth (det_jitter 134 ps at tt, lock lost at ff).
      - high
      - Both MOS banks of one unit cell (circuits/bank_cell.sp), five cells a medium LSB in every section, so the medium step is 10 tracking LSB by construction.
-     - dco bench, extracted: medium step 0.199% (tt), 0.206% (ss), 0.197% (ff) with every step within 4.9%, 3.9% and 5.5% of the mean, medium-to-tracking ratio 10.1 to 10.5 (dco_medium_dnl, dco_medium_ratio). The medium ramps are not built.
+     - dco bench, extracted ring with the coarse cells: medium step 0.184% (tt), 0.192% (ss), 0.181% (ff) with every step within 5.8%, 4.0% and 7.4% of the mean, medium-to-tracking ratio 10.0 to 10.6 (dco_medium_dnl, dco_medium_ratio). The medium ramps are not built.
    * - G2
      - Calibration stops its sweep about three codes from the band code and fills the other steps with the mean.
      - high
@@ -262,7 +262,7 @@ at the commit that carries it.
      - The tracking step is 0.040% against 0.02%, so first-order dither alone gives 1.17 ps rms.
      - high
      - Tracking LSB of two unit cells in each of sections 0 and 4.
-     - dco bench, extracted: 0.0197% at tt, 0.0205% at ss, 0.0188% at ff (dco_track_step, at most 0.025%). Its 5% step uniformity is not yet resolved by the bench (pending: dco_track_dnl).
+     - dco bench, extracted ring with the coarse cells: 0.0178% at tt, 0.0181% at ss, 0.0180% at ff (dco_track_step, at most 0.025%); every step within 1.2%, 1.5% and 2.6% of the mean with each code referred to a common vr (dco_track_dnl, at most 5%; benches/dco_track.py and its test).
    * - G5
      - The det_jitter run ramps the frequency 10^4 times faster than any drift and counts back-and-forth hops.
      - medium
@@ -271,13 +271,13 @@ at the commit that carries it.
    * - G6
      - The logic bench runs on fits of the schematic ring before extraction.
      - medium
-     - Open: fits regenerated from the extracted ring with a digest of the files they describe.
-     - Not yet shown.
+     - The logic bench's fit files are generated from the extracted ring at each corner by scripts/gen_fits.sh, with a digest of the sources they describe.
+     - benches/model/test_fit.py fails when a committed fit's digest differs from the tree's (make test, suite fit).
    * - G7
      - An off MOS bank bit recharges its nodes from vr, so a code change takes about 5 ns to settle.
      - high
      - Off state from VDD through each cell's own pull-up (circuits/bank_cell.sp).
-     - Partly: a tracking step read 1 ns after the change is 0.71 (tt), 0.87 (ss) and 0.87 (ff) of the settled one (dco bench, track_settle_share), against 5%, and the bench does not yet resolve it (pending: dco_settling).
+     - Partly: with each code referred to a common vr, a tracking step read 1 ns after the change is 1.001 (tt), 0.984 (ss) and 1.021 (ff) of the settled one (dco bench, track_settle_share); as read it is 0.998, 1.016 and 1.123, because vr moves after a change (pending: dco_settling).
    * - G8
      - The reference spur passes only on an ideal supply (10 mV of 100 MHz ripple gives -43.6 dBc at PH0).
      - high
@@ -291,7 +291,7 @@ at the commit that carries it.
    * - G10
      - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
      - high
-     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (2,968 devices as 424); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other).
+     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (3,096 devices as 416); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other); the settle bench's fit starts from the running vr at the codes found before (6.5 against 9.7 CPU minutes at tt); the tests run beside sign-off.
      - CI's printed totals (pending: ci_time).
    * - G11
      - Lesser faults in tap_buf, bias_beta's comments, the pushing measure, CKREF's wire and the buffers with the ring stopped.
@@ -306,8 +306,8 @@ at the commit that carries it.
    * - V1
      - One tracking finger a section gives a medium-to-tracking ratio of 8 or 12, never 10, and the coarse overlap fails cold.
      - high
-     - Two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section. Open: the coarse step is 1.4 to 2.0% and its bit 0 light (pending: coarse_step).
-     - dco bench, extracted: ratio 10.13 (tt), 10.05 (ss), 10.49 (ff) (dco_medium_ratio, 9 to 11).
+     - Two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section; each coarse bit of 2^n coarse cells with their own devices. Open: the coarse step is 2.10 (tt), 2.44 (ss) and 1.74% (ff) against 2.0 to 2.4% (pending: coarse_step).
+     - dco bench, extracted: ratio 10.34 (tt), 10.63 (ss), 10.03 (ff) (dco_medium_ratio, 9 to 11); coarse units equal within 3% from code 0 at tt.
    * - V2
      - Calibrating every reachable step cannot fit the 50 us cold start, and far steps drift past the unwrap's reach.
      - high
@@ -326,5 +326,5 @@ at the commit that carries it.
    * - V5
      - An off coarse node can take its level from neither rail.
      - high
-     - The coarse pull-ups take their level from the line itself (circuits/ring_section.sp); dco_bank_excursion judges below ground too. Open: a coarse node falls 0.19 to 0.32 V below ground.
+     - Each coarse cell's nodes take their off level from their own line through a 46 kohm kit resistor (circuits/ring_section.sp, coarse_cell), so a settled off node sits inside the line's swing; dco_bank_excursion judges below ground too. Open: read 3 ns after a turn-off, a coarse node is still 0.12 to 0.20 V below ground.
      - dco bench dco_bank_excursion (pending).

@@ -23,45 +23,55 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-The ring's medium and tracking banks were rebuilt of one unit cell and the ring was redrawn. The
-figures below come from runs of this design in the work tree, each named in its row: the dco
-bench through `signoff sim` at the three corners on the extracted ring_active (Magic,
-capacitance only, parallel devices merged) with the other blocks as hand-written schematics, and
-the model bench at the three corners (`scripts/gen_fits.sh`), whose figures come from the C++
+Every figure below comes from `signoff run signoff/kusari.toml` in the clean-clone CI run of
+commit 4a2de34 (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
+ff = ff_n40C_1v89. The ring benches simulate the extracted ring_active (Magic, capacitance only,
+parallel devices merged) with the other blocks as hand-written schematics; signoff's own table
+calls such a run "schematic" because not every block is drawn. The model rows come from the C++
 loop model fitted in the same run to that extracted ring; they are noiseless, and none of them
-is random jitter. Corners: tt = tt_27C_1v80, ss = ss_125C_1v71, ff = ff_n40C_1v89. The other
-rows were last judged on the earlier design (binary banks, commit 7b7b27a) and are not repeated
-here; `signoff run signoff/kusari.toml` on this design was not run to its end in the work tree.
+is random jitter.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 3.013 | 2.912 | 3.096 | dco, extracted |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.472 | 3.425 | 3.497 | dco, extracted |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 0.949 | 0.832 | 1.182 | dco, extracted |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.087 | 0.093 | 0.075 | dco, extracted |
-| tracking step (dco_track_step, project row) | <= 0.025 % | 0.0197 | 0.0205 | 0.0188 | dco, extracted |
-| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.13 | 10.05 | 10.49 | dco, extracted |
-| largest tracking step error (dco_track_dnl, project row) | <= 5 % | 31.3 (missed) | 14.5 (missed) | 11.9 (missed) | dco, extracted |
-| largest medium step error (dco_medium_dnl, project row) | <= 20 % | 4.94 | 3.93 | 5.53 | dco, extracted |
-| bank node outside the rails (dco_bank_excursion, project row) | <= 0 V | 0.284 (missed) | 0.321 (missed) | 0.188 (missed) | dco, extracted |
-| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.344 | 0.148 | 0.513 | dco, extracted |
-| cold start, reset to lock (cold_start) | <= 50 us | 39.8 | 38.7 | 37.0 | model bench (scripts/gen_fits.sh), model fitted to the extracted ring |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 0.950 | 1.006 | 0.948 | model bench |
-| jitter-transfer peaking (peaking) | <= 1 dB | 0.06 | 0.08 | 0.09 | model bench |
-| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.96 | 7.84 | 9.40 | model bench |
-| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.005 | 0.005 | 0.009 | model bench |
-| all other rows | | pending or not rerun | | | see `signoff/pending` |
+| bad cycles, ten transistor cycles in lock (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop, transistors |
+| settled error, behavioural oscillator fitted to the transistors (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle |
+| model against transistors, phase step (model_agreement) | <= 20 % | 3.7 | 2.17 | 4.49 | loop |
+| model against transistors, phase moved (model_moved_share, project row) | <= 20 % | 6.6 | 3.47 | 15.7 | loop |
+| power, ten locked cycles (power) | <= 60 mW | 37.3 | | | loop |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.893 | 2.786 | 2.989 | dco |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.418 | 3.369 | 3.447 | dco |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 0.58 | 0.47 | 0.76 | dco |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.075 | 0.071 | 0.076 | dco |
+| tracking step (dco_track_step, project row) | <= 0.025 % | 0.0178 | 0.0181 | 0.0180 | dco |
+| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.34 | 10.63 | 10.03 | dco |
+| largest tracking step error at a common vr (dco_track_dnl, project row) | <= 5 % | 1.20 | 1.51 | 2.64 | dco |
+| largest medium step error (dco_medium_dnl, project row) | <= 20 % | 5.84 | 3.97 | 7.42 | dco |
+| bank node outside the rails (dco_bank_excursion, project row) | <= 0 V | 0.178 (missed) | 0.199 (missed) | 0.119 (missed) | dco |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.354 | 0.158 | 0.529 | dco |
+| reference spur on PH0 (ref_spur) | <= -42 dBc | -73.5 | -74.0 | -83.8 | dco_tdc, ideal VDD |
+| worst tap spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.37 | | taps |
+| start-up, enable to full swing (startup) | <= 1000 ns | 21.2 | 25.0 | 13.6 | startup |
+| divider's highest input frequency (div_margin) | >= 3.77 GHz | 6.0 | 4.8 | 6.0 | div |
+| TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.225 | 0.231 | 0.181 | tdc |
+| cold start, reset to lock (cold_start) | <= 50 us | 39.7 | 37.4 | 35.6 | model |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.041 | 1.017 | 0.910 | model |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.075 | 0.067 | 0.084 | model |
+| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.97 | 7.92 | 12.7 | model |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.007 | 0.007 | 0.002 | model |
+| logic bench failures and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic |
+| unknown outputs after reset (reset_unknowns) | 0 | 0 | | | reset |
+| random jitter, phase noise, flicker gain, the OpenROAD flow rows | | not built | | | see `signoff/pending` |
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
-tracking 8) runs at 3.176 GHz at tt, 3.093 at ss and 3.241 at ff; the coarse step is 1.68%,
-1.98% and 1.38%, under the 2.0 to 2.4% range; the medium step is 0.199%, 0.206% and 0.197%;
-Kdco is 0.62, 0.63 and 0.61 MHz a tracking LSB; supply pushing is -101, -82 and -109 MHz/V;
-ring and bias take 8.3 to 8.6 mW. A tracking step read from 1 ns after its change is 0.71 (tt),
-0.87 (ss) and 0.87 (ff) of the step read from 6 ns, and the bench does not yet resolve that
-share or the tracking step errors to 5% (`signoff/pending`). The dco bench took 14 to 15
-minutes a corner on one core and the model bench 19 to 20. In the model runs a drift from -40 to
-125 C is held over 60, 99 and 71 C of the 165, with lock lost, and the bandwidth at 2 LSB of
-modulation differs from the 4-LSB one by 0.7, 6.7 and 12.5%.
+tracking 8) runs at 3.082 GHz at tt, 2.993 at ss and 3.155 at ff; the coarse step is 2.10%,
+2.44% and 1.74%, against the 2.0 to 2.4% range; the medium step is 0.184%, 0.192% and 0.181%;
+Kdco is 0.55, 0.54 and 0.57 MHz a tracking LSB; supply pushing is -84, -70 and -96 MHz/V; ring
+and bias take 8.4 to 8.7 mW. With every code referred to a common vr, a tracking step read from
+1 ns after its change is 1.001 (tt), 0.984 (ss) and 1.021 (ff) of the step read from 6 ns; as
+read, 0.998, 1.016 and 1.123, because vr moves after a change. In the model runs a drift from
+-40 to 125 C is held over 82, 64 and 80 C of the 165, with lock lost, and the bandwidth at 2 LSB
+of modulation differs from the 4-LSB one by 7.8, 6.6 and 11.2%.
 
 `make logic-timing` on the logic of commit bc64247, unchanged since (yosys and OpenSTA, ideal
 wires, 5% derate): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
@@ -69,8 +79,8 @@ at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
 The crossings of the specification's ranges were run on the schematic ring only (`make
 crossings`, outside CI; `notes/crossings.md`), except the dco bench at ss, -40 C, 1.71 V on the
-extracted ring with the unit-cell banks before Ls was raised by 2.5%: its coarse overlap was
--0.22% at coarse 3 to 4 (`signoff/pending`, coarse_step).
+extracted ring with the unit-cell banks and the shared coarse devices: its coarse overlap was
+-0.22% at coarse 3 to 4. They are not rerun on this ring (`signoff/pending`, coarse_step).
 
 ## Sign-off
 
@@ -95,9 +105,10 @@ exit 1. The loop bench runs its block fit beside the transistor deck, so the tar
 comparison with the model (model_agreement and model_moved_share).
 
 Both build the GDS of ring_active from its script first (`make layout`). CI runs `bash .ci/run`:
-it installs the Debian packages it uses, runs `make -j"$(nproc)" test` and `make logic-timing` (which fails CI on a negative slack), then `signoff run` on each configuration in
-`signoff/`, prints the pending list, each bench run's minutes and their sum, and the CPU minutes
-of every process it started.
+it installs the Debian packages it uses, runs `make build`, then `make -j"$(nproc)" test`, `make
+logic-timing` (which fails CI on a negative slack) and `signoff run` on each configuration in
+`signoff/` side by side, prints their logs, the pending list, each bench run's minutes and their
+sum, and the CPU minutes of every process it started.
 
 ## Logic
 
@@ -174,10 +185,12 @@ layout` writes `build/layout/ring_active.gds` (never committed). The eight secti
 by side at a 32.3 um pitch. The medium and tracking banks are columns of one unit cell
 (`circuits/bank_cell.sp`: a finger on each line, a switch and a pull-up from VDD) in three
 mirrored rows: tracking (sections 0 and 4), medium bit 3, and medium bits 2 to 0. The cells of
-one bit in one section share their node x. Line a runs on met1 and line b on met2 through the
-cells. The coils stay outside the cell as pi models: a_k and b_k land on met3 straps, am_k and
-bm_k on met4 over each gate resistor's input. vr, vdd and vss reach every section on met3 straps
-and met4 buses.
+one bit in one section share their node x. The coarse row holds seven coarse cells a section
+(`coarse_cell` in `circuits/ring_section.sp`: a MIM pair, a switch, two pull-downs and two
+resistors from the lines), with a row of their off-level resistors between it and the MIM units.
+Line a runs on met1 and line b on met2 through the cells. The coils stay outside the cell as pi
+models: a_k and b_k land on met3 straps, am_k and bm_k on met4 over each gate resistor's input.
+vr, vdd and vss reach every section on met3 straps and met4 buses.
 
 ![ring_active](doc/ring_active_layout.png)
 
@@ -186,22 +199,15 @@ extraction (capacitance only) and matches it to the schematic, and `layout/merge
 writes each group of parallel devices as one device with m, as LVS merges them, keeping every
 wiring capacitor. Both configurations name it as the extracted ring_active. The figures below
 come from `signoff run signoff/ring_active.toml --only drawn` on the layout of this design (work
-tree), which passed DRC, LVS and extraction. In the clean-clone CI run of commit 93214dd,
-`signoff run signoff/ring_active.toml` ended SIGNOFF PASS, with the ring's lowest frequency
-3.088 GHz at ff (ring_low, at most 3.12) and its highest 3.425 GHz at ss (ring_high, at least
-3.28), and its fault caught.
+tree), which passed DRC, LVS and extraction.
 
 | figure | value |
 |---|---|
-| area | 12,718 um2 (258.9 x 49.1 um) |
-| extracted devices | 2,968, simulated as 424 (LVS: 2,920 devices, 46 ports) |
-| wiring capacitance, all nets | 2,055 fF |
-| wire on a, plain and tracking sections | 35.9 and 44.4 fF |
-| wire on b, plain and tracking sections | 42.0 and 51.1 fF |
-| a to b in one section | 2.4 fF (plain), 3.4 fF (tracking) |
+| area | 16,471 um2 (258.9 x 63.6 um) |
+| extracted devices | 3,096, simulated as 416 (LVS: 3,080 devices, 46 ports) |
+| wiring capacitance, all nets | 2,136 fF |
 
-The coils' Ls is 1.19 nH a section, 2.5% above the 1.16 nH that centred the ring before the
-unit-cell banks, so the lowest band reaches 3.12 GHz at ff.
+The coils' Ls is 1.19 nH a section.
 
 ## Signal interface (kusari_analog)
 
@@ -238,23 +244,23 @@ unit-cell banks, so the lowest band reaches 3.12 GHz at ff.
 |---|---|---|
 | specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
 | schematic | second cut | every block of the analog top as hand-written transistors |
-| layout | second cut | ring_active (amplifiers, gate taps and unit-cell banks) drawn by `layout/ring_active.py`; the other blocks are schematics |
+| layout | third cut | ring_active (amplifiers, gate taps, unit-cell MOS banks and coarse cells) drawn by `layout/ring_active.py`; the other blocks are schematics |
 | extraction | done | Magic, capacitance only, through `signoff extract`, with parallel devices merged (`make netlist`) |
 | extracted simulation | done | every bench that holds the ring runs the extracted ring_active |
 | DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
-| LVS | match | netgen, 2,920 devices and 46 ports |
+| LVS | match | netgen, 3,080 devices and 46 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
 | logic flow | not built | OpenROAD flow rows are pending |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
-What does not work or is open: the tracking steps' 5% uniformity and the settling of a step
-within 1 ns are not yet resolved by the dco bench (16 to 31% and 0.71 to 0.87 of the settled
-step read); an off coarse node falls 0.19 to 0.32 V below ground; the coarse step is 1.4 to 2.0%
-against 2.0 to 2.4%, with bit 0 light; the medium ramps and the steps learned in lock are not
-built, and a drift from -40 to 125 C is held over only 60 to 99 C; the bandwidth at 2 LSB of
-modulation differs from the 4-LSB one by 12.5% at ff; the medium carry 7 to 8 was not rerun;
-the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors with low
-resistors and capacitors the header leaves saturation (schematic); CI takes longer than its 45
-minutes. Each is in
+What does not work or is open: an off coarse node falls 0.12 to 0.20 V below ground in the
+first ns after a turn-off; the coarse step is 2.10, 2.44 and 1.74% against 2.0 to 2.4%, with
+equal units but a spread of 1.41 between ss and ff; the tracking step read 1 ns after a change
+is 12% long at ff as read, through vr's move; the medium ramps and the steps learned in lock
+are not built, and a drift from -40 to 125 C is held over only 64 to 82 C; the bandwidth at
+2 LSB of modulation differs from the 4-LSB one by 11.2% at ff; the medium carry's bits move at
+unequal times; the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors
+with low resistors and capacitors the header leaves saturation (schematic); CI takes longer than
+its 45 minutes. Each is in
 `notes/design-failures.md` and, where it is not a row once met, on the pending list.

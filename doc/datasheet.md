@@ -156,17 +156,13 @@ with the slow transistors and low with the fast ones.
 
 ## 6 Characteristics
 
-The figures in this section are of the design before its medium and tracking banks were
-rebuilt of one unit cell (binary banks, Ls 1.16 nH). The dco and model rows of the unit-cell
-banks, from the runs named there, are in the README's results; the other rows have not been
-rerun on them. The figures come from one `signoff run signoff/kusari.toml --only spec` on commit 7b7b27a in the
-work tree (not a clean clone, and the faults stage was not run). It ended SIGNOFF OPEN with 26
-of its 32 items passed, and the six that failed stand on the pending list. The ring rows come
-from `signoff run signoff/ring_active.toml` on the same drawn block, which ended SIGNOFF PASS.
-Every bench that holds the ring simulates the extracted ring_active (Magic, capacitance only),
-with the other blocks as hand-written schematics (junction areas, estimated wire loads) and the
-coils as pi models. Model figures come from the C++ loop model fitted in the same run to the
-extracted ring at each corner.
+The figures come from `signoff run signoff/kusari.toml` in the clean-clone CI run of commit
+4a2de34, which ended SIGNOFF OPEN with every failed item on the pending list and its three
+faults caught. The ring rows come from `signoff run signoff/ring_active.toml` in the same run,
+which ended SIGNOFF PASS. Every bench that holds the ring simulates the extracted ring_active
+(Magic, capacitance only, parallel devices merged), with the other blocks as hand-written
+schematics (junction areas, estimated wire loads) and the coils as pi models. Model figures come
+from the C++ loop model fitted in the same run to the extracted ring at each corner.
 
 The model's figures are noiseless. Random jitter and phase noise are not estimated yet, and no
 figure below is random jitter.
@@ -176,43 +172,47 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | ≤ 3.12 GHz | 2.812 | 2.705 | 2.916 | dco bench, extracted ring |
-| highest DCO frequency (dco_high) | ≥ 3.28 GHz | 3.562 | 3.498 | 3.600 | dco bench, extracted ring |
-| coarse band overlap (dco_coarse_overlap) | ≥ 0 % | 1.874 | 1.203 | 2.115 | dco bench, extracted ring |
-| medium band overlap (dco_medium_overlap) | ≥ 0 % | 0.251 | 0.226 | 0.275 | dco bench, extracted ring |
-| header margin, Vds - Vdsat (header_margin, project row) | ≥ 0.1 V | 0.370 | 0.173 | 0.542 | dco bench, extracted ring |
-| off bank node above the supply (dco_bank_excursion, project row) | ≤ 0 V | 0 | 0 | 0 | dco bench, extracted ring |
-| ring's lowest and highest frequency (ring_low, ring_high) | ≤ 3.12, ≥ 3.28 GHz | 2.799, 3.572 | 2.687, 3.504 | 2.904, 3.615 | ring bench, extracted ring with tap loads (ring_active.toml) |
-| reference spur, worst of 16 lanes (ref_spur) | ≤ -42 dBc | -73.6 | -73.9 | -76.2 | dco_tdc bench, extracted ring |
+| lowest DCO frequency (dco_low) | ≤ 3.12 GHz | 2.893 | 2.786 | 2.989 | dco bench, extracted ring |
+| highest DCO frequency (dco_high) | ≥ 3.28 GHz | 3.418 | 3.369 | 3.447 | dco bench, extracted ring |
+| coarse band overlap (dco_coarse_overlap) | ≥ 0 % | 0.582 | 0.469 | 0.760 | dco bench, extracted ring |
+| medium band overlap (dco_medium_overlap) | ≥ 0 % | 0.075 | 0.071 | 0.076 | dco bench, extracted ring |
+| tracking step (dco_track_step, project row) | ≤ 0.025 % | 0.0178 | 0.0181 | 0.0180 | dco bench, extracted ring |
+| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.34 | 10.63 | 10.03 | dco bench, extracted ring |
+| largest tracking step error, codes at a common vr (dco_track_dnl, project row) | ≤ 5 % | 1.20 | 1.51 | 2.64 | dco bench, extracted ring |
+| largest medium step error (dco_medium_dnl, project row) | ≤ 20 % | 5.84 | 3.97 | 7.42 | dco bench, extracted ring |
+| header margin, Vds - Vdsat (header_margin, project row) | ≥ 0.1 V | 0.354 | 0.158 | 0.529 | dco bench, extracted ring |
+| bank node above the supply or below ground (dco_bank_excursion, project row) | ≤ 0 V | 0.178 (missed) | 0.199 (missed) | 0.119 (missed) | dco bench, extracted ring |
+| ring's lowest and highest frequency (ring_low, ring_high) | ≤ 3.12, ≥ 3.28 GHz | 2.887, 3.421 | 2.781, 3.368 | 2.982, 3.454 | ring bench, extracted ring with tap loads (ring_active.toml) |
+| reference spur (ref_spur) | ≤ -42 dBc | -73.5 | -74.0 | -83.8 | dco_tdc bench, extracted ring, ideal VDD |
 | divide-by-32 up to (div_margin) | ≥ 3.77 GHz | ≥ 6.0 (top of sweep) | 4.8 | ≥ 6.0 (top of sweep) | div bench, extracted ring as its source |
-| worst tap-spacing error, ten mismatch samples (tap_spacing) | ≤ 3.0 ps | | 2.371 | | taps bench, extracted ring, schematic buffers |
-| start-up, worse of 20 and 500 ns ramps (startup) | ≤ 1000 ns | 21.3 | 25.4 | 13.6 | startup bench, extracted ring |
+| worst tap-spacing error, ten mismatch samples (tap_spacing) | ≤ 3.0 ps | | 2.372 | | taps bench, extracted ring, schematic buffers |
+| start-up, worse of 20 and 500 ns ramps (startup) | ≤ 1000 ns | 21.2 | 25.0 | 13.6 | startup bench, extracted ring |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench, extracted ring |
-| TDC DNL (tdc_dnl) | ≤ 0.5 LSB | 0.163 | 0.206 | 0.220 | tdc bench, extracted ring |
+| TDC DNL (tdc_dnl) | ≤ 0.5 LSB | 0.225 | 0.231 | 0.181 | tdc bench, extracted ring |
 | bad cycles of ten on transistors (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop bench, whole transistor deck with the extracted ring, logic in d_cosim |
-| power in the ten cycles (power) | ≤ 60 mW | 37.5 | | | loop bench |
+| power in the ten cycles (power) | ≤ 60 mW | 37.3 | | | loop bench |
 | settling, largest error in the last 50 cycles (settle_tt, settle_corners) | ≤ 1 LSB | 0.5 | 0.5 | 0.5 | settle bench, behavioural oscillator fitted to the extracted ring |
-| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | ≤ 20 % | 5.70 | 5.65 | 3.93 | loop bench, model from the same start |
-| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | ≤ 20 % | 10.74 | 1.04 | 5.47 | loop bench |
-| cold start, reset to lock (cold_start) | ≤ 50 us | 36.9 | 36.0 | 31.0 | model fitted to the extracted ring |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.017 | 1.058 | 1.062 | model |
-| jitter-transfer peaking (peaking) | ≤ 1 dB | 0.04 | 0.09 | 0.10 | model |
-| TIE p-p over 2,000 locked cycles through medium hops, noiseless (det_jitter) | ≤ 25 ps | 134.0 (missed) | 26.6 (missed) | 1423.2 (lock lost) | model |
+| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | ≤ 20 % | 3.70 | 2.17 | 4.49 | loop bench, model from the same start |
+| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | ≤ 20 % | 6.60 | 3.47 | 15.72 | loop bench |
+| cold start, reset to lock (cold_start) | ≤ 50 us | 39.7 | 37.4 | 35.6 | model fitted to the extracted ring |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.041 | 1.017 | 0.910 | model |
+| jitter-transfer peaking (peaking) | ≤ 1 dB | 0.08 | 0.07 | 0.08 | model |
+| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | ≤ 25 ps | 7.97 | 7.92 | 12.74 | model |
 | integrated random jitter, 10 kHz to 50 MHz (random_jitter) | ≤ 1.5 ps rms | not built | not built | not built | estimate from the ISF and .noise, not built |
-| monitor's worst-spacing reading error (monitor) | ≤ 0.5 ps | 0.009 | 0.006 | 0.020 | model with the Verilated monitor |
+| monitor's worst-spacing reading error (monitor) | ≤ 0.5 ps | 0.007 | 0.007 | 0.002 | model with the Verilated monitor |
 | oscillator phase noise at 1 MHz (phase_noise_1mhz, stretch) | ≤ -115 dBc/Hz | not built | not built | not built | estimate from the ISF and .noise, not built |
 | flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | not built | not built | not built | estimate from the ISF and .noise, not built |
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, ≥ 8 | 0, 15 | | | logic bench, closed around the model with every corner's committed fit |
 | reset, unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
 | routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | not built | | | the logic's OpenROAD flow script is not built |
 
-The deterministic-jitter row is missed at every corner. Most of the TIE comes at the medium hops
-(11.0 ps between hops at tt, 9.8 ps at ss), and the suspected cause, not tried, is the medium
-bank's bits, each still one device in its own width bin of the PDK's models. The random-jitter
-and phase-noise rows wait for the ISF and .noise estimate, and until then the model's noise
-hooks are at zero. The four flow rows wait for the logic's OpenROAD flow script. Before
-placement the logic meets timing (`make logic-timing` on the logic of commit bc64247, unchanged
-since, with ideal wires and a 5% derate): worst setup slack is +0.060 ns at
+The deterministic-jitter run still drives its medium hops by a temperature ramp; the medium
+moves as ramps are not built. A coarse node turned off sits below ground for some ns, and the
+coarse step (2.10%, 2.44% and 1.74%) misses its 2.0 to 2.4% range at ss and ff. The
+random-jitter and phase-noise rows wait for the ISF and .noise estimate, and until then the
+model's noise hooks are at zero. The four flow rows wait for the logic's OpenROAD flow script.
+Before placement the logic meets timing (`make logic-timing` in the same CI run, logic unchanged
+since commit bc64247, with ideal wires and a 5% derate): worst setup slack is +0.060 ns at
 sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, and worst hold slack is +0.648 and
 +0.195 ns.
 
@@ -220,32 +220,30 @@ The same run gives the further figures below.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| centre code (coarse 4, medium 8, tracking 8) | 3.060 GHz | 2.960 GHz | 3.146 GHz | dco bench, extracted ring |
-| coarse, medium and tracking step | 2.93, 0.320, 0.0404 % | | | dco bench, extracted ring |
-| supply pushing | -114 MHz/V | -93 MHz/V | -128 MHz/V | dco bench, extracted ring |
-| ring and bias power | 8.4 mW | | | dco bench, extracted ring |
-| loop bandwidth at 2 LSB of modulation | 0.74 MHz | 1.17 MHz | 0.99 MHz | model |
-| temperature drift held, of -40 to 125 °C | 66 °C | 24 °C | 37 °C | model |
-| tap-spacing error at the lanes, ten samples | | 1.115 to 2.371 ps | | taps bench |
-| tap-spacing error at the bare taps, ten samples | | 0.467 to 0.601 ps | | taps bench |
-| lane duty cycle, ten samples | | 49.67 to 51.57 % | | taps bench, at 2.948 to 2.969 GHz |
+| centre code (coarse 4, medium 8, tracking 8) | 3.082 GHz | 2.993 GHz | 3.155 GHz | dco bench, extracted ring |
+| coarse, medium and tracking step | 2.10, 0.184, 0.0178 % | 2.44, 0.192, 0.0181 % | 1.74, 0.181, 0.0180 % | dco bench, extracted ring |
+| supply pushing | -84 MHz/V | -70 MHz/V | -96 MHz/V | dco bench, extracted ring |
+| ring and bias power | 8.4 mW | 8.4 mW | 8.7 mW | dco bench, extracted ring |
+| loop bandwidth at 2 LSB of modulation | 0.96 MHz | 0.95 MHz | 0.81 MHz | model |
+| temperature drift held, of -40 to 125 °C | 82 °C | 64 °C | 80 °C | model |
+| tap-spacing error at the lanes, ten samples | | 1.116 to 2.372 ps | | taps bench |
+| tap-spacing error at the bare taps, ten samples | | 0.193 to 0.390 ps | | taps bench |
+| lane duty cycle, ten samples | | 49.57 to 51.67 % | | taps bench, at 2.984 to 3.006 GHz |
 
 The tuning curves below are the tables of the model bench's fit at each corner. The coarse panel
 holds the eight coarse codes at medium 8 and tracking 8. The medium panel holds the sixteen
 medium codes at the coarse code that the fit chose nearest 3.2 GHz, and the tracking panel the
 measured tracking codes at that coarse code and medium 8, drawn as the change from tracking code
-0. Note that the ss table rises by 13.6 MHz from medium 11 to 12, where bit 2 of the medium bank
-replaces bits 0 and 1. The same step is 4.6 MHz at tt, against 18.2 and 10.5 MHz for the steps
-on either side.
+0.
 
 ![Tuning curves](tuning_curves.png)
 
-*Tuning curves: model bench fit files of the extracted ring, signoff run --only spec of 7b7b27a.*
+*Tuning curves: model bench fit files of the extracted ring, clean-clone CI run of 4a2de34.*
 
 The lock transient is a cold start of the model at tt over 4,000 reference cycles (`kr_model
 --fit build/signoff/kusari/spec/model/tt_27C_1v80/model.fit trace --cycles 4000`). The lower
 panel shows the logic's error e/2 in TDC LSB, which is pinned at the clip while the loop is
-open. The lock flag rises at 36.94 us, and the error then keeps settling toward ±0.5 LSB.
+open. The lock flag rises at 39.67 us, and the error then keeps settling toward ±0.5 LSB.
 
 ![Lock transient](lock_transient.png)
 
@@ -259,51 +257,43 @@ built.
 
 ring_active contains the ring's amplifiers with their gate taps and the three banks, and it is
 the one drawn block. It is drawn by `layout/ring_active.py` with klayout.db, and `make layout`
-writes its GDS. The eight sections are placed side by side at a 38.1 um pitch, each with six
-rows of devices under one row of MIM units. The tracking bank's bit n is 2^n fingers of one 0.42
-um unit, with bit 3 in a row of its own. Caps on line a are placed at the left of each row and
-caps on b at the right, so the two lines never share a channel. The coils stay outside the cell
-as pi models. a_k and b_k land on met3 straps, am_k and bm_k on met4 over the input of each gate
-resistor, and vr and vss reach every section on met3 straps and met4 buses under the rows. The
-other blocks are schematics.
+writes its GDS. The eight sections are placed side by side at a 32.3 um pitch. The medium and
+tracking banks are columns of one unit cell (a finger on each line, a switch and a pull-up from
+VDD) in three mirrored rows, and the coarse row holds seven coarse cells a section (a MIM pair,
+a switch, two pull-downs and two resistors from the lines) with a row of their off-level
+resistors under the MIM units. The coils stay outside the cell as pi models. a_k and b_k land on
+met3 straps, am_k and bm_k on met4 over the input of each gate resistor, and vr, vdd and vss
+reach every section on met3 straps and met4 buses. The other blocks are schematics.
 
 ![ring_active](ring_active_layout.png)
 
-The drawn block of commit 7b7b27a gives the figures below (`signoff run
-signoff/ring_active.toml`, Magic extraction, capacitance only). DRC is clean with the PDK's
-KLayout deck and Magic's full rules, and LVS matches in netgen.
+The drawn block of commit 4a2de34 gives the figures below (`signoff run
+signoff/ring_active.toml --only drawn` in the work tree, Magic extraction, capacitance only).
+DRC is clean with the PDK's KLayout deck and Magic's full rules, and LVS matches in netgen.
 
 | figure | value |
 |---|---|
-| area | 24,370 um² (305.6 × 79.7 um) |
-| extracted devices | 614 (LVS: 501 after parallel devices merge, 45 ports) |
-| wiring capacitance, all nets | 2,517.1 fF |
-| wire on a, plain and tracking sections | 26.6 and 36.2 fF |
-| wire on b, plain and tracking sections | 37.3 and 51.9 fF |
-| wire on am_k and bm_k | 2.6 fF |
+| area | 16,471 um² (258.9 × 63.6 um) |
+| extracted devices | 3,096, simulated as 416 after parallel devices merge (LVS: 3,080 devices, 46 ports) |
+| wiring capacitance, all nets | 2,136 fF |
 
-The extracted ring first ran 6.7% slower than its schematic at the centre code, and its tuning
-span shrank from 20.1% to 15.7% (dco bench at tt). The fixed MIM capacitor across the lines was
-removed and the coils' inductance raised from 0.8 to 1.16 nH a section, which centres the bands
-between the top of the slow corner and the bottom of the fast one.
+The coils' inductance is 1.19 nH a section.
 
 ## 8 Open items
 
 The IP is not signed off. The items below are open, and each row or part not yet met or built
 stands in `signoff/pending` with its reason.
 
-- The deterministic jitter through medium hops misses at every corner (134.0 ps at tt, 26.6 ps at ss, lock lost at ff), and medium bits built from 2^n one-micron fingers are not tried.
+- The medium moves as ramps, the steps learned in lock and a coarse move that re-measures its span are not built, and a temperature drift from -40 to 125 °C is held over only 64 to 82 °C in the model's drift run.
 - Random jitter, oscillator phase noise and the flicker comparison are not estimated, because the ISF from charge kicks and the .noise runs at the cycle's bias points are not built.
 - The logic's OpenROAD flow script is not built, so the routed logic has no DRC, antenna or slack figures.
 - Only ring_active is drawn, and the other blocks are simulated as schematics with estimated wire loads.
-- A tracking step overshoots its settled value by 12 to 50% and settles over about 5 ns, and the medium bank nodes of a four- or eight-unit bit take over 2 ns.
-- The model's bandwidth at 2 LSB of modulation differs from the 4 LSB figure by 27.2% at tt, 10.6% at ss and 6.9% at ff, against the 10% that shows a linear regime.
-- The medium carry from 7 to 8 shortens two ring periods by about 4 ps (schematic ring at tt, not rerun on the extracted ring).
-- A temperature drift from -40 to 125 °C is held over only 24 to 66 °C in the model's drift run, and the logic bench's drift cases (held 103.6 to 150.7 °C) are listed misses.
-- Supply pushing is -93 to -128 MHz/V.
+- An off coarse node sits 0.12 to 0.20 V below ground 3 ns after its bit turns off, and the coarse step spreads by 1.41 between ss and ff.
+- A tracking step read 1 ns after its change is 12% long at ff as read, through vr's move after the change; with the codes referred to a common vr it is within 2.1%.
+- The medium carry's bits reach mid-rail at unequal times (1.45 to 2.72 ns, scratch run of bank_drv alone).
+- The model's bandwidth at 2 LSB of modulation differs from the 4 LSB figure by 7.8% at tt, 6.6% at ss and 11.2% at ff, against the 10% that shows a linear regime.
 - The worst lane duty cycle is 46.2% at ss, -40 °C and 1.71 V (schematic), and a low-Vt lane driver is not run at the corners.
-- At ss transistors with low resistors and capacitors the header leaves saturation (margin -0.037 V) and an off bank node rises 0.065 V above the supply (schematic).
-- An off coarse bank node sits below ground for some nanoseconds after its bit turns off, and a wider coarse pull-up is not tried.
+- At ss transistors with low resistors and capacitors the header leaves saturation (margin -0.037 V, schematic).
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
-- The crossings of the specification's ranges were run on the schematic ring only and are not rerun on the extracted ring.
-- CI takes longer than its 45 minutes (87 minutes on 8 cores for the clean-clone run of 9629a04).
+- The crossings of the specification's ranges are not rerun on this extracted ring.
+- CI takes longer than its 45 minutes (73 minutes on 8 cores and 429 CPU minutes for the clean-clone run of 4a2de34).

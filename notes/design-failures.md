@@ -615,6 +615,13 @@ block. Figures name the run that showed them.
   Running the two configurations and the logic timing side by side saved less than that. Not
   yet fixed.
 
+- **CI took 103 minutes (clean clone of 5889c56).** Its spec runs took 55 minutes and its faults
+  about 40, the reversed tracking bus rerunning the model bench (19 to 20 minutes a corner) at
+  every corner. Fixes: the model fit's second run shorter and beside the first, the settle fit
+  from the running vr at the codes found before, and `make test` beside sign-off. The clean-clone
+  run of the next commit took 73 minutes and 429 CPU minutes (spec runs 51, faults 22), still
+  over the 45 minutes and 300 CPU minutes (open, ci_time).
+
 ## Benches in any folder
 
 - **The model and loop benches failed in a folder whose path holds a capital letter.** Their
