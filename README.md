@@ -77,10 +77,11 @@ of modulation differs from the 4-LSB one by 7.8, 6.6 and 11.2%.
 wires, 5% derate): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
 at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
-The crossings of the specification's ranges were run on the schematic ring only (`make
-crossings`, outside CI; `notes/crossings.md`), except the dco bench at ss, -40 C, 1.71 V on the
-extracted ring with the unit-cell banks and the shared coarse devices: its coarse overlap was
--0.22% at coarse 3 to 4. They are not rerun on this ring (`signoff/pending`, coarse_step).
+The crossings of the specification's ranges were run once on this extracted ring (`make
+crossings`, outside CI, commit 4a2de34; `notes/crossings.md`). With high passives and cold the
+coarse overlap is negative (-0.655% at ss, -40 C, 1.71 V and -0.367% at ff, -40 C, 1.89 V) and
+the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation
+(-0.052 V); each is on `signoff/pending`.
 
 ## Sign-off
 
@@ -255,12 +256,12 @@ The coils' Ls is 1.19 nH a section.
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
 What does not work or is open: an off coarse node falls 0.12 to 0.20 V below ground in the
-first ns after a turn-off; the coarse step is 2.10, 2.44 and 1.74% against 2.0 to 2.4%, with
-equal units but a spread of 1.41 between ss and ff; the tracking step read 1 ns after a change
-is 12% long at ff as read, through vr's move; the medium ramps and the steps learned in lock
-are not built, and a drift from -40 to 125 C is held over only 64 to 82 C; the bandwidth at
+first ns after a turn-off; the coarse step follows the PDK's MIM corner (2.10, 2.44 and 1.74%
+against 2.0 to 2.4%, with equal units), and with high passives and cold the coarse overlap is
+negative and the medium step error 26 to 33% (crossings); the tracking step read 1 ns after a
+change is 12% long at ff as read, through vr's move; the medium ramps and the steps learned in
+lock are not built, and a drift from -40 to 125 C is held over only 64 to 82 C; the bandwidth at
 2 LSB of modulation differs from the 4-LSB one by 11.2% at ff; the medium carry's bits move at
-unequal times; the worst lane duty cycle is 46.2% at ss, -40 C (schematic); at ss transistors
-with low resistors and capacitors the header leaves saturation (schematic); CI takes longer than
-its 45 minutes. Each is in
-`notes/design-failures.md` and, where it is not a row once met, on the pending list.
+unequal times; the worst lane duty cycle is 47.0% at ss, -40 C; at ss transistors with low
+resistors and capacitors the header leaves saturation; CI takes longer than its 45 minutes.
+Each is in `notes/design-failures.md` and, where it is not a row once met, on the pending list.

@@ -292,8 +292,7 @@ stands in `signoff/pending` with its reason.
 - A tracking step read 1 ns after its change is 12% long at ff as read, through vr's move after the change; with the codes referred to a common vr it is within 2.1%.
 - The medium carry's bits reach mid-rail at unequal times (1.45 to 2.72 ns, scratch run of bank_drv alone).
 - The model's bandwidth at 2 LSB of modulation differs from the 4 LSB figure by 7.8% at tt, 6.6% at ss and 11.2% at ff, against the 10% that shows a linear regime.
-- The worst lane duty cycle is 46.2% at ss, -40 °C and 1.71 V (schematic), and a low-Vt lane driver is not run at the corners.
-- At ss transistors with low resistors and capacitors the header leaves saturation (margin -0.037 V, schematic).
+- The worst lane duty cycle is 47.0% at ss, -40 °C and 1.71 V (extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
-- The crossings of the specification's ranges are not rerun on this extracted ring.
+- At the crossings with high passives and -40 °C the coarse overlap is negative (-0.655% and -0.367%) and the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation (margin -0.052 V); the coarse step follows the PDK's MIM corner (1.65 to 2.69%).
 - CI takes longer than its 45 minutes (73 minutes on 8 cores and 429 CPU minutes for the clean-clone run of 4a2de34).

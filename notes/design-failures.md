@@ -701,9 +701,13 @@ block. Figures name the run that showed them.
   in the first ns after a turn-off, or an on-state level near the line's mean.
 - **The coarse step spreads by 1.41 between ss and ff (open).** With 2.5 by 3.0 um MIM it read
   1.83, 2.13 and 1.51% (tt, ss, ff), with 2.5 by 3.4 um 2.10, 2.44 and 1.74% (dco bench,
-  extracted), the same ss to ff ratio as the bank with shared devices (1.98 to 1.38%). So no unit
-  size puts all three corners inside 2.0 to 2.4%, and removing the shared pull-ups did not change
-  the spread. Cause not found.
+  extracted), the same ss to ff ratio as the bank with shared devices (1.98 to 1.38%). Cause: the
+  step follows the kit's MIM corner, which the MOS cells of the line do not follow. At the four
+  crossings it read 2.69 and 2.63% with high capacitors and 1.65 and 1.66% with low ones,
+  whatever the transistors and the temperature (make crossings, extracted ring), and the ss and
+  ff corners carry high and low passives. So no MIM unit size puts all three corners inside 2.0
+  to 2.4% (open). With high capacitors and cold, the step outran the medium span: coarse overlap
+  -0.655% at ss, -40 C, 1.71 V and -0.367% at ff, -40 C, 1.89 V.
 - **The resistor row adds 14 um to every section.** ring_active grew from 12,718 to 16,471 um2
   (section 32.30 by 63.53 um, pitch unchanged); resistors under the MIM were not tried.
 
