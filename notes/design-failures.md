@@ -378,6 +378,18 @@ block. Figures name the run that showed them.
   div32 edges** (settle, tt, against six and six before). The start code, the target and the
   divider delay agreed with the longer fit to 0.01 ps; noted, not mended.
 
+- **The settle fit's centre-code window held too few periods at ss** ("no 10 periods of smp4",
+  settle bench at ss on the ring with the coarse cells). Cause: a window was sized from 95% of the
+  last stage's frequency, and the centre code after the first codes (coarse 2 to 4, two coarse
+  steps of 2.4%) runs 4% slower. Fix: a stage that moves the coarse or medium code is sized at
+  the lowest band (2.5 GHz), a tracking stage at 95% of the last one.
+- **The settle fit's search ended at coarse 2, medium 0 at ss, 3.189 GHz at its top** (preset
+  word -8.6, same bench). Cause: the one medium correction clamped at medium 0, where the next
+  coarse band was needed. Fix: up to three corrections, each moving the coarse code by one and
+  the medium code by the estimated medium steps of a coarse step when it runs past either end
+  of the medium bank; the search then found coarse 1, medium 11 (3.2010 GHz) and the bench met
+  settle_corners at ss.
+
 ## Loop bench
 
 - **Ring never started in the loop deck.** Pass 1 at tt: PH0 flat, 0.4 mA from the supply. The
