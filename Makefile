@@ -6,6 +6,9 @@
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs)
 #   make crossings        each block's shortest bench at the crossings (outside CI)
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
+#   make ring-noise-CORNER, sampler-noise-CORNER   the model bench's noise pieces alone at one corner
+#   make isf-full         the full impulse-sensitivity run at every corner (outside CI)
+#   make flow             the logic through the kit's stock OpenROAD flow alone
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
 BENCHES := loop model logic dco div settle tdc saff reset dco_tdc startup taps
@@ -69,8 +72,11 @@ test: build
 	run startup /usr/bin/python3 benches/startup/test_measure.py; \
 	run taps /usr/bin/python3 benches/taps/test_taps.py; \
 	run merge /usr/bin/python3 layout/test_merge_parallel.py; \
+	run sampler /usr/bin/python3 benches/noise/test_sampler_noise.py; \
+	run ring_noise /usr/bin/python3 benches/noise/test_ring_noise.py; \
+	run flow /usr/bin/python3 flow/test_figures.py; \
 	wait; \
-	suites="tools rtl model fit loop settle dco_tdc dco_track startup taps merge"; failed=""; \
+	suites="tools rtl model fit loop settle dco_tdc dco_track startup taps merge sampler ring_noise flow"; failed=""; \
 	for s in $$suites; do echo "== $$s"; cat build/test/$$s.log; done; \
 	echo "== results"; \
 	for s in $$suites; do \
@@ -111,6 +117,28 @@ sim-$(1)-$(2): build
 	signoff sim $(CONFIG) $(1) --corner $(corner_$(2))
 endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call SIM_RULE,$(b),$(c)))))
+
+# ---- noise pieces of the model bench ----------------------------------------------------
+# The model bench runs them beside its fit; these targets run one alone at one corner.
+NOISE_CONFIG := benches/noise.toml
+define NOISE_RULE
+.PHONY: ring-noise-$(1) sampler-noise-$(1)
+ring-noise-$(1): build
+	signoff sim $(NOISE_CONFIG) ring_noise --corner $(corner_$(1)) --out build/noise/ring-$(1)
+sampler-noise-$(1): build
+	signoff sim $(NOISE_CONFIG) sampler_noise --corner $(corner_$(1)) --out build/noise/sampler-$(1)
+endef
+$(foreach c,$(CORNERS),$(eval $(call NOISE_RULE,$(c))))
+
+# The full form of the ring's impulse sensitivity (outside CI); its figures are recorded in
+# notes/noise.md beside the short form's.
+.PHONY: isf-full
+isf-full: build
+	mkdir -p build/noise; set -o pipefail; signoff sim $(NOISE_CONFIG) isf_full --corner $(corner_tt),$(corner_ss),$(corner_ff) -j 3 --out build/noise/isf-full 2>&1 | tee build/noise/isf-full.log
+
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --out build/flow-only
 
 clean:
 	rm -rf build tools/build

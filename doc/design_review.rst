@@ -15,7 +15,8 @@ loop iteration or a short probe run. R1 to R15 are the findings on the plan and 
 cases of its second reading. F1 to F17 are those on the first transistor loop and the logic, P1
 to P5 those on the pipelined logic, and G1 to G12 those on the corners, the logic and model, and
 the layout. V1 to V5 are those on the plan for the banks, the medium ramps and the
-deterministic-jitter run. Severity is high where the case breaks a binding row or the sign-off,
+deterministic-jitter run. H5 to H7 and W3 are those of the fourth review and of the changed plan
+after it that bear on the noise estimate, the flow and CI time. Severity is high where the case breaks a binding row or the sign-off,
 medium where it breaks a budget, and low otherwise. The table gives the state of the work tree
 at the commit that carries it.
 
@@ -328,3 +329,23 @@ at the commit that carries it.
      - high
      - Each coarse cell's nodes take their off level from their own line through a 46 kohm kit resistor (circuits/ring_section.sp, coarse_cell), so a settled off node sits inside the line's swing; dco_bank_excursion judges below ground too. Open: read 3 ns after a turn-off, a coarse node is still 0.12 to 0.20 V below ground.
      - dco bench dco_bank_excursion (pending).
+   * - H5
+     - The noiseless loop takes most of the 1.2 ps random-jitter budget (the model's trace read 1.15 ps at tt, 1.08 at ss and 1.10 at ff from 10 kHz to 50 MHz).
+     - high
+     - The model carries seeded noise sized from the benches (white and flicker frequency noise of the ring, the TDC's threshold jitter, CKREF's edge jitter) and prints rj_ps with each source's share and the noiseless share. Open: the estimate exceeds the budget at tt; a latency of two cycles read about 0.19 ps less in a scratch copy but missed setup by 6.14 ns at the slowest library, so it is not taken (pending: rj_budget).
+     - model bench rj_ps and its shares at every corner; model/tests/test_noise.cpp; the latency-two copy in notes/design-failures.md.
+   * - H6
+     - CI's time depends on the machine, and the noise benches and the flow must fit it.
+     - high
+     - The noise pieces run beside the model bench's fit (benches/model/run.sh); the flow runs once, on four cores, beside the benches. Open: CI's goal of 45 minutes and 300 CPU minutes (pending: ci_time).
+     - CI's printed minutes and CPU minutes.
+   * - H7
+     - The second-temperature fill of unmeasured codes is written twice, in the fit script and in the model's fit reader.
+     - medium
+     - The fit script writes the formed values into the fit file, and the model's reader requires a number on every table line; the committed fits are regenerated with their digest.
+     - model/tests/test_fit.cpp (a "-" in a table fails); benches/model/test_fit.py; tests/cases/model/fit_*.txt from scripts/gen_fits.sh.
+   * - W3
+     - An impulse-sensitivity run of 20 to 50 kicks takes 30 minutes to 2 hours a corner, twice over with the zero-offset ring.
+     - medium
+     - CI runs a short form in parallel short runs (benches/noise/ring_noise.py); the full form runs once outside CI (make isf-full) and is compared with it in notes/noise.md.
+     - model bench at every corner (short form); notes/noise.md (full form at tt).

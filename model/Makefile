@@ -16,9 +16,9 @@ LOGIC     := $(shell MAKEFLAGS= $(MAKE) -s --no-print-directory -C $(RTL_DIR) \
                  --eval='kr-print-logic: ; @echo $$(LOGIC)' kr-print-logic)
 LOGIC_SV  := $(addprefix $(RTL_DIR)/,$(addsuffix .sv,$(LOGIC)))
 
-CORE      := fit_file dco measure
+CORE      := fit_file dco measure noise
 LOOP      := loop figures cases
-TESTS     := test_fit test_measure test_loop
+TESTS     := test_fit test_measure test_loop test_noise
 
 # ---- tools -----------------------------------------------------------------
 
@@ -61,7 +61,7 @@ $(BUILD)/kr_model: src/kr_model.cpp $(CORE_OBJ) $(LOOP_OBJ) $(VL_LIBS)
 $(BUILD)/test_fit $(BUILD)/test_measure: $(BUILD)/%: tests/%.cpp $(CORE_OBJ)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(CORE_OBJ)
 
-$(BUILD)/test_loop: tests/test_loop.cpp $(CORE_OBJ) $(LOOP_OBJ) $(VL_LIBS)
+$(BUILD)/test_loop $(BUILD)/test_noise: $(BUILD)/%: tests/%.cpp $(CORE_OBJ) $(LOOP_OBJ) $(VL_LIBS)
 	$(CXX) $(CXXFLAGS) -Isrc $(VL_INC) -o $@ $< $(CORE_OBJ) $(LOOP_OBJ) $(VL_LIBS) -pthread
 
 # Every test runs even after a failure, and the target fails at the end if any failed.

@@ -23,8 +23,37 @@ if [ ! -x "$model" ]; then
     exit 1
 fi
 
-/usr/bin/python3 "$root/benches/model/fit.py" --root "$root" --out "$SIGNOFF_DIR/model.fit"
+# ---- block fit and noise estimates, side by side
+# Each piece writes its own log; the logs are printed in order once all have ended, so every
+# figure appears once on stdout.
+piece() {
+    case $1 in
+        fit)           /usr/bin/python3 "$root/benches/model/fit.py" --root "$root" --out "$SIGNOFF_DIR/model.fit" ;;
+        ring_noise)    /usr/bin/python3 "$root/benches/noise/ring_noise.py" --out "$SIGNOFF_DIR/ring_noise.txt" ;;
+        sampler_noise) /usr/bin/python3 "$root/benches/noise/sampler_noise.py" --out "$SIGNOFF_DIR/sampler_noise.txt" ;;
+    esac
+}
+pieces=(fit ring_noise sampler_noise)
+pids=()
+for name in "${pieces[@]}"; do
+    piece "$name" > "$SIGNOFF_DIR/piece_$name.txt" 2>&1 &
+    pids+=($!)
+done
+failed=()
+for i in "${!pieces[@]}"; do
+    wait "${pids[$i]}" || failed+=("${pieces[$i]}")
+done
+for piece in "${pieces[@]}"; do
+    cat "$SIGNOFF_DIR/piece_$piece.txt"
+done
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "model: ${failed[*]} failed" >&2
+    exit 1
+fi
 
+# ---- loop model, with the noise of the ring and the samplers
+cat "$SIGNOFF_DIR/ring_noise.txt" "$SIGNOFF_DIR/sampler_noise.txt" > "$SIGNOFF_DIR/noise.txt"
 ring=$(awk '$1 == "source" { print $2; exit }' "$SIGNOFF_DIR/model.fit")
 echo "model: the figures below come from the loop model fitted to the $ring ring's transistors at $SIGNOFF_CORNER"
-"$model" --fit "$SIGNOFF_DIR/model.fit" figures
+echo "model: rj_ps and its shares are estimates from the ISF and .noise fed to the model"
+"$model" --fit "$SIGNOFF_DIR/model.fit" --noise "$SIGNOFF_DIR/noise.txt" figures

@@ -325,37 +325,48 @@ fails(lambda: fit.second_table(corner, {2: 3.2e9}), "one measured code fails")
 fails(lambda: fit.second_table({0: 3.2e9, 1: 3.2e9, 2: 3.1e9}, {0: 3.1e9, 1: 3.1e9}),
       "two measured codes at one corner frequency fail")
 
-# The fit file leaves the codes out with '-' and reads them formed. The ratios of the tables
-# above are nearly linear in the corner frequency, so the formed codes come within 1.5% of a
-# medium step (4.8 MHz) and 0.4% of a tracking step (0.48 MHz) of the full second table.
+# The codes left out at 77 C are formed before the file is written, and the file holds a
+# number in every table line. The ratios of the tables above are nearly linear in the corner
+# frequency, so the formed codes come within 1.5% of a medium step (4.8 MHz) and 0.4% of a
+# tracking step (0.48 MHz) of the full second table.
 partial = {key: f for key, f in hot.items()
            if key[0] == "coarse" or (key[0] == "medium" and key[1] in fit.SECOND_MEDIUM)
            or (key[0] == "track" and key[1] in fit.SECOND_TRACK)}
-text_partial = fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, measured["freq"]), (77.0, partial)], measured)
-check("medium        5  3219200000.000000 -\n" in text_partial
-      and "track         15 3195520000.000000 3196640000.000000\n" in text_partial,
-      "codes left out at 77 C written as '-'")
-second = fit.read_fit(text_partial)["tables"][1]
+full, formed_codes = fit.second_frequencies(measured["freq"], partial)
+check(formed_codes == {"coarse": [], "medium": [1, 2, 3, 5, 6, 7, 9, 10, 11, 13, 14, 15],
+                       "track": [1, 2, 4, 8]}, f"codes formed at 77 C listed by bank: {formed_codes}")
+check(all(full[key] == f for key, f in partial.items()) and len(full) == len(measured["freq"]),
+      "measured codes pass through and every code of the corner's table is filled")
+text_formed = fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, measured["freq"]), (77.0, full)], measured,
+                           [fit.formed_note(77.0, formed_codes)])
+check("# at 77 C medium 1 2 3 5 6 7 9 10 11 13 14 15; track 1 2 4 8 are formed by benches/model/fit.py"
+      in text_formed and "track         15 3195520000.000000 3196640000.000000\n" in text_formed
+      and not re.search(r"(?m)^[a-z].* -$", text_formed),
+      "the file names the formed codes in a comment and writes a number for each")
+second = fit.read_fit(text_formed)["tables"][1]
 check(all(abs(second["medium"][m] - hot[("medium", m)]) < 70e3 for m in range(16))
       and all(abs(second["track"][k] - hot[("track", k)]) < 2e3 for k in fit.TRACK_CODES),
       "formed medium and tracking codes within 70 and 2 kHz of the full second table")
 check(abs(second["medium"][14] - 3.2e9 * (1 - 0.0015 * 6)) > 10e3,
       "medium 14 formed, not copied from the full table")
-fails(lambda: fit.read_fit(text_partial.replace("medium        0  3251200000.000000",
-                                                "medium        0  -")), "a corner frequency left out fails")
-fails(lambda: fit.read_fit(text_partial.replace(
-          "medium        0  3251200000.000000 3238400000.000000",
-          "medium        0  3251200000.000000 -").replace(
-          "medium        4  3225600000.000000 3219200000.000000",
-          "medium        4  3225600000.000000 -").replace(
-          "medium        12 3174400000.000000 3180800000.000000",
-          "medium        12 3174400000.000000 -")),
-      "a bank measured at one code at 77 C fails")
-fails(lambda: fit.read_fit(text_partial.replace("tap           3  0.207500", "tap           3  -")),
-      "a threshold left out fails")
-fails(lambda: fit.read_fit(text_partial.replace(" -\n", " --\n", 1)), "a garbled mark fails")
-fails(lambda: fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, partial), (77.0, partial)], measured),
+check(abs(second["medium"][5] - round(full[("medium", 5)], 6)) < 1e-6,
+      "a formed code read back as written")
+fails(lambda: fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, measured["freq"]), (77.0, partial)], measured),
+      "a second table with codes missing is not written")
+fails(lambda: fit.fit_text("tt_27C_1v80", "extracted", 4, [(27.0, partial), (77.0, full)], measured),
       "a corner table with codes missing is not written")
+fails(lambda: fit.second_frequencies(measured["freq"], {key: f for key, f in partial.items()
+                                                        if key not in (("medium", 0), ("medium", 4), ("medium", 12))}),
+      "a bank measured at one code at 77 C fails")
+fails(lambda: fit.second_frequencies(measured["freq"], {**partial, ("track", 3): 3.2e9}),
+      "a code measured at 77 C outside the corner's table fails")
+fifth = [line for line in text_formed.splitlines() if line.startswith("medium        5 ")][0]
+fails(lambda: fit.read_fit(text_formed.replace(fifth, fifth.rsplit(" ", 1)[0] + " -")),
+      "a '-' for a second-temperature frequency fails")
+fails(lambda: fit.read_fit(text_formed.replace(fifth, "medium        5  - " + fifth.split()[-1])),
+      "a '-' for a corner frequency fails")
+fails(lambda: fit.read_fit(text_formed.replace("tap           3  0.207500", "tap           3  -")),
+      "a threshold left out fails")
 
 # ---- second temperature, 50 C towards the far end of -40 to 125 C
 check(fit.second_temperature(27.0) == 77.0 and fit.second_temperature(125.0) == 75.0

@@ -82,4 +82,13 @@ uint16_t Dco::sample(double phase, bool backward) const {
     return word;
 }
 
+uint16_t Dco::sample(const std::array<double, kTaps>& phases, bool backward) const {
+    uint16_t word = 0;
+    for (int k = 0; k < kTaps; ++k) {
+        const double p = backward ? -phases[k] : phases[k];
+        if (frac(p - fit_.rise[k]) < frac(fit_.fall[k] - fit_.rise[k])) word |= uint16_t(1u << k);
+    }
+    return word;
+}
+
 }  // namespace kr

@@ -36,6 +36,7 @@ public:
     // Tap K reads 1 when frac(phase - RISE_K) < frac(FALL_K - RISE_K); a backward ring
     // reads -phase.
     uint16_t sample(double phase, bool backward) const;
+    uint16_t sample(const std::array<double, kTaps>& phases, bool backward) const;   // tap K at phases[K]
 
     const Fit& fit() const { return fit_; }
 

@@ -238,6 +238,13 @@ TieRun tie_through_hops(Loop& loop) {
     return run;
 }
 
+// Largest power of two within a quarter of the record
+long rj_segment(long cycles) {
+    long segment = 16;
+    while (2 * segment <= cycles / 4) segment *= 2;
+    return segment;
+}
+
 double monitor_error(const Fit& fit, uint64_t seed, int target, double& worst_fed_ps, long& cycles) {
     // Thresholds T0/16 apart from tap 0's plus the stated errors, each tap keeping its own duty
     Fit fed = fit;
@@ -380,9 +387,82 @@ int run_figures(const Fit& fit, const FigureOptions& options) {
         cycles += run.cycles;
     }
 
+    // ---- random jitter, every source and each alone ----
+    if (wanted(options, "rj")) {
+        if (!options.noise) throw std::runtime_error("figure group rj needs a noise file");
+        const NoiseFile& noise = *options.noise;
+        const uint64_t seed = options.seed + 4;
+        const struct {
+            const char* name;
+            unsigned sources;
+        } runs[] = {{"rj_ps", kEverySource},
+                    {"rj_ps_dco_white", kDcoWhite},
+                    {"rj_ps_dco_flicker", kDcoFlicker},
+                    {"rj_ps_tdc", kTdcThreshold},
+                    {"rj_ps_ref", kRefEdge},
+                    {"rj_ps_noiseless", 0}};
+        long segment = 0;
+        for (const auto& each : runs) {
+            const RjRun run = rj_run(fit, noise_config(noise, each.sources, seed), options.target, kRjCycles);
+            print_figure(each.name, run.rj_s * 1e12);
+            segment = run.segment;
+            cycles += run.cycles;
+        }
+        std::printf("rj: rj_ps is an estimate from the ISF and .noise fed to the model (%s: white FM "
+                    "%.1f dBc/Hz at 1 MHz, %.2f fs a DCO period; flicker FM %.1f dBc/Hz at 100 kHz; TDC "
+                    "threshold %.0f fs; CKREF edge %.0f fs); the reference source is taken as noiseless; "
+                    "each rj_ps_SOURCE is a run with that source alone, and rj_ps_noiseless, with none, "
+                    "holds the TDC quantization, the dither and the limit cycle alone and is no random "
+                    "jitter; every run has the same seed and records %ld locked cycles from %ld after "
+                    "lock, the DCO's time error at each reference edge, whose Welch spectrum (Hann, %ld-cycle "
+                    "segments overlapping by half) is integrated from 10 kHz to 50 MHz\n",
+                    noise.path.c_str(), noise.white_fm_dbc_1mhz,
+                    period_jitter_s(noise.white_fm_dbc_1mhz, kWhiteOffsetHz, noise.f0_hz) * 1e15,
+                    noise.flicker_fm_dbc_100khz, noise.tdc_jitter_s * 1e15, noise.ref_jitter_s * 1e15,
+                    kRjCycles, kRjSettleCycles, segment);
+    }
+
     const double cpu = static_cast<double>(std::clock() - cpu_start) / CLOCKS_PER_SEC;
     if (cycles > 0) print_figure("model_s_per_cycle", cpu / cycles);
     return problems;
+}
+
+// ---- random jitter ---------------------------------------------------------
+
+LoopConfig noise_config(const NoiseFile& noise, unsigned sources, uint64_t seed) {
+    LoopConfig config;
+    config.seed = seed;
+    if (sources & kDcoWhite)
+        config.period_jitter_s = period_jitter_s(noise.white_fm_dbc_1mhz, kWhiteOffsetHz, noise.f0_hz);
+    if (sources & kDcoFlicker)
+        config.flicker_s_y = flicker_s_y(noise.flicker_fm_dbc_100khz, kFlickerOffsetHz, noise.f0_hz);
+    if (sources & kTdcThreshold) config.sample_jitter_s = noise.tdc_jitter_s;
+    if (sources & kRefEdge) config.ref_jitter_s = noise.ref_jitter_s;
+    return config;
+}
+
+RjRun rj_run(const Fit& fit, const LoopConfig& config, int target, long cycles) {
+    if (cycles < 64) throw std::runtime_error("rj run: the record needs at least 64 cycles");
+    RjRun run;
+    Loop loop(fit, config);
+    if (!start_loop(loop, Presets{0, 0, 0, target}, false, kColdStartCycles).locked)
+        throw std::runtime_error("rj run: no lock within 200 us");
+
+    std::vector<double> error;
+    const long lock_edge = loop.edge();
+    for (long n = 0; n < kRjSettleCycles + cycles; ++n) {
+        loop.step();
+        if (!loop.locked() || loop.lock_lost() || loop.slip())
+            throw std::runtime_error("rj run: lock lost " + std::to_string(loop.edge() - lock_edge) +
+                                     " cycles after lock, so no figure");
+        if (n >= kRjSettleCycles) error.push_back(output_time_error(loop));
+    }
+
+    run.segment = rj_segment(cycles);
+    const Spectrum spectrum = welch_psd(error, 1 / loop.reference().period_s, run.segment);
+    run.rj_s = band_rms(spectrum, kRjLowHz, kRjHighHz);
+    run.cycles = loop.edge();
+    return run;
 }
 
 // ---- cold-start trace ------------------------------------------------------

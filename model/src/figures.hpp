@@ -56,11 +56,40 @@ struct DriftRun {
 };
 DriftRun drift_full_range(const Fit& fit, uint64_t seed, int target);
 
+// ---- random jitter ---------------------------------------------------------
+
+enum NoiseSource : unsigned {
+    kDcoWhite     = 1 << 0,
+    kDcoFlicker   = 1 << 1,
+    kTdcThreshold = 1 << 2,
+    kRefEdge      = 1 << 3,
+    kEverySource  = kDcoWhite | kDcoFlicker | kTdcThreshold | kRefEdge,
+};
+
+constexpr long   kRjCycles       = 1 << 17;
+constexpr long   kRjSettleCycles = 5000;       // after lock, before the record
+constexpr double kRjLowHz        = 10e3;
+constexpr double kRjHighHz       = 50e6;
+
+// A loop configuration with the listed sources sized from the noise file
+LoopConfig noise_config(const NoiseFile& noise, unsigned sources, uint64_t seed);
+
+// Cold start, lock, kRjSettleCycles, then `cycles` locked cycles of the DCO's time error at
+// each reference edge; its Welch spectrum (Hann, segments of a quarter of the record,
+// overlapping by half) integrated from kRjLowHz to kRjHighHz. Losing lock throws.
+struct RjRun {
+    double rj_s = 0;
+    long segment = 0;
+    long cycles = 0;                           // every cycle run, the cold start's included
+};
+RjRun rj_run(const Fit& fit, const LoopConfig& config, int target, long cycles);
+
 // Figures, printed as name = value
 struct FigureOptions {
     uint64_t seed = 1;
     int target = 0;
     std::vector<std::string> only;             // empty: all
+    const NoiseFile* noise = nullptr;          // the rj group's sources
 };
 int run_figures(const Fit& fit, const FigureOptions& options);
 

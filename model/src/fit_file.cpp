@@ -58,16 +58,13 @@ void expect_fields(const Cursor& at, const std::vector<std::string>& fields, siz
                 std::to_string(fields.size() - 1));
 }
 
-const std::string kNotMeasured = "-";
-
 int track_index(int code) {
     for (size_t i = 0; i < kTrackPoints.size(); ++i)
         if (kTrackPoints[i] == code) return static_cast<int>(i);
     return -1;
 }
 
-// A table line: its code, then one frequency for each temperature of temp_c. A later
-// temperature's may read kNotMeasured, returned as NaN.
+// A table line: its code, then one frequency for each temperature of temp_c
 std::vector<double> parse_frequencies(const Cursor& at, const std::vector<std::string>& fields,
                                       size_t temperatures) {
     if (temperatures == 0) at.fail("'" + fields[0] + "' comes before temp_c");
@@ -76,43 +73,8 @@ std::vector<double> parse_frequencies(const Cursor& at, const std::vector<std::s
                 std::to_string(temperatures) + " frequencies, one for each temperature of temp_c, found " +
                 std::to_string(fields.size() < 2 ? 0 : fields.size() - 2));
     std::vector<double> out;
-    for (size_t i = 2; i < fields.size(); ++i) {
-        if (fields[i] != kNotMeasured) {
-            out.push_back(parse_frequency(at, fields[i]));
-        } else if (i == 2) {
-            at.fail("the corner's frequency of '" + fields[0] + " " + fields[1] + "' must be measured");
-        } else {
-            out.push_back(std::nan(""));
-        }
-    }
+    for (size_t i = 2; i < fields.size(); ++i) out.push_back(parse_frequency(at, fields[i]));
     return out;
-}
-
-// Codes of one bank not measured at the second temperature (NaN there) take the ratio of the
-// two tables linear in the corner's frequency between the measured codes on either side, and
-// beyond the outermost ones along their segment.
-template <size_t N>
-void form_second(const std::string& path, const std::string& bank, const std::array<double, N>& corner,
-                 std::array<double, N>& second) {
-    std::vector<std::pair<double, double>> points;    // corner frequency, ratio
-    for (size_t k = 0; k < N; ++k)
-        if (!std::isnan(second[k])) points.emplace_back(corner[k], second[k] / corner[k]);
-    std::sort(points.begin(), points.end());
-    if (points.size() < 2)
-        throw FitError(path + ": " + bank + ": " + std::to_string(points.size()) +
-                       " code measured at the second temperature, at least two needed");
-    for (size_t i = 1; i < points.size(); ++i)
-        if (points[i].first <= points[i - 1].first)
-            throw FitError(path + ": " + bank + ": two codes measured at the second temperature share a corner frequency");
-    for (size_t k = 0; k < N; ++k) {
-        if (!std::isnan(second[k])) continue;
-        const double f = corner[k];
-        size_t i = 0;
-        while (i + 2 < points.size() && points[i + 1].first < f) ++i;
-        const auto [f0, r0] = points[i];
-        const auto [f1, r1] = points[i + 1];
-        second[k] = f * (r0 + (r1 - r0) * (f - f0) / (f1 - f0));
-    }
 }
 
 }  // namespace
@@ -246,13 +208,6 @@ Fit read_fit(const std::string& path, Temperatures temperatures) {
             throw FitError(path + " line " + std::to_string(at.line) + " (end of file): '" + key +
                            "' appears " + std::to_string(have) + " times, needs " +
                            std::to_string(count));
-    }
-
-    // ---- second temperature's codes not measured ----
-    for (size_t k = 1; k < fit.tables.size(); ++k) {
-        form_second(path, "coarse", fit.tables[0].coarse, fit.tables[k].coarse);
-        form_second(path, "medium", fit.tables[0].medium, fit.tables[k].medium);
-        form_second(path, "track", fit.tables[0].track, fit.tables[k].track);
     }
 
     // ---- additivity of the tracking bits ----

@@ -53,9 +53,8 @@ struct Fit {
 // A drift needs tables at two temperatures; the step mode, which never drifts, takes one.
 enum class Temperatures { two, one_or_two };
 
-// Throws FitError naming the file and line. A table line's second-temperature frequency may
-// read "-" (not measured there). Each bank's second table is then formed from its measured
-// codes, with the ratio of the two tables linear in the corner's frequency between them.
+// Throws FitError naming the file and line. Every table line holds a frequency for each
+// temperature; the fit writes the second temperature's unmeasured codes in already formed.
 Fit read_fit(const std::string& path, Temperatures temperatures = Temperatures::two);
 
 }  // namespace kr

@@ -3,12 +3,15 @@
 // ----------------------------------------------------------------------------
 #include "figures.hpp"
 #include "fit_file.hpp"
+#include "noise.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -16,7 +19,7 @@
 namespace {
 
 const char* const kUsage =
-    "usage: kr_model --fit FILE [--seed N] figures [--target K] [--only lock,tie,bw,monitor,drift]\n"
+    "usage: kr_model --fit FILE [--seed N] [--noise FILE] figures [--target K] [--only lock,tie,bw,monitor,drift,rj]\n"
     "       kr_model --fit FILE [--seed N] step --coarse C --medium M (--track T | --track-word W)\n"
     "                --target K --tref-s T --phase0 P --edges N [--e0-lead-s L]\n"
     "       kr_model --fit FILE [--seed N] trace [--target K] [--cycles N]\n"
@@ -90,15 +93,18 @@ int run(const std::vector<std::string>& words) {
         return 0;
     }
 
-    // --fit and --seed may stand anywhere; the rest belongs to the mode
-    std::string fit_path;
+    // --fit, --seed and --noise may stand anywhere; the rest belongs to the mode
+    std::string fit_path, noise_path;
     uint64_t seed = 1;
     std::vector<std::string> rest;
     for (size_t j = 0; j < words.size(); ++j) {
-        if (words[j] == "--fit" || words[j] == "--seed") {
-            if (j + 1 >= words.size()) throw UsageError(words[j] + " needs a value");
-            if (words[j] == "--fit") fit_path = words[++j];
-            else seed = static_cast<uint64_t>(whole("--seed", words[++j]));
+        const std::string& option = words[j];
+        if (option == "--fit" || option == "--seed" || option == "--noise") {
+            if (j + 1 >= words.size()) throw UsageError(option + " needs a value");
+            const std::string& value = words[++j];
+            if (option == "--fit") fit_path = value;
+            else if (option == "--noise") noise_path = value;
+            else seed = static_cast<uint64_t>(whole("--seed", value));
         } else {
             rest.push_back(words[j]);
         }
@@ -106,6 +112,9 @@ int run(const std::vector<std::string>& words) {
     if (fit_path.empty()) throw UsageError("missing --fit");
     if (rest.empty()) throw UsageError("missing mode");
     const std::string mode = rest[0];
+    if (!noise_path.empty() && mode != "figures") throw UsageError("--noise serves the figures mode alone");
+    std::optional<kr::NoiseFile> noise;
+    if (!noise_path.empty()) noise = kr::read_noise(noise_path);
 
     // The step mode never drifts, so the loop bench's fit at the corner's temperature serves it.
     const kr::Fit fit = kr::read_fit(fit_path, mode == "step" ? kr::Temperatures::one_or_two : kr::Temperatures::two);
@@ -119,8 +128,13 @@ int run(const std::vector<std::string>& words) {
         if (options.has("--only")) figures.only = split(options.take("--only"), ',');
         options.finish();
         for (const auto& name : figures.only)
-            if (name != "lock" && name != "tie" && name != "bw" && name != "monitor" && name != "drift")
+            if (name != "lock" && name != "tie" && name != "bw" && name != "monitor" && name != "drift" &&
+                name != "rj")
                 throw UsageError("--only: unknown figure group '" + name + "'");
+        const bool rj = figures.only.empty() ||
+                        std::find(figures.only.begin(), figures.only.end(), "rj") != figures.only.end();
+        if (rj && !noise) throw UsageError("figure group rj needs --noise FILE (or --only without rj)");
+        if (noise) figures.noise = &*noise;
         return kr::run_figures(fit, figures) == 0 ? 0 : 1;
     }
     if (mode == "step") {

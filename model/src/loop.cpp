@@ -6,6 +6,7 @@
 #include "Vkusari_logic.h"
 #include "verilated.h"
 
+#include <array>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -55,7 +56,12 @@ Loop::Loop(const Fit& fit, const LoopConfig& config)
       config_(config),
       context_(std::make_unique<VerilatedContext>()),
       draw_(config.seed),
-      noise_(config.seed ^ 0x9e3779b97f4a7c15ull) {
+      white_(source_seed(config.seed, Stream::dco_white)),
+      threshold_(source_seed(config.seed, Stream::tdc_threshold)),
+      reference_edge_(source_seed(config.seed, Stream::ref_edge)) {
+    if (config.flicker_s_y > 0)
+        flicker_ = std::make_unique<Flicker>(config.flicker_s_y, config.ref_period_s,
+                                             source_seed(config.seed, Stream::dco_flicker));
     reference_.period_s = config.ref_period_s;
     reference_.lead_s = config.first_edge_lead_s;
     if (config.first_edge != 0 && !(config.first_edge == -1 && config.first_edge_lead_s > 0))
@@ -168,12 +174,14 @@ void Loop::apply_codes(const Codes& codes) {
     update_frequency();
 }
 
+// The phase moves f (1 + y) dt, and white period jitter sigma_T adds a random walk of
+// f sigma_T sqrt(N) periods over N periods.
 void Loop::advance(double to) {
     if (to < now_) to = now_;
     if (running_) {
-        double moved = frequency_ * (to - now_);
-        if (config_.period_jitter_s > 0)
-            moved += config_.period_jitter_s * frequency_ * std::sqrt(moved) * normal_(noise_);
+        double moved = frequency_ * (1 + y_) * (to - now_);
+        if (config_.period_jitter_s > 0 && moved > 0)
+            moved += frequency_ * config_.period_jitter_s * std::sqrt(moved) * white_();
         phase_ += moved;
         div_phase_ += moved;
     }
@@ -188,11 +196,20 @@ double Loop::next_div_time() const {
     return now_ + std::max(0.0, next_div_boundary_ - div_phase_) / frequency_;
 }
 
+// Each saff decides at the sampling instant moved by its own threshold jitter.
+uint16_t Loop::sample_taps() {
+    if (config_.sample_jitter_s == 0) return dco_.sample(phase_, backward_);
+    std::array<double, kTaps> phases;
+    for (double& p : phases) p = phase_ + frequency_ * (1 + y_) * config_.sample_jitter_s * threshold_();
+    return dco_.sample(phases, backward_);
+}
+
 void Loop::step() {
     ++edge_;
-    const double rise = reference_.edge_time(edge_);
-    double sample = rise + dco_.fit().sample_delay_s;
-    if (config_.sample_jitter_s > 0) sample += config_.sample_jitter_s * normal_(noise_);
+    if (flicker_) y_ = flicker_->next();
+    double rise = reference_.edge_time(edge_);
+    if (config_.ref_jitter_s > 0) rise = std::max(now_, rise + config_.ref_jitter_s * reference_edge_());
+    const double sample = rise + dco_.fit().sample_delay_s;
     schedule(rise, Kind::RefRise);
     schedule(sample, Kind::Sample);
     // E0 is a pulse half its lead wide, as the transistor deck drives it, so its falling edge
@@ -231,7 +248,7 @@ void Loop::step() {
             eval();
             return;
         case Kind::Sample:
-            top_->tdc_q = running_ ? dco_.sample(phase_, backward_) : 0;
+            top_->tdc_q = running_ ? sample_taps() : 0;
             eval();
             break;
         case Kind::RefFall:

@@ -4,6 +4,7 @@
 #pragma once
 
 #include "dco.hpp"
+#include "noise.hpp"
 
 #include <cstdint>
 #include <memory>
@@ -70,8 +71,10 @@ struct LoopConfig {
     bool     backward          = false;        // every start of the ring turns it backwards
     double   start_time_s      = 30e-9;        // bias_en rising to a running ring
     double   div_offset        = -1;           // div_clk rises where phase + offset crosses 32j; < 0 draws it
-    double   period_jitter_s   = 0;            // white DCO period jitter a cycle (noise hook, off)
-    double   sample_jitter_s   = 0;            // saff sampling-instant jitter (noise hook, off)
+    double   period_jitter_s   = 0;            // white FM: rms jitter of each DCO period
+    double   flicker_s_y       = 0;            // flicker FM: h of S_y(f) = h / f
+    double   sample_jitter_s   = 0;            // rms threshold jitter of each saff sample
+    double   ref_jitter_s      = 0;            // rms jitter of each CKREF rising edge
     double   track_scale       = 1;            // multiplies the tracking weights
 };
 
@@ -157,6 +160,7 @@ private:
     void apply_codes(const Codes& codes);
     double next_div_time() const;
     void update_frequency();
+    uint16_t sample_taps();
 
     Dco dco_;
     LoopConfig config_;
@@ -165,8 +169,11 @@ private:
     std::unique_ptr<Vkusari_logic> top_;
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> queue_;
     std::mt19937_64 draw_;                     // seeded starts and divider state
-    std::mt19937_64 noise_;                    // seeded noise hooks
-    std::normal_distribution<double> normal_{0.0, 1.0};
+
+    // noise sources, each with its own generator
+    Gaussian white_, threshold_, reference_edge_;
+    std::unique_ptr<Flicker> flicker_;
+    double y_ = 0;                             // flicker's fractional frequency this cycle
 
     uint64_t order_ = 0;
     uint64_t events_ = 0;

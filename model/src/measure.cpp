@@ -1,11 +1,12 @@
 // ----------------------------------------------------------------------------
-// measure.cpp   Sine fit, bandwidth, peaking and spreads
+// measure.cpp   Sine fit, bandwidth, peaking, spreads and spectra
 // ----------------------------------------------------------------------------
 #include "measure.hpp"
 
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <complex>
 
 namespace kr {
 
@@ -35,6 +36,29 @@ std::array<double, 4> solve(std::array<std::array<double, 5>, 4> a) {
 void require_finite(const std::vector<double>& values, const char* what) {
     for (double v : values)
         if (!std::isfinite(v)) throw MeasureError(std::string(what) + " holds a value that is not finite");
+}
+
+// In-place radix-2 transform, X_k = sum x_n exp(-j 2 pi k n / N)
+void fft(std::vector<std::complex<double>>& x) {
+    const size_t n = x.size();
+    for (size_t i = 1, j = 0; i < n; ++i) {
+        size_t bit = n >> 1;
+        for (; j & bit; bit >>= 1) j ^= bit;
+        j ^= bit;
+        if (i < j) std::swap(x[i], x[j]);
+    }
+    for (size_t length = 2; length <= n; length <<= 1) {
+        const std::complex<double> turn = std::polar(1.0, -2 * kPi / length);
+        for (size_t start = 0; start < n; start += length) {
+            std::complex<double> w = 1;
+            for (size_t k = 0; k < length / 2; ++k) {
+                const std::complex<double> a = x[start + k], b = w * x[start + k + length / 2];
+                x[start + k] = a + b;
+                x[start + k + length / 2] = a - b;
+                w *= turn;
+            }
+        }
+    }
 }
 
 }  // namespace
@@ -138,6 +162,61 @@ double slope(const std::vector<double>& samples) {
         sxx += (i - mid) * (i - mid);
     }
     return sxy / sxx;
+}
+
+// ---- spectrum --------------------------------------------------------------
+
+Spectrum welch_psd(const std::vector<double>& samples, double rate_hz, size_t segment) {
+    if (segment < 16 || (segment & (segment - 1)) != 0) throw MeasureError("Welch segment must be a power of two, 16 or more");
+    if (samples.size() < segment) throw MeasureError("Welch estimate needs at least one whole segment");
+    if (!(rate_hz > 0)) throw MeasureError("Welch estimate needs a positive sample rate");
+    require_finite(samples, "spectrum input");
+
+    // periodic Hann window and its power sum U
+    std::vector<double> window(segment);
+    double power = 0;
+    for (size_t n = 0; n < segment; ++n) {
+        window[n] = 0.5 * (1 - std::cos(2 * kPi * n / segment));
+        power += window[n] * window[n];
+    }
+
+    Spectrum spectrum;
+    spectrum.step_hz = rate_hz / segment;
+    spectrum.density.assign(segment / 2 + 1, 0.0);
+    std::vector<std::complex<double>> x(segment);
+    const double mid = 0.5 * (segment - 1);
+    for (size_t start = 0; start + segment <= samples.size(); start += segment / 2) {
+        // straight line removed
+        double mean = 0, sxy = 0, sxx = 0;
+        for (size_t n = 0; n < segment; ++n) mean += samples[start + n] / segment;
+        for (size_t n = 0; n < segment; ++n) {
+            sxy += (n - mid) * (samples[start + n] - mean);
+            sxx += (n - mid) * (n - mid);
+        }
+        const double rise = sxy / sxx;
+        for (size_t n = 0; n < segment; ++n)
+            x[n] = window[n] * (samples[start + n] - mean - rise * (n - mid));
+
+        fft(x);
+        for (size_t k = 0; k <= segment / 2; ++k) spectrum.density[k] += 2 * std::norm(x[k]) / (rate_hz * power);
+        ++spectrum.segments;
+    }
+    for (double& d : spectrum.density) d /= spectrum.segments;
+    return spectrum;
+}
+
+double band_rms(const Spectrum& spectrum, double f_low_hz, double f_high_hz) {
+    if (spectrum.density.size() < 2 || !(spectrum.step_hz > 0)) throw MeasureError("band rms of an empty spectrum");
+    const double top = spectrum.step_hz * (spectrum.density.size() - 1);
+    if (!(f_low_hz >= 0 && f_low_hz < f_high_hz && f_high_hz <= top * (1 + 1e-12)))
+        throw MeasureError("band outside the spectrum or upside down");
+    double variance = 0;
+    for (size_t k = 0; k < spectrum.density.size(); ++k) {
+        const double low = std::max({0.0, (k - 0.5) * spectrum.step_hz, f_low_hz});
+        const double high = std::min({top, (k + 0.5) * spectrum.step_hz, f_high_hz});
+        if (high > low) variance += spectrum.density[k] * (high - low);
+    }
+    return std::sqrt(variance);
 }
 
 }  // namespace kr

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// measure.hpp   Sine fit, bandwidth, peaking and spreads
+// measure.hpp   Sine fit, bandwidth, peaking, spreads and spectra
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -39,5 +39,18 @@ Worst worst_difference(const std::vector<double>& read, const std::vector<double
 
 // Least-squares slope of samples against their index
 double slope(const std::vector<double>& samples);
+
+// Single-sided power spectral density by Welch's method: Hann-windowed segments of `segment`
+// samples (a power of two), overlapping by half, each less its own straight line. Bin k stands
+// at k step_hz and spans half a step either side, clipped to 0 and rate / 2.
+struct Spectrum {
+    double step_hz = 0;
+    std::vector<double> density;               // unit^2/Hz, bins 0 to segment / 2
+    int segments = 0;
+};
+Spectrum welch_psd(const std::vector<double>& samples, double rate_hz, size_t segment);
+
+// rms of what lies between f_low and f_high, each bin counted by its share of that band
+double band_rms(const Spectrum& spectrum, double f_low_hz, double f_high_hz);
 
 }  // namespace kr

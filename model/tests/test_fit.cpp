@@ -105,53 +105,6 @@ void swapped_temperatures() {
     near(swapped.frequency(3, 8, 8, 77), 3.2e9, 1, "swapped: the first column now at 77 C");
 }
 
-// The ideal file with the 77 C frequencies left out ("-") except coarse 0 and 7, medium 0 and 8
-// and tracking 0 and 15
-std::vector<std::string> second_left_out(std::vector<std::string> lines) {
-    const std::vector<std::string> kept = {"coarse        0 ", "coarse        7 ", "medium        0 ",
-                                           "medium        8 ", "track         0 ", "track         15 "};
-    for (auto& line : lines) {
-        const bool table = line.rfind("coarse ", 0) == 0 || line.rfind("medium ", 0) == 0 ||
-                           line.rfind("track ", 0) == 0;
-        bool keep = false;
-        for (const auto& prefix : kept) keep = keep || line.rfind(prefix, 0) == 0;
-        if (table && !keep) line = line.substr(0, line.find_last_of(' ')) + " -";
-    }
-    return lines;
-}
-
-// Codes left out at 77 C take the ratio of the two tables, linear in the 27 C frequency.
-void second_formed() {
-    const std::string path = build_dir + "/second_left_out.txt";
-    check::write_lines(path, second_left_out(check::read_lines(ideal_path)));
-    const kr::Fit fit = kr::read_fit(path);
-    const kr::Tables& hot = fit.tables.back();
-
-    // coarse ratio 0.995 at both ends, so every code as the full table
-    near(hot.coarse[3], 3184000000.0, 1e-3, "coarse 3 at 77 C, the ends' common ratio");
-    near(hot.coarse[7], 2903808000.0, 1e-3, "coarse 7 at 77 C passes through");
-
-    // medium 4 halfway between 0 and 8 in the 27 C frequency, medium 12 beyond 8 by half the span
-    const double r0 = 3238400000.0 / 3251200000.0;
-    near(hot.medium[4], 3225600000.0 * (r0 + 1) / 2, 1e-3, "medium 4 at 77 C, ratio halfway");
-    near(hot.medium[4], 3219250393.7, 0.1, "medium 4 at 77 C, known answer");
-    near(hot.medium[12], 3174400000.0 * (1 + 0.5 * (1 - r0)), 1e-3, "medium 12 at 77 C, extrapolated");
-    near(hot.medium[12], 3180648818.9, 0.1, "medium 12 at 77 C, known answer");
-    expect(hot.medium[12] < hot.medium[8] && hot.medium[12] > fit.tables.front().medium[12],
-           "medium 12 at 77 C below medium 8 there and above its 27 C value");
-
-    // tracking 8 from the ends 0 and 15
-    const double t0 = 3205128205.128205, t15 = 3195512820.512821;
-    const double q0 = 3203844613.536243 / t0, q15 = 3196635963.155787 / t15;
-    const double share = (3200000000.0 - t0) / (t15 - t0);
-    near(hot.track_at(8), 3200000000.0 * (q0 + share * (q15 - q0)), 1e-3, "tracking 8 at 77 C");
-    near(hot.track_at(8), 3200001799.6, 0.1, "tracking 8 at 77 C, known answer, 1.8 kHz above the full table");
-
-    const kr::Dco dco(fit);
-    near(dco.drift_per_c(3, 8, 8), -1e-4, 1e-12, "drift of the centre code, -100 ppm/C, as the full file");
-    near(dco.track_weight(3, 77), hot.track_at(8) / hot.track_at(0) - 1, 1e-15, "bit 3's weight at 77 C");
-}
-
 // Tables at one temperature: refused unless the caller takes one, and then no drift.
 void one_temperature() {
     auto lines = check::read_lines(ideal_path);
@@ -250,15 +203,13 @@ void refused_files() {
     expect_refused("garbled_left_out", [&](auto& l) { l[coarse5 - 1] = "coarse        5  3.05e9 --"; },
                    line(coarse5));
     expect_refused("threshold_left_out", [&](auto& l) { l[tap7 - 1] = "tap           7  - 0.9375"; }, line(tap7));
-    expect_refused("one_medium_measured", [&](auto& l) {
-        l = second_left_out(l);
-        for (auto& text : l)
-            if (text.rfind("medium        0 ", 0) == 0) text = text.substr(0, text.find_last_of(' ')) + " -";
-    }, "medium: 1 code measured");
-    expect_refused("no_track_measured", [&](auto& l) {
-        for (auto& text : l)
-            if (text.rfind("track ", 0) == 0) text = text.substr(0, text.find_last_of(' ')) + " -";
-    }, "track: 0 code measured");
+    // the fit writes formed frequencies in, so a mark for a code not measured is refused
+    expect_refused("second_left_out", [&](auto& l) { l[coarse5 - 1] = "coarse        5  3059200000.0 -"; },
+                   line(coarse5));
+    expect_refused("medium_second_left_out", [&](auto& l) { l[medium3 - 1] = "medium        3  3232000000.0 -"; },
+                   line(medium3));
+    expect_refused("track_second_left_out", [&](auto& l) { l[track4 - 1] = "track         4  3202564102.6 -"; },
+                   line(track4));
 
     bool refused = false;
     try {
@@ -331,7 +282,6 @@ int main(int argc, char** argv) {
     known_values();
     interpolation();
     swapped_temperatures();
-    second_formed();
     one_temperature();
     tdc_sampling();
     refused_files();

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <functional>
 #include <limits>
+#include <random>
 
 namespace {
 
@@ -103,11 +104,54 @@ void spreads() {
     expect(refuses([] { kr::slope({1}); }), "one-sample slope refused");
 }
 
+// Welch spectrum integrated over a band: 2^17 samples at 100 MHz in segments of 2^15
+void band_jitter() {
+    const double rate = 100e6;
+    auto sine = [&](double amplitude, double f) {
+        std::vector<double> x(1 << 17);
+        for (size_t n = 0; n < x.size(); ++n) x[n] = amplitude * std::sin(2 * kPi * f * n / rate + 0.3);
+        return x;
+    };
+    auto rms = [&](const std::vector<double>& x, double low, double high) {
+        return kr::band_rms(kr::welch_psd(x, rate, 1 << 15), low, high);
+    };
+
+    // 2 ps at 1.2345 MHz is 1.414 ps rms; at 1 kHz, below the band, it is not counted
+    const auto inside = sine(2e-12, 1.2345e6);
+    const auto below = sine(2e-12, 1e3);
+    near(rms(inside, 10e3, 50e6), std::sqrt(2.0) * 1e-12, 0.01e-12, "sine inside 10 kHz to 50 MHz counted whole");
+    near(rms(sine(2e-12, 30e3), 10e3, 50e6), std::sqrt(2.0) * 1e-12, 0.02e-12, "sine at 30 kHz counted whole");
+    expect(rms(below, 10e3, 50e6) < 0.05e-12, "sine at 1 kHz, below the band, not counted");
+    std::vector<double> both(inside.size());
+    for (size_t n = 0; n < both.size(); ++n) both[n] = inside[n] + below[n];
+    near(rms(both, 10e3, 50e6), std::sqrt(2.0) * 1e-12, 0.02e-12, "the two together read as the inside one");
+    expect(rms(inside, 2e6, 50e6) < 0.02e-12, "a band above the sine leaves it out");
+
+    // white noise of unit variance: the share of the band in 0 to 50 MHz
+    std::mt19937_64 draw(5);
+    std::normal_distribution<double> normal(0.0, 1.0);
+    std::vector<double> white(1 << 17);
+    for (double& v : white) v = normal(draw);
+    near(rms(white, 10e3, 50e6), 1, 0.02, "white noise over the whole band");
+    near(rms(white, 0, 25e6), std::sqrt(0.5), 0.02, "white noise over half the band");
+
+    expect(refuses([&] { kr::welch_psd(white, rate, 3000); }), "segment not a power of two refused");
+    expect(refuses([&] { kr::welch_psd(std::vector<double>(100, 1.0), rate, 128); }), "record shorter than a segment refused");
+    auto broken = white;
+    broken[99] = std::numeric_limits<double>::quiet_NaN();
+    expect(refuses([&] { kr::welch_psd(broken, rate, 1 << 15); }), "NaN sample refused");
+    const kr::Spectrum spectrum = kr::welch_psd(white, rate, 1 << 15);
+    expect(spectrum.segments == 7, "seven half-overlapping segments of 2^15 in 2^17 samples");
+    expect(refuses([&] { kr::band_rms(spectrum, 50e6, 10e3); }), "band upside down refused");
+    expect(refuses([&] { kr::band_rms(spectrum, 10e3, 60e6); }), "band beyond half the rate refused");
+}
+
 }  // namespace
 
 int main() {
     sine_fit();
     bandwidth();
     spreads();
+    band_jitter();
     return check::finish();
 }

@@ -741,3 +741,45 @@ block. Figures name the run that showed them.
   bench, tt), so the drift at the lock code reads -241 ppm/C against about -255. Both runs
   repeat the same sweep, so the error mostly cancels; with the settled ratio drift held would
   read 56.9 against 60.4 C.
+
+## Noise estimates
+
+- **Receiver switching point by DC sweep too slow.** Finding ref_rx's switching point with a DC
+  sweep took 464 s of CPU at ff_n40C_1v89 under signoff's `.spiceinit` (`ngbehavior=hsa`), about
+  200 iterations a sweep point, against 19 s in plain ngspice (sampler_noise bench). Fix: a
+  bisection of 28 operating points; the receiver deck now takes 13 to 18 s of CPU a corner.
+- **Random jitter over its budget at tt.** The estimate (model bench, ring and sampler noise
+  from their benches, committed fits, seed 1) reads 1.37 ps rms at tt, 1.17 at ss and 1.24 at ff
+  against the 1.2 ps budget (limit 1.5 ps); the noiseless limit cycle and dither alone read
+  1.15, 1.08 and 1.09 ps. Cause: the bang-bang limit cycle at a latency of three cycles, plus
+  the ring's frequency noise, which the header's noise into vr dominates. Tried: a latency of
+  two cycles in a scratch copy of the logic (the rising-edge retime of tdc_q removed, so the
+  decode and the unwrap run in the half cycle after the falling-edge capture; Kp reset 64874
+  and Ki reset 210 for 1.0 MHz at damping 2 in the z-domain loop). The model read 1.18 ps at tt
+  (1.175 +- 0.031 over eight seeds, two above 1.2), 1.03 at ss and 1.02 at ff, TIE 7.1, 6.7 and
+  7.3 ps, bandwidth 1.06, 1.04 and 0.93 MHz (tt noise file at every corner), but the logic
+  missed setup by 6.14 ns at ss_100C_1v60 (run_timing.sh on the copy: the decode and unwrap
+  need 11.0 ns against 4.8 ns). Not taken: the decode and unwrap would have to fit half a cycle
+  at the slowest library.
+- **Ring phase noise far above its stretch row.** The estimate reads -97.4 dBc/Hz at 1 MHz at
+  tt, -100.0 at ss and -95.9 at ff against -115 (ring_noise, extracted ring). Cause: the 1/f
+  noise of bias_beta's NMOS mirror (XMN1, XMN2), multiplied by the header's 680:48 ratio
+  (14.2 times) onto vr, whose sensitivity is about -0.15 rad/pC; it is 92% of the bias block's
+  part at 100 kHz and 75% at 1 MHz, and the header device itself under 0.5%. The line devices'
+  own part is under 1% at 1 MHz. Open: a larger or longer mirror, an RC filter between the
+  mirror and the header's gate, or a lower ratio. The same cause sets the flicker comparison:
+  the zero-offset copy's amplifiers upconvert 2 to 6.5 dB less flicker than this ring's, and
+  flicker_gain's 4.4 to 4.6 dB comes from vr's sensitivity.
+
+## Flow of the logic
+
+- **Routing did not converge at 46% density.** A first run of the stock flow stopped in the
+  third detailed-routing pass with 4,822 violations left. Fix: 35% utilisation and a placement
+  density of 0.48; the routed logic then has no violation (flow bench).
+- **Ripple carries from the adder map.** The platform's adder map built fa_1 chains that missed
+  setup by 2.7 ns at the slow library. Fix: ADDER_MAP_FILE cleared, and ABC_CLOCK_PERIOD_IN_PS
+  set, because the flow read the SDC's 10.0 as 10 ps for ABC.
+- **Antenna repair costs a second routing pass.** The router leaves 7 to 17 antenna violations
+  and the flow's repair routes again (about 5 minutes). Diodes placed after global routing with
+  a 30% margin (149 or 275 diodes) did not avoid it and were slower (28.0 and 27.3 minutes), so
+  the stock repair is kept.
