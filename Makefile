@@ -130,11 +130,12 @@ sampler-noise-$(1): build
 endef
 $(foreach c,$(CORNERS),$(eval $(call NOISE_RULE,$(c))))
 
-# The full form of the ring's impulse sensitivity (outside CI); its figures are recorded in
+# The full form of the ring's impulse sensitivity (outside CI), one corner at a time because each
+# corner runs three ngspice processes; its figures are recorded in
 # notes/noise.md beside the short form's.
 .PHONY: isf-full
 isf-full: build
-	mkdir -p build/noise; set -o pipefail; signoff sim $(NOISE_CONFIG) isf_full --corner $(corner_tt),$(corner_ss),$(corner_ff) -j 3 --out build/noise/isf-full 2>&1 | tee build/noise/isf-full.log
+	mkdir -p build/noise; set -o pipefail; signoff sim $(NOISE_CONFIG) isf_full --corner $(corner_tt),$(corner_ss),$(corner_ff) -j 1 --out build/noise/isf-full 2>&1 | tee build/noise/isf-full.log
 
 .PHONY: flow
 flow:

@@ -332,7 +332,7 @@ at the commit that carries it.
    * - H5
      - The noiseless loop takes most of the 1.2 ps random-jitter budget (the model's trace read 1.15 ps at tt, 1.08 at ss and 1.10 at ff from 10 kHz to 50 MHz).
      - high
-     - The model carries seeded noise sized from the benches (white and flicker frequency noise of the ring, the TDC's threshold jitter, CKREF's edge jitter) and prints rj_ps with each source's share and the noiseless share. Open: the estimate exceeds the budget at tt; a latency of two cycles read about 0.19 ps less in a scratch copy but missed setup by 6.14 ns at the slowest library, so it is not taken (pending: rj_budget).
+     - The model carries seeded noise sized from the benches (white and flicker frequency noise of the ring, the TDC's threshold jitter, CKREF's edge jitter) and prints rj_ps with each source's share and the noiseless share. Open: the estimate (1.37, 1.17 and 1.27 ps in the clean-clone CI run of 2fc869f) exceeds the budget at tt and ff; a latency of two cycles read about 0.19 ps less in a scratch copy but missed setup by 6.14 ns at the slowest library, so it is not taken (pending: rj_budget).
      - model bench rj_ps and its shares at every corner; model/tests/test_noise.cpp; the latency-two copy in notes/design-failures.md.
    * - H6
      - CI's time depends on the machine, and the noise benches and the flow must fit it.

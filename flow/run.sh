@@ -8,7 +8,7 @@ set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 here=$root/flow
 work=${SIGNOFF_DIR:-$root/build/flow/run}
-cores=${NUM_CORES:-4}
+cores=${NUM_CORES:-$(nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 

@@ -24,12 +24,13 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 ## Results
 
 Every figure below comes from `signoff run signoff/kusari.toml` in the clean-clone CI run of
-commit 4a2de34 (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
+commit 2fc869f (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
 ff = ff_n40C_1v89. The ring benches simulate the extracted ring_active (Magic, capacitance only,
 parallel devices merged) with the other blocks as hand-written schematics; signoff's own table
 calls such a run "schematic" because not every block is drawn. The model rows come from the C++
-loop model fitted in the same run to that extracted ring; they are noiseless, and none of them
-is random jitter.
+loop model fitted in the same run to that extracted ring. All of them but random jitter are
+noiseless. Random jitter and phase noise are estimates from the impulse sensitivity function and
+.noise (section Noise estimate), not simulated noise.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -59,9 +60,14 @@ is random jitter.
 | jitter-transfer peaking (peaking) | <= 1 dB | 0.075 | 0.067 | 0.084 | model |
 | TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.97 | 7.92 | 12.7 | model |
 | monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.007 | 0.007 | 0.002 | model |
+| integrated random jitter 10 kHz to 50 MHz, estimate (random_jitter) | <= 1.5 ps | 1.37 | 1.17 | 1.27 | model with noise from the ISF and .noise |
+| the same, noiseless run alone: limit cycle and dither, no random jitter | | 1.15 | 1.08 | 1.09 | model |
+| ring phase noise at 1 MHz, estimate (phase_noise_1mhz, stretch) | <= -115 dBc/Hz | -97.4 (missed) | -100.0 (missed) | -95.9 (missed) | model bench, ISF and .noise |
+| flicker phase noise at 100 kHz, zero offset less this ring, estimate (flicker_gain, stretch) | >= 6 dB | 4.4 (missed) | 4.6 (missed) | 4.6 (missed) | model bench, ISF and .noise |
 | logic bench failures and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | | | reset |
-| random jitter, phase noise, flicker gain, the OpenROAD flow rows | | not built | | | see `signoff/pending` |
+| routing and antenna violations of the routed logic (flow_drc, flow_antenna) | 0, 0 | 0, 0 | | | flow |
+| worst setup and hold slack, slow and fast hd libraries, 5% derate (flow_setup, flow_hold) | >= 0 ns | +0.189, +0.130 | | | flow |
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
 tracking 8) runs at 3.082 GHz at tt, 2.993 at ss and 3.155 at ff; the coarse step is 2.10%,
@@ -73,8 +79,33 @@ read, 0.998, 1.016 and 1.123, because vr moves after a change. In the model runs
 -40 to 125 C is held over 82, 64 and 80 C of the 165, with lock lost, and the bandwidth at 2 LSB
 of modulation differs from the 4-LSB one by 7.8, 6.6 and 11.2%.
 
+The noise pieces of the same model bench runs give the estimates behind the jitter row, listed
+in the next table. Each rj share is a model run with that source alone; the shares do not add in
+quadrature, because noise breaks up the bang-bang limit cycle.
+
+| estimate | tt | ss | ff |
+|---|---|---|---|
+| ring frequency, code nearest 3.2 GHz (GHz) | 3.216 | 3.232 | 3.228 |
+| Gamma_rms, Gamma_dc of a line node (q_max = section capacitance times half the swing) | 0.0392, -0.0130 | 0.0398, -0.0089 | 0.0364, -0.0148 |
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -69.9, -97.4, -123.5 | -72.9, -100.0, -125.7 | -68.2, -95.9, -122.4 |
+| share of bias_beta's noise into vr at 1 MHz | 99.6% | 99.1% | 99.8% |
+| flicker corner (MHz) | 4.2 | 2.6 | 6.2 |
+| TDC threshold jitter, CKREF edge jitter (fs rms) | 35, 41 | 60, 53 | 27, 32 |
+| rj with the ring's white, flicker, TDC, CKREF noise alone (ps) | 1.25, 1.30, 1.15, 1.15 | 1.13, 1.10, 1.07, 1.07 | 1.22, 1.18, 1.09, 1.10 |
+
+The ring's noise comes almost entirely from the flicker noise of bias_beta's NMOS mirror,
+multiplied 14.2 times into the header and onto vr; the line devices' own share is under 1% at
+1 MHz (notes/noise.md). For the same reason the zero-offset copy's 4.4 to 4.6 dB comes from its
+larger sensitivity to vr, and its amplifiers alone upconvert less flicker than this ring's. The
+tap buffers' own noise is in no estimate.
+
+The flow bench (same CI run) routes 17,542 cells in a 651.8 by 650.1 um core at 39.9%
+utilisation. With the activity of 1,000 locked cycles from a gate-level simulation of the routed
+netlist, the logic draws 22.2 mW at typical (switching 5.3 mW), which the power row, a figure of
+the transistor deck alone, does not count.
+
 `make logic-timing` on the logic of commit bc64247, unchanged since (yosys and OpenSTA, ideal
-wires, 5% derate): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
+wires, 5% derate, its own constraints): worst setup slack +0.060 ns at sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns
 at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
 The crossings of the specification's ranges were run once on this extracted ring (`make
@@ -85,7 +116,8 @@ the medium step error is 26 to 33%, and with low passives at ss the header leave
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command (installed on the machine; `signoff help`). It
+The project's sign-off is the `signoff` command (installed on the machine; `signoff help`), a
+tool that the project needs. It
 runs the benches at the three corners of `signoff/kusari.limits.toml` and holds each figure to
 the specification. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands on the pending list,
@@ -174,9 +206,31 @@ The model (model/, C++) is event-driven on reference edges, div_clk edges and co
 DCO phase integrates f(codes) from the tables that the fit at the corner measures on the
 transistors (eight coarse codes, the medium and tracking banks, each code change arriving after
 the measured bank-driver delay); the TDC compares the phase with the sixteen measured tap
-thresholds at the measured sampling instant; the Verilated kusari_logic closes the loop. It is
-noiseless: its figures are deterministic, and no figure of it is random jitter. It takes about 9 us of CPU a reference cycle (model bench at tt, schematic ring), against about
-81 s a cycle for the transistor deck.
+thresholds at the measured sampling instant; the Verilated kusari_logic closes the loop. Its
+lock, bandwidth, TIE, monitor and drift figures are noiseless. The random-jitter figure alone
+runs it with seeded noise: the ring's white frequency noise as a period jitter a DCO cycle, its
+flicker frequency noise as a sum of first-order filters, the TDC's threshold jitter on each flop's
+sample and the CKREF edge jitter, each sized at the corner by the model bench's noise pieces. The
+reference source itself is taken as noiseless. It takes about 4 us of CPU a reference cycle
+(model bench at tt, extracted ring), against about 81 s a cycle for the transistor deck.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter
+and phase noise are estimates. The model bench runs three pieces side by side
+(`benches/model/run.sh`): the block fit, `benches/noise/ring_noise.py` and
+`benches/noise/sampler_noise.py`. The ring piece reads the impulse sensitivity function of a line
+node and of vr from small charge kicks in transients of the extracted ring with its loads (a short
+form of twelve kicks in parallel runs), and the devices' thermal and flicker densities from
+`.noise` on small decks held at sixteen bias points of the cycle. It joins them as in Hajimiri
+and Lee, "A general theory of phase noise in electrical oscillators", for this ring and for a copy
+with zero gate offset (the normal connection of Chen, "A Low Phase Noise Oscillator: Rotary
+Traveling Wave Oscillator", section 4.4), which the bench holds itself. The sampler piece reads
+the saff's input-referred noise over the tap's slope and ref_rx's edge jitter (with the 50 ohm
+source) from `.noise`. `notes/noise.md` compares the short form with the full form of 32 kicks
+(`make isf-full`). The tap buffers' own noise is in neither piece.
+
+![phase noise by source](doc/phase_noise.png)
 
 ## Layout of ring_active
 
@@ -229,14 +283,15 @@ The coils' Ls is 1.19 nH a section.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, sizes explained beside each device |
 | `layout/` | the klayout.db script that draws ring_active, the parallel-device merge of its extraction with its tests, and the generator of its PNG |
-| `benches/` | ngspice decks (dco, tdc, saff, startup, ring) and command benches (div, dco_tdc, settle, taps, model and loop from one fit script, logic, reset); `crossings.toml` |
+| `benches/` | ngspice decks (dco, tdc, saff, startup, ring) and command benches (div, dco_tdc, settle, taps, model and loop from one fit script, logic, reset); the noise pieces of the model bench (`noise/`, with `noise.toml` to run them alone); `crossings.toml` |
+| `flow/` | the logic through the kit's stock OpenROAD flow: the script, its settings, constraints and hooks, the lock-state activity bench for power, and the reading of its reports with its tests |
 | `rtl/` | the logic in SystemVerilog, its d_cosim wrapper and its timing script (`rtl/timing/`) |
 | `model/` | the event-driven C++ loop model around the Verilated logic, with its tests |
 | `tools/` | C++ measurement tools (period and phase, TIE and duty cycle, spur by DFT, tap spacing) with their tests |
 | `tests/` | the logic's unit tests and test patches, test inputs (`tests/cases/`, with the fit files that `scripts/gen_fits.sh` generated from the model bench at each corner), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`kusari.toml` for the IP, `ring_active.toml` for the drawn block), the locked limits (a copy) and the pending list |
-| `notes/` | design failures, crossings |
-| `doc/` | the datasheet (`doc/datasheet.md`), its plots with their generator (`doc/plots.py`), the design review table and the layout plot |
+| `notes/` | design failures, crossings, the noise estimate's short and full forms |
+| `doc/` | the datasheet (`doc/datasheet.md`), its plots with their generators (`doc/plots.py`, `doc/plot_phase_noise.py`), the design review table and the layout plot |
 | `scripts/` | the d_cosim build script, the generators of the dco bench and of the logic bench's fit files, and small analysis scripts |
 
 ## Status
@@ -251,8 +306,8 @@ The coils' Ls is 1.19 nH a section.
 | DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
 | LVS | match | netgen, 3,080 devices and 46 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
-| model | first cut | fitted at each corner by the model bench; noiseless (random jitter and phase noise not estimated) |
-| logic flow | not built | OpenROAD flow rows are pending |
+| model | second cut | fitted at each corner by the model bench; seeded noise from the ISF and .noise for the random-jitter estimate |
+| logic flow | routed | the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, bench flow): no routing or antenna violation, slack met at the slow and fast hd libraries; the flow's `make lvs` fails as installed and is left out |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
 What does not work or is open: an off coarse node falls 0.12 to 0.20 V below ground in the
@@ -263,5 +318,8 @@ change is 12% long at ff as read, through vr's move; the medium ramps and the st
 lock are not built, and a drift from -40 to 125 C is held over only 64 to 82 C; the bandwidth at
 2 LSB of modulation differs from the 4-LSB one by 11.2% at ff; the medium carry's bits move at
 unequal times; the worst lane duty cycle is 47.0% at ss, -40 C; at ss transistors with low
-resistors and capacitors the header leaves saturation; CI takes longer than its 45 minutes.
+resistors and capacitors the header leaves saturation; the ring's phase noise (about -96 to -100
+dBc/Hz at 1 MHz) is set by bias_beta's mirror noise into vr and misses its stretch row, as does
+the flicker comparison; the random-jitter estimate meets its limit but not its 1.2 ps budget at
+tt; the routed logic's 22 mW is in no power row; CI takes longer than its 45 minutes.
 Each is in `notes/design-failures.md` and, where it is not a row once met, on the pending list.

@@ -157,15 +157,17 @@ with the slow transistors and low with the fast ones.
 ## 6 Characteristics
 
 The figures come from `signoff run signoff/kusari.toml` in the clean-clone CI run of commit
-4a2de34, which ended SIGNOFF OPEN with every failed item on the pending list and its three
+2fc869f, which ended SIGNOFF OPEN with every failed item on the pending list and its three
 faults caught. The ring rows come from `signoff run signoff/ring_active.toml` in the same run,
 which ended SIGNOFF PASS. Every bench that holds the ring simulates the extracted ring_active
 (Magic, capacitance only, parallel devices merged), with the other blocks as hand-written
 schematics (junction areas, estimated wire loads) and the coils as pi models. Model figures come
 from the C++ loop model fitted in the same run to the extracted ring at each corner.
 
-The model's figures are noiseless. Random jitter and phase noise are not estimated yet, and no
-figure below is random jitter.
+The model's figures are noiseless except random jitter. Random jitter and phase noise are
+estimates from the ring's impulse sensitivity function (charge kicks in transients) and .noise at
+the cycle's bias points, fed to the model with the saff's and ref_rx's noise. The reference
+source is taken as noiseless, and the tap buffers' own noise is not included.
 
 The table holds every row of the specification with its limit and its figure at each corner.
 Each figure is in the unit of its limit. An empty cell is a corner at which the row is not run.
@@ -198,19 +200,19 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 | loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.041 | 1.017 | 0.910 | model |
 | jitter-transfer peaking (peaking) | ≤ 1 dB | 0.08 | 0.07 | 0.08 | model |
 | TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | ≤ 25 ps | 7.97 | 7.92 | 12.74 | model |
-| integrated random jitter, 10 kHz to 50 MHz (random_jitter) | ≤ 1.5 ps rms | not built | not built | not built | estimate from the ISF and .noise, not built |
+| integrated random jitter, 10 kHz to 50 MHz (random_jitter) | ≤ 1.5 ps rms | 1.37 | 1.17 | 1.27 | estimate: model with noise from the ISF and .noise (noiseless share 1.15, 1.08, 1.09) |
 | monitor's worst-spacing reading error (monitor) | ≤ 0.5 ps | 0.007 | 0.007 | 0.002 | model with the Verilated monitor |
-| oscillator phase noise at 1 MHz (phase_noise_1mhz, stretch) | ≤ -115 dBc/Hz | not built | not built | not built | estimate from the ISF and .noise, not built |
-| flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | not built | not built | not built | estimate from the ISF and .noise, not built |
+| oscillator phase noise at 1 MHz (phase_noise_1mhz, stretch) | ≤ -115 dBc/Hz | -97.4 (missed) | -100.0 (missed) | -95.9 (missed) | estimate from the ISF and .noise, model bench |
+| flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | 4.4 (missed) | 4.6 (missed) | 4.6 (missed) | estimate from the ISF and .noise, model bench |
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, ≥ 8 | 0, 15 | | | logic bench, closed around the model with every corner's committed fit |
 | reset, unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
-| routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | not built | | | the logic's OpenROAD flow script is not built |
+| routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | 0, 0, +0.189, +0.130 | | | flow bench, sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95, 5% derate |
 
 The deterministic-jitter run still drives its medium hops by a temperature ramp; the medium
 moves as ramps are not built. A coarse node turned off sits below ground for some ns, and the
 coarse step (2.10%, 2.44% and 1.74%) misses its 2.0 to 2.4% range at ss and ff. The
-random-jitter and phase-noise rows wait for the ISF and .noise estimate, and until then the
-model's noise hooks are at zero. The four flow rows wait for the logic's OpenROAD flow script.
+ring's phase noise is set by bias_beta's mirror noise into vr and misses its stretch row, and
+the random-jitter estimate exceeds its 1.2 ps budget at tt and ff while it meets the limit.
 Before placement the logic meets timing (`make logic-timing` in the same CI run, logic unchanged
 since commit bc64247, with ideal wires and a 5% derate): worst setup slack is +0.060 ns at
 sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, and worst hold slack is +0.648 and
@@ -250,8 +252,10 @@ open. The lock flag rises at 39.67 us, and the error then keeps settling toward 
 *Lock transient: model fitted to the extracted ring at tt, noiseless.*
 
 Both plots are written by `doc/plots.py` from a spec run's folder and the model binary. The
-phase-noise-by-source plot is not built, because the noise estimate that it would show is not
-built.
+phase noise by source below is written by `doc/plot_phase_noise.py` from a ring_noise run at tt
+(`make ring-noise-tt`, extracted ring, estimate).
+
+![Phase noise by source](phase_noise.png)
 
 ## 7 Layout
 
@@ -285,8 +289,8 @@ The IP is not signed off. The items below are open, and each row or part not yet
 stands in `signoff/pending` with its reason.
 
 - The medium moves as ramps, the steps learned in lock and a coarse move that re-measures its span are not built, and a temperature drift from -40 to 125 °C is held over only 64 to 82 °C in the model's drift run.
-- Random jitter, oscillator phase noise and the flicker comparison are not estimated, because the ISF from charge kicks and the .noise runs at the cycle's bias points are not built.
-- The logic's OpenROAD flow script is not built, so the routed logic has no DRC, antenna or slack figures.
+- The ring's phase noise (-96 to -100 dBc/Hz at 1 MHz, estimate) comes from the flicker noise of bias_beta's NMOS mirror reaching vr, so it misses -115 dBc/Hz and the flicker comparison (4.4 to 4.6 dB) misses 6 dB. The random-jitter estimate meets 1.5 ps but not its 1.2 ps budget at tt and ff. The tap buffers' own noise is in no estimate.
+- The routed logic draws 22.2 mW at typical (flow bench, lock-state activity), which no power row counts.
 - Only ring_active is drawn, and the other blocks are simulated as schematics with estimated wire loads.
 - An off coarse node sits 0.12 to 0.20 V below ground 3 ns after its bit turns off, and the coarse step spreads by 1.41 between ss and ff.
 - A tracking step read 1 ns after its change is 12% long at ff as read, through vr's move after the change; with the codes referred to a common vr it is within 2.1%.
@@ -295,4 +299,4 @@ stands in `signoff/pending` with its reason.
 - The worst lane duty cycle is 47.0% at ss, -40 °C and 1.71 V (extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
 - At the crossings with high passives and -40 °C the coarse overlap is negative (-0.655% and -0.367%) and the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation (margin -0.052 V); the coarse step follows the PDK's MIM corner (1.65 to 2.69%).
-- CI takes longer than its 45 minutes (73 minutes on 8 cores and 429 CPU minutes for the clean-clone run of 4a2de34).
+- CI takes longer than its 45 minutes (80 minutes on 8 cores and 477 CPU minutes for the clean-clone run of 2fc869f).

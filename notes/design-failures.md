@@ -771,6 +771,18 @@ block. Figures name the run that showed them.
   the zero-offset copy's amplifiers upconvert 2 to 6.5 dB less flicker than this ring's, and
   flicker_gain's 4.4 to 4.6 dB comes from vr's sensitivity.
 
+- **Ring latched at the start of a kick run.** Started from the usual initial condition across
+  tap 0 at coarse 1, the ring at ss_125C_1v71 latched with a1 - b1 held at 0.1 V, and the
+  zero-offset copy ran backwards at ss (ring_noise bench). Fix in the bench: both rings start at
+  coarse 4, launched forward by a current between the lines pulsed at the ring's frequency with
+  the taps' delays for four cycles, and step to the chosen code at 1.5 ns. The startup bench does
+  not check the low coarse codes at ss, so whether the product can latch there is not known.
+- **Kicks read without vr's tail.** A line kick's charge partly reaches vr and shifts the phase
+  for 2 to 5 ns after the kick, as much as the immediate shift (ring_noise, tt). Fix: the bench
+  fits vr's relaxation after each kick and adds its phase to the settled shift.
+- **ISF less linear at ff.** A doubled 5 fC kick reads 0.889 of twice the single one at
+  ff_n40C_1v89 (0.987 at tt, 1.014 at ss). Open: a smaller kick at ff is not tried.
+
 ## Flow of the logic
 
 - **Routing did not converge at 46% density.** A first run of the stock flow stopped in the
