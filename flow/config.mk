@@ -58,4 +58,6 @@ export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 # ---- routing ---------------------------------------------------------------
 
 export OR_SEED   = 1
+# Half of met1 held back from the global route (flow/fastroute.tcl gives the runs).
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre

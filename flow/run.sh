@@ -35,7 +35,7 @@ hd=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 for f in "$hd"/lib/sky130_fd_sc_hd__{ss_100C_1v60,ff_n40C_1v95,tt_025C_1v80}.lib \
          "$rules".{min,nom,max}.calibre "$hd"/verilog/{primitives,sky130_fd_sc_hd}.v \
-         "$here"/{config.mk,kusari_logic.sdc,post_cts.tcl,parasitics.tcl} \
+         "$here"/{config.mk,fastroute.tcl,kusari_logic.sdc,post_cts.tcl,parasitics.tcl} \
          "$here"/{physical.tcl,corner.tcl,power.tcl} \
          "$here"/{lock_activity.sv,figures.py}; do
     [ -s "$f" ] || fail "missing $f"

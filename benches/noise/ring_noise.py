@@ -27,7 +27,12 @@ from phase_noise import NoiseError  # noqa: E402
 PREFIX = "ring_noise"
 F_TARGET = 3.2e9
 MEDIUM, TRACK = 8, 8
-COARSE_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
+# The sweep starts at coarse 4, where the ring starts cleanly at every corner, and steps up in
+# frequency. The committed fits put the code nearest 3.2 GHz at medium and tracking 8 at coarse 2
+# (tt), 1 (ss) and 3 (ff); the frequency falls with the coarse code, so the choice is proven only
+# where the swept codes bracket 3.2 GHz or reach the end of the range (sweep_choice).
+COARSE_ORDER = (4, 3, 2, 1)
+COARSE_CODES = range(8)
 RINGS = ("offset", "zero")           # the product's ring and the bench's zero-offset copy
 
 # coarse sweep at 50 steps a cycle
@@ -333,7 +338,23 @@ def sweep_choice(wave):
         n = np.arange(len(sel), dtype=float)
         slope = np.polyfit(n, sel, 1)[0]
         freq[c] = 1 / (pn.TAPS * slope)
-    return nearest(freq), freq
+    return nearest(bracketed(freq)), freq
+
+
+def bracketed(freq):
+    """freq (a dictionary by code) when its codes decide the nearest one: the frequency falls
+    with the code, so a swept code at or below 3.2 GHz, or the last code of the range, stands
+    for every code above it, and one at or above 3.2 GHz, or code 0, for every code below."""
+    codes = sorted(freq)
+    if any(freq[a] <= freq[b] for a, b in zip(codes, codes[1:])):
+        raise NoiseError("the coarse sweep's frequency does not fall with the code: "
+                         + ", ".join(f"{c}: {freq[c] / 1e9:.4f} GHz" for c in codes))
+    low = freq[codes[-1]] <= F_TARGET or codes[-1] == max(COARSE_CODES)
+    high = freq[codes[0]] >= F_TARGET or codes[0] == min(COARSE_CODES)
+    if not (low and high):
+        raise NoiseError(f"coarse {codes[0]} to {codes[-1]} run from {freq[codes[0]] / 1e9:.4f} to "
+                         f"{freq[codes[-1]] / 1e9:.4f} GHz and do not bracket 3.2 GHz")
+    return freq
 
 
 def nearest(freq):

@@ -336,6 +336,16 @@ def test_plan_and_outputs():
     fails(lambda: rn.figure_lines([("a", float("nan"), ".1f")]), "a figure that could not be formed")
     choice = rn.nearest({2: 3.2065e9, 3: 3.1492e9})
     check(choice == 2 and rn.nearest({3: 3.1492e9, 2: 3.2065e9}) == 2, "nearest code in both orders")
+    swept = {4: 3.082e9, 3: 3.154e9, 2: 3.208e9, 1: 3.286e9}
+    check(rn.bracketed(swept) is swept, "a sweep that brackets 3.2 GHz decides the code")
+    check(rn.nearest(rn.bracketed({4: 3.156e9, 3: 3.219e9, 2: 3.264e9, 1: 3.330e9})) == 3,
+          "the nearest code above 3.2 GHz with the sweep's low end below it")
+    fails(lambda: rn.bracketed({4: 3.25e9, 3: 3.30e9, 2: 3.35e9, 1: 3.40e9}),
+          "a sweep wholly above 3.2 GHz short of the range's last code")
+    fails(lambda: rn.bracketed({4: 3.00e9, 3: 3.05e9, 2: 3.10e9, 1: 3.15e9}),
+          "a sweep wholly below 3.2 GHz short of code 0")
+    check(rn.bracketed({1: 3.10e9, 0: 3.15e9}) is not None, "code 0 stands for the codes below it")
+    fails(lambda: rn.bracketed({4: 3.20e9, 3: 3.15e9, 2: 3.25e9}), "a frequency that rises with the code")
 
 
 def test_launch():

@@ -13,8 +13,10 @@ buffers, lane loads and flops as hand-written schematics.
 
 ### 1.1 Impulse sensitivity
 
-The bench first sweeps the coarse code at medium 8 and tracking 8 (50 steps a cycle) and takes
-the code nearest 3.2 GHz. Every kick run then holds the ring at that code with its real loads
+The bench first sweeps coarse 4, 3, 2 and 1 at medium 8 and tracking 8 (50 steps a cycle) and
+takes the code nearest 3.2 GHz. It fails unless the frequency falls with the code and the swept
+codes bracket 3.2 GHz (or reach the end of the range), so no code left out could lie nearer; the
+committed fits put the nearest code at 2 (tt), 1 (ss) and 3 (ff). Every kick run then holds the ring at that code with its real loads
 (tap buffers, lane loads, the flops' inputs in precharge and div32_dummy on every sample net),
 trap at 200 steps a cycle. A launch current between the lines, pulsed at the ring's frequency
 with the taps' delays for four cycles, starts each ring as a forward wave, and the ring steps
