@@ -8,7 +8,8 @@
 #   make sim-BENCH-CORNER one bench at one corner while designing (e.g. make sim-dco-tt)
 #   make ring-noise-CORNER, sampler-noise-CORNER   the model bench's noise pieces alone at one corner
 #   make isf-full         the full impulse-sensitivity run at every corner (outside CI)
-#   make flow             the logic through the kit's stock OpenROAD flow alone
+#   make flow             the logic through the kit's stock OpenROAD flow alone (the flow bench)
+#   make flow-route       the routed logic alone, built once for the same inputs (flow/route.sh)
 SHELL := /bin/bash
 CONFIG := signoff/kusari.toml
 BENCHES := loop model logic dco div settle tdc saff reset dco_tdc startup taps
@@ -137,9 +138,13 @@ $(foreach c,$(CORNERS),$(eval $(call NOISE_RULE,$(c))))
 isf-full: build
 	mkdir -p build/noise; set -o pipefail; signoff sim $(NOISE_CONFIG) isf_full --corner $(corner_tt),$(corner_ss),$(corner_ff) -j 1 --out build/noise/isf-full 2>&1 | tee build/noise/isf-full.log
 
-.PHONY: flow
+.PHONY: flow flow-route
 flow:
 	signoff sim $(CONFIG) flow --out build/flow-only
+
+# NUM_CORES sets the route's threads (default: every core).
+flow-route:
+	bash flow/route.sh build/flow/route
 
 clean:
 	rm -rf build tools/build

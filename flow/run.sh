@@ -1,14 +1,17 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh   kusari_logic through the stock OpenROAD flow on sky130hd
+# run.sh   Flow bench: the routed kusari_logic judged at the slow and fast hd libraries
 # ----------------------------------------------------------------------------
-# The flow's own `make lvs` fails as installed (its deck cannot read a resistor of the cells'
-# CDL), so the run stops at the routed design and LVS is left out.
+# The routed design comes from flow/route.sh; this bench judges it: antennas, slack at the slow
+# and fast libraries, and power at typical with the activity of locked cycles. LVS is left out
+# (route.sh says why).
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 here=$root/flow
 work=${SIGNOFF_DIR:-$root/build/flow/run}
-cores=${NUM_CORES:-$(nproc)}
+# signoff sets OMP_NUM_THREADS=1 for the commands it runs, and nproc honours it: the machine's
+# cores are counted without it.
+cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -25,7 +28,7 @@ run_openroad() {
 
 # ---- inputs ----------------------------------------------------------------
 
-for tool in make openroad yosys iverilog vvp python3; do
+for tool in openroad iverilog vvp python3; do
     command -v "$tool" >/dev/null || fail "$tool not found"
 done
 [ -n "${FLOW_HOME:-}" ] && [ -s "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the flow"
@@ -35,7 +38,7 @@ hd=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 for f in "$hd"/lib/sky130_fd_sc_hd__{ss_100C_1v60,ff_n40C_1v95,tt_025C_1v80}.lib \
          "$rules".{min,nom,max}.calibre "$hd"/verilog/{primitives,sky130_fd_sc_hd}.v \
-         "$here"/{config.mk,fastroute.tcl,kusari_logic.sdc,post_cts.tcl,parasitics.tcl} \
+         "$here"/{route.sh,kusari_logic.sdc,parasitics.tcl} \
          "$here"/{physical.tcl,corner.tcl,power.tcl} \
          "$here"/{lock_activity.sv,figures.py}; do
     [ -s "$f" ] || fail "missing $f"
@@ -43,22 +46,19 @@ done
 mkdir -p "$work" || fail "cannot make $work"
 work=$(cd "$work" && pwd)
 
-# ---- flow to the routed design ---------------------------------------------
+# ---- the routed design -------------------------------------------------------
 
-flow=$work/flow
-results=$flow/results/sky130hd/kusari_logic/base
-logs=$flow/logs/sky130hd/kusari_logic/base
-rm -rf "$flow"
-rm -f "$work"/{flow,physical,corner_slow,corner_fast,activity,power}.log "$work"/activity.vcd
-mkdir -p "$flow"
-
-# abc hangs where TMPDIR is long.
-if ! (cd "$flow" && TMPDIR=/tmp PROJECT_ROOT=$root \
-        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$flow" \
-        NUM_CORES="$cores" route) > "$work/flow.log" 2>&1; then
-    tail -n 30 "$work/flow.log" >&2
-    fail "the flow stopped, see $work/flow.log"
-fi
+# flow/route.sh builds it once for the same inputs, or waits for the route that .ci/run started
+# beside the tests, and says which.
+route=$root/build/flow/route
+results=$route/flow/results/sky130hd/kusari_logic/base
+logs=$route/flow/logs/sky130hd/kusari_logic/base
+rm -f "$work"/{route,physical,corner_slow,corner_fast,activity,power}.log "$work"/activity.vcd
+NUM_CORES=$cores bash "$here/route.sh" "$route" > "$work/route.log" 2>&1 || {
+    tail -n 30 "$work/route.log" >&2
+    fail "the route failed, see $work/route.log"
+}
+cat "$work/route.log"
 routed=$results/5_route.odb
 [ -s "$routed" ] || fail "no routed design $routed"
 
