@@ -337,7 +337,7 @@ at the commit that carries it.
    * - H6
      - CI's time depends on the machine, and the noise benches and the flow must fit it.
      - high
-     - The noise pieces run beside the model bench's fit (benches/model/run.sh); the flow runs once, on four cores, beside the benches. Open: CI's goal of 45 minutes and 300 CPU minutes (pending: ci_time).
+     - The noise pieces run beside the model bench's fit (benches/model/run.sh). The routed logic is built once by flow/route.sh, which CI starts on four threads beside the tests and the benches, and the flow bench judges it; signoff runs one bench run more than the cores, so each planted fault runs its three corners side by side; the reversed tracking bus is caught on the dco bench, not by rerunning the model bench. Open: CI's goal of 45 minutes and 300 CPU minutes (pending: ci_time).
      - CI's printed minutes and CPU minutes.
    * - H7
      - The second-temperature fill of unmeasured codes is written twice, in the fit script and in the model's fit reader.

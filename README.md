@@ -24,7 +24,7 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 ## Results
 
 Every figure below comes from `signoff run signoff/kusari.toml` in the clean-clone CI run of
-commit 2fc869f (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
+commit 9e3de47 (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
 ff = ff_n40C_1v89. The ring benches simulate the extracted ring_active (Magic, capacitance only,
 parallel devices merged) with the other blocks as hand-written schematics; signoff's own table
 calls such a run "schematic" because not every block is drawn. The model rows come from the C++
@@ -67,7 +67,7 @@ noiseless. Random jitter and phase noise are estimates from the impulse sensitiv
 | logic bench failures and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | | | reset |
 | routing and antenna violations of the routed logic (flow_drc, flow_antenna) | 0, 0 | 0, 0 | | | flow |
-| worst setup and hold slack, slow and fast hd libraries, 5% derate (flow_setup, flow_hold) | >= 0 ns | +0.189, +0.130 | | | flow |
+| worst setup and hold slack, slow and fast hd libraries, 5% derate (flow_setup, flow_hold) | >= 0 ns | +0.397, +0.136 | | | flow |
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
 tracking 8) runs at 3.082 GHz at tt, 2.993 at ss and 3.155 at ff; the coarse step is 2.10%,
@@ -86,8 +86,8 @@ quadrature, because noise breaks up the bang-bang limit cycle.
 | estimate | tt | ss | ff |
 |---|---|---|---|
 | ring frequency, code nearest 3.2 GHz (GHz) | 3.216 | 3.232 | 3.228 |
-| Gamma_rms, Gamma_dc of a line node (q_max = section capacitance times half the swing) | 0.0392, -0.0130 | 0.0398, -0.0089 | 0.0364, -0.0148 |
-| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -69.9, -97.4, -123.5 | -72.9, -100.0, -125.7 | -68.2, -95.9, -122.4 |
+| Gamma_rms, Gamma_dc of a line node (q_max = section capacitance times half the swing) | 0.0390, -0.0129 | 0.0398, -0.0089 | 0.0363, -0.0147 |
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -69.9, -97.4, -123.6 | -72.9, -100.0, -125.7 | -68.2, -95.9, -122.4 |
 | share of bias_beta's noise into vr at 1 MHz | 99.6% | 99.1% | 99.8% |
 | flicker corner (MHz) | 4.2 | 2.6 | 6.2 |
 | TDC threshold jitter, CKREF edge jitter (fs rms) | 35, 41 | 60, 53 | 27, 32 |
@@ -99,9 +99,9 @@ multiplied 14.2 times into the header and onto vr; the line devices' own share i
 larger sensitivity to vr, and its amplifiers alone upconvert less flicker than this ring's. The
 tap buffers' own noise is in no estimate.
 
-The flow bench (same CI run) routes 17,542 cells in a 651.8 by 650.1 um core at 39.9%
+The flow bench (same CI run) routes 17,593 cells in a 651.8 by 650.1 um core at 39.9%
 utilisation. With the activity of 1,000 locked cycles from a gate-level simulation of the routed
-netlist, the logic draws 22.2 mW at typical (switching 5.3 mW), which the power row, a figure of
+netlist, the logic draws 22.0 mW at typical (switching 5.2 mW), which the power row, a figure of
 the transistor deck alone, does not count.
 
 `make logic-timing` on the logic of commit bc64247, unchanged since (yosys and OpenSTA, ideal
@@ -139,8 +139,9 @@ comparison with the model (model_agreement and model_moved_share).
 
 Both build the GDS of ring_active from its script first (`make layout`). CI runs `bash .ci/run`:
 it installs the Debian packages it uses, runs `make build`, then `make -j"$(nproc)" test`, `make
-logic-timing` (which fails CI on a negative slack) and `signoff run` on each configuration in
-`signoff/` side by side, prints their logs, the pending list, each bench run's minutes and their
+logic-timing` (which fails CI on a negative slack), `make flow-route` (the routed logic, on four
+threads, which the flow bench then judges) and `signoff run -j` (one more than the cores) on
+each configuration in `signoff/` side by side, prints their logs, the pending list, each bench run's minutes and their
 sum, and the CPU minutes of every process it started.
 
 ## Logic
@@ -307,7 +308,7 @@ The coils' Ls is 1.19 nH a section.
 | LVS | match | netgen, 3,080 devices and 46 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | second cut | fitted at each corner by the model bench; seeded noise from the ISF and .noise for the random-jitter estimate |
-| logic flow | routed | the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, bench flow): no routing or antenna violation, slack met at the slow and fast hd libraries; the flow's `make lvs` fails as installed and is left out |
+| logic flow | routed | the kit's stock OpenROAD flow on sky130hd (`flow/route.sh` builds the routed design, once for the same inputs; `flow/run.sh`, bench flow, judges it): no routing or antenna violation, slack met at the slow and fast hd libraries; the flow's `make lvs` fails as installed and is left out |
 | faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
 What does not work or is open: an off coarse node falls 0.12 to 0.20 V below ground in the

@@ -157,7 +157,7 @@ with the slow transistors and low with the fast ones.
 ## 6 Characteristics
 
 The figures come from `signoff run signoff/kusari.toml` in the clean-clone CI run of commit
-2fc869f, which ended SIGNOFF OPEN with every failed item on the pending list and its three
+9e3de47, which ended SIGNOFF OPEN with every failed item on the pending list and its three
 faults caught. The ring rows come from `signoff run signoff/ring_active.toml` in the same run,
 which ended SIGNOFF PASS. Every bench that holds the ring simulates the extracted ring_active
 (Magic, capacitance only, parallel devices merged), with the other blocks as hand-written
@@ -206,7 +206,7 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 | flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | 4.4 (missed) | 4.6 (missed) | 4.6 (missed) | estimate from the ISF and .noise, model bench |
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, ≥ 8 | 0, 15 | | | logic bench, closed around the model with every corner's committed fit |
 | reset, unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
-| routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | 0, 0, +0.189, +0.130 | | | flow bench, sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95, 5% derate |
+| routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | 0, 0, +0.397, +0.136 | | | flow bench, sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95, 5% derate |
 
 The deterministic-jitter run still drives its medium hops by a temperature ramp; the medium
 moves as ramps are not built. A coarse node turned off sits below ground for some ns, and the
@@ -290,7 +290,7 @@ stands in `signoff/pending` with its reason.
 
 - The medium moves as ramps, the steps learned in lock and a coarse move that re-measures its span are not built, and a temperature drift from -40 to 125 °C is held over only 64 to 82 °C in the model's drift run.
 - The ring's phase noise (-96 to -100 dBc/Hz at 1 MHz, estimate) comes from the flicker noise of bias_beta's NMOS mirror reaching vr, so it misses -115 dBc/Hz and the flicker comparison (4.4 to 4.6 dB) misses 6 dB. The random-jitter estimate meets 1.5 ps but not its 1.2 ps budget at tt and ff. The tap buffers' own noise is in no estimate.
-- The routed logic draws 22.2 mW at typical (flow bench, lock-state activity), which no power row counts.
+- The routed logic draws 22.0 mW at typical (flow bench, lock-state activity), which no power row counts.
 - Only ring_active is drawn, and the other blocks are simulated as schematics with estimated wire loads.
 - An off coarse node sits 0.12 to 0.20 V below ground 3 ns after its bit turns off, and the coarse step spreads by 1.41 between ss and ff.
 - A tracking step read 1 ns after its change is 12% long at ff as read, through vr's move after the change; with the codes referred to a common vr it is within 2.1%.
@@ -299,4 +299,4 @@ stands in `signoff/pending` with its reason.
 - The worst lane duty cycle is 47.0% at ss, -40 °C and 1.71 V (extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
 - At the crossings with high passives and -40 °C the coarse overlap is negative (-0.655% and -0.367%) and the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation (margin -0.052 V); the coarse step follows the PDK's MIM corner (1.65 to 2.69%).
-- CI takes longer than its 45 minutes (80 minutes on 8 cores and 477 CPU minutes for the clean-clone run of 2fc869f).
+- CI takes longer than its 45 minutes (73 minutes on 8 cores and 512 CPU minutes for the clean-clone run of 9e3de47).

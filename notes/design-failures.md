@@ -634,6 +634,30 @@ block. Figures name the run that showed them.
   run of the next commit took 73 minutes and 429 CPU minutes (spec runs 51, faults 22), still
   over the 45 minutes and 300 CPU minutes (open, ci_time).
 
+- **CI ran past its two hours on the CI machine (commits 2fc869f and 14de8d6).** The clean-clone
+  run of 2fc869f took 80.3 minutes and 477 CPU minutes here (8 cores), and on the CI machine it
+  did not end within its 120 minutes, nor did that of 14de8d6, whose flow ran on one thread
+  (below). Causes: the reversed tracking bus was aimed at cold_start, so the faults stage reran
+  the whole model bench, noise pieces included, at every corner (23 minutes), and signoff gives
+  each of the three faults a third of its runs (two of eight), so a fault's three corners ran in
+  two waves; the flow, the last job that signoff starts, held the spec stage open alone for its
+  last 18 minutes; and eight runs at a time left the last dco run to start 32 minutes in. Fixes: the fault is aimed at dco_track_dnl on the dco bench's tracking
+  sweep, the row that reads the bus's order (a patched copy read 1,399.6% at tt_27C_1v80
+  against 5%, `signoff sim` of the dco bench); the noise bench's coarse sweep runs codes 4, 3, 2
+  and 1 with a bracket check instead of all eight (39 s of ngspice at ss; `make ring-noise-ss`
+  read coarse 1, 3.2315 GHz, Gamma_rms 0.0398 and -100.0 dBc/Hz at 1 MHz, as in the CI run of
+  2fc869f, in 27.4 CPU minutes); the flow's routing step is shorter, and the route is built
+  beside the benches (Flow of the logic); signoff runs one bench run more than the cores, so
+  each fault gets three; and the loop and model benches' time-outs are raised from 50 minutes,
+  since they took 31 to 37 minutes on eight shared cores in the stopped run of 7230703. The
+  clean-clone run of 9e3de47 then took 73 minutes and 512 CPU minutes: spec runs 64 minutes,
+  faults 9 (541 s, each fault's three corners side by side). The routed logic took 3,806 s on
+  four threads beside the benches, and the flow bench 5.0 minutes, most of it waiting for it.
+  With nine runs and the route at once, the loop bench took 43 to 46 minutes a corner and the
+  model bench 49 to 52, past its old 50-minute time-out, so both time-outs are now 100 minutes
+  (a guard against a hung run). Open (ci_time): the machine runs more processes than cores for
+  the first 40 minutes, so the spec runs' CPU minutes set the time.
+
 ## Benches in any folder
 
 - **The model and loop benches failed in a folder whose path holds a capital letter.** Their
@@ -795,3 +819,23 @@ block. Figures name the run that showed them.
   and the flow's repair routes again (about 5 minutes). Diodes placed after global routing with
   a 30% margin (149 or 275 diodes) did not avoid it and were slower (28.0 and 27.3 minutes), so
   the stock repair is kept.
+- **Detailed routing, the flow's longest step, was slow to converge.** On four threads the
+  routing step took 16.8 minutes and 53 CPU minutes of the flow's 23 (1,382 s wall and 64.5 CPU
+  minutes in all); its first pass left 11,871 violations, 6,615 of them shorts on met1, where the
+  global route had put 274 mm of the 618 mm of wire. Placement density 0.40 at 30% utilisation
+  left 10,272, took as many passes and routed three times more for antennas; that run was
+  stopped before it ended. Fix: flow/fastroute.tcl holds half of met1 back from the global
+  route (20% of every other layer, as the platform does): 8,846 violations after the first pass,
+  a routing step of 14.6 minutes, setup slack 0.397 ns at the slow library, no DRC or antenna
+  violation. 70% held back took 12.8 minutes but left 0.026 ns of setup slack. Each of these runs
+  shared the machine with one other flow run of four threads (flow/run.sh with NUM_CORES=4).
+- **The flow ran on one thread under signoff.** flow/run.sh took its threads from nproc, but
+  signoff sets OMP_NUM_THREADS=1 (and OPENBLAS_NUM_THREADS=1) for the commands it runs, and
+  nproc honours OMP_NUM_THREADS. In a clean-clone CI run of 7230703 the flow bench was still in
+  detailed routing on one thread 33 minutes after it started, and that run was stopped there.
+  Fix: the cores are counted with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, and the routed
+  design is built by flow/route.sh, once for the same inputs; .ci/run starts it on four threads
+  beside the tests and the benches, and the flow bench finds it built, or waits for it, and
+  judges it (40 s). On eight threads with about four other jobs on the machine, the flow before
+  fastroute.tcl took 1,206 s and about 90 CPU minutes (detailed routing at 582%), against
+  1,382 s and 64.5 CPU minutes on four.
