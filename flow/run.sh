@@ -9,9 +9,6 @@ set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 here=$root/flow
 work=${SIGNOFF_DIR:-$root/build/flow/run}
-# signoff sets OMP_NUM_THREADS=1 for the commands it runs, and nproc honours it: the machine's
-# cores are counted without it.
-cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -33,7 +30,6 @@ for tool in openroad iverilog vvp python3; do
 done
 [ -n "${FLOW_HOME:-}" ] && [ -s "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the flow"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-[[ $cores =~ ^[1-9][0-9]*$ ]] || fail "NUM_CORES is not a count: $cores"
 hd=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 for f in "$hd"/lib/sky130_fd_sc_hd__{ss_100C_1v60,ff_n40C_1v95,tt_025C_1v80}.lib \
@@ -48,13 +44,13 @@ work=$(cd "$work" && pwd)
 
 # ---- the routed design -------------------------------------------------------
 
-# flow/route.sh builds it once for the same inputs, or waits for the route that .ci/run started
-# beside the tests, and says which.
+# flow/route.sh builds it once for the same inputs (on NUM_CORES threads, or every core), or
+# waits for the route that .ci/run started beside the tests, and says which.
 route=$root/build/flow/route
 results=$route/flow/results/sky130hd/kusari_logic/base
 logs=$route/flow/logs/sky130hd/kusari_logic/base
 rm -f "$work"/{route,physical,corner_slow,corner_fast,activity,power}.log "$work"/activity.vcd
-NUM_CORES=$cores bash "$here/route.sh" "$route" > "$work/route.log" 2>&1 || {
+bash "$here/route.sh" "$route" > "$work/route.log" 2>&1 || {
     tail -n 30 "$work/route.log" >&2
     fail "the route failed, see $work/route.log"
 }
