@@ -43,7 +43,8 @@ build/layout/ring_active.gds: layout/ring_active.py
 	$(PYTHON_EXE) layout/ring_active.py $@
 
 # The simulated netlist: Magic's extraction, matched to the schematic by signoff extract, with
-# the parallel devices of each bank bit merged as LVS merges them and every wiring capacitor kept.
+# the parallel MOS and MIM devices of each bank bit merged as LVS merges them, the poly resistors
+# written out one by one (ngspice ignores m on the xhigh_po resistor), every wiring capacitor kept.
 RING_SCHEMATIC := circuits/ring_active.sp circuits/ring_section.sp circuits/ring_section_track.sp circuits/bank_cell.sp
 .PHONY: netlist
 netlist: build/netlist/ring_active.spice

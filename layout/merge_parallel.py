@@ -2,19 +2,24 @@
 # -----------------------------------------------------------------------------
 # merge_parallel.py   Parallel devices of an extracted netlist merged
 # -----------------------------------------------------------------------------
-"""Merge the parallel kit devices of a flat extracted netlist into one device with m.
+"""Merge the parallel kit MOS and MIM devices of a flat extracted netlist into one device with m.
 
 Usage: merge_parallel.py IN OUT
 
-A flat netlist holds only kit devices. Devices merge when their model, nodes and parameters are all equal. A MOS device whose drain
-and source are exchanged is the same device, with its ad and as, and pd and ps, exchanged too.
-Wiring capacitors and resistors, and every other line, are copied unchanged. The simulator then
-evaluates each bit of a bank once in place of once for every unit cell, as LVS merges them.
+A flat netlist holds only kit devices. MOS and MIM devices merge when their model, nodes and
+parameters are all equal. A MOS device whose drain and source are exchanged is the same device,
+with its ad and as, and pd and ps, exchanged too. ngspice honours m only on these models: on the
+kit's xhigh_po poly resistor it scales the mismatch and not the current, so every other kit device
+(the poly resistors) is written out once for each device it stands for, without m. Wiring
+capacitors and resistors, and every other line, are copied unchanged. The simulator then
+evaluates each bit of a bank's switches and MIM units once in place of once for every unit cell,
+as LVS merges them.
 """
 import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+MERGED = re.compile(r"sky130_fd_pr__([np]fet_|cap_mim_)")   # the models whose m ngspice honours
 PAIRS = (("ad", "as"), ("pd", "ps"))
 
 
@@ -49,8 +54,18 @@ def normal(nodes, model, parameters):
     return nodes, parameters
 
 
+def apart(name, nodes, model, parameters, count, number):
+    """COUNT devices, each without m, for a device whose model ignores m."""
+    if count != int(count) or count < 1:
+        raise NetlistError(f"line {number}: m={count:g} on {model} is no whole number of devices")
+    values = " ".join(f"{k}={v}" for k, v in parameters.items() if k != "m")
+    return [f"{name if k == 0 else f'{name}_{k + 1}'} {' '.join(nodes)} {model} {values}".rstrip()
+            for k in range(int(count))]
+
+
 def merge(lines):
-    """The lines with every group of parallel devices written once, in the order first seen."""
+    """The lines with every group of parallel MOS or MIM devices written once, in the order first
+    seen, at the end of its subcircuit; every other kit device written out where it stands."""
     out, groups, order = [], {}, []
     inside = False
     for number, raw in enumerate(lines, 1):
@@ -68,6 +83,9 @@ def merge(lines):
             name, nodes, model, parameters = parse_device(line, number)
             nodes, parameters = normal(nodes, model, parameters)
             count = float(parameters.get("m", "1"))
+            if not MERGED.match(model):
+                out += apart(name, nodes, model, parameters, count, number)
+                continue
             key = (model, tuple(nodes), tuple(sorted((k, v) for k, v in parameters.items() if k != "m")))
             if key in groups:
                 groups[key][4] += count
@@ -96,7 +114,8 @@ def main(argv):
         sys.exit(f"merge_parallel: {error}")
     before = sum(1 for line in lines if line[:1].lower() == "x" and "sky130_fd_pr__" in line)
     after = sum(1 for line in merged if line[:1].lower() == "x" and "sky130_fd_pr__" in line)
-    merged.insert(0, f"* parallel devices merged by layout/merge_parallel.py: {before} kit devices as {after}")
+    merged.insert(0, f"* parallel MOS and MIM devices merged by layout/merge_parallel.py: {before} kit devices "
+                     f"as {after}, poly resistors apart")
     with open(argv[2], "w") as target:
         target.write("\n".join(merged) + "\n")
     print(f"merge_parallel: {before} kit devices as {after}")

@@ -105,7 +105,23 @@ class Merge(unittest.TestCase):
     def test_wires_copied(self):
         _, text = run(os.path.join(CASES, "parallel.spice"))
         self.assertIn("Cw0 a vss 1.5e-15", text)
-        self.assertIn("* parallel devices merged by layout/merge_parallel.py: 7 kit devices as 4", text)
+        self.assertIn("* parallel MOS and MIM devices merged by layout/merge_parallel.py: 7 kit devices as 4, "
+                      "poly resistors apart", text)
+
+    def test_resistors_written_apart(self):
+        lines = merge_parallel.merge([".subckt r a b\n",
+                                      "X0 a b b sky130_fd_pr__res_xhigh_po_0p35 l=8\n",
+                                      "X1 a b b sky130_fd_pr__res_xhigh_po_0p35 l=8 m=2\n",
+                                      "X2 a b b sky130_fd_pr__res_high_po_5p73 l=0.51\n",
+                                      "X3 a b b sky130_fd_pr__res_high_po_5p73 l=0.51\n", ".ends r\n"])
+        found = [line.split() for line in lines if line.startswith("X")]
+        self.assertEqual([d[0] for d in found], ["X0", "X1", "X1_2", "X2", "X3"])
+        self.assertFalse(any(word.startswith("m=") for d in found for word in d))
+
+    def test_resistor_with_part_of_a_device_fails(self):
+        with self.assertRaises(merge_parallel.NetlistError):
+            merge_parallel.merge([".subckt r a b\n", "X0 a b b sky130_fd_pr__res_xhigh_po_0p35 l=8 m=1.5\n",
+                                  ".ends r\n"])
 
     def test_no_model_fails(self):
         done, _ = run(os.path.join(CASES, "no_model.spice"))
