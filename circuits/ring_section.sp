@@ -48,8 +48,8 @@ XM3_7 a b m3 xm3 vdd vss bank_five
 * With c high the switch joins x and y and the pull-downs hold both at ground. With c low, x and
 * y follow the lines through the MIM, and each resistor from its own line sets the node's DC
 * level to that line's mean, so an off node stays inside the line's swing, away from both rails.
-* A node turned off starts at ground and rises with the resistor: 3 ns after a turn-off a coarse
-* node still read 0.178 V below ground (dco bench, extracted, tt; 0.273 V with 98 kohm).
+* A node turned off starts at ground and rises with the resistor: 3 ns after a turn-off a bit-0
+* coarse node still read 0.053 V below ground (dco bench, extracted, tt).
 .subckt coarse_cell a b c x y vss
 XCA a   x   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=3.4                                               $ 18.9 fF; 2.5 um across keeps the section pitch; 3.0 um long read a 1.83% step (dco bench, extracted, tt)
 XCB y   b   sky130_fd_pr__cap_mim_m3_1 w=2.5 l=3.4

@@ -16,7 +16,8 @@ cases of its second reading. F1 to F17 are those on the first transistor loop an
 to P5 those on the pipelined logic, and G1 to G12 those on the corners, the logic and model, and
 the layout. V1 to V5 are those on the plan for the banks, the medium ramps and the
 deterministic-jitter run. H5 to H7 and W3 are those of the fourth review and of the changed plan
-after it that bear on the noise estimate, the flow and CI time. Severity is high where the case breaks a binding row or the sign-off,
+after it that bear on the noise estimate, the flow and CI time. E1 is a fault of the simulated
+extracted netlist. Severity is high where the case breaks a binding row or the sign-off,
 medium where it breaks a budget, and low otherwise. The table gives the state of the work tree
 at the commit that carries it.
 
@@ -248,7 +249,7 @@ at the commit that carries it.
      - Medium steps exceed the span between the hop rails (2 to 3 step 15.4 tracking LSB at tt against 13), so the loop hops back and forth (det_jitter 134 ps at tt, lock lost at ff).
      - high
      - Both MOS banks of one unit cell (circuits/bank_cell.sp), five cells a medium LSB in every section, so the medium step is 10 tracking LSB by construction.
-     - dco bench, extracted ring with the coarse cells: medium step 0.184% (tt), 0.192% (ss), 0.181% (ff) with every step within 5.8%, 4.0% and 7.4% of the mean, medium-to-tracking ratio 10.0 to 10.6 (dco_medium_dnl, dco_medium_ratio). The medium ramps are not built.
+     - dco bench, extracted ring with the coarse cells: medium step 0.178% (tt), 0.188% (ss), 0.173% (ff) with every step within 8.7%, 5.7% and 10.9% of the mean, medium-to-tracking ratio 10.1 to 10.4 (dco_medium_dnl, dco_medium_ratio). The medium ramps are not built.
    * - G2
      - Calibration stops its sweep about three codes from the band code and fills the other steps with the mean.
      - high
@@ -263,7 +264,7 @@ at the commit that carries it.
      - The tracking step is 0.040% against 0.02%, so first-order dither alone gives 1.17 ps rms.
      - high
      - Tracking LSB of two unit cells in each of sections 0 and 4.
-     - dco bench, extracted ring with the coarse cells: 0.0178% at tt, 0.0181% at ss, 0.0180% at ff (dco_track_step, at most 0.025%); every step within 1.2%, 1.5% and 2.6% of the mean with each code referred to a common vr (dco_track_dnl, at most 5%; benches/dco_track.py and its test).
+     - dco bench, extracted ring with the coarse cells: 0.0174% at tt, 0.0181% at ss, 0.0172% at ff (dco_track_step, at most 0.025%); every step within 1.9%, 2.4% and 3.7% of the mean with each code referred to a common vr (dco_track_dnl, at most 5%; benches/dco_track.py and its test).
    * - G5
      - The det_jitter run ramps the frequency 10^4 times faster than any drift and counts back-and-forth hops.
      - medium
@@ -278,7 +279,7 @@ at the commit that carries it.
      - An off MOS bank bit recharges its nodes from vr, so a code change takes about 5 ns to settle.
      - high
      - Off state from VDD through each cell's own pull-up (circuits/bank_cell.sp).
-     - Partly: with each code referred to a common vr, a tracking step read 1 ns after the change is 1.001 (tt), 0.984 (ss) and 1.021 (ff) of the settled one (dco bench, track_settle_share); as read it is 0.998, 1.016 and 1.123, because vr moves after a change (pending: dco_settling).
+     - Partly: with each code referred to a common vr, a tracking step read 1 ns after the change is 0.987 (tt), 1.000 (ss) and 0.971 (ff) of the settled one (dco bench, track_settle_share); as read it is 0.822, 0.910 and 0.700, because vr moves after a change (pending: dco_settling).
    * - G8
      - The reference spur passes only on an ideal supply (10 mV of 100 MHz ripple gives -43.6 dBc at PH0).
      - high
@@ -292,7 +293,7 @@ at the commit that carries it.
    * - G10
      - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
      - high
-     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (3,096 devices as 416); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other); the settle bench's fit starts from the running vr at the codes found before (6.5 against 9.7 CPU minutes at tt); the tests run beside sign-off.
+     - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (3,096 devices as 480, every poly resistor apart); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other); the settle bench's fit starts from the running vr at the codes found before (6.5 against 9.7 CPU minutes at tt); the tests run beside sign-off.
      - CI's printed totals (pending: ci_time).
    * - G11
      - Lesser faults in tap_buf, bias_beta's comments, the pushing measure, CKREF's wire and the buffers with the ring stopped.
@@ -307,8 +308,8 @@ at the commit that carries it.
    * - V1
      - One tracking finger a section gives a medium-to-tracking ratio of 8 or 12, never 10, and the coarse overlap fails cold.
      - high
-     - Two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section; each coarse bit of 2^n coarse cells with their own devices. Open: the coarse step is 2.10 (tt), 2.44 (ss) and 1.74% (ff) against 2.0 to 2.4% (pending: coarse_step).
-     - dco bench, extracted: ratio 10.34 (tt), 10.63 (ss), 10.03 (ff) (dco_medium_ratio, 9 to 11); coarse units equal within 3% from code 0 at tt.
+     - Two unit cells a tracking LSB in each of sections 0 and 4, five a medium LSB in every section; each coarse bit of 2^n coarse cells with their own devices. Open: the coarse step is 2.05 (tt), 2.39 (ss) and 1.68% (ff) against 2.0 to 2.4% (pending: coarse_step).
+     - dco bench, extracted: ratio 10.23 (tt), 10.37 (ss), 10.08 (ff) (dco_medium_ratio, 9 to 11); coarse units equal within 3% from code 0 at tt.
    * - V2
      - Calibrating every reachable step cannot fit the 50 us cold start, and far steps drift past the unwrap's reach.
      - high
@@ -327,12 +328,12 @@ at the commit that carries it.
    * - V5
      - An off coarse node can take its level from neither rail.
      - high
-     - Each coarse cell's nodes take their off level from their own line through a 46 kohm kit resistor (circuits/ring_section.sp, coarse_cell), so a settled off node sits inside the line's swing; dco_bank_excursion judges below ground too. Open: read 3 ns after a turn-off, a coarse node is still 0.12 to 0.20 V below ground.
+     - Each coarse cell's nodes take their off level from their own line through a 46 kohm kit resistor (circuits/ring_section.sp, coarse_cell), so a settled off node sits inside the line's swing; dco_bank_excursion judges below ground too. Open: read 3 ns after a turn-off, a coarse node is still 0.05 V below ground.
      - dco bench dco_bank_excursion (pending).
    * - H5
      - The noiseless loop takes most of the 1.2 ps random-jitter budget (the model's trace read 1.15 ps at tt, 1.08 at ss and 1.10 at ff from 10 kHz to 50 MHz).
      - high
-     - The model carries seeded noise sized from the benches (white and flicker frequency noise of the ring, the TDC's threshold jitter, CKREF's edge jitter) and prints rj_ps with each source's share and the noiseless share. Open: the estimate (1.37, 1.17 and 1.27 ps in the clean-clone CI run of 2fc869f) exceeds the budget at tt and ff; a latency of two cycles read about 0.19 ps less in a scratch copy but missed setup by 6.14 ns at the slowest library, so it is not taken (pending: rj_budget).
+     - The model carries seeded noise sized from the benches (white and flicker frequency noise of the ring, the TDC's threshold jitter, CKREF's edge jitter) and prints rj_ps with each source's share and the noiseless share. Open: the estimate (1.18, 1.37 and 1.37 ps, model bench runs on the circuits of df815ed) exceeds the budget at ss and ff; a latency of two cycles read about 0.19 ps less in a scratch copy but missed setup by 6.14 ns at the slowest library, so it is not taken (pending: rj_budget).
      - model bench rj_ps and its shares at every corner; model/tests/test_noise.cpp; the latency-two copy in notes/design-failures.md.
    * - H6
      - CI's time depends on the machine, and the noise benches and the flow must fit it.
@@ -349,3 +350,8 @@ at the commit that carries it.
      - medium
      - CI runs a short form in parallel short runs (benches/noise/ring_noise.py); the full form runs once outside CI (make isf-full) and is compared with it in notes/noise.md.
      - model bench at every corner (short form); notes/noise.md (full form at tt).
+   * - E1
+     - The merged extraction held 48 of the 112 drawn coarse off-level resistors: ngspice ignores m on res_xhigh_po_0p35.
+     - low
+     - Only MOS and MIM devices are merged; every poly resistor is written out.
+     - layout/test_merge_parallel.py simulates each kit model's merged group against its devices apart.

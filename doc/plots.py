@@ -30,7 +30,7 @@ CORNERS = (("tt_27C_1v80", "tt", "tab:blue"),
            ("ss_125C_1v71", "ss", "tab:red"),
            ("ff_n40C_1v89", "ff", "tab:green"))
 TRACE_CORNER = "tt_27C_1v80"
-TRACE_CYCLES = 4000
+TRACE_CYCLES = 5000
 ERROR_CLIP_LSB = 10.0
 
 SIZE_IN = (7.0, 4.5)

@@ -23,12 +23,16 @@ edge, so the TDC's gain is fixed by the ring (one LSB = T0/16).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kusari.toml` in the clean-clone CI run of
-commit 9e3de47 (`.ci/run`), at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
-ff = ff_n40C_1v89. The ring benches simulate the extracted ring_active (Magic, capacitance only,
-parallel devices merged) with the other blocks as hand-written schematics; signoff's own table
-calls such a run "schematic" because not every block is drawn. The model rows come from the C++
-loop model fitted in the same run to that extracted ring. All of them but random jitter are
+Every figure below but the flow's comes from the benches of `signoff/kusari.toml` run on the
+circuits of commit df815ed at the three corners tt = tt_27C_1v80, ss = ss_125C_1v71 and
+ff = ff_n40C_1v89: the model bench by `scripts/gen_fits.sh`, the logic bench on the fits that
+those runs wrote (commit 5964d0c), and every other bench in one `signoff sim` run. The flow
+rows come from the clean-clone CI run of commit 9e3de47 (`.ci/run`); the logic has not changed
+since. The ring benches simulate the extracted ring_active (Magic, capacitance only, parallel
+MOS and MIM devices merged, every poly resistor apart) with the other blocks as hand-written
+schematics; signoff's own table calls such a run "schematic" because not every block is drawn.
+The model rows come from the C++ loop model fitted in the model bench's runs to that extracted
+ring. All of them but random jitter are
 noiseless. Random jitter and phase noise are estimates from the impulse sensitivity function and
 .noise (section Noise estimate), not simulated noise.
 
@@ -36,48 +40,48 @@ noiseless. Random jitter and phase noise are estimates from the impulse sensitiv
 |---|---|---|---|---|---|
 | bad cycles, ten transistor cycles in lock (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop, transistors |
 | settled error, behavioural oscillator fitted to the transistors (settle_tt, settle_corners) | <= 1 LSB | 0.5 | 0.5 | 0.5 | settle |
-| model against transistors, phase step (model_agreement) | <= 20 % | 3.7 | 2.17 | 4.49 | loop |
-| model against transistors, phase moved (model_moved_share, project row) | <= 20 % | 6.6 | 3.47 | 15.7 | loop |
+| model against transistors, phase step (model_agreement) | <= 20 % | 5.18 | 1.92 | 4.55 | loop |
+| model against transistors, phase moved (model_moved_share, project row) | <= 20 % | 17.0 | 2.93 | 15.9 | loop |
 | power, ten locked cycles (power) | <= 60 mW | 37.3 | | | loop |
-| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.893 | 2.786 | 2.989 | dco |
-| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.418 | 3.369 | 3.447 | dco |
-| coarse band overlap (dco_coarse_overlap) | >= 0 % | 0.58 | 0.47 | 0.76 | dco |
-| medium band overlap (dco_medium_overlap) | >= 0 % | 0.075 | 0.071 | 0.076 | dco |
-| tracking step (dco_track_step, project row) | <= 0.025 % | 0.0178 | 0.0181 | 0.0180 | dco |
-| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.34 | 10.63 | 10.03 | dco |
-| largest tracking step error at a common vr (dco_track_dnl, project row) | <= 5 % | 1.20 | 1.51 | 2.64 | dco |
-| largest medium step error (dco_medium_dnl, project row) | <= 20 % | 5.84 | 3.97 | 7.42 | dco |
-| bank node outside the rails (dco_bank_excursion, project row) | <= 0 V | 0.178 (missed) | 0.199 (missed) | 0.119 (missed) | dco |
-| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.354 | 0.158 | 0.529 | dco |
-| reference spur on PH0 (ref_spur) | <= -42 dBc | -73.5 | -74.0 | -83.8 | dco_tdc, ideal VDD |
-| worst tap spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.37 | | taps |
-| start-up, enable to full swing (startup) | <= 1000 ns | 21.2 | 25.0 | 13.6 | startup |
+| lowest DCO frequency (dco_low) | <= 3.12 GHz | 2.900 | 2.790 | 3.000 | dco |
+| highest DCO frequency (dco_high) | >= 3.28 GHz | 3.413 | 3.364 | 3.444 | dco |
+| coarse band overlap (dco_coarse_overlap) | >= 0 % | 0.58 | 0.46 | 0.84 | dco |
+| medium band overlap (dco_medium_overlap) | >= 0 % | 0.072 | 0.075 | 0.074 | dco |
+| tracking step (dco_track_step, project row) | <= 0.025 % | 0.0174 | 0.0181 | 0.0172 | dco |
+| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.23 | 10.37 | 10.08 | dco |
+| largest tracking step error at a common vr (dco_track_dnl, project row) | <= 5 % | 1.89 | 2.41 | 3.73 | dco |
+| largest medium step error (dco_medium_dnl, project row) | <= 20 % | 8.74 | 5.73 | 10.86 | dco |
+| bank node outside the rails (dco_bank_excursion, project row) | <= 0 V | 0.053 (missed) | 0.051 (missed) | 0.051 (missed) | dco |
+| header margin, Vds - Vdsat (header_margin, project row) | >= 0.1 V | 0.359 | 0.159 | 0.533 | dco |
+| reference spur on PH0 (ref_spur) | <= -42 dBc | -73.2 | -74.2 | -83.0 | dco_tdc, ideal VDD |
+| worst tap spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.27 | | taps |
+| start-up, enable to full swing (startup) | <= 1000 ns | 22.3 | 25.6 | 13.9 | startup |
 | divider's highest input frequency (div_margin) | >= 3.77 GHz | 6.0 | 4.8 | 6.0 | div |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc |
-| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.225 | 0.231 | 0.181 | tdc |
-| cold start, reset to lock (cold_start) | <= 50 us | 39.7 | 37.4 | 35.6 | model |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.041 | 1.017 | 0.910 | model |
-| jitter-transfer peaking (peaking) | <= 1 dB | 0.075 | 0.067 | 0.084 | model |
-| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.97 | 7.92 | 12.7 | model |
-| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.007 | 0.007 | 0.002 | model |
-| integrated random jitter 10 kHz to 50 MHz, estimate (random_jitter) | <= 1.5 ps | 1.37 | 1.17 | 1.27 | model with noise from the ISF and .noise |
-| the same, noiseless run alone: limit cycle and dither, no random jitter | | 1.15 | 1.08 | 1.09 | model |
-| ring phase noise at 1 MHz, estimate (phase_noise_1mhz, stretch) | <= -115 dBc/Hz | -97.4 (missed) | -100.0 (missed) | -95.9 (missed) | model bench, ISF and .noise |
-| flicker phase noise at 100 kHz, zero offset less this ring, estimate (flicker_gain, stretch) | >= 6 dB | 4.4 (missed) | 4.6 (missed) | 4.6 (missed) | model bench, ISF and .noise |
+| TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.257 | 0.203 | 0.192 | tdc |
+| cold start, reset to lock (cold_start) | <= 50 us | 40.9 | 39.7 | 35.1 | model |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.013 | 1.006 | 0.965 | model |
+| jitter-transfer peaking (peaking) | <= 1 dB | 0.064 | 0.085 | 0.077 | model |
+| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | <= 25 ps | 7.70 | 7.98 | 7.32 | model |
+| monitor's worst-spacing reading error (monitor) | <= 0.5 ps | 0.005 | 0.004 | 0.004 | model |
+| integrated random jitter 10 kHz to 50 MHz, estimate (random_jitter) | <= 1.5 ps | 1.18 | 1.37 | 1.37 | model with noise from the ISF and .noise |
+| the same, noiseless run alone: limit cycle and dither, no random jitter | | 0.91 | 1.33 | 1.37 | model |
+| ring phase noise at 1 MHz, estimate (phase_noise_1mhz, stretch) | <= -115 dBc/Hz | -97.6 (missed) | -100.1 (missed) | -96.1 (missed) | model bench, ISF and .noise |
+| flicker phase noise at 100 kHz, zero offset less this ring, estimate (flicker_gain, stretch) | >= 6 dB | 4.7 (missed) | 4.6 (missed) | 4.6 (missed) | model bench, ISF and .noise |
 | logic bench failures and cases (logic_bench, logic_cases) | 0, >= 8 | 0, 15 | | | logic |
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | | | reset |
 | routing and antenna violations of the routed logic (flow_drc, flow_antenna) | 0, 0 | 0, 0 | | | flow |
 | worst setup and hold slack, slow and fast hd libraries, 5% derate (flow_setup, flow_hold) | >= 0 ns | +0.397, +0.136 | | | flow |
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
-tracking 8) runs at 3.082 GHz at tt, 2.993 at ss and 3.155 at ff; the coarse step is 2.10%,
-2.44% and 1.74%, against the 2.0 to 2.4% range; the medium step is 0.184%, 0.192% and 0.181%;
-Kdco is 0.55, 0.54 and 0.57 MHz a tracking LSB; supply pushing is -84, -70 and -96 MHz/V; ring
+tracking 8) runs at 3.087 GHz at tt, 2.997 at ss and 3.165 at ff; the coarse step is 2.05%,
+2.39% and 1.68%, against the 2.0 to 2.4% range; the medium step is 0.178%, 0.188% and 0.173%;
+Kdco is 0.54 MHz a tracking LSB at each corner; supply pushing is -73, -58 and -76 MHz/V; ring
 and bias take 8.4 to 8.7 mW. With every code referred to a common vr, a tracking step read from
-1 ns after its change is 1.001 (tt), 0.984 (ss) and 1.021 (ff) of the step read from 6 ns; as
-read, 0.998, 1.016 and 1.123, because vr moves after a change. In the model runs a drift from
--40 to 125 C is held over 82, 64 and 80 C of the 165, with lock lost, and the bandwidth at 2 LSB
-of modulation differs from the 4-LSB one by 7.8, 6.6 and 11.2%.
+1 ns after its change is 0.987 (tt), 1.000 (ss) and 0.971 (ff) of the step read from 6 ns; as
+read, 0.822, 0.910 and 0.700, because vr moves after a change. In the model runs a drift from
+-40 to 125 C is held over 89, 76 and 88 C of the 165, with lock lost, and the bandwidth at 2 LSB
+of modulation differs from the 4-LSB one by 9.4, 6.8 and 0.7%.
 
 The noise pieces of the same model bench runs give the estimates behind the jitter row, listed
 in the next table. Each rj share is a model run with that source alone; the shares do not add in
@@ -85,21 +89,21 @@ quadrature, because noise breaks up the bang-bang limit cycle.
 
 | estimate | tt | ss | ff |
 |---|---|---|---|
-| ring frequency, code nearest 3.2 GHz (GHz) | 3.216 | 3.232 | 3.228 |
-| Gamma_rms, Gamma_dc of a line node (q_max = section capacitance times half the swing) | 0.0390, -0.0129 | 0.0398, -0.0089 | 0.0363, -0.0147 |
-| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -69.9, -97.4, -123.6 | -72.9, -100.0, -125.7 | -68.2, -95.9, -122.4 |
-| share of bias_beta's noise into vr at 1 MHz | 99.6% | 99.1% | 99.8% |
+| ring frequency, code nearest 3.2 GHz (GHz) | 3.215 | 3.226 | 3.229 |
+| Gamma_rms, Gamma_dc of a line node (q_max = section capacitance times half the swing) | 0.0389, -0.0109 | 0.0399, -0.0082 | 0.0383, -0.0137 |
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -70.1, -97.6, -123.7 | -72.9, -100.1, -125.7 | -68.3, -96.1, -122.5 |
+| share of bias_beta's noise into vr at 1 MHz | 99.6% | 99.0% | 99.8% |
 | flicker corner (MHz) | 4.2 | 2.6 | 6.2 |
 | TDC threshold jitter, CKREF edge jitter (fs rms) | 35, 41 | 60, 53 | 27, 32 |
-| rj with the ring's white, flicker, TDC, CKREF noise alone (ps) | 1.25, 1.30, 1.15, 1.15 | 1.13, 1.10, 1.07, 1.07 | 1.22, 1.18, 1.09, 1.10 |
+| rj with the ring's white, flicker, TDC, CKREF noise alone (ps) | 1.09, 1.08, 0.90, 0.91 | 1.34, 1.35, 1.31, 1.32 | 1.29, 1.31, 1.37, 1.37 |
 
 The ring's noise comes almost entirely from the flicker noise of bias_beta's NMOS mirror,
 multiplied 14.2 times into the header and onto vr; the line devices' own share is under 1% at
-1 MHz (notes/noise.md). For the same reason the zero-offset copy's 4.4 to 4.6 dB comes from its
+1 MHz (notes/noise.md). For the same reason the zero-offset copy's 4.6 to 4.7 dB comes from its
 larger sensitivity to vr, and its amplifiers alone upconvert less flicker than this ring's. The
 tap buffers' own noise is in no estimate.
 
-The flow bench (same CI run) routes 17,593 cells in a 651.8 by 650.1 um core at 39.9%
+The flow bench (clean-clone CI run of 9e3de47) routes 17,593 cells in a 651.8 by 650.1 um core at 39.9%
 utilisation. With the activity of 1,000 locked cycles from a gate-level simulation of the routed
 netlist, the logic draws 22.0 mW at typical (switching 5.2 mW), which the power row, a figure of
 the transistor deck alone, does not count.
@@ -109,10 +113,10 @@ wires, 5% derate, its own constraints): worst setup slack +0.060 ns at sky130_fd
 at ff_n40C_1v95, worst hold slack +0.648 and +0.195 ns.
 
 The crossings of the specification's ranges were run once on this extracted ring (`make
-crossings`, outside CI, commit 4a2de34; `notes/crossings.md`). With high passives and cold the
-coarse overlap is negative (-0.655% at ss, -40 C, 1.71 V and -0.367% at ff, -40 C, 1.89 V) and
-the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation
-(-0.052 V); each is on `signoff/pending`.
+crossings`, outside CI, circuits of commit df815ed; `notes/crossings.md`). With high passives
+and cold the coarse overlap is negative (-0.747% at ss, -40 C, 1.71 V and -0.302% at ff, -40 C,
+1.89 V), the medium step error is 34 to 36% and the tracking step error 14 to 16%, and with low
+passives at ss the header leaves saturation (-0.049 V); each is on `signoff/pending`.
 
 ## Sign-off
 
@@ -252,15 +256,16 @@ vr, vdd and vss reach every section on met3 straps and met4 buses.
 
 `make netlist` writes the netlist that every bench simulates: `signoff extract` runs Magic's
 extraction (capacitance only) and matches it to the schematic, and `layout/merge_parallel.py`
-writes each group of parallel devices as one device with m, as LVS merges them, keeping every
-wiring capacitor. Both configurations name it as the extracted ring_active. The figures below
+writes each group of parallel MOS or MIM devices as one device with m, as LVS merges them, and
+every poly resistor as its own device (ngspice ignores m on the kit's xhigh_po resistor), keeping
+every wiring capacitor. Both configurations name it as the extracted ring_active. The figures below
 come from `signoff run signoff/ring_active.toml --only drawn` on the layout of this design (work
 tree), which passed DRC, LVS and extraction.
 
 | figure | value |
 |---|---|
 | area | 16,471 um2 (258.9 x 63.6 um) |
-| extracted devices | 3,096, simulated as 416 (LVS: 3,080 devices, 46 ports) |
+| extracted devices | 3,096, simulated as 480 (LVS: 3,080 devices, 46 ports) |
 | wiring capacitance, all nets | 2,136 fF |
 
 The coils' Ls is 1.19 nH a section.
@@ -302,25 +307,25 @@ The coils' Ls is 1.19 nH a section.
 | specification | locked | `signoff/kusari.limits.toml`, a copy of the locked limits |
 | schematic | second cut | every block of the analog top as hand-written transistors |
 | layout | third cut | ring_active (amplifiers, gate taps, unit-cell MOS banks and coarse cells) drawn by `layout/ring_active.py`; the other blocks are schematics |
-| extraction | done | Magic, capacitance only, through `signoff extract`, with parallel devices merged (`make netlist`) |
+| extraction | done | Magic, capacitance only, through `signoff extract`, with parallel MOS and MIM devices merged (`make netlist`) |
 | extracted simulation | done | every bench that holds the ring runs the extracted ring_active |
 | DRC | clean | the kit's KLayout deck and Magic's full rules (`signoff run signoff/ring_active.toml`) |
 | LVS | match | netgen, 3,080 devices and 46 ports |
 | logic | second cut | pipelined datapath, sequencer, band search, DCO-gain calibration with every reachable medium step and the coarse spans, coarse hops, lock detection, monitor, register block; meets timing at the slowest and fastest hd libraries before placement (make logic-timing) |
 | model | second cut | fitted at each corner by the model bench; seeded noise from the ISF and .noise for the random-jitter estimate |
 | logic flow | routed | the kit's stock OpenROAD flow on sky130hd (`flow/route.sh` builds the routed design, once for the same inputs; `flow/run.sh`, bench flow, judges it): no routing or antenna violation, slack met at the slow and fast hd libraries; the flow's `make lvs` fails as installed and is left out |
-| faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (cold_start), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
+| faults | four | div32's last stage clocked from the wrong stage (div_margin), the tracking bits wired in reverse order (dco_track_dnl), the calibration's Kdco bound check dropped (logic_bench), a section's gate resistors drawn from the downstream mid nodes (LVS, in ring_active.toml) |
 
-What does not work or is open: an off coarse node falls 0.12 to 0.20 V below ground in the
-first ns after a turn-off; the coarse step follows the PDK's MIM corner (2.10, 2.44 and 1.74%
+What does not work or is open: an off coarse node falls about 0.05 V below ground in the
+first ns after a turn-off; the coarse step follows the PDK's MIM corner (2.05, 2.39 and 1.68%
 against 2.0 to 2.4%, with equal units), and with high passives and cold the coarse overlap is
-negative and the medium step error 26 to 33% (crossings); the tracking step read 1 ns after a
-change is 12% long at ff as read, through vr's move; the medium ramps and the steps learned in
-lock are not built, and a drift from -40 to 125 C is held over only 64 to 82 C; the bandwidth at
-2 LSB of modulation differs from the 4-LSB one by 11.2% at ff; the medium carry's bits move at
-unequal times; the worst lane duty cycle is 47.0% at ss, -40 C; at ss transistors with low
+negative and the medium and tracking step errors reach 36% and 16% (crossings); the tracking
+step read 1 ns after a change is 70 to 91% of the settled one as read, through vr's move; the
+medium ramps and the steps learned in lock are not built, and a drift from -40 to 125 C is held
+over only 76 to 89 C; the medium carry's bits move at unequal times; the worst lane duty cycle
+is 46.6% at ss, -40 C; at ss transistors with low
 resistors and capacitors the header leaves saturation; the ring's phase noise (about -96 to -100
 dBc/Hz at 1 MHz) is set by bias_beta's mirror noise into vr and misses its stretch row, as does
 the flicker comparison; the random-jitter estimate meets its limit but not its 1.2 ps budget at
-tt; the routed logic's 22 mW is in no power row; CI takes longer than its 45 minutes.
+ss and ff; the routed logic's 22 mW is in no power row; CI takes longer than its 45 minutes.
 Each is in `notes/design-failures.md` and, where it is not a row once met, on the pending list.

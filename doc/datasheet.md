@@ -156,13 +156,16 @@ with the slow transistors and low with the fast ones.
 
 ## 6 Characteristics
 
-The figures come from `signoff run signoff/kusari.toml` in the clean-clone CI run of commit
-9e3de47, which ended SIGNOFF OPEN with every failed item on the pending list and its three
-faults caught. The ring rows come from `signoff run signoff/ring_active.toml` in the same run,
-which ended SIGNOFF PASS. Every bench that holds the ring simulates the extracted ring_active
-(Magic, capacitance only, parallel devices merged), with the other blocks as hand-written
-schematics (junction areas, estimated wire loads) and the coils as pi models. Model figures come
-from the C++ loop model fitted in the same run to the extracted ring at each corner.
+The figures come from the benches of `signoff/kusari.toml` run on the circuits of commit
+df815ed at each corner: the model bench by `scripts/gen_fits.sh`, the logic bench on the fits
+that those runs wrote (commit 5964d0c), and every other bench in one `signoff sim` run. The ring
+rows come from `signoff sim signoff/ring_active.toml ring` on the same circuits. The flow's
+figures come from the clean-clone CI run of commit 9e3de47; the logic has not changed since.
+Every bench that holds the ring simulates the extracted ring_active (Magic, capacitance only,
+parallel MOS and MIM devices merged, every poly resistor apart), with the other blocks as
+hand-written schematics (junction areas, estimated wire loads) and the coils as pi models. Model
+figures come from the C++ loop model fitted in the model bench's runs to the extracted ring at
+each corner.
 
 The model's figures are noiseless except random jitter. Random jitter and phase noise are
 estimates from the ring's impulse sensitivity function (charge kicks in transients) and .noise at
@@ -174,63 +177,63 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (dco_low) | ≤ 3.12 GHz | 2.893 | 2.786 | 2.989 | dco bench, extracted ring |
-| highest DCO frequency (dco_high) | ≥ 3.28 GHz | 3.418 | 3.369 | 3.447 | dco bench, extracted ring |
-| coarse band overlap (dco_coarse_overlap) | ≥ 0 % | 0.582 | 0.469 | 0.760 | dco bench, extracted ring |
-| medium band overlap (dco_medium_overlap) | ≥ 0 % | 0.075 | 0.071 | 0.076 | dco bench, extracted ring |
-| tracking step (dco_track_step, project row) | ≤ 0.025 % | 0.0178 | 0.0181 | 0.0180 | dco bench, extracted ring |
-| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.34 | 10.63 | 10.03 | dco bench, extracted ring |
-| largest tracking step error, codes at a common vr (dco_track_dnl, project row) | ≤ 5 % | 1.20 | 1.51 | 2.64 | dco bench, extracted ring |
-| largest medium step error (dco_medium_dnl, project row) | ≤ 20 % | 5.84 | 3.97 | 7.42 | dco bench, extracted ring |
-| header margin, Vds - Vdsat (header_margin, project row) | ≥ 0.1 V | 0.354 | 0.158 | 0.529 | dco bench, extracted ring |
-| bank node above the supply or below ground (dco_bank_excursion, project row) | ≤ 0 V | 0.178 (missed) | 0.199 (missed) | 0.119 (missed) | dco bench, extracted ring |
-| ring's lowest and highest frequency (ring_low, ring_high) | ≤ 3.12, ≥ 3.28 GHz | 2.887, 3.421 | 2.781, 3.368 | 2.982, 3.454 | ring bench, extracted ring with tap loads (ring_active.toml) |
-| reference spur (ref_spur) | ≤ -42 dBc | -73.5 | -74.0 | -83.8 | dco_tdc bench, extracted ring, ideal VDD |
+| lowest DCO frequency (dco_low) | ≤ 3.12 GHz | 2.900 | 2.790 | 3.000 | dco bench, extracted ring |
+| highest DCO frequency (dco_high) | ≥ 3.28 GHz | 3.413 | 3.364 | 3.444 | dco bench, extracted ring |
+| coarse band overlap (dco_coarse_overlap) | ≥ 0 % | 0.579 | 0.463 | 0.838 | dco bench, extracted ring |
+| medium band overlap (dco_medium_overlap) | ≥ 0 % | 0.072 | 0.075 | 0.074 | dco bench, extracted ring |
+| tracking step (dco_track_step, project row) | ≤ 0.025 % | 0.0174 | 0.0181 | 0.0172 | dco bench, extracted ring |
+| medium step over tracking step (dco_medium_ratio, project row) | 9 to 11 | 10.23 | 10.37 | 10.08 | dco bench, extracted ring |
+| largest tracking step error, codes at a common vr (dco_track_dnl, project row) | ≤ 5 % | 1.89 | 2.41 | 3.73 | dco bench, extracted ring |
+| largest medium step error (dco_medium_dnl, project row) | ≤ 20 % | 8.74 | 5.73 | 10.86 | dco bench, extracted ring |
+| header margin, Vds - Vdsat (header_margin, project row) | ≥ 0.1 V | 0.359 | 0.159 | 0.533 | dco bench, extracted ring |
+| bank node above the supply or below ground (dco_bank_excursion, project row) | ≤ 0 V | 0.053 (missed) | 0.051 (missed) | 0.051 (missed) | dco bench, extracted ring |
+| ring's lowest and highest frequency (ring_low, ring_high) | ≤ 3.12, ≥ 3.28 GHz | 2.894, 3.425 | 2.785, 3.372 | 2.993, 3.457 | ring bench, extracted ring with tap loads (ring_active.toml) |
+| reference spur (ref_spur) | ≤ -42 dBc | -73.2 | -74.2 | -83.0 | dco_tdc bench, extracted ring, ideal VDD |
 | divide-by-32 up to (div_margin) | ≥ 3.77 GHz | ≥ 6.0 (top of sweep) | 4.8 | ≥ 6.0 (top of sweep) | div bench, extracted ring as its source |
-| worst tap-spacing error, ten mismatch samples (tap_spacing) | ≤ 3.0 ps | | 2.372 | | taps bench, extracted ring, schematic buffers |
-| start-up, worse of 20 and 500 ns ramps (startup) | ≤ 1000 ns | 21.2 | 25.0 | 13.6 | startup bench, extracted ring |
+| worst tap-spacing error, ten mismatch samples (tap_spacing) | ≤ 3.0 ps | | 2.274 | | taps bench, extracted ring, schematic buffers |
+| start-up, worse of 20 and 500 ns ramps (startup) | ≤ 1000 ns | 22.3 | 25.6 | 13.9 | startup bench, extracted ring |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench, extracted ring |
-| TDC DNL (tdc_dnl) | ≤ 0.5 LSB | 0.225 | 0.231 | 0.181 | tdc bench, extracted ring |
+| TDC DNL (tdc_dnl) | ≤ 0.5 LSB | 0.257 | 0.203 | 0.192 | tdc bench, extracted ring |
 | bad cycles of ten on transistors (lock_tt, lock_corners) | 0 | 0 | 0 | 0 | loop bench, whole transistor deck with the extracted ring, logic in d_cosim |
 | power in the ten cycles (power) | ≤ 60 mW | 37.3 | | | loop bench |
 | settling, largest error in the last 50 cycles (settle_tt, settle_corners) | ≤ 1 LSB | 0.5 | 0.5 | 0.5 | settle bench, behavioural oscillator fitted to the extracted ring |
-| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | ≤ 20 % | 3.70 | 2.17 | 4.49 | loop bench, model from the same start |
-| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | ≤ 20 % | 6.60 | 3.47 | 15.72 | loop bench |
-| cold start, reset to lock (cold_start) | ≤ 50 us | 39.7 | 37.4 | 35.6 | model fitted to the extracted ring |
-| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.041 | 1.017 | 0.910 | model |
-| jitter-transfer peaking (peaking) | ≤ 1 dB | 0.08 | 0.07 | 0.08 | model |
-| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | ≤ 25 ps | 7.97 | 7.92 | 12.74 | model |
-| integrated random jitter, 10 kHz to 50 MHz (random_jitter) | ≤ 1.5 ps rms | 1.37 | 1.17 | 1.27 | estimate: model with noise from the ISF and .noise (noiseless share 1.15, 1.08, 1.09) |
-| monitor's worst-spacing reading error (monitor) | ≤ 0.5 ps | 0.007 | 0.007 | 0.002 | model with the Verilated monitor |
-| oscillator phase noise at 1 MHz (phase_noise_1mhz, stretch) | ≤ -115 dBc/Hz | -97.4 (missed) | -100.0 (missed) | -95.9 (missed) | estimate from the ISF and .noise, model bench |
-| flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | 4.4 (missed) | 4.6 (missed) | 4.6 (missed) | estimate from the ISF and .noise, model bench |
+| model against transistors, largest phase difference as a share of the 5 LSB step (model_agreement) | ≤ 20 % | 5.18 | 1.92 | 4.55 | loop bench, model from the same start |
+| model against transistors, phase moved in the ten cycles (model_moved_share, project row) | ≤ 20 % | 17.04 | 2.93 | 15.93 | loop bench |
+| cold start, reset to lock (cold_start) | ≤ 50 us | 40.9 | 39.7 | 35.1 | model fitted to the extracted ring |
+| loop bandwidth after calibration, 4 LSB modulation (loop_bw) | 0.7 to 1.3 MHz | 1.013 | 1.006 | 0.965 | model |
+| jitter-transfer peaking (peaking) | ≤ 1 dB | 0.06 | 0.09 | 0.08 | model |
+| TIE p-p over 2,000 locked cycles through medium hops driven by a temperature ramp, noiseless (det_jitter) | ≤ 25 ps | 7.70 | 7.98 | 7.32 | model |
+| integrated random jitter, 10 kHz to 50 MHz (random_jitter) | ≤ 1.5 ps rms | 1.18 | 1.37 | 1.37 | estimate: model with noise from the ISF and .noise (noiseless share 0.91, 1.33, 1.37) |
+| monitor's worst-spacing reading error (monitor) | ≤ 0.5 ps | 0.005 | 0.004 | 0.004 | model with the Verilated monitor |
+| oscillator phase noise at 1 MHz (phase_noise_1mhz, stretch) | ≤ -115 dBc/Hz | -97.6 (missed) | -100.1 (missed) | -96.1 (missed) | estimate from the ISF and .noise, model bench |
+| flicker phase noise at 100 kHz below the zero-offset ring (flicker_gain, stretch) | ≥ 6 dB | 4.7 (missed) | 4.6 (missed) | 4.6 (missed) | estimate from the ISF and .noise, model bench |
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, ≥ 8 | 0, 15 | | | logic bench, closed around the model with every corner's committed fit |
 | reset, unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
 | routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | 0, 0, +0.397, +0.136 | | | flow bench, sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95, 5% derate |
 
 The deterministic-jitter run still drives its medium hops by a temperature ramp; the medium
 moves as ramps are not built. A coarse node turned off sits below ground for some ns, and the
-coarse step (2.10%, 2.44% and 1.74%) misses its 2.0 to 2.4% range at ss and ff. The
+coarse step (2.05%, 2.39% and 1.68%) misses its 2.0 to 2.4% range at ff. The
 ring's phase noise is set by bias_beta's mirror noise into vr and misses its stretch row, and
-the random-jitter estimate exceeds its 1.2 ps budget at tt and ff while it meets the limit.
-Before placement the logic meets timing (`make logic-timing` in the same CI run, logic unchanged
+the random-jitter estimate exceeds its 1.2 ps budget at ss and ff while it meets the limit.
+Before placement the logic meets timing (`make logic-timing` in the CI run of 9e3de47, logic unchanged
 since commit bc64247, with ideal wires and a 5% derate): worst setup slack is +0.060 ns at
 sky130_fd_sc_hd__ss_100C_1v60 and +0.923 ns at ff_n40C_1v95, and worst hold slack is +0.648 and
 +0.195 ns.
 
-The same run gives the further figures below.
+The same runs give the further figures below.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| centre code (coarse 4, medium 8, tracking 8) | 3.082 GHz | 2.993 GHz | 3.155 GHz | dco bench, extracted ring |
-| coarse, medium and tracking step | 2.10, 0.184, 0.0178 % | 2.44, 0.192, 0.0181 % | 1.74, 0.181, 0.0180 % | dco bench, extracted ring |
-| supply pushing | -84 MHz/V | -70 MHz/V | -96 MHz/V | dco bench, extracted ring |
+| centre code (coarse 4, medium 8, tracking 8) | 3.087 GHz | 2.997 GHz | 3.165 GHz | dco bench, extracted ring |
+| coarse, medium and tracking step | 2.05, 0.178, 0.0174 % | 2.39, 0.188, 0.0181 % | 1.68, 0.173, 0.0172 % | dco bench, extracted ring |
+| supply pushing | -73 MHz/V | -58 MHz/V | -76 MHz/V | dco bench, extracted ring |
 | ring and bias power | 8.4 mW | 8.4 mW | 8.7 mW | dco bench, extracted ring |
-| loop bandwidth at 2 LSB of modulation | 0.96 MHz | 0.95 MHz | 0.81 MHz | model |
-| temperature drift held, of -40 to 125 °C | 82 °C | 64 °C | 80 °C | model |
-| tap-spacing error at the lanes, ten samples | | 1.116 to 2.372 ps | | taps bench |
-| tap-spacing error at the bare taps, ten samples | | 0.193 to 0.390 ps | | taps bench |
-| lane duty cycle, ten samples | | 49.57 to 51.67 % | | taps bench, at 2.984 to 3.006 GHz |
+| loop bandwidth at 2 LSB of modulation | 0.92 MHz | 0.94 MHz | 0.96 MHz | model |
+| temperature drift held, of -40 to 125 °C | 89 °C | 76 °C | 88 °C | model |
+| tap-spacing error at the lanes, ten samples | | 1.317 to 2.274 ps | | taps bench |
+| tap-spacing error at the bare taps, ten samples | | 0.212 to 0.328 ps | | taps bench |
+| lane duty cycle, ten samples | | 49.06 to 51.38 % | | taps bench, at 2.987 to 3.010 GHz |
 
 The tuning curves below are the tables of the model bench's fit at each corner. The coarse panel
 holds the eight coarse codes at medium 8 and tracking 8. The medium panel holds the sixteen
@@ -240,12 +243,13 @@ measured tracking codes at that coarse code and medium 8, drawn as the change fr
 
 ![Tuning curves](tuning_curves.png)
 
-*Tuning curves: model bench fit files of the extracted ring, clean-clone CI run of 4a2de34.*
+*Tuning curves: model bench fit files of the extracted ring, scripts/gen_fits.sh runs on the circuits of df815ed.*
 
-The lock transient is a cold start of the model at tt over 4,000 reference cycles (`kr_model
---fit build/signoff/kusari/spec/model/tt_27C_1v80/model.fit trace --cycles 4000`). The lower
-panel shows the logic's error e/2 in TDC LSB, which is pinned at the clip while the loop is
-open. The lock flag rises at 39.67 us, and the error then keeps settling toward ±0.5 LSB.
+The lock transient is a cold start of the model at tt over 5,000 reference cycles (`kr_model
+--fit MODEL.FIT trace --cycles 5000`, with the model bench's fit at tt that
+tests/cases/model/fit_tt_27C_1v80.txt holds). The lower panel shows the logic's error e/2 in TDC
+LSB, which is pinned at the clip while the loop is open. The lock flag rises at 40.90 us, and the
+error then keeps settling toward ±0.5 LSB.
 
 ![Lock transient](lock_transient.png)
 
@@ -278,7 +282,7 @@ DRC is clean with the PDK's KLayout deck and Magic's full rules, and LVS matches
 | figure | value |
 |---|---|
 | area | 16,471 um² (258.9 × 63.6 um) |
-| extracted devices | 3,096, simulated as 416 after parallel devices merge (LVS: 3,080 devices, 46 ports) |
+| extracted devices | 3,096, simulated as 480 after parallel MOS and MIM devices merge (LVS: 3,080 devices, 46 ports) |
 | wiring capacitance, all nets | 2,136 fF |
 
 The coils' inductance is 1.19 nH a section.
@@ -288,15 +292,14 @@ The coils' inductance is 1.19 nH a section.
 The IP is not signed off. The items below are open, and each row or part not yet met or built
 stands in `signoff/pending` with its reason.
 
-- The medium moves as ramps, the steps learned in lock and a coarse move that re-measures its span are not built, and a temperature drift from -40 to 125 °C is held over only 64 to 82 °C in the model's drift run.
-- The ring's phase noise (-96 to -100 dBc/Hz at 1 MHz, estimate) comes from the flicker noise of bias_beta's NMOS mirror reaching vr, so it misses -115 dBc/Hz and the flicker comparison (4.4 to 4.6 dB) misses 6 dB. The random-jitter estimate meets 1.5 ps but not its 1.2 ps budget at tt and ff. The tap buffers' own noise is in no estimate.
+- The medium moves as ramps, the steps learned in lock and a coarse move that re-measures its span are not built, and a temperature drift from -40 to 125 °C is held over only 76 to 89 °C in the model's drift run.
+- The ring's phase noise (-96 to -100 dBc/Hz at 1 MHz, estimate) comes from the flicker noise of bias_beta's NMOS mirror reaching vr, so it misses -115 dBc/Hz and the flicker comparison (4.6 to 4.7 dB) misses 6 dB. The random-jitter estimate meets 1.5 ps but not its 1.2 ps budget at ss and ff. The tap buffers' own noise is in no estimate.
 - The routed logic draws 22.0 mW at typical (flow bench, lock-state activity), which no power row counts.
 - Only ring_active is drawn, and the other blocks are simulated as schematics with estimated wire loads.
-- An off coarse node sits 0.12 to 0.20 V below ground 3 ns after its bit turns off, and the coarse step spreads by 1.41 between ss and ff.
-- A tracking step read 1 ns after its change is 12% long at ff as read, through vr's move after the change; with the codes referred to a common vr it is within 2.1%.
+- An off coarse node sits 0.05 V below ground 3 ns after its bit turns off, and the coarse step spreads by 1.42 between ss and ff.
+- A tracking step read 1 ns after its change is 70% (ff) to 91% (ss) of the settled step as read, through vr's move after the change; with the codes referred to a common vr it is within 2.9%.
 - The medium carry's bits reach mid-rail at unequal times (1.45 to 2.72 ns, scratch run of bank_drv alone).
-- The model's bandwidth at 2 LSB of modulation differs from the 4 LSB figure by 7.8% at tt, 6.6% at ss and 11.2% at ff, against the 10% that shows a linear regime.
-- The worst lane duty cycle is 47.0% at ss, -40 °C and 1.71 V (extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
+- The worst lane duty cycle is 46.6% at ss, -40 °C and 1.71 V (tdc bench, extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
-- At the crossings with high passives and -40 °C the coarse overlap is negative (-0.655% and -0.367%) and the medium step error is 26 to 33%, and with low passives at ss the header leaves saturation (margin -0.052 V); the coarse step follows the PDK's MIM corner (1.65 to 2.69%).
+- At the crossings with high passives and -40 °C the coarse overlap is negative (-0.747% and -0.302%), the medium step error is 34 to 36% and the tracking step error 14 to 16%, and with low passives at ss the header leaves saturation (margin -0.049 V); the coarse step follows the PDK's MIM corner (1.59 to 2.65%).
 - CI takes longer than its 45 minutes (73 minutes on 8 cores and 512 CPU minutes for the clean-clone run of 9e3de47).

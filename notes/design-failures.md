@@ -584,6 +584,28 @@ block. Figures name the run that showed them.
   one met3 plate on b, as the schematic's terminal order puts it. One plate a unit saved 0.4 fF
   and broke capm.2b and capm.11; turning the b-side units over (b on the top plate) is a change
   of the bank's off state, not tried.
+- **The simulated ring held 48 of the 112 drawn coarse off-level resistors.** layout/merge_parallel.py
+  wrote each group of parallel kit devices as one device with m, and ngspice ignores m on the
+  kit's res_xhigh_po_0p35 (its nested subcircuit passes m on as mult, which scales only the
+  mismatch): a merged pair (l = 8 um, 1 V, tt) drew 21.6 uA against 43.2 uA for the two devices
+  (layout/test_merge_parallel.py, before the fix). Coarse bits 1 and 2 therefore ran every
+  extracted bench with twice and four times their drawn off-level resistance, and the figures of
+  the coarse off state, the bank excursion included, came from a circuit that is not the layout.
+  Cause: the merge's tests checked only the text it wrote, and LVS compares the unmerged
+  extraction. Fix: only the MOS and MIM models, whose m ngspice honours, are merged; every other
+  kit device is written out once for each device it stands for (3,096 devices as 480), and a test
+  simulates a merged group of every kit model of the extraction against its devices apart.
+  res_high_po_5p73 honoured m in that test; it is written out too. On the netlist with every
+  resistor (signoff sim on the circuits of df815ed, dco bench), a bit-0 node is the lowest after
+  a turn-off, 0.053 (tt), 0.051 (ss) and 0.051 V (ff) below ground against 0.178, 0.199 and
+  0.119 V for a bit-2 node before; the medium step error rose to 8.7, 5.7 and 10.9% (from 5.8,
+  4.0 and 7.4%) and the tracking step error at a common vr to 1.9, 2.4 and 3.7% (from 1.2, 1.5
+  and 2.6%); the tracking step read 1 ns after a change is 0.82, 0.91 and 0.70 of the settled one
+  as read, against 1.00, 1.02 and 1.12; the random-jitter estimate reads 1.18, 1.37 and 1.37 ps
+  (model bench by scripts/gen_fits.sh) against 1.37, 1.17 and 1.27. At the cold crossings with
+  high passives the tracking step error now misses (14.4 and 16.4%, make crossings). The 98 and
+  46 kohm comparison and the 15 kohm estimate in the entry above came from the netlist without
+  these resistors.
 
 ## Taps bench and kr_spacing
 

@@ -6,8 +6,8 @@ function (ISF) with small charge kicks in transients and the devices' noise with
 bias points of the cycle, and joins the two as in Hajimiri and Lee, "A general theory of phase
 noise in electrical oscillators" (the sections on the ISF, the 1/f^2 and 1/f^3 regions and
 cyclostationary sources). Every figure below is such an estimate, on the extracted ring_active
-(Magic, capacitance only, parallel devices merged) with the coils, bias_beta, bank_drv, the tap
-buffers, lane loads and flops as hand-written schematics.
+(Magic, capacitance only, parallel MOS and MIM devices merged, every poly resistor apart) with
+the coils, bias_beta, bank_drv, the tap buffers, lane loads and flops as hand-written schematics.
 
 ## 1. Method
 
@@ -31,14 +31,15 @@ The phase shift is the time advance of the sixteen tap crossings (a_k - b_k, bot
 over the reference's, converted with the reference's period.
 
 Each kick's shift settles in two parts. The swing recovers within about 1.5 ns. The charge that
-reaches vr relaxes with 2 to 5 ns and moves the frequency while it does (dD/dt follows K dvr,
-K of about -0.07 to -0.1 a volt), and this part is as large as the first. The advance between
-kicks is fitted as a step per kick, a fast exponential per kick, K times the integral of vr's
-difference from the reference and a lag term c dvr. The settled shift of a kick is its step plus
-K times the integral to infinity of its own share of dvr, whose tail is the relaxation read from
-the kick at vr (two decays). The settled shifts were stable within 1% against the crossings left
-out after each kick (0.5 to 2 ns). The kick at vr (100 fC) gives vr's own sensitivity in the same
-way, and its centroid time sets the low-pass of the supply path.
+reaches vr relaxes with 2 to 5 ns and moves the frequency while it does (dD/dt follows K dvr, K of
+about -0.06 to -0.09 a volt in the runs of section 2), and this part is a fifth to a half of the
+settled shift. The advance between kicks is fitted as a step per kick, a fast exponential per
+kick, K times the integral of vr's difference from the reference and a lag term c dvr. The settled
+shift of a kick is its step plus K times the integral to infinity of its own share of dvr, whose
+tail is the relaxation read from the kick at vr (two decays). The settled shifts were stable
+within 1% against the crossings left out after each kick (0.5 to 2 ns). The kick at vr (100 fC)
+gives vr's own sensitivity in the same way, and its centroid time sets the low-pass of the supply
+path.
 
 Gamma is the settled phase shift per unit charge times q_max = C_s V_p, where C_s = (T0/16)^2 /
 Ls is the section capacitance that the line's delay implies and V_p is half the peak-to-peak
@@ -79,62 +80,62 @@ launch current.
 
 ## 2. Results at the three corners
 
-The short form ran at each corner through `signoff sim benches/noise.toml ring_noise --corner
-NAME --out RUN`. The runs are build/ringnoise/tt-final, build/ringnoise/ss3 and
-build/ringnoise/ff1. The tt-final run was started on two processes while the machine carried
-about thirteen processes on its eight cores, and signoff stopped it at the bench's 30 minutes
-with its two last kicked runs unfinished. Those two decks were then run by ngspice in the same
-folder and the whole run was read again with `ring_noise.py --reuse`. The ss3 and ff1 runs
-ended normally on three processes. All three folders hold the decks of the current script
-(`--reuse` accepts a deck only if the script writes exactly the same text), and the header's
-split by device in section 4 was read from their tables the same way. Every phase-noise figure
-is single-sideband, in dBc/Hz, of the free-running ring at medium 8 and tracking 8 with the
-coarse code nearest 3.2 GHz.
+The figures of this section come from the model bench's runs by scripts/gen_fits.sh on the
+circuits of commit df815ed, the short form of twelve kicks at each corner. The model bench
+(`signoff sim signoff/kusari.toml model --corner NAME -j 1`) runs benches/noise/ring_noise.py
+beside its fit and benches/noise/sampler_noise.py; ring_noise.py ran on its default of three
+ngspice processes, and the three corners ran side by side. Each row names in brackets the figures
+of the bench's log that it holds. Every phase-noise figure is an estimate, single-sideband, in
+dBc/Hz, of the free-running ring at medium 8 and tracking 8 with the coarse code nearest 3.2 GHz.
 
 The following table holds the printed figures.
 
-| figure | tt_27C_1v80 (tt-final) | ss_125C_1v71 (ss3) | ff_n40C_1v89 (ff1) |
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| coarse code, frequency (GHz) | 2, 3.2162 | 1, 3.2315 | 3, 3.2283 |
-| q_max (fC) | 166.6 | 163.0 | 160.3 |
-| Gamma_rms, a1 | 0.0392 | 0.0398 | 0.0364 |
-| Gamma_dc, a1 | -0.0131 | -0.0089 | -0.0148 |
-| sensitivity of vr (rad/pC), as Gamma_dc over the line's q_max | -0.149, -0.025 | -0.116, -0.019 | -0.169, -0.027 |
-| relaxation of vr, centroid (ns) | 3.42 | 3.57 | 3.03 |
-| linearity, doubled kick per charge over single | 0.987 | 1.014 | 0.889 |
-| L(100 kHz) | -69.9 | -72.9 | -68.2 |
-| L(1 MHz), stretch limit -115 | -97.4 | -100.0 | -95.9 |
-| L(10 MHz) | -123.5 | -125.7 | -122.4 |
-| 1/f^2 part alone at 1 MHz (white_fm_dbc_1mhz) | -103.8 | -105.1 | -103.5 |
-| 1/f^3 part alone at 100 kHz (flicker_fm_dbc_100khz) | -70.0 | -73.2 | -68.3 |
-| flicker corner (kHz) | 4227 | 2598 | 6212 |
-| share of the header at 100 kHz, 1 MHz, 10 MHz (%) | 99.8, 99.6, 98.6 | 99.6, 99.1, 96.9 | 99.9, 99.8, 99.2 |
-| share of the amplifier NMOS at 10 MHz (%) | 0.7 | 1.7 | 0.4 |
-| zero offset: frequency (GHz), tap order | 3.1150, forward | 3.1337, forward | 3.1214, forward |
-| zero offset: Gamma_rms, Gamma_dc | 0.0454, -0.0221 | 0.0442, -0.0170 | 0.0467, -0.0240 |
-| zero offset: sensitivity of vr (rad/pC) | -0.247 | -0.197 | -0.286 |
-| zero offset: L(1 MHz) | -93.0 | -95.4 | -91.4 |
-| zero offset: 1/f^3 part at 100 kHz | -65.7 | -68.5 | -63.7 |
-| flicker_gain_db, zero offset less this ring at 100 kHz (stretch limit >= 6) | 4.4 | 4.6 | 4.6 |
-| the same for the amplifiers' 1/f noise alone (flicker_gain_amp_db) | -3.7 | -2.1 | -6.5 |
-| CPU, wall (min) | see section 5 | 23.6, 9.3 | 28.3, 11.1 |
+| coarse code, frequency (GHz) (coarse_code, f0_ghz) | 2, 3.21499 | 1, 3.22625 | 3, 3.22921 |
+| q_max (fC) (isf_q_max_fc) | 162.5 | 162.9 | 155.7 |
+| Gamma_rms, a1 (isf_gamma_rms) | 0.0389 | 0.0399 | 0.0383 |
+| Gamma_dc, a1 (isf_gamma_dc) | -0.0109 | -0.0082 | -0.0137 |
+| sensitivity of vr (rad/pC), as Gamma_dc over the line's q_max (isf_vr_rad_per_pc, isf_vr_gamma_dc) | -0.1454, -0.0236 | -0.1154, -0.0188 | -0.1659, -0.0258 |
+| relaxation of vr, centroid (ns) (vr_relax_ns) | 3.13 | 3.55 | 2.99 |
+| linearity, doubled kick per charge over single (isf_linearity) | 1.007 | 1.006 | 0.969 |
+| L(100 kHz) (pn_100khz_dbc) | -70.1 | -72.9 | -68.3 |
+| L(1 MHz), stretch limit -115 (pn_1mhz_dbc) | -97.6 | -100.1 | -96.1 |
+| L(10 MHz) (pn_10mhz_dbc) | -123.7 | -125.7 | -122.5 |
+| 1/f^2 part alone at 1 MHz (white_fm_dbc_1mhz) | -104.0 | -105.2 | -103.6 |
+| 1/f^3 part alone at 100 kHz (flicker_fm_dbc_100khz) | -70.3 | -73.2 | -68.5 |
+| flicker corner (kHz) (flicker_corner_khz) | 4220.7 | 2594.2 | 6202.5 |
+| share of the header at 100 kHz, 1 MHz, 10 MHz (%) (pn_100khz_share_header_pct, pn_1mhz_share_header_pct, pn_10mhz_share_header_pct) | 99.8, 99.6, 98.5 | 99.6, 99.0, 96.7 | 99.9, 99.8, 99.1 |
+| share of the amplifier NMOS at 10 MHz (%) (pn_10mhz_share_nmos_pct) | 0.8 | 1.7 | 0.5 |
+| zero offset: frequency (GHz), tap order (zero_f0_ghz; the zero-offset ring's "ring_noise:" line) | 3.11610, forward | 3.12862, forward | 3.12463, forward |
+| zero offset: Gamma_rms, Gamma_dc (zero_isf_gamma_rms, zero_isf_gamma_dc) | 0.0448, -0.0205 | 0.0447, -0.0165 | 0.0456, -0.0234 |
+| zero offset: sensitivity of vr (rad/pC) (zero_isf_vr_rad_per_pc) | -0.2493 | -0.1956 | -0.2828 |
+| zero offset: L(1 MHz) (zero_pn_1mhz_dbc) | -92.9 | -95.5 | -91.5 |
+| zero offset: 1/f^3 part at 100 kHz (zero_flicker_fm_dbc_100khz) | -65.6 | -68.6 | -63.8 |
+| flicker_gain_db, zero offset less this ring at 100 kHz (stretch limit >= 6) | 4.7 | 4.6 | 4.6 |
+| the same for the amplifiers' 1/f noise alone (flicker_gain_amp_db) | -2.1 | -2.5 | -4.2 |
+| CPU, wall of ring_noise.py (min) (cpu_min, wall_min) | 51.6, 42.7 | 51.0, 42.0 | 55.2, 43.6 |
 
 The header sets the ring's phase noise at every offset. bias_beta's current noise into vr moves
-vr through its own impedance, and vr moves the frequency by -0.07 to -0.1 of the frequency a
-volt. Both stretch rows miss: L(1 MHz) is -95.9 to -100.0 against -115 dBc/Hz, and the flicker
-gain is 4.4 to 4.6 dB against 6 dB. The flicker gain comes from the zero-offset copy's larger
+vr through its own impedance, and vr moves the frequency by -0.06 to -0.09 of the frequency a
+volt. Both stretch rows miss: L(1 MHz) is -96.1 to -100.1 against -115 dBc/Hz, and the flicker
+gain is 4.6 to 4.7 dB against 6 dB. The flicker gain comes from the zero-offset copy's larger
 sensitivity of vr, because the header's noise dominates both rings. The amplifiers' own 1/f
-noise upconverts more in the ring with the gate offset than in the copy (-2.1 to -6.5 dB),
+noise upconverts more in the ring with the gate offset than in the copy (-2.1 to -4.2 dB),
 because the share of vr in a line kick, of the same sign at every phase, is a large part of
 Gamma_dc.
 
-doc/phase_noise.png shows L by source at tt, drawn by doc/plot_phase_noise.py from tt-final's
+doc/phase_noise.png shows L by source at tt, drawn by doc/plot_phase_noise.py from the tt run's
 ring_noise_spectrum.txt, with the header's part split by device as in section 4.
 
-At ff_n40C_1v89 the doubled kick read 0.889 of twice the single kick at the same phase, so at
-5 fC the ISF there is linear only to about 11%. At tt and ss the ratio is within 1.5% of one.
+At ff_n40C_1v89 the doubled kick read 0.969 of twice the single kick at the same phase, so at
+5 fC the ISF there is linear to about 3%. At tt and ss the ratio is within 1% of one.
 
 ## 3. Full form against the short form at tt
+
+The runs of this section simulated the extracted netlist before every poly resistor was
+written out (bits 1 and 2 of the coarse bank at two and four times their drawn off-level
+resistance), and were not repeated.
 
 The full form kicks 32 even phases in four runs a ring. It ran once through `signoff sim
 benches/noise.toml isf_full --corner tt_27C_1v80 --out build/ringnoise/full-final` on two
@@ -173,27 +174,32 @@ where the short form read 1.3%.
 bias_beta's current noise into vr, with vr held at its running level, is split by device, and
 each part goes through the same sensitivity of vr and its relaxation as the whole. The bench
 prints it as the `header_OFFSET_share_GROUP_KIND_pct` figures and as a table of L in its log.
-The following table gives L in dBc/Hz at tt (tt-final), thermal / 1/f.
+The following table gives L in dBc/Hz at tt_27C_1v80 from the run of section 2, thermal / 1/f.
 
 | group | devices | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|---|
-| header PMOS | XMPH | -106.3 / -104.6 | -126.3 / -134.6 | -146.5 / -164.8 |
-| PMOS mirror | XMP1, XMP2 | -86.6 / -84.4 | -106.6 / -114.4 | -128.1 / -145.9 |
-| NMOS mirror | XMN1, XMN2 | -88.9 / -70.2 | -108.9 / -98.6 | -130.4 / -128.5 |
-| resistor | XR1_0 to XR1_7 | -92.3 / none | -112.3 / none | -133.8 / none |
-| start-up and enable | the other eight | -153.2 / -191.2 | -173.2 / -221.2 | -194.7 / -250.9 |
+| header PMOS | XMPH | -106.5 / -104.8 | -126.5 / -134.8 | -146.7 / -165.0 |
+| PMOS mirror | XMP1, XMP2 | -86.8 / -84.6 | -106.8 / -114.6 | -128.2 / -146.1 |
+| NMOS mirror | XMN1, XMN2 | -89.1 / -70.4 | -109.1 / -98.8 | -130.5 / -128.7 |
+| resistor | XR1_0 to XR1_7 | -92.5 / none | -112.5 / none | -134.0 / none |
+| start-up and enable | the other eight | -153.4 / -191.5 | -173.4 / -221.5 | -194.8 / -251.1 |
 
 The kit's resistor model carries no 1/f noise, so its 1/f column is empty. The 1/f noise of
-the NMOS mirror dominates the 1/f^3 region and the region up to the flicker corner: 92% of the
-header's part at 100 kHz and 75% at 1 MHz (XMN1 alone about 75% and 62%). Its current at pb is
-mirrored into the header PMOS with the ratio of XMPH to XMP2 (680 to 48, 14.2). The header PMOS
-itself adds under 0.5% at every offset, because its area keeps its own 1/f noise low and its
-thermal noise is the mirror's divided by that ratio. At 10 MHz, past the corner, the thermal
-noise of the PMOS mirror (36%) and NMOS mirror (21%), the NMOS mirror's 1/f noise (32%) and the
-resistor (10%) share the header's part. The split at ss (ss3) and ff (ff1) is the same in order:
-the NMOS mirror's 1/f noise gives 90% and 94% of the header's part at 100 kHz.
+the NMOS mirror dominates the 1/f^3 region and the region up to the flicker corner: 92.4% of the
+header's part at 100 kHz and 75.4% at 1 MHz. Its current at pb is mirrored into the header PMOS
+with the ratio of XMPH to XMP2 (680 to 48, 14.2). The header PMOS itself adds at most 0.5% at
+every offset, because its area keeps its own 1/f noise low and its thermal noise is the
+mirror's divided by that ratio. At 10 MHz, past the corner, the thermal noise of the PMOS mirror
+(35.9%) and NMOS mirror (21.1%), the NMOS mirror's 1/f noise (32.3%) and the resistor (9.5%)
+share the header's part. At ss_125C_1v71 and ff_n40C_1v89 the NMOS mirror's 1/f noise gives
+90.1% and 93.7% of the header's part at 100 kHz and 67.6% and 80.5% at 1 MHz; at 10 MHz the
+PMOS mirror's thermal noise leads at ss (39.2%) and the NMOS mirror's 1/f noise at ff (39.7%).
 
 ## 5. Cost
+
+The runs of this section simulated the extracted netlist before every poly resistor was
+written out (bits 1 and 2 of the coarse bank at two and four times their drawn off-level
+resistance), and were not repeated.
 
 CI runs the short form at each corner on three processes. The following table holds the
 measured cost of each run, with the machine's load at the time.
@@ -214,6 +220,10 @@ loaded machine the CPU time grows with the load, and the ff and tt runs went pas
 
 ## 6. Step size and checks not run
 
+The runs of this section simulated the extracted netlist before every poly resistor was
+written out (bits 1 and 2 of the coarse bank at two and four times their drawn off-level
+resistance), and were not repeated.
+
 The step-size check is the run build/ringnoise/half_tt, the short form at tt with
 `ring_noise.py --half-step` (kicked runs at 400 steps a cycle). Its script split the header by
 device into one mirror group, and its decks differ from tt-final's only in the step. The
@@ -228,6 +238,5 @@ following table holds it against tt-final at 200 steps a cycle.
 | L(100 kHz), L(1 MHz), L(10 MHz) | -69.9, -97.4, -123.5 | -69.9, -97.4, -123.6 | 0.1 dB at most |
 | flicker_gain_db | 4.4 | 4.4 | 0.0 dB |
 
-The step of 200 a cycle is therefore fine for these figures. The short form was not run again
-at ss and ff under the names ss-final and ff-final, because the loaded machine left no time for
-them, and ss3 and ff1 hold the same decks. No step-size or full-form check was run at ss or ff.
+The step of 200 a cycle is therefore fine for these figures. No step-size or full-form check
+was run at ss or ff.
