@@ -679,6 +679,14 @@ block. Figures name the run that showed them.
   model bench 49 to 52, past its old 50-minute time-out, so both time-outs are now 100 minutes
   (a guard against a hung run). Open (ci_time): the machine runs more processes than cores for
   the first 40 minutes, so the spec runs' CPU minutes set the time.
+- **The dco bench timed out in CI with every coarse resistor apart.** In the clean-clone CI
+  run of 4eafd71 the dco bench at tt and ss had not ended after its 35-minute time-out, so its
+  rows gave no value there and the reversed-tracking-bus fault could not be judged (SIGNOFF FAIL).
+  Cause: the 64 more res_xhigh_po_0p35 subcircuits slow the deck (30 minutes at tt and ss beside
+  five other runs, signoff sim on the circuits of df815ed), and CI runs more processes than
+  cores. Fix: the dco bench's time-out is 80 minutes and the settle
+  bench's 60 (its ff run spanned about 34 of 35 minutes in that CI run); both are guards, not
+  limits.
 
 ## Benches in any folder
 
