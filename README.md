@@ -56,7 +56,7 @@ noiseless. Random jitter and phase noise are estimates from the impulse sensitiv
 | reference spur on PH0 (ref_spur) | <= -42 dBc | -73.2 | -74.2 | -83.0 | dco_tdc, ideal VDD |
 | worst tap spacing error, ten mismatch samples (tap_spacing) | <= 3.0 ps | | 2.27 | | taps |
 | start-up, enable to full swing (startup) | <= 1000 ns | 22.3 | 25.6 | 13.9 | startup |
-| divider's highest input frequency (div_margin) | >= 3.77 GHz | 6.0 | 4.8 | 6.0 | div |
+| divider's highest input frequency, smp0 without the TDC's 10 fF wire estimate (div_margin) | >= 3.77 GHz | >= 6.0 (top of sweep) | 4.8 | >= 6.0 (top of sweep) | div |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc |
 | TDC DNL (tdc_dnl) | <= 0.5 LSB | 0.257 | 0.203 | 0.192 | tdc |
 | cold start, reset to lock (cold_start) | <= 50 us | 40.9 | 39.7 | 35.1 | model |
@@ -72,6 +72,12 @@ noiseless. Random jitter and phase noise are estimates from the impulse sensitiv
 | unknown outputs after reset (reset_unknowns) | 0 | 0 | | | reset |
 | routing and antenna violations of the routed logic (flow_drc, flow_antenna) | 0, 0 | 0, 0 | | | flow |
 | worst setup and hold slack, slow and fast hd libraries, 5% derate (flow_setup, flow_hold) | >= 0 ns | +0.397, +0.136 | | | flow |
+
+The div bench loads smp0 with tap_buf's saff but not with the TDC's 10 fF wire estimate
+(Csmp0 in circuits/tdc.sp), which smp0 carries in the top level. With that load div32 fails
+at 4.0 GHz at ss and at 6.0 GHz at tt (a scratch deck outside the project's benches, not
+kept), so the top level's margin is below the div_margin figures; no bench measures it, at ff
+neither.
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
 tracking 8) runs at 3.087 GHz at tt, 2.997 at ss and 3.165 at ff; the coarse step is 2.05%,

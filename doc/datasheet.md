@@ -189,7 +189,7 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 | bank node above the supply or below ground (dco_bank_excursion, project row) | ≤ 0 V | 0.053 (missed) | 0.051 (missed) | 0.051 (missed) | dco bench, extracted ring |
 | ring's lowest and highest frequency (ring_low, ring_high) | ≤ 3.12, ≥ 3.28 GHz | 2.894, 3.425 | 2.785, 3.372 | 2.993, 3.457 | ring bench, extracted ring with tap loads (ring_active.toml) |
 | reference spur (ref_spur) | ≤ -42 dBc | -73.2 | -74.2 | -83.0 | dco_tdc bench, extracted ring, ideal VDD |
-| divide-by-32 up to (div_margin) | ≥ 3.77 GHz | ≥ 6.0 (top of sweep) | 4.8 | ≥ 6.0 (top of sweep) | div bench, extracted ring as its source |
+| divide-by-32 up to (div_margin) | ≥ 3.77 GHz | ≥ 6.0 (top of sweep) | 4.8 | ≥ 6.0 (top of sweep) | div bench, extracted ring as its source, smp0 without the TDC's 10 fF wire estimate |
 | worst tap-spacing error, ten mismatch samples (tap_spacing) | ≤ 3.0 ps | | 2.274 | | taps bench, extracted ring, schematic buffers |
 | start-up, worse of 20 and 500 ns ramps (startup) | ≤ 1000 ns | 22.3 | 25.6 | 13.9 | startup bench, extracted ring |
 | TDC missing codes (tdc_missing) | 0 | 0 | 0 | 0 | tdc bench, extracted ring |
@@ -210,6 +210,11 @@ Each figure is in the unit of its limit. An empty cell is a corner at which the 
 | logic bench, failed checks and cases (logic_bench, logic_cases) | 0, ≥ 8 | 0, 15 | | | logic bench, closed around the model with every corner's committed fit |
 | reset, unknown outputs (reset_unknowns) | 0 | 0 | | | reset test, Icarus |
 | routing and antenna violations, setup and hold slack after the stock OpenROAD flow (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, ≥ 0 ns, ≥ 0 ns | 0, 0, +0.397, +0.136 | | | flow bench, sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95, 5% derate |
+
+The div bench leaves out the TDC's 10 fF wire estimate on smp0 (Csmp0 in circuits/tdc.sp),
+which the top level carries. With it div32 fails at 4.0 GHz at ss and at 6.0 GHz at tt (a
+scratch deck outside the project's benches, not kept), so the top level's divider margin is
+below the div_margin figures and is measured by no bench at any corner.
 
 The deterministic-jitter run still drives its medium hops by a temperature ramp; the medium
 moves as ramps are not built. A coarse node turned off sits below ground for some ns, and the
