@@ -291,7 +291,7 @@ carries it.
      - Open: sections around the ring or folded.
      - Not yet shown.
    * - G10
-     - CI takes 73 to 87 minutes on 8 cores and 381 to 464 CPU minutes.
+     - CI takes 73 to 101 minutes on 8 cores and 381 to 694 CPU minutes.
      - high
      - Loop rows first (signoff/kusari.limits.toml); the ring benches simulate the extracted block with the parallel devices of each bank bit merged (3,096 devices as 480, every poly resistor apart); the fit's waits follow the units a change switches, and its second run at the other temperature repeats only the coarse sweep and six medium and tracking codes, side by side with the first run (model bench at tt: 14.9 CPU minutes and 9.9 minutes wall for the fit, against 19.0 and 19 for two full runs one after the other); the settle bench's fit starts from the running vr at the codes found before (6.5 against 9.7 CPU minutes at tt); the tests run beside sign-off.
      - CI's printed totals (pending: ci_time).

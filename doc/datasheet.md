@@ -307,4 +307,4 @@ stands in `signoff/pending` with its reason.
 - The worst lane duty cycle is 46.6% at ss, -40 °C and 1.71 V (tdc bench, extracted ring, make crossings), and a low-Vt lane driver is not run at the corners.
 - Two dropped divider edges read as a window count of 63 with no slip flagged at 23 of 64 window phases.
 - At the crossings with high passives and -40 °C the coarse overlap is negative (-0.747% and -0.302%), the medium step error is 34 to 36% and the tracking step error 14 to 16%, and with low passives at ss the header leaves saturation (margin -0.049 V); the coarse step follows the PDK's MIM corner (1.59 to 2.65%).
-- CI takes longer than its 45 minutes (73 minutes on 8 cores and 512 CPU minutes for the clean-clone run of 9e3de47).
+- CI takes longer than its 45 minutes (101 minutes on 8 cores and 694 CPU minutes for the clean-clone run of e463c53).

@@ -686,7 +686,9 @@ block. Figures name the run that showed them.
   five other runs, signoff sim on the circuits of df815ed), and CI runs more processes than
   cores. Fix: the dco bench's time-out is 80 minutes and the settle
   bench's 60 (its ff run spanned about 34 of 35 minutes in that CI run); both are guards, not
-  limits.
+  limits. The clean-clone run of e463c53 then passed in 101 minutes and 694 CPU minutes: spec
+  runs 83 minutes (dco bench 38 to 44 a corner), faults 18, still over the 45 minutes (open,
+  ci_time).
 
 ## Benches in any folder
 
