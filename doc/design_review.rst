@@ -10,16 +10,16 @@ Kusari-Ring design review
 
 The plan and each landed loop were read by reviewers who had no part in them, working concrete
 cases through headroom, range, stability, start-up, the logic's sequences and the CPU time of the
-longest run. Each finding below is a failing case that was shown, by hand arithmetic, a small loop
-iteration or a short probe run. R1 to R15 are the findings on the plan and S1 to S4 the cases of
-its second reading. F1 to F17 are those on the first transistor loop and the logic, P1 to P5 those
-on the pipelined logic, and G1 to G12 those on the corners, the logic and model, and the layout. V1
-to V5 are those on the plan for the banks, the medium ramps and the deterministic-jitter run. H5 to
-H7 and W3 are those of the fourth review and of the changed plan after it that bear on the noise
-estimate, the flow and CI time. E1 is a fault of the simulated extracted netlist, E2 one of the div
-bench's load. Severity is high where the case breaks a binding row or the sign-off, medium where it
-breaks a budget, and low otherwise. The table gives the state of the work tree at the commit that
-carries it.
+longest run. Each finding below is a failing case that was shown, by hand arithmetic, a small
+loop iteration or a short probe run. R1 to R15 are the findings on the plan and S1 to S4 the
+cases of its second reading. F1 to F17 are those on the first transistor loop and the logic, P1
+to P5 those on the pipelined logic, and G1 to G12 those on the corners, the logic and model, and
+the layout. V1 to V5 are those on the plan for the banks, the medium ramps and the
+deterministic-jitter run. H5 to H7 and W3 are those of the fourth review and of the changed plan
+after it that bear on the noise estimate, the flow and CI time. E1 is a fault of the simulated
+extracted netlist, E2 one of the div bench's load. Severity is high where the case breaks a
+binding row or the sign-off, medium where it breaks a budget, and low otherwise. The table gives
+the state of the work tree at the commit that carries it.
 
 .. list-table::
    :header-rows: 1

@@ -76,8 +76,8 @@ noiseless. Random jitter and phase noise are estimates from the impulse sensitiv
 The div bench loads smp0 with tap_buf's saff but not with the TDC's 10 fF wire estimate
 (Csmp0 in circuits/tdc.sp), which smp0 carries in the top level. With that load div32 fails
 at 4.0 GHz at ss and at 6.0 GHz at tt (a scratch deck outside the project's benches, not
-kept), so the top level's margin is below the div_margin figures; no bench measures it, at ff
-neither.
+kept), so the top level's margin is below the div_margin figures; no bench measures it at any
+corner.
 
 Transistor figures of the same dco runs beyond the rows: the centre code (coarse 4, medium 8,
 tracking 8) runs at 3.087 GHz at tt, 2.997 at ss and 3.165 at ff; the coarse step is 2.05%,

@@ -1,14 +1,14 @@
 # Crossings
 
-The crossings of the specification's ranges were run once, outside CI, by `make crossings` (`signoff
-sim benches/crossings.toml dco saff tdc div`, one run a bench and crossing, five runs side by side)
-on the circuits of commit df815ed. Every bench that holds the ring simulates the extracted
-ring_active (Magic, capacitance only, parallel MOS and MIM devices merged, the poly resistors
-written out one by one) with the other blocks as hand-written schematics. Each block's shortest
-bench stands for it: the dco bench for bias_beta, the ring and bank_drv, the saff bench for tap_buf
-and saff, the tdc bench for the TDC on the ring with ref_rx, and the div bench for div32 (smp0
-without the TDC's 10 fF wire estimate, which the top level carries). The startup bench and the model
-bench were not run at the crossings.
+The crossings of the specification's ranges were run once, outside CI, by `make crossings`
+(`signoff sim benches/crossings.toml dco saff tdc div`, one run a bench and crossing, five runs
+side by side) on the circuits of commit df815ed. Every bench that holds the ring simulates the
+extracted ring_active (Magic, capacitance only, parallel MOS and MIM devices merged, the poly
+resistors written out one by one) with the other blocks as hand-written schematics. Each block's
+shortest bench stands for it: the dco bench for bias_beta, the ring and bank_drv, the saff bench
+for tap_buf and saff, the tdc bench for the TDC on the ring with ref_rx, and the div bench for
+div32, with smp0 without the TDC's 10 fF wire estimate that the top level carries. The startup
+bench and the model bench were not run at the crossings.
 
 The four crossings are defined in `benches/crossings.toml`.
 
